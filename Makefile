@@ -1,0 +1,39 @@
+# heamix flow: netlists and layouts from the design dicts, tests, sign-off.
+# make all      every netlist and layout from source, into build/
+# make views    refresh the committed netlists in cells/ from build/
+# make test     the tcltest suite
+# make signoff  signoff run on every configuration
+SHELL := /bin/bash
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SRC := $(wildcard heamix/*.tcl heamix/kits/*.tcl)
+CONFIGS := signoff/ilfd4_sky130.toml
+
+.PHONY: all netlists layout views test signoff clean
+all: netlists layout
+
+netlists: build/cells/heamix_ilfd4.spice
+
+build/cells/heamix_ilfd4.spice: designs/ilfd4_sky130.dict $(SRC)
+	tclsh heamix/main.tcl netlist $< $@
+
+layout: build/gds/heamix_ilfd4.gds
+
+build/layout/heamix_ilfd4.tcl: designs/ilfd4_sky130.dict $(SRC)
+	tclsh heamix/main.tcl layout $< $@
+
+# Magic writes build/gds and build/lef; its log stays in build/layout.
+build/gds/heamix_ilfd4.gds: build/layout/heamix_ilfd4.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/heamix_ilfd4.magic.log 2>&1 < /dev/null
+	@test -s $@ && test -s build/lef/heamix_ilfd4.lef || { tail -20 build/layout/heamix_ilfd4.magic.log; exit 1; }
+
+views: netlists
+	cp build/cells/heamix_ilfd4.spice cells/heamix_ilfd4.spice
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=1; done; exit $$rc
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+# SKY130 facts the generators read: devices, model sections per corner, supply, minimum sizes,
+# Magic set-up and the layout rules the layout generator keeps (from the kit's Magic rule deck).
+namespace eval heamix::kit::sky130 {
+    variable facts {
+        name sky130
+        signoff_kit sky130
+        vdd 1.8
+        nfet sky130_fd_pr__nfet_01v8
+        pfet sky130_fd_pr__pfet_01v8
+        models {file sky130A/libs.tech/combined/sky130.lib.spice
+                tt tt ss_hot ss ff_cold ff}
+        min {w 0.42 l 0.15}
+        magicrc sky130A/libs.tech/magic/sky130A.magicrc
+        magic_prefix sky130::
+        rules {
+            grid 0.005
+            m1_width 0.14 m1_space 0.14
+            m2_width 0.14 m2_space 0.14
+            m3_width 0.30 m3_space 0.30
+            m4_width 0.30 m4_space 0.30
+            via1 0.26 via2 0.28 via3 0.32
+            poly_space 0.21
+            diff_space 0.27 nwell_space 1.27 nwell_enclose_pdiff 0.18
+            tap_distance 15
+        }
+    }
+}

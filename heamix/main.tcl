@@ -1,0 +1,22 @@
+# Command line for the Makefile: tclsh heamix/main.tcl netlist|layout DICT OUT
+# Writes OUT from the design dict; an error is one line and writes nothing.
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require heamix
+
+proc main {argv} {
+    if {[llength $argv] != 3} {
+        heamix::fail "usage: tclsh heamix/main.tcl netlist|layout DICT OUT"
+    }
+    lassign $argv what dictfile out
+    set d [heamix::read $dictfile]
+    switch -- $what {
+        netlist { heamix::netlist::write $d $out }
+        layout  { heamix::layout::write $d $out }
+        default { heamix::fail "unknown command '$what' (netlist, layout)" }
+    }
+}
+
+if {[catch {main $argv} msg]} {
+    puts stderr $msg
+    exit 1
+}

@@ -29,7 +29,7 @@ proc heamix::value {word {what value}} {
 # The kits this machine has; anything else is an error naming the kit.
 proc heamix::kit {name} {
     set ns ::heamix::kit::$name
-    if {![namespace exists $ns]} {
+    if {![regexp {^[a-z0-9]+$} $name] || ![namespace exists $ns]} {
         fail "unknown kit '$name' (kits: [join [kits] {, }])"
     }
     return [set ${ns}::facts]
@@ -68,6 +68,10 @@ proc heamix::check {d {where design}} {
             if {![dict exists $dev $k]} { fail "$where: device '$role' has no '$k'" }
             set v [value [dict get $dev $k] "$role $k"]
             if {$v <= 0} { fail "$where: device '$role' $k '[dict get $dev $k]' is out of range" }
+            # fingers and copies are counts: whole numbers only
+            if {$k in {nf m} && ![string is integer -strict [dict get $dev $k]]} {
+                fail "$where: device '$role' $k '[dict get $dev $k]' is not a whole number"
+            }
         }
     }
     set bias [dict get $d bias]

@@ -1,11 +1,14 @@
 * first look: heamix_ilfd4 divide-by-4 lock at 4 GHz on SKY130 tt, IN2 idle at 0 V then at 1.8 V
 * Run from the project root: ngspice -b tests/cases/first_look_ilfd4_sky130.sp
-* tt, 27 C, VDD 1.8 V; ideal IBIAS 250 uA into the cell; VTUNE at the tt trim 0.3 V;
+* tt, 27 C, VDD 1.8 V; ideal IBIAS 250 uA into the cell; VTUNE at the tt trim 0.36 V (trimmed on the
+* extracted netlist, docs/first-design.md).
 * IN4: 300 mV peak differential (150 mV each side) at 4 GHz around 1.8 V, the common mode
 * at which the gate-on-pin MOS coupling capacitor is inverted (its channel sits at VB, about 1 V).
-* 10 fF on each output port, and 10 fF on each ring node standing for wiring (ideal, bench
-* side, reached by the flattened names x1.out0p ..; the trim of 0.3 V assumes them: the
-* bare cell runs near 2 GHz at this VTUNE). The ring starts from a stated imbalance (.ic on OUT0P/OUT0N),
+* 10 fF on each output port, and 24 fF on each ring node standing for wiring (ideal, bench side,
+* reached by the flattened names x1.out0p ..): the average ring-node wiring of the extracted cell,
+* /tmp/sizing2/cand/B2/extracted.spice (21.3 to 26.3 fF). The schematic has no junction area and
+* no wiring on S and X, so it still runs faster than the extracted cell; the extracted deck is
+* tests/cases/first_look_ilfd4_sky130_extracted.sp. The ring starts from a stated imbalance (.ic on OUT0P/OUT0N),
 * since a balanced ring with a symmetric drive need not leave balance in a simulator.
 * Output frequency from rising crossings of OUTP through its own mean, over 60 output
 * cycles ending near the end of the run; locked at divide-by-4 it reads 1.0000 GHz.
@@ -14,7 +17,7 @@
 .temp 27
 VDD VDD 0 1.8
 IBIAS VDD IBIAS 250u
-VTUNE VTUNE 0 0.3
+VTUNE VTUNE 0 0.36
 * divide-by-4 input, differential sine at fin = 4 GHz
 V4P IN4P 0 sin(1.8 0.15 4e9 0 0 0)
 V4N IN4N 0 sin(1.8 0.15 4e9 0 0 180)
@@ -26,14 +29,14 @@ CLP OUTP 0 10f
 CLN OUTN 0 10f
 CLQP OUTQP 0 10f
 CLQN OUTQN 0 10f
-CW0P x1.out0p 0 10f
-CW0N x1.out0n 0 10f
-CW1P x1.out1p 0 10f
-CW1N x1.out1n 0 10f
-CW2P x1.out2p 0 10f
-CW2N x1.out2n 0 10f
-CW3P x1.out3p 0 10f
-CW3N x1.out3n 0 10f
+CW0P x1.out0p 0 24f
+CW0N x1.out0n 0 24f
+CW1P x1.out1p 0 24f
+CW1N x1.out1n 0 24f
+CW2P x1.out2p 0 24f
+CW2N x1.out2n 0 24f
+CW3P x1.out3p 0 24f
+CW3N x1.out3n 0 24f
 .ic v(x1.out0p)=1.3 v(x1.out0n)=0.9
 .tran 2p 104n 0 5p
 .control

@@ -1,0 +1,74 @@
+# heamix
+
+heamix sizes, draws, simulates and signs off ring-based injection-locked frequency dividers
+with progressive mixing (divide-by-4 and divide-by-2 inputs on one four-stage ring), and later
+the ring VCO that drives them, on SKY130 (`sky130_fd_pr__nfet_01v8` / `pfet_01v8`, 1.8 V) and
+SG13G2 (`sg13_lv_nmos` / `sg13_lv_pmos`, 1.2 V). It is a Tcl package, `package require heamix`,
+usable from `tclsh`, `xschem` and `magic -dnull`. The circuit follows "A 20GHz ILFD with Locking
+Range of 31% for Divide-by-4 and 15% for Divide-by-8 Using Progressive Mixing" (Musa, Okada,
+Matsuzawa), section "Proposed ILFD".
+
+Built so far: the SKY130 divider cell `heamix_ilfd4`, generated from its design dict
+`designs/ilfd4_sky130.dict` into a SPICE netlist (`cells/heamix_ilfd4.spice`) and a Magic Tcl
+layout (`build/layout/heamix_ilfd4.tcl`, drawn with the kit's Magic device generator), clean in
+DRC and LVS, extracted, and run through the sign-off command on every landing. No lock bench
+exists yet: the specification's lock, current and phase rows are open (see below).
+
+## Set-up
+
+Build every view and run the sign-off of the default design:
+
+    make all && signoff run signoff/ilfd4_sky130.toml
+
+Run the tests:
+
+    make test
+
+Tools the project needs, all on the `chip` machine image: Tcl 8.6 (`tclsh`, tcltest), GNU make,
+`patch`, Magic 8.3, netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice-45, the
+SKY130 kit under `$PDK_ROOT` (`sky130A`), and **`signoff`**, the project's sign-off command.
+`signoff run` judges DRC, LVS, extraction, the LEF, the specification's rows, the rebuilt views
+and the planted faults; its last line is the verdict, and **only a last line `SIGNOFF PASS` is
+signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
+installs what is missing, runs `make all`, `make test` and `signoff run` on every configuration,
+and prints the pending list.
+
+## Layout
+
+Five device rows (PMOS loads of stages 0 | 1, NMOS of stages 0 | 1, the divide-by-4 injection and
+bias row, NMOS of stages 3 | 2, PMOS loads of stages 3 | 2), so the four stages sit 2 x 2; a
+dummy device at each row end; a tap strip along every row and a substrate guard ring along the
+cell's edge. Wiring: metal2 columns from each terminal, metal3 tracks in a channel above and
+below each row, metal4 trunks between channels. Every port and the inner nets OUT0P..OUT3N,
+S0..S3, X02 and X13 are labelled on metal3 with the schematic's names.
+
+LVS engine: on SKY130 the sign-off command's own match (Magic extraction and netgen) matched
+the cell; no KLayout LVS deck was needed.
+
+FIGURES_LAYOUT
+
+## First look at the circuit
+
+FIGURES_FIRST_LOOK
+
+## Not met yet
+
+`signoff/pending` lists every open item, a row each with its reason; CI prints it. In short:
+the divide-by-4 and divide-by-2 lock ranges, the lock centre, the false-lock count, the supply
+current and the ring phase error wait for their benches (`lock`, `freerun`), as do the planted
+faults `load_swap` and `inj4_min_width`; the sizing tool, the xschem views, the datasheet, the
+SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are not built. The plan's
+interdigitated common-centroid placement of the tail and divide-by-4 devices is not drawn yet.
+No release can be cut while the list holds a row.
+
+## Folders
+
+    heamix/        the Tcl package: heamix.tcl (dict, values, errors), kits/sky130.tcl,
+                   netlist.tcl, layout.tcl, main.tcl (the Makefile's command line)
+    designs/       design dicts, one per design
+    cells/         generated SPICE netlists (committed; the sign-off's rebuilt check holds
+                   them to the freshly built ones)
+    signoff/       configurations, the locked limits and the pending list
+    tests/         tcltest files; tests/cases (own inputs), tests/faults (planted-fault patches)
+    docs/, doc/    the review table (docs/review.md), the sizing record (docs/first-design.md),
+                   the second review's cases (doc/design_review.rst)

@@ -21,10 +21,10 @@ Case 2: the input DC level sets the MOS coupling capacitance
 ------------------------------------------------------------
 Holds. A short AC run of the coupling device alone (an nfet w 4 l 2, gate on the pin,
 source and drain on the internal node held at 1.1 V, tt, 4 GHz; deck
-``/tmp/sizing/cv_caps/bench.sp``, ngspice-45, not kept in the project) gave about 2 fF with
+``tests/cases/coupling_cap_cv_sky130.sp``, ngspice-45) gave about 2 fF with
 the pin at 0 to 1.0 V, 7.8 fF at 1.5 V, 39.5 fF at 1.8 V and 55 fF at 2.0 V: the capacitor
 works only when the pin sits about 0.7 V above the bias node. The benches of this step drive
-IN4 and IN2 on a 1.8 V common mode, and the cell's stated input DC range is 1.7 V to VDD.
+IN4 and IN2 on a 1.8 V common mode, and the cell's stated input DC range is 1.7 V to VDD (from the earlier sizing pass; not re-measured on the present sizes).
 
 Still open, and listed: the VCO's output level must fall in that range at every corner, and a
 bench in which the VCO drives the divider's IN4 joins the two. Both go into the ring VCO
@@ -37,7 +37,9 @@ Case 3: a ring that cannot start by itself
 The named failure did not show in the shortest run, but a related one did. The schematic
 ring at ss_hot, VTUNE 0.3 V, started from its DC operating point (balanced to 1e-13 V) with a
 0.1 uA, 0.3 ns current pulse into OUT0P, grew to full swing in under 1 ns
-(``/tmp/sizing/su_E3_ss_vt0.3_kick1mV``). The same sizing pass found a common-mode latch: with
+(a working run of the first sizing pass, not kept). On the present sizes, every free-running
+point on the extracted cell at three corners started from the DC operating point with a
+1 mV kick (``docs/first-design.md``, "Start-up and the common-mode latch"). The first sizing pass found a common-mode latch: with
 four stages the common mode is inverted an even number of times, and the DC operating point
 and the transient can settle with stages 0 and 2 high and 1 and 3 low, tails off (ff_cold at
 VTUNE 0.45 V and above; tt with IBIAS 350 uA). A bench started from a set imbalance hides it.

@@ -45,11 +45,29 @@ S0..S3, X02 and X13 are labelled on metal3 with the schematic's names.
 LVS engine: on SKY130 the sign-off command's own match (Magic extraction and netgen) matched
 the cell; no KLayout LVS deck was needed.
 
-FIGURES_LAYOUT
+Size, from `signoff run signoff/ilfd4_sky130.toml` on a clean clone of this commit's parent
+(`.ci/run`, 2026-12-22; report `build/signoff/ilfd4_sky130/report.json`): width 65.13 um,
+height 63.83 um (rows `width` and `height`: at most 100 um each, met), area 4157 um2, extracted
+wiring 536 fF in all. DRC (Magic full rules and the kit's KLayout deck), LVS, extraction and
+the LEF pass; the planted faults `inj_net_open` (fails LVS) and `poly_spacing_cut` (fails DRC)
+are caught. The verdict is SIGNOFF OPEN: the specification rows that need benches are pending.
 
 ## First look at the circuit
 
-FIGURES_FIRST_LOOK
+`tests/cases/first_look_ilfd4_sky130.sp` runs the schematic netlist at tt with 300 mV peak
+differential at 4 GHz on IN4 (common mode 1.8 V), VTUNE at the tt trim 0.36 V and a 24 fF
+stand-in on each ring node for wiring (the extracted average); `..._extracted.sp` runs the same
+on the Magic extraction with no stand-ins. Output frequency, run with ngspice-45 from the
+project root on 2026-12-22 (design review DR6: IN2 idle at 0 V, then at 1.8 V):
+
+| deck | IN2 at 0 V | IN2 at 1.8 V |
+|---|---|---|
+| first_look_ilfd4_sky130.sp (schematic) | 0.99999 GHz | 0.99997 GHz |
+| first_look_ilfd4_sky130_extracted.sp | 0.99989 GHz | 0.99989 GHz |
+
+Both read fin/4 with IN2 idle at either level. It is a look, not a sign-off figure: lock is
+judged here by frequency alone. The hand-sizing record, with the tuning curves, currents, a
+first divide-by-4 band at tt and what was not run, is `docs/first-design.md`.
 
 ## Not met yet
 

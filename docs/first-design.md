@@ -5,7 +5,9 @@ per run) on the Magic extraction of the layout built from `designs/ilfd4_sky130.
 (snapshot `/tmp/sizing2/cand/B2/extracted.spice`; the final build `/tmp/sizing2/cand/B2f`
 extracts to the same file). Models `sky130.lib.spice` tt / ss / ff; corners tt 27 C,
 ss_hot (ss, 125 C), ff_cold (ff, -40 C); VDD 1.8 V; ideal IBIAS, VTUNE and inputs;
-10 fF on each output port. Runs are named by their folder under `/tmp/sizing2/`.
+10 fF on each output port. Runs are named by their folder under `/tmp/sizing2/`; those
+folders were working copies and are not kept in the project: only the first-look decks in
+`tests/cases/` and the coupling-capacitor deck `tests/cases/coupling_cap_cv_sky130.sp` are.
 
 ## Sizes (candidate B2), bias, trims
 | role | w um | l um | nf | what it is |

@@ -45,7 +45,7 @@ S0..S3, X02 and X13 are labelled on metal3 with the schematic's names.
 LVS engine: on SKY130 the sign-off command's own match (Magic extraction and netgen) matched
 the cell; no KLayout LVS deck was needed.
 
-Size, from `signoff run signoff/ilfd4_sky130.toml` on a clean clone of this commit's parent
+Size, from `signoff run signoff/ilfd4_sky130.toml` on a clean clone of commit 4b93c83
 (`.ci/run`, 2026-12-22; report `build/signoff/ilfd4_sky130/report.json`): width 65.13 um,
 height 63.83 um (rows `width` and `height`: at most 100 um each, met), area 4157 um2, extracted
 wiring 536 fF in all. DRC (Magic full rules and the kit's KLayout deck), LVS, extraction and

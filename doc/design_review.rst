@@ -1,68 +1,188 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review of heamix
+=======================
 
-Cases found by reading the plan and the specification (project issue 4). Each entry says
-whether the case holds for the plan, what was run to show it, and where its rule now lives.
-A rule for a part that is not built yet is written here and named in the reason of the
-``unbuilt:heamix_bench`` or ``unbuilt:ringvco_sky130`` row of ``signoff/pending``, so that it
-goes into that part when it is built.
+The findings of the plan's design review ("Design review of the plan": the first round, DR1 to
+DR13, and the third review, DR14 to DR18) and the cases of its second review (SR1 to SR5),
+each with what the project holds for it today. A step named below is a step of the plan's order
+of work ("heamix — architecture", section 9); a row says what exists now and claims nothing for a
+part that is not built.
 
-Case 1: false locks near the free-running frequency
----------------------------------------------------
-Holds for the plan. The plan's false-lock drives sit at the band's edges and quarter points
-only, so a ratio-3 or ratio-5 lock confined to a few percent around f0 would never be driven
-and ``false_locks`` would read 0. Nothing was simulated: the lock bench is not built.
+Severity: **high**, a specification row or a planted fault would be judged wrongly (a false pass
+or a false fail); **medium**, a figure is biased, a fault run is voided or a budget is broken;
+**low**, the way of working.
 
-Rule for ``lock`` step 4: besides the edges and quarter points, drive IN4 at 3 and 5 times
-f0 x (1 - 0.02) and f0 x (1 + 0.02), keeping the test that the output moved off f0 toward
-fin/3 or fin/5. At a 2 % offset a free-running ring is still told apart from a pulled one.
+1. Findings
+-----------
 
-Case 2: the input DC level sets the MOS coupling capacitance
-------------------------------------------------------------
-Holds. A short AC run of the coupling device alone (an nfet w 4 l 2, gate on the pin,
-source and drain on the internal node held at 1.1 V, tt, 4 GHz; deck
-``tests/cases/coupling_cap_cv_sky130.sp``, ngspice-45) gave about 2 fF with
-the pin at 0 to 1.0 V, 7.8 fF at 1.5 V, 39.5 fF at 1.8 V and 55 fF at 2.0 V: the capacitor
-works only when the pin sits about 0.7 V above the bias node. The benches of this step drive
-IN4 and IN2 on a 1.8 V common mode, and the cell's stated input DC range is 1.7 V to VDD (from the earlier sizing pass; not re-measured on the present sizes).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 28
 
-Still open, and listed: the VCO's output level must fall in that range at every corner, and a
-bench in which the VCO drives the divider's IN4 joins the two. Both go into the ring VCO
-(reason of ``unbuilt:ringvco_sky130``). If the VCO cannot sit that high, the other orientation
-(gate on the internal node) works with the pin at 0 to 0.3 V, with CT1 and CT3 tied to VSS
-to keep the four stages alike; that was not run in the ring.
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it, or the step that brings it
+   * - DR1
+     - ``fourier`` reads one period of its fundamental, so at fo a beating output reads locked
+     - high
+     - detector 2 with fundamental fo/K' over K' output periods, ``nfreqs`` above 3K'
+     - step 2: the detectors against the locked, beating, slipping and dead fixtures
+   * - DR2
+     - a ring free-running at drive/3 counts as a false lock at the trim centre
+     - high
+     - false-lock drives away from the trim centre; a lock needs held phase and the output
+       moved off f0
+     - step 3: a free-running ring at exactly drive/3, not counted
+   * - DR3
+     - the ÷2 bench trims the ring to fin/2 (2 GHz on a 1 GHz ring): empty ÷2 band
+     - high
+     - one fo per cell; IN2 driven around 2 fo at the ÷4 trim
+     - now: the dict holds one ``fin`` and one trim per corner (``tests/dict.test``, dict-1.1);
+       the ÷2 bench on that trim in step 4
+   * - DR4
+     - edges bisected inside a model bracket, fin never run: ``inj4_min_width`` reads 17-20 %
+     - high
+     - fin first, then an outward grid, then bisection; the model sets only the step
+     - step 3: ``inj4_min_width`` in sign-off; the edge search against a uniform sweep
+   * - DR5
+     - a dead ring makes the bench exit non-zero (a crash, not a catch); an empty band prints
+       no false lock
+     - high
+     - no oscillation and no lock are figures; only an ngspice error or a missing file exits
+       non-zero
+     - step 2: a dead-ring netlist case
+   * - DR6
+     - IN2 and IN4 idle levels starve or unbalance stages (two owners of the tail bias)
+     - high
+     - one bias owner, the on-cell reference; both inputs AC-coupled by MOS capacitors
+     - now: ``tests/netlist.test`` (netlist-5.x, netlist-6.x); the first-look decks run IN2
+       idle at 0 V and 1.8 V (hand-sizing record, section 6); the bands at both levels in
+       step 4
+   * - DR7
+     - ``load_swap`` voids the run when ring nodes are not labelled in the top cell
+     - medium
+     - every ring node, S0..S3, X02 and X13 labelled on metal3 with the schematic's name
+     - now: ``tests/layout.test`` (layout-2.1, and layout-6.1 reading the GDS); ``load_swap``
+       in step 4
+   * - DR8
+     - a slip once per ~36 cycles passes a 20-cycle window; a 12 % band reads 15 %
+     - high
+     - window and settling sized by Adler; phase judged by its total unwrapped excursion
+     - step 2: the slipping fixture reads unlocked
+   * - DR9
+     - about 360 transients per kit against 2 core-hours of CI
+     - medium
+     - one ``lock4`` pass gives band, centre, false locks and current; stored trims
+     - steps 2-3: each bench prints ``transients``; the README's table per bench
+   * - DR10
+     - SG13G2's 1.2 V stack has no headroom at ff_cold
+     - high; medium since the plan's second feasibility sweep
+     - a stack-budget study at three corners before the SG13G2 layout
+     - step 8: the study's table
+   * - DR11
+     - the plan's steps were 2-4 times the three-hour size
+     - low
+     - steps re-cut to about three hours
+     - each landing's green CI
+   * - DR12
+     - the in-line stage order gives stage-to-stage wires of unequal length
+     - medium
+     - 2 x 2 floorplan
+     - now: the 2 x 2 rows of ``heamix/layout.tcl``; the extracted ring-node wiring still
+       differs between the halves of a stage, 21.3 to 26.3 fF (hand-sizing record, section 2):
+       open, redrawn in step 5; phase error after extraction in step 4
+   * - DR13
+     - a date in a generated view breaks the rebuilt-equals-committed check
+     - medium
+     - no dates or times in generated or committed views
+     - now: netlist-1.2 and layout-3.2; the sign-off command's ``[[rebuilt]]`` check on
+       every run
+   * - DR14
+     - 40 CPU-s per extracted transient: 2.0-2.7 h per configuration on 2 cores
+     - high
+     - stored trims and edges checked in two runs each, 90-cycle runs, short mismatch runs,
+       ``minutes`` per bench from its count
+     - steps 2-3: the 2-core CI time in the README with its commit
+   * - DR15
+     - five runs per edge reach 16 % from fin, so a 40 % ÷2 band reads at most 32 %
+     - high
+     - at least six grid steps per edge, or the stored-edge check
+     - step 3: the edge search on a stubbed point function with edges at ±30 %
+   * - DR16
+     - a ratio-3 or -5 lock narrower than ±2 % around f0 falls between the drives
+     - high
+     - drives at exactly 3 f0 and 5 f0, twice, the second kick a quarter period later
+     - step 3: fixtures locked at ratio 3 and free-running at drive/3
+   * - DR17
+     - bisection to 1 % reports the last locked point: a 15.9 % band reads 14.9 %
+     - medium
+     - resolution 0.25 % of fin
+     - step 3: the stubbed function with edges between grid points
+   * - DR18
+     - a ring of stage gain 1.44 needs ~55 cycles to grow from 1 mV; a short window calls it
+       dead
+     - medium
+     - g_m R at least 1.6 at ss_hot at the lowest trim; a stated start-up count
+     - step 4 (``freerun`` from balance); step 6 (the model's gain check)
 
-Case 3: a ring that cannot start by itself
-------------------------------------------
-The named failure did not show in the shortest run, but a related one did. The schematic
-ring at ss_hot, VTUNE 0.3 V, started from its DC operating point (balanced to 1e-13 V) with a
-0.1 uA, 0.3 ns current pulse into OUT0P, grew to full swing in under 1 ns
-(a working run of the first sizing pass, not kept). On the present sizes, every free-running
-point on the extracted cell at three corners started from the DC operating point with a
-1 mV kick (``docs/first-design.md``, "Start-up and the common-mode latch"). The first sizing pass found a common-mode latch: with
-four stages the common mode is inverted an even number of times, and the DC operating point
-and the transient can settle with stages 0 and 2 high and 1 and 3 low, tails off (ff_cold at
-VTUNE 0.45 V and above; tt with IBIAS 350 uA). A bench started from a set imbalance hides it.
+2. Cases of the second review
+-----------------------------
 
-Rule for ``freerun``: at each corner's trim, run once from the balanced DC operating point
+Each case says whether it holds for the plan, what was run, and where its rule lives. A rule
+for a part not built yet is named in the reason of the ``unbuilt:heamix_bench`` or
+``unbuilt:ringvco_sky130`` row of ``signoff/pending``, so that it goes into that part.
+
+SR1: false locks near the free-running frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Holds for the plan: drives only at the band's edges and quarter points never reach a ratio-3
+or ratio-5 lock confined to a few percent around f0, and ``false_locks`` would read 0. Nothing
+was simulated: the lock bench is not built.
+
+Rule for ``lock``: also drive IN4 at 3 and 5 times f0 x (1 - 0.02) and f0 x (1 + 0.02),
+keeping the test that the output moved off f0 toward fin/3 or fin/5.
+
+SR2: the input DC level sets the MOS coupling capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Holds. An AC run of the coupling device alone (nfet w 4 l 2, gate on the pin, source and drain
+on the internal node held at 1.1 V, tt, 4 GHz; deck ``tests/cases/coupling_cap_cv_sky130.sp``,
+ngspice-45) gave about 2 fF with the pin at 0 to 1.0 V, 7.8 fF at 1.5 V, 39.5 fF at 1.8 V and
+55 fF at 2.0 V: the capacitor works only with the pin about 0.7 V above the bias node. The
+first-look decks drive IN4 on a 1.8 V common mode. The stated input DC range, 1.7 V to VDD,
+comes from the first sizing pass and was not re-measured on the present sizes.
+
+Open, and listed under ``unbuilt:ringvco_sky130``: the VCO's output level must fall in that
+range at every corner, and a bench in which the VCO drives IN4 joins the two cells. The other
+orientation (gate on the internal node) works with the pin at 0 to 0.3 V, with CT1 and CT3
+tied to VSS to keep the stages alike; it was not run in the ring.
+
+SR3: a ring that cannot start by itself
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The named failure did not show, but a related one did. On the present sizes every
+free-running point on the extracted cell at three corners started from the DC operating point
+with a 1 mV kick (hand-sizing record, section 4; those runs were not kept). The first sizing
+pass found a common-mode latch: four stages invert the common mode an even number of times, so
+the DC point and the transient can settle with stages 0 and 2 high, 1 and 3 low and the tails
+off (ff_cold at VTUNE 0.45 V and above; tt with IBIAS 350 uA). A bench started from a set
+imbalance hides it.
+
+Rule for ``freerun``: at each corner's trim, start once from the balanced DC operating point
 with about 1 mV of imbalance, and report no oscillation (``f0_mhz = 0``,
-``phase_err_deg = 180``) when the ring does not grow to full swing; the latch margin in VTUNE
-is part of the sizing record (``docs/first-design.md``).
+``phase_err_deg = 180``) when the ring does not grow to full swing.
 
-Case 4: phase error measured at the typical VTUNE
--------------------------------------------------
-Holds for the plan: ``freerun`` keeps VTUNE at the tt trim at every corner, so at ss_hot
-and ff_cold it measures a ring that is not at the output frequency. Nothing was simulated:
-the free-running bench is not built.
+SR4: phase error measured at the typical VTUNE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Holds for the plan: ``freerun`` at the tt trim at every corner measures a ring that is not at
+the output frequency at ss_hot and ff_cold. Nothing was simulated: the bench is not built.
 
-Rule for ``freerun``: run at the stored trim of its own corner; keep that value fixed over
-the mismatch samples, so that the drift row still shows drift.
+Rule for ``freerun``: run at its own corner's stored trim, and keep that trim fixed over the
+mismatch samples, so that the drift row still shows drift.
 
-Case 5: a disagreement counted as no false lock
------------------------------------------------
-Holds for the plan: a point where the detectors disagree is taken as unlocked, which is the
-passing result for the false-lock row. Nothing was simulated: the detectors are not built.
+SR5: a disagreement counted as no false lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Holds for the plan: a point where the detectors disagree is taken as unlocked, which passes
+the false-lock row. Nothing was simulated: the detectors are not built.
 
-Rule for ``lock`` step 4: a point counts as a false lock when either detector reports lock
-and the output has moved off f0 toward fin/3 or fin/5; a disagreement there is re-run with a
-longer window (fixed count) and stays counted if it is still undecided.
+Rule for ``lock``: a point counts as a false lock when either detector reports lock and the
+output has moved off f0 toward fin/3 or fin/5; a disagreement there is rerun once with a longer
+window (a fixed count) and stays counted if it is still undecided.

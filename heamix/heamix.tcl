@@ -1,32 +1,82 @@
-# heamix: the design dict (read, check, write) and the one-line errors every command gives.
+# ==============================================================================
+# heamix.tcl  Design dict, numbers and one-line errors
+# ==============================================================================
+
 namespace eval heamix {
     variable version 0.1
     variable format 1
-    # Keys the first form of a design dict must hold (architecture, section 3.2).
     variable required {format name kit block ratio fin sizes bias}
     variable blocks {ilfd ringvco}
     variable ratios {2 4 8}
-    # Device roles of the divider cell: every one needs w, l, nf, m.
+    # device roles of the divider cell, each with w, l, nf, m
     variable roles {M L C T RT CT I4 R4 C4 TR I4R BF BS}
+    variable corners {tt ss_hot ff_cold}
+    # SPICE scale words, read without regard to case as SPICE reads them
+    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    variable units {Hz A V F s}
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# One-line error naming the word at fault; nothing is written before it is raised.
+# ------------------------------------------------------------------------------
+# Errors
+# ------------------------------------------------------------------------------
+
+# Raised before anything is written, so a bad input leaves no file behind.
 proc heamix::fail {msg} {
     return -code error -errorcode {HEAMIX} "heamix: $msg"
 }
 
-# A number with an optional SPICE suffix (3m, 4G, 4e9, 60u); the error names the word.
-proc heamix::value {word {what value}} {
-    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?[a-z]*$} $word -> num suf]} {
-        fail "$what '$word' is not a number"
+# ------------------------------------------------------------------------------
+# Numbers
+# ------------------------------------------------------------------------------
+
+# A number, an optional SPICE scale word and an optional unit: 4e9, 4G, 4GHz, 3mA, 10fF.
+# A lone 'M' is refused: SPICE reads it as milli, where 4MHz usually means mega.
+proc heamix::value {word {what value} {unit ""}} {
+    variable scales
+    variable units
+    if {$unit ne "" && $unit ni $units} {
+        fail "$what: unit '$unit' is not one of [join $units {, }]"
     }
-    if {$suf eq ""} { return [expr {double($num)}] }
-    return [expr {$num * [dict get $scale [string tolower $suf]]}]
+    set form "a number with an optional scale word[expr {$unit eq "" ? "" : " and unit $unit"}]"
+    if {![regexp {^([-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([A-Za-z]*)$} \
+            $word -> num tail]} {
+        fail "$what '$word' is not $form"
+    }
+    regexp -nocase {^(meg|[tgkmunpf])?(.*)$} $tail -> scale rest
+    if {$scale eq "M"} {
+        fail "$what '$word': 'M' is milli in SPICE; write m for milli or meg for mega"
+    }
+    if {$rest ne "" && $rest ne $unit} {
+        fail "$what '$word' is not $form"
+    }
+    set x [scan $num %g]
+    if {$scale ne ""} { set x [expr {$x * [dict get $scales [string tolower $scale]]}] }
+    if {$x != $x || abs($x) > 1e300} { fail "$what '$word' is out of range" }
+    return $x
 }
 
-# The kits this machine has; anything else is an error naming the kit.
+proc heamix::positive {word {what value} {unit ""}} {
+    set x [value $word $what $unit]
+    if {$x <= 0} { fail "$what '$word' must be positive" }
+    return $x
+}
+
+# Device sizes are plain numbers in um: a scale word would be read a million times too small.
+proc heamix::microns {word {what size}} {
+    if {![regexp {^[+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $word]} {
+        if {[regexp {^-} $word]} { fail "$what '$word' is out of range" }
+        fail "$what '$word' is not a plain number of um"
+    }
+    set x [scan $word %g]
+    if {$x <= 0 || $x > 1e6} { fail "$what '$word' is out of range" }
+    return $x
+}
+
+# ------------------------------------------------------------------------------
+# Kits
+# ------------------------------------------------------------------------------
+
 proc heamix::kit {name} {
     set ns ::heamix::kit::$name
     if {![regexp {^[a-z0-9]+$} $name] || ![namespace exists $ns]} {
@@ -39,13 +89,15 @@ proc heamix::kits {} {
     lmap ns [namespace children ::heamix::kit] { namespace tail $ns }
 }
 
-# Check a design dict: format version, every required key, and the values that later steps read.
+# ------------------------------------------------------------------------------
+# Design dict
+# ------------------------------------------------------------------------------
+
 proc heamix::check {d {where design}} {
     variable format
     variable required
     variable blocks
     variable ratios
-    variable roles
     if {[catch {dict size $d}]} { fail "$where: not a Tcl dict" }
     foreach key $required {
         if {![dict exists $d $key]} { fail "$where: missing key '$key'" }
@@ -53,12 +105,17 @@ proc heamix::check {d {where design}} {
     if {[dict get $d format] ne $format} {
         fail "$where: format '[dict get $d format]' is not $format"
     }
-    kit [dict get $d kit]
+    set facts [kit [dict get $d kit]]
     if {[dict get $d block] ni $blocks} { fail "$where: unknown block '[dict get $d block]'" }
     if {[dict get $d ratio] ni $ratios} { fail "$where: unknown ratio '[dict get $d ratio]'" }
-    set fin [value [dict get $d fin] fin]
-    if {$fin <= 0} { fail "$where: fin '[dict get $d fin]' is out of range" }
-    set sizes [dict get $d sizes]
+    positive [dict get $d fin] "$where: fin" Hz
+    check_sizes [dict get $d sizes] $where
+    check_bias [dict get $d bias] $where [dict get $facts vdd]
+    return $d
+}
+
+proc heamix::check_sizes {sizes where} {
+    variable roles
     if {[catch {dict size $sizes}]} { fail "$where: sizes is not a dict" }
     foreach role $roles {
         if {![dict exists $sizes $role]} { fail "$where: sizes has no device '$role'" }
@@ -66,36 +123,57 @@ proc heamix::check {d {where design}} {
         if {[catch {dict size $dev}]} { fail "$where: sizes of '$role' is not a dict" }
         foreach k {w l nf m} {
             if {![dict exists $dev $k]} { fail "$where: device '$role' has no '$k'" }
-            set v [value [dict get $dev $k] "$role $k"]
-            if {$v <= 0} { fail "$where: device '$role' $k '[dict get $dev $k]' is out of range" }
-            # fingers and copies are counts: whole numbers only
-            if {$k in {nf m} && ![string is integer -strict [dict get $dev $k]]} {
-                fail "$where: device '$role' $k '[dict get $dev $k]' is not a whole number"
+        }
+        foreach k {w l} { microns [dict get $dev $k] "$where: device '$role' $k" }
+        # fingers and copies are counts
+        foreach k {nf m} {
+            set n [dict get $dev $k]
+            if {![string is integer -strict $n]} {
+                fail "$where: device '$role' $k '$n' is not a whole number"
             }
+            if {$n < 1} { fail "$where: device '$role' $k '$n' is out of range" }
         }
     }
-    set bias [dict get $d bias]
+}
+
+proc heamix::check_bias {bias where vdd} {
+    variable corners
     if {[catch {dict size $bias}]} { fail "$where: bias is not a dict" }
     foreach key {ibias vtune trim} {
         if {![dict exists $bias $key]} { fail "$where: bias has no '$key'" }
     }
-    value [dict get $bias ibias] ibias
-    return $d
+    positive [dict get $bias ibias] "$where: ibias" A
+    set vt [dict get $bias vtune]
+    if {[catch {dict size $vt}] || ![dict exists $vt lo] || ![dict exists $vt hi]} {
+        fail "$where: bias vtune is not a dict of lo and hi"
+    }
+    set lo [value [dict get $vt lo] "$where: vtune lo" V]
+    set hi [value [dict get $vt hi] "$where: vtune hi" V]
+    if {$lo < 0 || $hi > $vdd || $lo >= $hi} {
+        fail "$where: vtune range '$lo $hi' is not inside 0 to $vdd V"
+    }
+    set trim [dict get $bias trim]
+    if {[catch {dict size $trim}]} { fail "$where: bias trim is not a dict" }
+    foreach corner [dict keys $trim] {
+        if {$corner ni $corners} { fail "$where: trim of unknown corner '$corner'" }
+        set v [value [dict get $trim $corner] "$where: trim $corner" V]
+        if {$v < $lo || $v > $hi} {
+            fail "$where: trim $corner '[dict get $trim $corner]' is outside vtune $lo to $hi V"
+        }
+    }
 }
 
-# Read designs/NAME.dict (or any path): a garbled or incomplete file is a one-line error.
 proc heamix::read {path} {
     if {![file readable $path]} { fail "no design file '$path'" }
     set f [open $path r]
     set text [::read $f]
     close $f
-    # Comment lines start with '#'; the rest is one Tcl dict.
     set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {[catch {dict size $body}]} { fail "$path: garbled, not a Tcl dict" }
     check $body $path
 }
 
-# Write a file atomically: a temporary file beside it, then a rename.
+# A temporary file beside the target, then a rename: a reader never sees half a file.
 proc heamix::write_file {path text} {
     file mkdir [file dirname $path]
     set tmp $path.tmp[pid]

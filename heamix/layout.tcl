@@ -1,20 +1,12 @@
-# Layout of the divider cell, written as Magic Tcl (architecture, section 6).
-#
-# Floorplan: five device rows, from the top: PMOS loads of stages 0 | 1, NMOS of stages 0 | 1,
-# the injection and bias row, NMOS of stages 3 | 2, PMOS loads of stages 3 | 2: the four stages
-# sit 2 x 2. Each row has a dummy device at both ends and a tap strip along it. Devices come from
-# the kit's Magic generator (gencell). Every row has a wiring channel above and below it:
-#   metal1  device stripes, gate straps, tap strips
-#   metal2  one vertical column per terminal: drains up to the channel above, sources and gates
-#           down to the channel below
-#   metal3  horizontal tracks, one net a track in a channel (tracks shared where nets do not overlap)
-#   metal4  vertical trunks joining a net's tracks in different channels
-# Every net with a track carries a label on metal3 with the schematic's name; ports are Magic ports.
+# ==============================================================================
+# layout.tcl  Magic Tcl layout of the divider cell
+# ==============================================================================
+
 namespace eval heamix::layout {
-    # Pitches and sizes in um, from the kit's Magic rules (sky130A.tech: via1 0.26, via2 0.28,
-    # via3 0.32, metal3/4 width and spacing 0.30). Tracks are as wide as a via2 or via3 with its
-    # metal3 overlap (no notches); trunks are at the least width, with a metal4 pad at each via3,
-    # to keep the ring nodes' wiring capacitance down.
+    # Sizes in um from sky130A.tech: via1 0.26, via2 0.28, via3 0.32, metal3/4 width and
+    # spacing 0.30. Tracks take a via2 or via3 with its metal3 overlap, so no notches;
+    # trunks are at minimum width, with a metal4 pad at each via3, to keep ring-node
+    # capacitance down.
     variable col_w 0.26
     variable via1 0.26
     variable via2 0.28
@@ -29,8 +21,12 @@ namespace eval heamix::layout {
     variable half_gap 1.20
 }
 
-# Where the kit's generator puts stripes and gate pads of a device centred on (0, 0).
-# Read off cells that sky130A's mos_draw generated (test tests/layout.test checks a few).
+# ------------------------------------------------------------------------------
+# Device geometry
+# ------------------------------------------------------------------------------
+
+# Stripes and gate pads of a device centred on (0, 0), as the kit's generator draws them.
+# Values read off cells made by sky130A's mos_draw generator; tests/layout.test checks a few.
 proc heamix::layout::geom {type w l nf} {
     set intc [expr {$nf > 1 && $l < 0.26}]
     set dx [expr {$intc ? $l + 0.33 : $l + 0.29}]
@@ -45,8 +41,12 @@ proc heamix::layout::geom {type w l nf} {
         diffx [expr {$nf * $dx / 2.0 + 0.145}] w $w l $l nf $nf type $type
 }
 
-# Rows from the bottom: {name type tap-side left-devices right-devices}. The right half is the left
-# half's order mirrored, so that the halves match about the cell's centre line.
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+# Rows from the bottom: {name type tap-side left right}. The right half mirrors the left's
+# order so the halves match about the cell's centre line.
 proc heamix::layout::rows {} {
     set nstage {CT_@ RT_@ BSP_@ BFP_@ M1_@ T_@ M2_@ BFN_@ BSN_@}
     set pstage {L1_@ C1_@ C2_@ L2_@}
@@ -61,7 +61,7 @@ proc heamix::layout::rows {} {
 
 proc heamix::layout::snap {v} { expr {round($v * 200.0) / 200.0} }
 
-# Every device with its terminals and size; dummies added at each row end, all pins on the rail.
+# Every device with its terminals and size.
 proc heamix::layout::device_table {d} {
     set table {}
     foreach dev [heamix::netlist::devices $d] {
@@ -73,13 +73,14 @@ proc heamix::layout::device_table {d} {
     return $table
 }
 
-# Place devices: x from the row order, y from the row stack. Returns the whole plan as a dict.
+# Device x positions from the row order, each half against the centre gap.
 proc heamix::layout::plan {d} {
     variable dev_gap
     variable half_gap
     set table [device_table $d]
     set rowlist [rows]
-    # Dummies: one at each row end, the size of its neighbour at the kit's shortest length.
+    # Dummies at each row end: the neighbour's width, the kit's shortest length, all pins
+    # on the rail.
     set placed {}
     foreach row $rowlist {
         lassign $row rname type tapside left right
@@ -133,7 +134,11 @@ proc heamix::layout::plan {d} {
     dict create table $table rows $placed devx $devx width [snap $width] xc [snap $xc]
 }
 
-# Terminals of a placed device relative to its row centre: {net x y dir} with dir up or down.
+# ------------------------------------------------------------------------------
+# Wiring: metal2 columns, metal3 tracks in channels, metal4 trunks between them
+# ------------------------------------------------------------------------------
+
+# Terminals of a placed device about its row centre: {net x y dir kind}, dir up or down.
 proc heamix::layout::terminals {dv cx} {
     set g [geom [dict get $dv type] [dict get $dv w] [dict get $dv l] [dict get $dv nf]]
     set out {}
@@ -165,8 +170,8 @@ proc heamix::layout::left_edge {intervals} {
     list $assign [llength $ends]
 }
 
-# Trunk x for each net found in more than one channel: the free slot nearest the net's median
-# column, at least a trunk pitch from every other trunk and clear of the net's own columns.
+# Trunk x for each net in more than one channel: the free slot nearest its median column,
+# clear of the net's own columns.
 proc heamix::layout::trunks {chans width} {
     variable trunk_pitch
     set cols {}
@@ -326,13 +331,12 @@ proc heamix::layout::build {d} {
             set yhi [expr {max($yr + $h + 0.3, $yt + 0.5)}]
             lappend shapes [list nwell 1.1 $ylo [expr {$width - 1.1}] $yhi]
         }
-        # NMOS rows' substrate taps run into the guard ring; PMOS rows' well taps stop inside
-        # their well.
+        # NMOS substrate taps run into the guard ring; PMOS well taps stop inside the nwell.
         set x0 [expr {$type eq "n" ? 0.3 : 1.3}]
         set x1 [expr {$width - $x0}]
         lappend shapes [list $dif $x0 [expr {$yt - 0.25}] $x1 [expr {$yt + 0.25}]]
         lappend shapes [list locali $x0 [expr {$yt - 0.17}] $x1 [expr {$yt + 0.17}]]
-        # contacts stop 0.2 um inside the guard ring, clear of the ring's own contacts
+        # Contacts stop 0.2 um inside the guard ring, clear of the ring's own contacts.
         set c0 [expr {$type eq "n" ? 0.8 : $x0 + 0.15}]
         set c1 [expr {$width - $c0}]
         lappend shapes [list $con $c0 [expr {$yt - 0.085}] $c1 [expr {$yt + 0.085}]]
@@ -347,7 +351,7 @@ proc heamix::layout::build {d} {
             set y0 [expr {min($ys, $ytr) - 0.19}]
             set y1 [expr {max($ys, $ytr) + 0.19}]
             lappend shapes [list metal2 [expr {$x - $col_w / 2}] $y0 [expr {$x + $col_w / 2}] $y1]
-            # metal1 and metal2 pads give each via the overlap its rule asks for in one direction
+            # metal1 and metal2 pads give each via its rule's overlap in one direction.
             if {$kind eq "gate"} {
                 lappend shapes [list metal1 [expr {$x - 0.16}] [expr {$ys - 0.13}] [expr {$x + 0.16}] [expr {$ys + 0.13}]]
             } else {
@@ -387,14 +391,14 @@ proc heamix::layout::build {d} {
     dict create width $width height $height shapes $shapes insts $insts labels $labels
 }
 
-# A substrate guard ring along the cell's edge (0.6 um of p+ tap), tied to VSS through the NMOS
-# rows' tap strips: it keeps the ring's substrate noise in and the neighbours' out.
+# Substrate guard ring, 0.6 um of p+ tap along the edge, tied to VSS through the NMOS taps:
+# it keeps the ring's substrate noise in and the neighbours' out.
 proc heamix::layout::guard_ring {width height} {
     set out {}
     foreach {x0 y0 x1 y1} [list 0 0 $width 0.6  0 [expr {$height - 0.6}] $width $height \
                                0 0 0.6 $height  [expr {$width - 0.6}] 0 $width $height] {
         lappend out [list psd $x0 $y0 $x1 $y1]
-        # contact, local interconnect and metal1 strips down the middle of each side
+        # Contact, local interconnect and metal1 strips down the middle of each side.
         set ix [expr {$x1 - $x0 > 1 ? 0.3 : 0.215}]
         set iy [expr {$y1 - $y0 > 1 ? 0.3 : 0.215}]
         lassign [list [expr {$x0 + $ix}] [expr {$y0 + $iy}] [expr {$x1 - $ix}] [expr {$y1 - $iy}]] cx0 cy0 cx1 cy1
@@ -405,6 +409,10 @@ proc heamix::layout::guard_ring {width height} {
     }
     return $out
 }
+
+# ------------------------------------------------------------------------------
+# Magic script
+# ------------------------------------------------------------------------------
 
 # Magic cell name of a generated device: type, width, length and fingers.
 proc heamix::layout::cellname {type w l nf} {
@@ -417,7 +425,7 @@ proc heamix::layout::boxcmd {x0 y0 x1 y1} {
     format "box values %d %d %d %d" [iu $x0] [iu $y0] [iu $x1] [iu $y1]
 }
 
-# The Magic Tcl that draws the cell; run as: magic -dnull -noconsole -rcfile <kit magicrc> FILE.
+# The Magic Tcl that draws the cell; run with magic -dnull -noconsole -rcfile <kit magicrc>.
 proc heamix::layout::magic_script {d {top heamix_ilfd4}} {
     set kit [heamix::kit [dict get $d kit]]
     set b [build $d]

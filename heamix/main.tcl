@@ -1,5 +1,7 @@
-# Command line for the Makefile: tclsh heamix/main.tcl netlist|layout DICT OUT
-# Writes OUT from the design dict; an error is one line and writes nothing.
+# ==============================================================================
+# main.tcl  Command line of the Makefile
+# ==============================================================================
+
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require heamix
 

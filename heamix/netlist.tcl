@@ -1,14 +1,17 @@
-# The divider cell as a device list, and its SPICE netlist (architecture, section 1.1 and 1.3).
+# ==============================================================================
+# netlist.tcl  Device list and SPICE netlist of the divider
+# ==============================================================================
+
 namespace eval heamix::netlist {
     variable ports {IN4P IN4N IN2P IN2N VTUNE IBIAS OUTP OUTN OUTQP OUTQN VDD VSS}
 }
 
-# Every device of heamix_ilfd4: {name role type d g s b}. The layout generator reads the same list.
+# Every device of heamix_ilfd4: {name role type d g s b}; the layout reads the same list.
 proc heamix::netlist::devices {d} {
     set out {}
-    # Buffered outputs of stages 0 and 2; stages 1 and 3 drive dummy buffers of the same size.
+    # Stages 1 and 3 drive dummy buffers, so that every stage sees the same load.
     set bufout {0 {OUTP OUTN} 1 {D1P D1N} 2 {OUTQP OUTQN} 3 {D3P D3N}}
-    # Coupling source of each tail gate: the ÷2 input on T0 and T2, AC ground (VDD) on T1 and T3.
+    # T1 and T3 get the same coupling device as T0 and T2, to AC ground (VDD).
     set tcouple {0 IN2P 1 VDD 2 IN2N 3 VDD}
     for {set i 0} {$i < 4} {incr i} {
         set x [expr {$i % 2 == 0 ? "X02" : "X13"}]
@@ -46,7 +49,7 @@ proc heamix::netlist::devices {d} {
     return $out
 }
 
-# SPICE text of the cell: first line says it is generated and by what; no dates.
+# No dates: the rebuilt view must equal the committed one.
 proc heamix::netlist::spice {d} {
     variable ports
     set kit [heamix::kit [dict get $d kit]]

@@ -1,4 +1,7 @@
-# Tcl package index of heamix: loads the package's files in order.
+# ==============================================================================
+# pkgIndex.tcl  Package index of heamix
+# ==============================================================================
+
 package ifneeded heamix 0.1 [list apply {{dir} {
     foreach f {heamix.tcl kits/sky130.tcl netlist.tcl layout.tcl} {
         uplevel #0 [list source [file join $dir $f]]

@@ -1,5 +1,7 @@
-# Runs every tests/*.test in this one interpreter; the last line is "N passed, N failed, N skipped".
-# Run from the project root: tclsh tests/all.tcl. Exits 1 if any test failed.
+# ==============================================================================
+# all.tcl  Runs every test file in one interpreter
+# ==============================================================================
+
 package require tcltest 2
 namespace import ::tcltest::*
 

@@ -1,5 +1,8 @@
-# The design dict reader (heamix::read, heamix::check) and SPICE numbers (heamix::value).
-# Bad dicts are files in tests/cases/dict_*.dict; each one's first line says what is wrong.
+# ==============================================================================
+# dict.test  Tests of the design dict reader and numbers
+# ==============================================================================
+
+# Each bad dict in tests/cases/dict_*.dict says in its first line what is wrong.
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -15,15 +18,15 @@ proc read_error {path} {
     return $msg
 }
 
-# An error in heamix's form: starts 'heamix:', one line, and names every word in $words.
-# A scratch folder outside the repo, removed by the test's cleanup.
+# A scratch folder under build/, removed by the test's cleanup.
 proc scratch {tag} {
-    set dir /tmp/heamix-tests-[pid]-$tag
+    set dir [file join $::root build tests $tag-[pid]]
     file delete -force $dir
     file mkdir $dir
     return $dir
 }
 
+# An error in heamix's form: starts 'heamix:', one line, and names every word in $words.
 proc error_names {msg words} {
     if {![string match "heamix:*" $msg]} { return "not heamix form: $msg" }
     if {[string first \n $msg] >= 0} { return "more than one line: $msg" }
@@ -143,18 +146,141 @@ test dict-6.1 {reading bad files writes nothing beside them} -setup {
     file delete -force $dir
 } -result {1 1}
 
-# SPICE numbers: compared to 1e-12 relative, since 60*1e-6 is not 60e-6 in binary.
+# ------------------------------------------------------------------------------
+# Numbers
+# ------------------------------------------------------------------------------
+
+# compared to 1e-12 relative, since 60*1e-6 is not 60e-6 in binary
 proc near {a b} { expr {abs($a - $b) <= 1e-12 * max(abs($a), abs($b))} }
 
-foreach {word want} {3m 0.003 4G 4e9 4e9 4e9 60u 60e-6 1meg 1e6} {
-    test dict-7.$word "heamix::value $word is $want" -body {
-        near [heamix::value $word] $want
+# accepted forms: {word unit want}
+foreach {word unit want} {
+    4       {}  4
+    4.5     {}  4.5
+    4.      {}  4
+    .5      {}  0.5
+    +4      {}  4
+    -4      {}  -4
+    4e9     {}  4e9
+    4E9     {}  4e9
+    4e-3    {}  4e-3
+    2t      {}  2e12
+    4G      {}  4e9
+    4g      {}  4e9
+    1meg    {}  1e6
+    1MEG    {}  1e6
+    1Meg    {}  1e6
+    2k      {}  2e3
+    2K      {}  2e3
+    3m      {}  3e-3
+    60u     {}  60e-6
+    60U     {}  60e-6
+    5n      {}  5e-9
+    5p      {}  5e-12
+    10f     {}  1e-14
+    10F     {}  1e-14
+    4GHz    Hz  4e9
+    4e9Hz   Hz  4e9
+    4Hz     Hz  4
+    4megHz  Hz  4e6
+    4G      Hz  4e9
+    3mA     A   3e-3
+    250uA   A   250e-6
+    1A      A   1
+    1.2V    V   1.2
+    360mV   V   0.36
+    10fF    F   1e-14
+    1pF     F   1e-12
+    100ps   s   1e-10
+    2s      s   2
+} {
+    test dict-7.ok.$word.$unit "heamix::value $word (unit '$unit') is $want" -body {
+        near [heamix::value $word v $unit] $want
     } -result 1
 }
 
-test dict-7.x4 {heamix::value x4 fails naming it} -body {
-    catch {heamix::value x4} msg
-    error_names $msg {'x4'}
+# refused forms: {tag word unit words-the-error-names}
+foreach {tag word unit names} {
+    abc      4abc     {}  {'4abc'}
+    e9x      4e9x     {}  {'4e9x'}
+    dots     1.2.3    {}  {'1.2.3'}
+    empty    {}       {}  {''}
+    x4       x4       {}  {'x4'}
+    space    {4 G}    {}  {'4 G'}
+    unitnone 4GHz     {}  {'4GHz'}
+    wrongu   4GV      Hz  {'4GV' Hz}
+    hzcase   4Ghz     Hz  {'4Ghz'}
+    MHz      4MHz     Hz  {'4MHz' milli}
+    M        3M       {}  {'3M' milli}
+    twoscale 4GG      Hz  {'4GG'}
+    over     1e400    {}  {'1e400' range}
+    overscl  1e300G   {}  {'1e300G' range}
+    atto     1a       {}  {'1a'}
+    badunit  4        W   {'W'}
+} {
+    test dict-7.bad.$tag "heamix::value '$word' (unit '$unit') is a one-line error" -body {
+        if {![catch {heamix::value $word v $unit} msg]} { set msg "no error: $msg" }
+        error_names $msg $names
+    } -result ok
+}
+
+test dict-7.pos.neg {-4e9 where the value must be positive fails naming it} -body {
+    catch {heamix::positive -4e9 fin Hz} msg
+    error_names $msg {fin '-4e9' positive}
 } -result ok
+
+test dict-7.pos.zero {0 where the value must be positive fails} -body {
+    catch {heamix::positive 0 fin Hz} msg
+    error_names $msg {fin '0' positive}
+} -result ok
+
+test dict-7.pos.least {1f passes where the value must be positive} -body {
+    near [heamix::positive 1f fin Hz] 1e-15
+} -result 1
+
+test dict-7.pos.garbled {4abc where the value must be positive fails as not a number} -body {
+    catch {heamix::positive 4abc fin Hz} msg
+    error_names $msg {fin '4abc' number}
+} -result ok
+
+foreach {tag word ok} {plain 2 1 dot .42 1 scale 2u 0 unit 2um 0 neg -2 0 zero 0 0 abc abc 0} {
+    test dict-7.um.$tag "heamix::microns '$word' [expr {$ok ? "reads" : "fails"}]" -body {
+        if {[catch {heamix::microns $word w} msg]} {
+            error_names $msg [list '$word']
+        } else {
+            near $msg $word
+        }
+    } -result [expr {$ok ? 1 : "ok"}]
+}
+
+# ------------------------------------------------------------------------------
+# Values in a dict
+# ------------------------------------------------------------------------------
+
+foreach {case names} {
+    dict_fin_negative.dict    {fin '-4e9' positive}
+    dict_fin_4abc.dict        {fin '4abc'}
+    dict_I4_w_scale.dict      {'I4' '2u'}
+    dict_trim_past_hi.dict    {ss_hot '1.81'}
+    dict_vtune_past_vdd.dict  {vtune 1.81}
+    dict_ibias_volts.dict     {ibias '250uV' A}
+} {
+    test dict-8.$case "$case fails naming [join $names {, }]" -body {
+        case_error $case $names
+    } -result ok
+}
+
+test dict-8.trim_at_hi {a trim exactly at the top of the VTUNE range reads} -setup {
+    set dir [scratch trim-at-hi]
+    set path [file join $dir trim.dict]
+    set f [open $path w]
+    puts $f [dict replace [heamix::read $design] bias \
+        [dict replace [dict get [heamix::read $design] bias] trim {tt 1.8 ss_hot 0 ff_cold 0.36}]]
+    close $f
+} -body {
+    dict get [heamix::read $path] bias trim tt
+} -cleanup {
+    file delete -force $dir
+} -result 1.8
 
 cleanupTests

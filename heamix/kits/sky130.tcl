@@ -1,5 +1,7 @@
-# SKY130 facts the generators read: devices, model sections per corner, supply, minimum sizes,
-# Magic set-up and the layout rules the layout generator keeps (from the kit's Magic rule deck).
+# ==============================================================================
+# sky130.tcl  SKY130 devices, corners and layout rules
+# ==============================================================================
+
 namespace eval heamix::kit::sky130 {
     variable facts {
         name sky130

@@ -1,6 +1,13 @@
-* Coupling capacitor of heamix_ilfd4 against the input DC level: an nfet w 4 l 2, internal node held at 1.1 V, tt, AC at 4 GHz; run: ngspice -b tests/cases/coupling_cap_cv_sky130.sp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-* A: gate on pin, d=s on internal node (the starting point)
+* heamix_ilfd4 coupling capacitor against the input DC level, SKY130 tt
+* ==============================================================================
+* coupling_cap_cv_sky130.sp  MOS coupling capacitance against pin DC level
+* ==============================================================================
+* Run from the project root: ngspice -b tests/cases/coupling_cap_cv_sky130.sp
+* nfet w 4 l 2 (the divider's C4 finger), internal node held at 1.1 V, AC at 4 GHz.
+* ngspice expands $PDK_ROOT in the .lib path; it stops with an error when the variable is unset.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* A: gate on pin, d=s on internal node (the divider's orientation)
 VPA PA 0 dc 0 ac 1
 VNA NA 0 dc 1.1
 XA NA PA NA 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 m=1
@@ -27,7 +34,7 @@ while vp le 2.01
   alter vpc dc = $&vp
   alter vpd dc = $&vp
   ac lin 1 4e9 4e9
-  * coupling: current into the held internal-node source from the pin's AC
+  * coupling C from the current into the held internal node
   let ca = abs(imag(i(vna)))/(2*pi*4e9)*1e15
   let cb = abs(imag(i(vnb)))/(2*pi*4e9)*1e15
   let cc = abs(imag(i(vnc)))/(2*pi*4e9)*1e15

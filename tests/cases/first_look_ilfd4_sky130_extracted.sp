@@ -1,49 +1,80 @@
-* first look, extracted: heamix_ilfd4 divide-by-4 lock at 4 GHz on SKY130 tt, IN2 idle at 0 V then at 1.8 V
-* Run from the project root: ngspice -b tests/cases/first_look_ilfd4_sky130_extracted.sp
-* tt, 27 C, VDD 1.8 V; ideal IBIAS 250 uA into the cell; VTUNE at the tt trim 0.36 V (trimmed on the
-* extracted netlist, docs/first-design.md).
-* IN4: 300 mV peak differential (150 mV each side) at 4 GHz around 1.8 V, the common mode
-* at which the gate-on-pin MOS coupling capacitor is inverted (its channel sits at VB, about 1 V).
-* 10 fF on each output port; no ideal wiring stand-ins: the netlist is the Magic extraction
-* (make all; signoff extract signoff/ilfd4_sky130.toml), wiring capacitance included.
-* The ring starts from a stated imbalance (.ic on OUT0P/OUT0N),
-* since a balanced ring with a symmetric drive need not leave balance in a simulator.
-* Output frequency from rising crossings of OUTP through its own mean, over 60 output
-* cycles ending near the end of the run; locked at divide-by-4 it reads 1.0000 GHz.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* heamix_ilfd4 first look, extracted cell, SKY130 tt
+* ==============================================================================
+* first_look_ilfd4_sky130_extracted.sp  Divide-by-4 lock on the extracted cell
+* ==============================================================================
+* Run from the project root after 'make all' and
+* 'signoff extract signoff/ilfd4_sky130.toml heamix_ilfd4':
+*   ngspice -b tests/cases/first_look_ilfd4_sky130_extracted.sp
+* ngspice expands $PDK_ROOT in the .lib path; it stops with an error when the variable is unset.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/extracted/heamix_ilfd4.spice
 .temp 27
-VDD VDD 0 1.8
-IBIAS VDD IBIAS 250u
-VTUNE VTUNE 0 0.36
-* divide-by-4 input, differential sine at fin = 4 GHz
-V4P IN4P 0 sin(1.8 0.15 4e9 0 0 0)
-V4N IN4N 0 sin(1.8 0.15 4e9 0 0 180)
-* divide-by-2 input idle (no signal); first run at 0 V, second at 1.8 V
-V2P IN2P 0 dc 0
-V2N IN2N 0 dc 0
+.param fin=4e9
+
+* supplies and bias; VTUNE at the tt trim of the design dict
+VDD    VDD    0      1.8
+IBIAS  VDD    IBIAS  250u
+VTUNE  VTUNE  0      0.36
+
+* divide-by-4 drive, 300 mV peak differential; the 1.8 V common mode keeps the
+* gate-on-pin coupling capacitor inverted
+V4P    IN4P   0      sin(1.8 0.15 {fin} 0 0 0)
+V4N    IN4N   0      sin(1.8 0.15 {fin} 0 0 180)
+
+* divide-by-2 input idle
+V2P    IN2P   0      dc 0
+V2N    IN2N   0      dc 0
+
 X1 IN4P IN4N IN2P IN2N VTUNE IBIAS OUTP OUTN OUTQP OUTQN VDD 0 heamix_ilfd4
-CLP OUTP 0 10f
-CLN OUTN 0 10f
-CLQP OUTQP 0 10f
-CLQN OUTQN 0 10f
+
+* output load
+CLP    OUTP   0      10f
+CLN    OUTN   0      10f
+CLQP   OUTQP  0      10f
+CLQN   OUTQN  0      10f
+
+* A balanced ring under a symmetric drive need not leave balance in a simulator.
 .ic v(x1.out0p)=1.3 v(x1.out0n)=0.9
-.tran 2p 104n 0 5p
+.tran 2p 200n 0 5p
+
+* Output over 60 rising crossings of OUTP through its mean, after 130 ns of settling.
+* slip_deg: output phase lost against fin/4 over those 60 cycles; near 0 when locked.
 .control
 set num_threads=1
-run
-meas tran vmid avg v(outp) from=40n to=100n
-meas tran ta when v(outp)=vmid rise=1 td=40n
-meas tran tb when v(outp)=vmid rise=61 td=40n
-let fout_ghz_in2_0v = 60/(tb-ta)/1e9
-print fout_ghz_in2_0v
-alter V2P dc=1.8
-alter V2N dc=1.8
-run
-meas tran vmid avg v(outp) from=40n to=100n
-meas tran ta when v(outp)=vmid rise=1 td=40n
-meas tran tb when v(outp)=vmid rise=61 td=40n
-let fout_ghz_in2_1v8 = 60/(tb-ta)/1e9
-print fout_ghz_in2_1v8
+* fin 4 GHz, IN2 idle at 0 V, then at 1.8 V
+foreach in2 0 1.8
+  alter V2P dc=$in2
+  alter V2N dc=$in2
+  run
+  meas tran vmid avg v(outp) from=130n to=190n
+  meas tran ta when v(outp)=vmid rise=1 td=130n
+  meas tran tm when v(outp)=vmid rise=31 td=130n
+  meas tran tb when v(outp)=vmid rise=61 td=130n
+  let fout_ghz = 60/(tb-ta)/1e9
+  let fout1_ghz = 30/(tm-ta)/1e9
+  let fout2_ghz = 30/(tb-tm)/1e9
+  let slip_deg = 360*((tb-ta)*4e9/4 - 60)
+  echo "fin_ghz = 4 in2_v = $in2 fout_ghz = $&fout_ghz halves $&fout1_ghz $&fout2_ghz slip_deg = $&slip_deg"
+  destroy all
+end
+* edge points of the hand-sizing record (3.68, 4.32) and of a 2 % grid (3.76, 4.24),
+* IN2 idle at 1.8 V
+foreach f 3.68e9 3.76e9 4.24e9 4.32e9
+  alterparam fin=$f
+  reset
+  alter V2P dc=1.8
+  alter V2N dc=1.8
+  run
+  meas tran vmid avg v(outp) from=130n to=190n
+  meas tran ta when v(outp)=vmid rise=1 td=130n
+  meas tran tm when v(outp)=vmid rise=31 td=130n
+  meas tran tb when v(outp)=vmid rise=61 td=130n
+  let fout_ghz = 60/(tb-ta)/1e9
+  let fout1_ghz = 30/(tm-ta)/1e9
+  let fout2_ghz = 30/(tb-tm)/1e9
+  let slip_deg = 360*((tb-ta)*$f/4 - 60)
+  echo "fin_ghz = $f in2_v = 1.8 fout_ghz = $&fout_ghz halves $&fout1_ghz $&fout2_ghz slip_deg = $&slip_deg"
+  destroy all
+end
 .endc
 .end

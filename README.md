@@ -31,16 +31,23 @@ SKY130 kit under `$PDK_ROOT` (`sky130A`), and **`signoff`**, the project's sign-
 and the planted faults; its last line is the verdict, and **only a last line `SIGNOFF PASS` is
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make test` and `signoff run` on every configuration,
-and prints the pending list.
+and prints the pending list. `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop
+without it.
+
+Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
+`4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since
+SPICE reads it as milli; write `m` or `meg`. Device sizes are plain numbers in um. Anything else,
+such as `4abc` or `1.2.3`, is a one-line error naming the word.
 
 ## Layout
 
 Five device rows (PMOS loads of stages 0 | 1, NMOS of stages 0 | 1, the divide-by-4 injection and
 bias row, NMOS of stages 3 | 2, PMOS loads of stages 3 | 2), so the four stages sit 2 x 2; a
 dummy device at each row end; a tap strip along every row and a substrate guard ring along the
-cell's edge. Wiring: metal2 columns from each terminal, metal3 tracks in a channel above and
-below each row, metal4 trunks between channels. Every port and the inner nets OUT0P..OUT3N,
-S0..S3, X02 and X13 are labelled on metal3 with the schematic's names.
+cell's edge. Wiring: metal1 for device stripes, gate straps and tap strips, metal2 columns from
+each terminal, metal3 tracks in a channel above and below each row, metal4 trunks between
+channels. Every port and the inner nets OUT0P..OUT3N, S0..S3, X02 and X13 are labelled on metal3
+with the schematic's names.
 
 LVS engine: on SKY130 the sign-off command's own match (Magic extraction and netgen) matched
 the cell; no KLayout LVS deck was needed.
@@ -55,19 +62,34 @@ are caught. The verdict is SIGNOFF OPEN: the specification rows that need benche
 ## First look at the circuit
 
 `tests/cases/first_look_ilfd4_sky130.sp` runs the schematic netlist at tt with 300 mV peak
-differential at 4 GHz on IN4 (common mode 1.8 V), VTUNE at the tt trim 0.36 V and a 24 fF
-stand-in on each ring node for wiring (the extracted average); `..._extracted.sp` runs the same
-on the Magic extraction with no stand-ins. Output frequency, run with ngspice-45 from the
-project root on 2026-12-22 (design review DR6: IN2 idle at 0 V, then at 1.8 V):
+differential on IN4 (common mode 1.8 V), VTUNE at the tt trim 0.36 V and a 24 fF stand-in on
+each ring node for wiring (the extracted mean); `..._extracted.sp` runs the same on the sign-off
+extraction with no stand-ins (`make all`, then `signoff extract signoff/ilfd4_sky130.toml
+heamix_ilfd4`). Run from the project root with `PDK_ROOT` set, e.g.
 
-| deck | IN2 at 0 V | IN2 at 1.8 V |
-|---|---|---|
-| first_look_ilfd4_sky130.sp (schematic) | 0.99999 GHz | 0.99997 GHz |
-| first_look_ilfd4_sky130_extracted.sp | 0.99989 GHz | 0.99989 GHz |
+    ngspice -b tests/cases/first_look_ilfd4_sky130.sp
 
-Both read fin/4 with IN2 idle at either level. It is a look, not a sign-off figure: lock is
-judged here by frequency alone. The hand-sizing record, with the tuning curves, currents, a
-first divide-by-4 band at tt and what was not run, is `docs/first-design.md`.
+Output frequency over 60 cycles after 130 ns of a 200 ns run, ngspice-45, 2026-12-22, on the
+cell of commit 3def025 (unchanged since); fin = 4 GHz with IN2 idle at 0 V and at 1.8 V (design
+review DR6), then the hand-sizing record's edge points with IN2 at 1.8 V. `slip` is the output
+phase lost against fin/4 over the 60 cycles:
+
+| fin | IN2 idle | extracted: fout, slip | schematic: fout, slip |
+|---|---|---|---|
+| 4.00 GHz | 0 V   | 1.00001 GHz, -0.1 deg  | 1.00005 GHz, -1.0 deg |
+| 4.00 GHz | 1.8 V | 0.999995 GHz, 0.1 deg  | 1.00003 GHz, -0.6 deg |
+| 3.68 GHz | 1.8 V | 0.94766 GHz, -630 deg  | 0.97004 GHz, -1114 deg |
+| 3.76 GHz | 1.8 V | 0.94003 GHz, -0.7 deg  | 0.94015 GHz, -3.4 deg |
+| 4.24 GHz | 1.8 V | 1.05995 GHz, 1.0 deg   | 1.06001 GHz, -0.2 deg |
+| 4.32 GHz | 1.8 V | 1.05333 GHz, 547 deg   | 1.08000 GHz, 0.1 deg |
+
+At 4 GHz both read fin/4 with IN2 idle at either level. The hand-sizing record's divide-by-4
+band at tt, 3.68 to 4.32 GHz (16 %), does not reproduce: the extracted cell locks at 3.76 and
+4.24 GHz but not at 3.68 or 4.32 GHz, so its band lies between 12 % and 16 %. That band is
+**unconfirmed** until the lock bench measures it. This is a look, not a sign-off figure: lock
+is judged by frequency and slip alone. The hand-sizing record, with the tuning curves,
+currents and what was not run, is `doc/first-design.md`; the coupling capacitor against the
+input DC level is `tests/cases/coupling_cap_cv_sky130.sp`.
 
 ## Not met yet
 
@@ -88,5 +110,5 @@ No release can be cut while the list holds a row.
                    them to the freshly built ones)
     signoff/       configurations, the locked limits and the pending list
     tests/         tcltest files; tests/cases (own inputs), tests/faults (planted-fault patches)
-    docs/, doc/    the review table (docs/review.md), the sizing record (docs/first-design.md),
-                   the second review's cases (doc/design_review.rst)
+    doc/           the design review table (design_review.rst), the hand-sizing record
+                   (first-design.md)

@@ -32,6 +32,7 @@ proc heamix::fail {msg} {
 
 # A number, an optional SPICE scale word and an optional unit: 4e9, 4G, 4GHz, 3mA, 10fF.
 # A lone 'M' is refused: SPICE reads it as milli, where 4MHz usually means mega.
+# As in SPICE, a scale word is read before a unit, so 10F is 10 fF.
 proc heamix::value {word {what value} {unit ""}} {
     variable scales
     variable units

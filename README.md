@@ -36,8 +36,9 @@ without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
 `4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since
-SPICE reads it as milli; write `m` or `meg`. Device sizes are plain numbers in um. Anything else,
-such as `4abc` or `1.2.3`, is a one-line error naming the word.
+SPICE reads it as milli; write `m` or `meg`. As in SPICE, a scale word is read before a unit, so
+`10F` is 10 fF. Device sizes are plain numbers in um. Anything else, such as `4abc` or `1.2.3`,
+is a one-line error naming the word.
 
 ## Layout
 

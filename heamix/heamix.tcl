@@ -14,6 +14,7 @@ namespace eval heamix {
     # SPICE scale words, read without regard to case as SPICE reads them
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     variable units {Hz A V F s}
+    variable number {[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -36,12 +37,12 @@ proc heamix::fail {msg} {
 proc heamix::value {word {what value} {unit ""}} {
     variable scales
     variable units
+    variable number
     if {$unit ne "" && $unit ni $units} {
         fail "$what: unit '$unit' is not one of [join $units {, }]"
     }
     set form "a number with an optional scale word[expr {$unit eq "" ? "" : " and unit $unit"}]"
-    if {![regexp {^([-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([A-Za-z]*)$} \
-            $word -> num tail]} {
+    if {![regexp "^($number)(\[A-Za-z\]*)\$" $word -> num tail]} {
         fail "$what '$word' is not $form"
     }
     regexp -nocase {^(meg|[tgkmunpf])?(.*)$} $tail -> scale rest
@@ -65,12 +66,10 @@ proc heamix::positive {word {what value} {unit ""}} {
 
 # Device sizes are plain numbers in um: a scale word would be read a million times too small.
 proc heamix::microns {word {what size}} {
-    if {![regexp {^[+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $word]} {
-        if {[regexp {^-} $word]} { fail "$what '$word' is out of range" }
-        fail "$what '$word' is not a plain number of um"
-    }
-    set x [scan $word %g]
-    if {$x <= 0 || $x > 1e6} { fail "$what '$word' is out of range" }
+    variable number
+    if {![regexp "^$number\$" $word]} { fail "$what '$word' is not a plain number of um" }
+    set x [value $word $what]
+    if {$x <= 0} { fail "$what '$word' is out of range" }
     return $x
 }
 
@@ -150,9 +149,10 @@ proc heamix::check_bias {bias where vdd} {
     }
     set lo [value [dict get $vt lo] "$where: vtune lo" V]
     set hi [value [dict get $vt hi] "$where: vtune hi" V]
-    if {$lo < 0 || $hi > $vdd || $lo >= $hi} {
+    if {$lo < 0 || $hi > $vdd} {
         fail "$where: vtune range '$lo $hi' is not inside 0 to $vdd V"
     }
+    if {$lo >= $hi} { fail "$where: vtune lo '$lo' is not below hi '$hi'" }
     set trim [dict get $bias trim]
     if {[catch {dict size $trim}]} { fail "$where: bias trim is not a dict" }
     foreach corner [dict keys $trim] {

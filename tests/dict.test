@@ -193,6 +193,7 @@ foreach {word unit want} {
     1pF     F   1e-12
     100ps   s   1e-10
     2s      s   2
+    1e300   {}  1e300
 } {
     test dict-7.ok.$word.$unit "heamix::value $word (unit '$unit') is $want" -body {
         near [heamix::value $word v $unit] $want
@@ -214,6 +215,7 @@ foreach {tag word unit names} {
     M        3M       {}  {'3M' milli}
     twoscale 4GG      Hz  {'4GG'}
     over     1e400    {}  {'1e400' range}
+    justover 2e300    {}  {'2e300' range}
     overscl  1e300G   {}  {'1e300G' range}
     atto     1a       {}  {'1a'}
     badunit  4        W   {'W'}
@@ -243,7 +245,7 @@ test dict-7.pos.garbled {4abc where the value must be positive fails as not a nu
     error_names $msg {fin '4abc' number}
 } -result ok
 
-foreach {tag word ok} {plain 2 1 dot .42 1 scale 2u 0 unit 2um 0 neg -2 0 zero 0 0 abc abc 0} {
+foreach {tag word ok} {plain 2 1 dot .42 1 scale 2u 0 unit 2um 0 neg -2 0 zero 0 0 abc abc 0 over 1e400 0} {
     test dict-7.um.$tag "heamix::microns '$word' [expr {$ok ? "reads" : "fails"}]" -body {
         if {[catch {heamix::microns $word w} msg]} {
             error_names $msg [list '$word']
@@ -270,17 +272,41 @@ foreach {case names} {
     } -result ok
 }
 
-test dict-8.trim_at_hi {a trim exactly at the top of the VTUNE range reads} -setup {
-    set dir [scratch trim-at-hi]
-    set path [file join $dir trim.dict]
+# The committed design with one key of its bias replaced, read back from a scratch file.
+proc read_with_bias {tag key value} {
+    set d [heamix::read $::design]
+    dict set d bias $key $value
+    set dir [scratch $tag]
+    set path [file join $dir design.dict]
     set f [open $path w]
-    puts $f [dict replace [heamix::read $design] bias \
-        [dict replace [dict get [heamix::read $design] bias] trim {tt 1.8 ss_hot 0 ff_cold 0.36}]]
+    puts $f $d
     close $f
-} -body {
-    dict get [heamix::read $path] bias trim tt
-} -cleanup {
-    file delete -force $dir
-} -result 1.8
+    try {
+        if {[catch {heamix::read $path} msg]} { return $msg }
+        return "read: [dict get $msg bias $key]"
+    } finally {
+        file delete -force $dir
+    }
+}
+
+# {tag key value words-the-error-names}; "read:" where the value must be accepted
+foreach {tag key value names} {
+    trim_at_ends    trim  {tt 1.8 ss_hot 0 ff_cold 0.36}   {read:}
+    trim_below_lo   trim  {tt 0.36 ss_hot -0.01 ff_cold 0.36} {ss_hot '-0.01' outside}
+    trim_corner     trim  {tt 0.36 ss 0.35}                {'ss'}
+    trim_garbled    trim  {tt}                             {trim {not a dict}}
+    trim_abc        trim  {tt 0.36abc}                     {tt '0.36abc'}
+    vtune_lo_neg    vtune {lo -0.01 hi 1.8}                {vtune -0.01}
+    vtune_equal     vtune {lo 0.5 hi 0.5}                  {vtune '0.5' below '0.5'}
+    vtune_reversed  vtune {lo 1.0 hi 0.5}                  {vtune '1.0' below '0.5'}
+    vtune_no_hi     vtune {lo 0}                           {vtune {lo and hi}}
+    ibias_zero      ibias 0                                {ibias '0' positive}
+    ibias_amps      ibias 250uA                            {read:}
+} {
+    test dict-8.bias.$tag "bias $key '$value': [expr {$names eq "read:" ? "reads" : "fails naming [join $names {, }]"}]" -body {
+        set msg [read_with_bias $tag $key $value]
+        if {$names eq "read:"} { string match "read:*" $msg } else { error_names $msg $names }
+    } -result [expr {$names eq "read:" ? 1 : "ok"}]
+}
 
 cleanupTests

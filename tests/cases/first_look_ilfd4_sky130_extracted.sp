@@ -38,7 +38,8 @@ CLQN   OUTQN  0      10f
 .tran 2p 200n 0 5p
 
 * Output over 60 rising crossings of OUTP through its mean, after 130 ns of settling.
-* slip_deg: output phase lost against fin/4 over those 60 cycles; near 0 when locked.
+* slip_deg: output phase lost against fin/4 over those 60 cycles; near 0 when locked,
+* negative when the output runs fast.
 .control
 set num_threads=1
 * fin 4 GHz, IN2 idle at 0 V, then at 1.8 V

@@ -70,10 +70,10 @@ heamix_ilfd4`). Run from the project root with `PDK_ROOT` set, e.g.
 
     ngspice -b tests/cases/first_look_ilfd4_sky130.sp
 
-Output frequency over 60 cycles after 130 ns of a 200 ns run, ngspice-45, 2026-12-22, on the
-cell of commit 3def025 (unchanged since); fin = 4 GHz with IN2 idle at 0 V and at 1.8 V (design
-review DR6), then the hand-sizing record's edge points with IN2 at 1.8 V. `slip` is the output
-phase lost against fin/4 over the 60 cycles:
+Output frequency over 60 cycles after 130 ns of a 200 ns run, ngspice-45, both decks run on a
+clean clone of commit 52f7adc on 2026-12-22; fin = 4 GHz with IN2 idle at 0 V and at 1.8 V
+(design review DR6), then the hand-sizing record's edge points with IN2 at 1.8 V. `slip` is the
+output phase lost against fin/4 over the 60 cycles, negative when the output runs fast:
 
 | fin | IN2 idle | extracted: fout, slip | schematic: fout, slip |
 |---|---|---|---|

@@ -78,9 +78,12 @@ then `signoff extract signoff/ilfd4_sky130.toml heamix_ilfd4`, with no stand-ins
 `tests/cases/first_look_ilfd4_sky130.sp` runs the schematic netlist `cells/heamix_ilfd4.spice`
 with 24 fF on each ring node for wiring (the mean of section 2). Both: tt, VTUNE 0.36 V, 200 ns
 from a stated imbalance (.ic on OUT0P and OUT0N), output over 60 rising crossings of OUTP after
-130 ns; `slip_deg` is the output phase lost against fin/4 over those 60 cycles. Run with
-ngspice-45 from the project root, 2026-12-22, on the cell of commit 3def025 (sizes unchanged
-since):
+130 ns; `slip_deg` is the output phase lost against fin/4 over those 60 cycles, negative when
+the output runs fast. Hand check at 3.68 GHz, extracted: 60 periods of 0.947661 GHz last
+63.313 ns, which is 58.248 periods of fin/4 = 0.92 GHz, so slip = (58.248 - 60) x 360 = -630.7
+degrees against -630.5 printed (fout is printed to six digits). Run with
+ngspice-45 from the project root of a clean clone of commit 52f7adc, 2026-12-22 (the cell is
+that of 3def025, unchanged; the extracted netlist was the same file):
 
 | fin GHz | IN2 idle | extracted: fout GHz | slip deg | schematic: fout GHz | slip deg |
 |---|---|---|---|---|---|

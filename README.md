@@ -31,8 +31,10 @@ SKY130 kit under `$PDK_ROOT` (`sky130A`), and **`signoff`**, the project's sign-
 and the planted faults; its last line is the verdict, and **only a last line `SIGNOFF PASS` is
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make test` and `signoff run` on every configuration,
-and prints the pending list. `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop
-without it.
+and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean clone of commit
+baf2a0f with an empty HOME took 15.7 s wall (146 tests passed, 0 failed; SIGNOFF OPEN), on
+2026-12-22; no bench runs in CI yet. `PDK_ROOT` must be set; the Makefile, `.ci/run` and the
+decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
 `4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since

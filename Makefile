@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SRC := $(wildcard heamix/*.tcl heamix/kits/*.tcl)
 CONFIGS := signoff/ilfd4_sky130.toml
 
-.PHONY: all netlists layout views test signoff clean
+.PHONY: all netlists layout views fixtures test signoff clean
 all: netlists layout
 
 # netlists
@@ -32,6 +32,10 @@ build/gds/heamix_ilfd4.gds: build/layout/heamix_ilfd4.tcl
 # committed views, refreshed from build/
 views: netlists
 	cp build/cells/heamix_ilfd4.spice cells/heamix_ilfd4.spice
+
+# the lock detectors' fixtures, written by ngspice from plain sources
+fixtures:
+	cd tests/cases && ngspice -b -o ../../build/fixtures.log lock_fixtures.sp > /dev/null
 
 test:
 	tclsh tests/all.tcl

@@ -27,7 +27,10 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - ``fourier`` reads one period of its fundamental, so at fo a beating output reads locked
      - high
      - detector 2 with fundamental fo/K' over K' output periods, ``nfreqs`` above 3K'
-     - step 2: the detectors against the locked, beating, slipping and dead fixtures
+     - now: ``tests/detect.test``: detect-1.x (the locked, beating, slipping and dead
+       fixtures read locked, unlocked, unlocked, unlocked by each detector), detect-6.nfreqs
+       (a table of 3K' harmonics is refused), detect-3.am_share (the share by hand); the
+       bench runs K' = 52 with ``nfreqs`` 157
    * - DR2
      - a ring free-running at drive/3 counts as a false lock at the trim centre
      - high
@@ -51,7 +54,9 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - high
      - no oscillation and no lock are figures; only an ngspice error or a missing file exits
        non-zero
-     - step 2: a dead-ring netlist case
+     - now: ``tests/bench.test``, bench-4.dead_ring (the cell with 1 nA of IBIAS reads
+       unlocked with fout 0 and no error) and bench-5.ngspice_error (an ngspice error exits
+       1); ``tests/detect.test``, detect-5.no_edges; the empty band's figures in step 3
    * - DR6
      - IN2 and IN4 idle levels starve or unbalance stages (two owners of the tail bias)
      - high
@@ -69,12 +74,15 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - a slip once per ~36 cycles passes a 20-cycle window; a 12 % band reads 15 %
      - high
      - window and settling sized by Adler; phase judged by its total unwrapped excursion
-     - step 2: the slipping fixture reads unlocked
+     - now: bench-2.adler (counts from r = 0.25 % and h = 7.5 %), detect-1.slip (one slip per
+       30 cycles reads unlocked by both), detect-5.excursion_* (30 degrees, either way),
+       detect-2.late (a slip early in the window fails detector 1)
    * - DR9
      - about 360 transients per kit against 2 core-hours of CI
      - medium
      - one ``lock4`` pass gives band, centre, false locks and current; stored trims
-     - steps 2-3: each bench prints ``transients``; the README's table per bench
+     - now: ``lock4`` prints ``transients`` (1 a corner: the point at fin) and the README
+       keeps its count; the band and false-lock runs in step 3
    * - DR10
      - SG13G2's 1.2 V stack has no headroom at ff_cold
      - high; medium since the plan's second feasibility sweep
@@ -103,7 +111,9 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - high
      - stored trims and edges checked in two runs each, 90-cycle runs, short mismatch runs,
        ``minutes`` per bench from its count
-     - steps 2-3: the 2-core CI time in the README with its commit
+     - now: the cost of a run against its decision (``studies/lock_cost.tcl``; the lock bench
+       record, section 4), the per-run CPU time and the 2-core CI time in the README with
+       their commits, ``minutes = 5`` for ``lock4``; the stored-edge checks in step 3
    * - DR15
      - five runs per edge reach 16 % from fin, so a 40 % ÷2 band reads at most 32 %
      - high
@@ -181,7 +191,13 @@ mismatch samples, so that the drift row still shows drift.
 SR5: a disagreement counted as no false lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Holds for the plan: a point where the detectors disagree is taken as unlocked, which passes
-the false-lock row. Nothing was simulated: the detectors are not built.
+the false-lock row. The detectors are built, and two fixtures make them disagree, one in each
+order: ``am`` (edges held, amplitude modulated: detector 1 locked, detector 2 unlocked) and
+``late`` (one slip early in the window: detector 1 unlocked, detector 2 locked).
+``tests/detect.test`` (detect-1.am, detect-1.late, detect-2.*) reads both, and
+``tests/bench.test`` (bench-5.am, bench-5.late) runs both through ``lock4`` in sign-off
+mode, where the point at fin is taken as unlocked and ``disagreements`` counts it. The
+false-lock drives, where the rule below bites, are not built yet.
 
 Rule for ``lock``: a point counts as a false lock when either detector reports lock and the
 output has moved off f0 toward fin/3 or fin/5; a disagreement there is rerun once with a longer

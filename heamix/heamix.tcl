@@ -74,6 +74,26 @@ proc heamix::microns {word {what size}} {
 }
 
 # ------------------------------------------------------------------------------
+# Options
+# ------------------------------------------------------------------------------
+
+# '-name value' pairs over the defaults given; an unknown name or a name with no
+# value is an error that names it.
+proc heamix::options {words defaults} {
+    set opt $defaults
+    foreach {name val} $words {
+        if {![dict exists $defaults $name]} {
+            fail "unknown option '$name' (options: [join [dict keys $defaults] {, }])"
+        }
+        if {[llength $words] % 2} {
+            fail "option '[lindex $words end]' has no value"
+        }
+        dict set opt $name $val
+    }
+    return $opt
+}
+
+# ------------------------------------------------------------------------------
 # Kits
 # ------------------------------------------------------------------------------
 
@@ -153,6 +173,19 @@ proc heamix::check_bias {bias where vdd} {
         fail "$where: vtune range '$lo $hi' is not inside 0 to $vdd V"
     }
     if {$lo >= $hi} { fail "$where: vtune lo '$lo' is not below hi '$hi'" }
+    # The inputs' DC level and the idle input's level, read by the benches.
+    if {[dict exists $bias input]} {
+        set in [dict get $bias input]
+        if {[catch {dict size $in}] || ![dict exists $in dc] || ![dict exists $in idle]} {
+            fail "$where: bias input is not a dict of dc and idle"
+        }
+        foreach k {dc idle} {
+            set v [value [dict get $in $k] "$where: input $k" V]
+            if {$v < 0 || $v > $vdd} {
+                fail "$where: input $k '[dict get $in $k]' is not inside 0 to $vdd V"
+            }
+        }
+    }
     set trim [dict get $bias trim]
     if {[catch {dict size $trim}]} { fail "$where: bias trim is not a dict" }
     foreach corner [dict keys $trim] {

@@ -302,6 +302,11 @@ foreach {tag key value names} {
     vtune_no_hi     vtune {lo 0}                           {vtune {lo and hi}}
     ibias_zero      ibias 0                                {ibias '0' positive}
     ibias_amps      ibias 250uA                            {read:}
+    input_at_ends   input {dc 1.8 idle 0}                  {read:}
+    input_dc_past   input {dc 1.81 idle 1.8}               {{input dc} '1.81' 1.8}
+    input_idle_neg  input {dc 1.8 idle -0.01}              {{input idle} '-0.01'}
+    input_no_idle   input {dc 1.8}                         {input {dc and idle}}
+    input_garbled   input {dc 1.8V0 idle 1.8}              {{input dc} '1.8V0'}
 } {
     test dict-8.bias.$tag "bias $key '$value': [expr {$names eq "read:" ? "reads" : "fails naming [join $names {, }]"}]" -body {
         set msg [read_with_bias $tag $key $value]

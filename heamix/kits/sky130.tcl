@@ -2,6 +2,8 @@
 # sky130.tcl  SKY130 devices, corners and layout rules
 # ==============================================================================
 
+# corners: as the specification names them. A MOS-only cell reads the process
+# section alone; the res and cap corners act on its extraction.
 namespace eval heamix::kit::sky130 {
     variable facts {
         name sky130
@@ -9,8 +11,12 @@ namespace eval heamix::kit::sky130 {
         vdd 1.8
         nfet sky130_fd_pr__nfet_01v8
         pfet sky130_fd_pr__pfet_01v8
-        models {file sky130A/libs.tech/combined/sky130.lib.spice
-                tt tt ss_hot ss ff_cold ff}
+        models sky130A/libs.tech/combined/sky130.lib.spice
+        corners {
+            tt      {process tt temp 27}
+            ss_hot  {process ss temp 125}
+            ff_cold {process ff temp -40}
+        }
         min {w 0.42 l 0.15}
         magicrc sky130A/libs.tech/magic/sky130A.magicrc
         magic_prefix sky130::

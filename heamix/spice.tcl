@@ -1,0 +1,118 @@
+# ==============================================================================
+# spice.tcl  ngspice runs: headers, run folders and the job pool
+# ==============================================================================
+
+namespace eval heamix::spice {
+    # Lines of ngspice's log that void a run. 'Error' covers bad netlists, unknown
+    # models, failed vectors and the fourier command; the others are run aborts.
+    variable fatal {^\s*Error|simulation\(s\) aborted|Timestep too small}
+    # What the header's .spiceinit sets in tclsh; the sign-off command sets its own.
+    variable init {
+        set num_threads=1
+        set ngbehavior=hsa
+        set ng_nomodcheck
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Header
+# ------------------------------------------------------------------------------
+
+# Models and temperature of one corner of a kit, for runs outside the sign-off
+# command. The kit's own corner library is read through $PDK_ROOT.
+proc heamix::spice::header {kit corner} {
+    global env
+    set facts [::heamix::kit $kit]
+    set corners [dict get $facts corners]
+    if {![dict exists $corners $corner]} {
+        ::heamix::fail "unknown corner '$corner' of kit $kit (corners: [join [dict keys $corners] {, }])"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        ::heamix::fail "PDK_ROOT is not set"
+    }
+    set lib [file join $env(PDK_ROOT) [dict get $facts models]]
+    if {![file readable $lib]} { ::heamix::fail "no model library '$lib'" }
+    set c [dict get $corners $corner]
+    return [join [list \
+        "* heamix header: $kit $corner" \
+        ".lib $lib [dict get $c process]" \
+        ".temp [dict get $c temp]" \
+        ".option seed=1" ""] \n]
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# The machine's cores, as the affinity mask gives them (taskset narrows it).
+proc heamix::spice::cores {} {
+    if {![catch {exec nproc} n] && [string is integer -strict $n] && $n > 0} { return $n }
+    return 1
+}
+
+# Runs deck.sp in each folder, one ngspice process each and at most $jobs at once;
+# each writes ngspice.log beside its deck. Returns when all have ended. A folder
+# with a .spiceinit gets it as ngspice's start-up file. A run that exits non-zero
+# or logs an error fails, with a one-line error naming its folder, after all end.
+proc heamix::spice::run {folders {jobs ""}} {
+    variable pool
+    if {$jobs eq ""} { set jobs [cores] }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        ::heamix::fail "jobs '$jobs' is not a positive whole number"
+    }
+    foreach f $folders {
+        if {![file readable [file join $f deck.sp]]} { ::heamix::fail "$f: no deck.sp" }
+    }
+    set pool [dict create queue $folders running 0 errors {}]
+    while {[llength [dict get $pool queue]] || [dict get $pool running]} {
+        while {[dict get $pool running] < $jobs && [llength [dict get $pool queue]]} {
+            set f [lindex [dict get $pool queue] 0]
+            dict set pool queue [lrange [dict get $pool queue] 1 end]
+            start $f
+        }
+        vwait [namespace current]::pool
+    }
+    set errors [dict get $pool errors]
+    if {[llength $errors]} {
+        set more [expr {[llength $errors] > 1 ? " (and [expr {[llength $errors] - 1}] more runs)" : ""}]
+        ::heamix::fail "[lindex $errors 0]$more"
+    }
+}
+
+proc heamix::spice::start {f} {
+    variable pool
+    set cmd [list sh -c {cd "$1" && exec ngspice -b -o ngspice.log deck.sp} sh [file normalize $f]]
+    if {[file exists [file join $f .spiceinit]]} {
+        set cmd [linsert $cmd 0 env SPICE_USERINIT_DIR=[file normalize $f]]
+    }
+    # ngspice's banner comes on stdout and is read and dropped; its log is the file.
+    set ch [open |[concat $cmd [list 2>@1]] r]
+    fconfigure $ch -blocking 0
+    fileevent $ch readable [list [namespace current]::done $ch $f]
+    dict incr pool running
+}
+
+proc heamix::spice::done {ch f} {
+    variable pool
+    ::read $ch
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set status [catch {close $ch}]
+    set why [check $f $status]
+    if {$why ne ""} { dict lappend pool errors "ngspice run in $f failed: $why" }
+    dict incr pool running -1
+}
+
+# Why a finished run is void, or "" when it is not.
+proc heamix::spice::check {f status} {
+    variable fatal
+    set log [file join $f ngspice.log]
+    if {![file exists $log]} { return "no ngspice.log" }
+    set fh [open $log r]
+    set lines [split [::read $fh] \n]
+    close $fh
+    set hit [lsearch -inline -regexp $lines $fatal]
+    if {$hit ne ""} { return [string trim $hit] }
+    if {$status} { return "ngspice exited non-zero" }
+    return ""
+}

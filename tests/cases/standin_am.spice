@@ -1,0 +1,16 @@
+* heamix_ilfd4 stand-in from plain sources: am
+* ==============================================================================
+* standin_am.spice  A divider made of ideal sources, for the bench's tests
+* ==============================================================================
+* Output at 1 GHz, fin/4 for the tests' fin of 4 GHz; edges held, amplitude modulated by 50 %
+* with a 7.3 ns period (the detectors disagree).
+* It draws 1.8 V / 900 ohm = 2 mA from VDD; IBIAS sinks into 1 kohm; OUT0P takes the kick.
+.subckt heamix_ilfd4 IN4P IN4N IN2P IN2N VTUNE IBIAS OUTP OUTN OUTQP OUTQN VDD VSS
+RDD    VDD    VSS    900
+RIB    IBIAS  VSS    1k
+RKICK  OUT0P  VSS    1k
+BP     OUTP   VSS    v = 0.9 + 0.3*(1 + 0.5*sin(6.283185307179586*time/7.3n))*sin(6.283185307179586e9*time)
+BN     OUTN   VSS    v = 0.9 - 0.3*(1 + 0.5*sin(6.283185307179586*time/7.3n))*sin(6.283185307179586e9*time)
+RQP    OUTQP  VSS    1k
+RQN    OUTQN  VSS    1k
+.ends heamix_ilfd4

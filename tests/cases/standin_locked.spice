@@ -1,0 +1,16 @@
+* heamix_ilfd4 stand-in from plain sources: locked
+* ==============================================================================
+* standin_locked.spice  A divider made of ideal sources, for the bench's tests
+* ==============================================================================
+* Output at 1 GHz, fin/4 for the tests' fin of 4 GHz; locked: the phase settles from 90 degrees
+* with an 8 ns time constant.
+* It draws 1.8 V / 900 ohm = 2 mA from VDD; IBIAS sinks into 1 kohm; OUT0P takes the kick.
+.subckt heamix_ilfd4 IN4P IN4N IN2P IN2N VTUNE IBIAS OUTP OUTN OUTQP OUTQN VDD VSS
+RDD    VDD    VSS    900
+RIB    IBIAS  VSS    1k
+RKICK  OUT0P  VSS    1k
+BP     OUTP   VSS    v = 0.9 + 0.3*sin(6.283185307179586e9*time + 1.5707963*exp(-time/8n))
+BN     OUTN   VSS    v = 0.9 - 0.3*sin(6.283185307179586e9*time + 1.5707963*exp(-time/8n))
+RQP    OUTQP  VSS    1k
+RQN    OUTQN  VSS    1k
+.ends heamix_ilfd4

@@ -1,0 +1,132 @@
+# ==============================================================================
+# spice.test  Tests of the ngspice runner
+# ==============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require heamix
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+
+proc scratch {tag} {
+    set dir [file join $::root build tests $tag-[pid]]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+proc error_names {msg words} {
+    if {![string match "heamix:*" $msg]} { return "not heamix form: $msg" }
+    if {[string first \n $msg] >= 0} { return "more than one line: $msg" }
+    foreach w $words {
+        if {[string first $w $msg] < 0} { return "does not name '$w': $msg" }
+    }
+    return ok
+}
+
+# A run folder holding a deck of the given body, which ends in .end.
+proc folder {dir name body} {
+    set f [file join $dir $name]
+    file mkdir $f
+    set fh [open [file join $f deck.sp] w]
+    puts $fh "* spice.test deck $name\n$body\n.end"
+    close $fh
+    return $f
+}
+
+set good {V1 a 0 1
+R1 a 0 1k
+.tran 1n 10n
+.control
+run
+.endc}
+
+# ------------------------------------------------------------------------------
+# Header
+# ------------------------------------------------------------------------------
+
+foreach {corner process temp} {tt tt 27 ss_hot ss 125 ff_cold ff -40} {
+    test spice-1.$corner "header of $corner: the kit's library at $process, .temp $temp" -body {
+        set h [heamix::spice::header sky130 $corner]
+        list [regexp "\n\\.lib \[^\n\]*/sky130A/libs.tech/combined/sky130.lib.spice $process\n" $h] \
+            [regexp "\n\\.temp $temp\n" $h] [regexp {\n\.option seed=1\n} $h]
+    } -result {1 1 1}
+}
+test spice-1.corner {an unknown corner fails naming it} -body {
+    list [catch {heamix::spice::header sky130 ss_cold} e] [error_names $e {ss_cold}]
+} -result {1 ok}
+test spice-1.nokit {an unknown kit fails naming it} -body {
+    list [catch {heamix::spice::header nokit tt} e] [error_names $e {nokit}]
+} -result {1 ok}
+test spice-1.pdk_root {with PDK_ROOT unset the header fails} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    list [catch {heamix::spice::header sky130 tt} e] [error_names $e {PDK_ROOT}]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -result {1 ok}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+test spice-2.cores {the core count is a positive whole number} -body {
+    set n [heamix::spice::cores]
+    expr {[string is integer -strict $n] && $n >= 1}
+} -result 1
+
+test spice-2.two_jobs {three good decks on two jobs each leave a log} -constraints ngspice -body {
+    set dir [scratch runs]
+    set fs [lmap n {a b c} { folder $dir $n $good }]
+    heamix::spice::run $fs 2
+    lmap f $fs { file exists [file join $f ngspice.log] }
+} -cleanup {
+    file delete -force $dir
+} -result {1 1 1}
+
+test spice-2.unknown_model {an ngspice error fails the run, naming its folder and the error} -constraints ngspice -body {
+    set dir [scratch err]
+    set f [folder $dir bad "M1 d g 0 0 no_such_model w=1u l=1u\nV1 d 0 1\nV2 g 0 1\n.tran 1n 10n\n.control\nrun\n.endc"]
+    list [catch {heamix::spice::run [list $f] 1} e] [error_names $e [list $f Error]]
+} -cleanup {
+    file delete -force $dir
+} -result {1 ok}
+
+# A square root of a negative number stops the transient half-way: a truncated run.
+test spice-2.aborted {a transient that aborts fails the run, naming its folder} -constraints ngspice -body {
+    set dir [scratch abort]
+    set f [folder $dir abort "B1 o 0 v = sqrt(0.5n - time)*1e5\nR1 o 0 1k\n.tran 5p 1n\n.control\nrun\n.endc"]
+    list [catch {heamix::spice::run [list $f] 1} e] [error_names $e [list $f]]
+} -cleanup {
+    file delete -force $dir
+} -result {1 ok}
+
+# One bad run among good ones: the pool ends every run, then fails naming the bad one.
+test spice-2.one_bad {one bad deck of three fails the batch after all have run} -constraints ngspice -body {
+    set dir [scratch mixed]
+    set a [folder $dir a $good]
+    set b [folder $dir b "X1 a b nosub\n.tran 1n 10n\n.control\nrun\n.endc"]
+    set c [folder $dir c $good]
+    list [catch {heamix::spice::run [list $a $b $c] 2} e] [error_names $e [list $b]] \
+        [file exists [file join $c ngspice.log]]
+} -cleanup {
+    file delete -force $dir
+} -result {1 ok 1}
+
+test spice-2.no_deck {a folder with no deck.sp fails naming it, before any run} -body {
+    set dir [scratch nodeck]
+    list [catch {heamix::spice::run [list [file join $dir empty]] 1} e] [error_names $e {empty deck.sp}]
+} -cleanup {
+    file delete -force $dir
+} -result {1 ok}
+
+foreach jobs {0 two -1} {
+    test spice-2.jobs_$jobs "jobs '$jobs' fails naming it" -body {
+        list [catch {heamix::spice::run {} $jobs} e] [error_names $e [list '$jobs']]
+    } -result {1 ok}
+}
+
+cleanupTests

@@ -11,8 +11,10 @@ Matsuzawa), section "Proposed ILFD".
 Built so far: the SKY130 divider cell `heamix_ilfd4`, generated from its design dict
 `designs/ilfd4_sky130.dict` into a SPICE netlist (`cells/heamix_ilfd4.spice`) and a Magic Tcl
 layout (`build/layout/heamix_ilfd4.tcl`, drawn with the kit's Magic device generator), clean in
-DRC and LVS, extracted, and run through the sign-off command on every landing. No lock bench
-exists yet: the specification's lock, current and phase rows are open (see below).
+DRC and LVS, extracted, and run through the sign-off command on every landing; the ngspice
+runner, both lock detectors, and the lock bench's point at fin, which the sign-off command runs
+on the extracted cell at three corners as bench `lock4` and which measures the supply current
+row. The lock band, the false locks and the phase error are open (see below).
 
 ## Set-up
 
@@ -41,6 +43,44 @@ Numbers in a design dict take an optional SPICE scale word and, where the value 
 SPICE reads it as milli; write `m` or `meg`. As in SPICE, a scale word is read before a unit, so
 `10F` is 10 fF. Device sizes are plain numbers in um. Anything else, such as `4abc` or `1.2.3`,
 is a one-line error naming the word.
+
+## Lock bench
+
+From tclsh, one lock point at fin at the chosen corners (`tt` by default, or `all`), each run
+in its own folder under `build/bench/` with one ngspice thread, `-jobs` runs at a time (the
+core count by default):
+
+    lappend auto_path .; package require heamix
+    set d [heamix::read designs/ilfd4_sky130.dict]
+    heamix::bench lock $d -ratio 4 -fin 4e9 -corners all -netlist build/extracted/heamix_ilfd4.spice
+
+It prints both detectors' verdicts, the output frequency, the supply current and the run
+folder. Without `-netlist` it runs the schematic netlist written from the dict, which lacks the
+21-26 fF of wiring on each ring node and so free-runs near 2.2 GHz instead of 1 GHz: for this
+cell the extracted netlist (`make all`, then `signoff extract signoff/ilfd4_sky130.toml
+heamix_ilfd4`) is the one to run. Under the sign-off command the same code runs as bench
+`lock4` (`benches/lock4.tcl`), once per corner, and prints `idd_ma`, `locked_at_fin`,
+`fout_ghz`, `transients` and `disagreements`.
+
+The run: drive 300 mV peak differential on IN4 at the dict's input DC level (1.7 V, the lower
+end of the stated input range), IN2 idle at 1.8 V, VTUNE at the dict's trim for the corner,
+IBIAS from the dict drawn from VDD (so the supply current includes it), 10 fF on each output,
+and an 8 fC kick into OUT0P at the start. Counts, in output periods, sized by Adler from the
+planned edge resolution of 0.25 % of fin and the least half band the specification allows
+(7.5 %): 10 of start-up, 42 of settling (at least 5 tau) and a window of 78 (at least 1.5 beat
+periods); largest time step 10 ps. Detector 1 reads the mean period over the window (within
+1e-3 of 4/fin) and the total excursion of the output edges' phase against the drive (under 30
+degrees); detector 2 reads ngspice's `fourier` with fundamental fo/52 over the last 52 output
+periods and `nfreqs` 157, locked when the harmonics of fo hold at least 0.98 of the output's
+power up to 3 fo. Both treat less than 0.1 V peak-to-peak (0.05 V at fo) as a dead ring. A
+point is locked only when both say so; a disagreement is taken as unlocked and counted. No
+oscillation and no lock are results; only an ngspice error, a missing or garbled results file
+or a run that stops early makes the bench fail, with one line naming the run folder.
+
+The detectors' fixtures (`tests/cases/fixture_*.out`) are written by ngspice from plain
+sources through the bench's own measuring lines (`make fixtures`, from
+`tests/cases/lock_fixtures.sp`): a locked output, a beating one, one slipping once per 30
+cycles, a dead one, and two on which the detectors disagree, one in each order.
 
 ## Layout
 
@@ -97,21 +137,29 @@ input DC level is `tests/cases/coupling_cap_cv_sky130.sp`.
 ## Not met yet
 
 `signoff/pending` lists every open item, a row each with its reason; CI prints it. In short:
-the divide-by-4 and divide-by-2 lock ranges, the lock centre, the false-lock count, the supply
-current and the ring phase error wait for their benches (`lock`, `freerun`), as do the planted
-faults `load_swap` and `inj4_min_width`; the sizing tool, the xschem views, the datasheet, the
+the divide-by-4 and divide-by-2 lock ranges, the lock centre, the false-lock count and the ring
+phase error wait for their benches (the band search and false-lock drives of `lock4`, `lock2`,
+`freerun`), as do the planted faults `load_swap` and `inj4_min_width`; the lock bench has no
+VTUNE trim step yet (it runs at the dict's stored trim); the sizing tool, the xschem views, the datasheet, the
 SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are not built. The plan's
 interdigitated common-centroid placement of the tail and divide-by-4 devices is not drawn yet.
 No release can be cut while the list holds a row.
 
 ## Folders
 
-    heamix/        the Tcl package: heamix.tcl (dict, values, errors), kits/sky130.tcl,
-                   netlist.tcl, layout.tcl, main.tcl (the Makefile's command line)
+    heamix/        the Tcl package: heamix.tcl (dict, values, options, errors),
+                   kits/sky130.tcl, netlist.tcl, layout.tcl, spice.tcl (ngspice runs),
+                   detect.tcl (lock detectors), bench.tcl (lock bench),
+                   lock_measure.spice (the lock runs' measuring lines), main.tcl (the
+                   Makefile's command line)
+    benches/       sign-off bench entry points (lock4.tcl)
+    studies/       studies of the benches: the cost of a run, the detectors side by side
     designs/       design dicts, one per design
     cells/         generated SPICE netlists (committed; the sign-off's rebuilt check holds
                    them to the freshly built ones)
     signoff/       configurations, the locked limits and the pending list
-    tests/         tcltest files; tests/cases (own inputs), tests/faults (planted-fault patches)
+    tests/         tcltest files; tests/cases (own inputs: bad dicts, decks, the detectors'
+                   fixtures and their generator, stand-in cells), tests/faults (planted-fault
+                   patches)
     doc/           the design review table (design_review.rst), the hand-sizing record
                    (first-design.md)

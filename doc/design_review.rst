@@ -136,6 +136,28 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - g_m R at least 1.6 at ss_hot at the lowest trim; a stated start-up count
      - step 4 (``freerun`` from balance); step 6 (the model's gain check)
 
+Findings of the project's own runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it, or the step that brings it
+   * - P1
+     - the divide-by-4 gate bias G4P/G4N settles with a time constant of about 200 ns after
+       the drive starts, so a 130 ns lock run near an edge reads a lock that is lost later:
+       at tt the bench reads 3.72 and 4.28 GHz locked, a run of twice its counts unlocked,
+       and 3.76 GHz slips after 500 ns (the lock bench record, section 5)
+     - high: the band would read wide
+     - none yet: the band search must start from the settled bias, or the cell's bias
+       network must settle within the settling count (step 3, or the redesign of step 5)
+     - listed miss ``tests/bench.test``, bench-4.edge_drift (knownMiss);
+       ``tests/cases/bias_drift_ilfd4_sky130_extracted.sp``; the row ``unbuilt:heamix_bench``
+
 2. Cases of the second review
 -----------------------------
 

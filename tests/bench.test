@@ -121,6 +121,19 @@ test bench-4.dead_ring {the cell starved of bias reads unlocked by both detector
     file delete -force $dir
 } -output {*unlocked*} -match glob -result {0 0 0 0}
 
+# Listed miss (lock bench record, section 5): the divide-by-4 gate bias settles with
+# tau of about 200 ns after the drive starts, so a 130 ns run at 3.72 GHz, tt, reads
+# locked while a run twice as long loses lock. The bench should read unlocked here.
+# Needs the extracted cell (make all; signoff extract signoff/ilfd4_sky130.toml heamix_ilfd4).
+test bench-4.edge_drift {extracted cell at 3.72 GHz, tt: unlocked, as in a run twice as long} -constraints {ngspice knownMiss} -body {
+    set dir [scratch drift]
+    set out [heamix::bench lock $design -ratio 4 -fin 3.72e9 -dir $dir \
+        -netlist [file join $root build extracted heamix_ilfd4.spice]]
+    dict get $out tt locked
+} -cleanup {
+    file delete -force $dir
+} -output * -match glob -result 0
+
 # Sign-off mode through benches/lock4.tcl, with a stand-in of plain sources as the
 # cell: returns {exit-code stdout stderr}.
 proc lock4 {dir netlist {unset {}}} {

@@ -37,7 +37,8 @@ CLQN   OUTQN  0      10f
 .ic v(x1.out0p)=1.3 v(x1.out0n)=0.9
 .tran 2p 200n 0 5p
 
-* Output over 60 rising crossings of OUTP through its mean, after 130 ns of settling.
+* Output over 60 rising crossings of OUTP through its mean, after 130 ns of settling;
+* at 4 GHz also the mean supply current over 130 to 190 ns, IBIAS included.
 * slip_deg: output phase lost against fin/4 over those 60 cycles; near 0 when locked,
 * negative when the output runs fast.
 .control
@@ -55,7 +56,9 @@ foreach in2 0 1.8
   let fout1_ghz = 30/(tm-ta)/1e9
   let fout2_ghz = 30/(tb-tm)/1e9
   let slip_deg = 360*((tb-ta)*4e9/4 - 60)
-  echo "fin_ghz = 4 in2_v = $in2 fout_ghz = $&fout_ghz halves $&fout1_ghz $&fout2_ghz slip_deg = $&slip_deg"
+  meas tran idd avg i(VDD) from=130n to=190n
+  let idd_ma = -idd*1e3
+  echo "fin_ghz = 4 in2_v = $in2 fout_ghz = $&fout_ghz halves $&fout1_ghz $&fout2_ghz slip_deg = $&slip_deg idd_ma = $&idd_ma"
   destroy all
 end
 * edge points of the hand-sizing record (3.68, 4.32) and of a 2 % grid (3.76, 4.24),

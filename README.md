@@ -34,9 +34,9 @@ and the planted faults; its last line is the verdict, and **only a last line `SI
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make test` and `signoff run` on every configuration,
 and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-baf2a0f with an empty HOME took 15.7 s wall (146 tests passed, 0 failed; SIGNOFF OPEN), on
-2026-12-22; no bench runs in CI yet. `PDK_ROOT` must be set; the Makefile, `.ci/run` and the
-decks stop without it.
+CI_COMMIT with an empty HOME took CI_WALL s wall (CI_TESTS; SIGNOFF OPEN), on 2026-12-22, of
+which the sign-off's `lock4` runs (one transient a corner, three corners) take about 40 s.
+`PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
 `4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since
@@ -81,6 +81,23 @@ The detectors' fixtures (`tests/cases/fixture_*.out`) are written by ngspice fro
 sources through the bench's own measuring lines (`make fixtures`, from
 `tests/cases/lock_fixtures.sp`): a locked output, a beating one, one slipping once per 30
 cycles, a dead one, and two on which the detectors disagree, one in each order.
+
+`lock4` in `signoff run signoff/ilfd4_sky130.toml`, from `.ci/run` on a clean clone of commit
+4092d0a on 2 cores, on the extracted cell (the lock bench record, `doc/lock-bench.md`, has the
+counts, the cost study, the detector sweep and the hand checks):
+
+| corner | locked at fin | fout GHz | idd_ma (row `supply_current`, at most 3) | ngspice analysis s | transients |
+|---|---|---|---|---|---|
+| tt      | 1 | 1.000016 | 2.0423 | 19.7 | 1 |
+| ss_hot  | 1 | 1.000010 | 2.0379 | 19.5 | 1 |
+| ff_cold | 1 | 1.000025 | 2.0440 | 19.0 | 1 |
+
+Per run, one 130 ns transient of the extracted cell at a 10 ps largest step costs about 19.5
+CPU-s (commit 4092d0a, above); at a 5 ps step it cost 36 s at tt (`studies/lock_cost.tcl`).
+No disagreement showed on a 1 % sweep at tt (`doc/detector-sweep.md`). Open: the divide-by-4
+gate bias settles with a time constant of about 200 ns, longer than a run, so near an edge a
+run can read a lock that a longer run loses (listed miss bench-4.edge_drift; the lock bench
+record, section 5).
 
 ## Layout
 
@@ -129,7 +146,9 @@ output phase lost against fin/4 over the 60 cycles, negative when the output run
 At 4 GHz both read fin/4 with IN2 idle at either level. The hand-sizing record's divide-by-4
 band at tt, 3.68 to 4.32 GHz (16 %), does not reproduce: the extracted cell locks at 3.76 and
 4.24 GHz but not at 3.68 or 4.32 GHz, so its band lies between 12 % and 16 %. That band is
-**unconfirmed** until the lock bench measures it. This is a look, not a sign-off figure: lock
+**unconfirmed**: the lock bench's 1 % sweep (commit 4092d0a) reads 3.72 to 4.28 GHz locked in
+130 ns runs, but the gate bias drift keeps 3.72 and 4.28 GHz (and, after 500 ns, 3.76 GHz)
+from holding in longer runs, so the settled band is narrower still. This is a look, not a sign-off figure: lock
 is judged by frequency and slip alone. The hand-sizing record, with the tuning curves,
 currents and what was not run, is `doc/first-design.md`; the coupling capacitor against the
 input DC level is `tests/cases/coupling_cap_cv_sky130.sp`.

@@ -76,11 +76,7 @@ proc heamix::bench::lock {d args} {
     set folders {}
     foreach c $corners ctx $ctxs {
         set f [file join $dir [format "%s_fin%.4fGHz" $c [expr {$fin / 1e9}]]]
-        set hdr [file join $dir header_$c.spice]
-        ::heamix::write_file $hdr [::heamix::spice::header [dict get $d kit] $c]
-        dict set ctx header [file normalize $hdr]
-        dict set ctx netlist [file normalize $netlist]
-        prepare $f $ctx $fin 1
+        prepare $f [attach $ctx [dict get $d kit] $dir $netlist] $fin 1
         lappend folders $f
     }
     ::heamix::spice::run $folders [dict get $opt -jobs]
@@ -107,6 +103,15 @@ proc heamix::bench::context {d corner vdd ratio vinj} {
         ibias [::heamix::value [dict get $bias ibias] ibias A] \
         vin_dc [::heamix::value [dict get $bias input dc] "input dc" V] \
         vidle [::heamix::value [dict get $bias input idle] "input idle" V]
+}
+
+# The corner's header, written into dir, and the netlist, both by full path.
+proc heamix::bench::attach {ctx kit dir netlist} {
+    set hdr [file join $dir header_[dict get $ctx corner].spice]
+    ::heamix::write_file $hdr [::heamix::spice::header $kit [dict get $ctx corner]]
+    dict set ctx header [file normalize $hdr]
+    dict set ctx netlist [file normalize $netlist]
+    return $ctx
 }
 
 # ------------------------------------------------------------------------------
@@ -221,13 +226,17 @@ proc heamix::bench::cpu_seconds {f} {
     return -1
 }
 
+# Two lines: the verdict with each detector's reading, then fout, idd and the run folder.
 proc heamix::bench::summary {corner fin p f} {
     set v [lmap k {d1 d2} { expr {[dict get $p $k locked] ? "locked" : "unlocked"} }]
-    format "lock %s fin %.4f GHz: %s (period and phase %s: %s; fourier %s: %s)\n  fout %.6f GHz, idd %.3f mA, run %s" \
-        $corner [expr {$fin / 1e9}] \
-        [expr {[dict get $p locked] ? "locked" : ([dict get $p agree] ? "unlocked" : "detectors disagree")}] \
-        [lindex $v 0] [dict get $p d1 why] [lindex $v 1] [dict get $p d2 why] \
-        [expr {[dict get $p fout] / 1e9}] [expr {[dict get $p idd] * 1e3}] $f
+    set verdict [expr {[dict get $p locked] ? "locked"
+        : ([dict get $p agree] ? "unlocked" : "detectors disagree")}]
+    set line1 [format "lock %s fin %.4f GHz: %s (period and phase %s: %s; fourier %s: %s)" \
+        $corner [expr {$fin / 1e9}] $verdict \
+        [lindex $v 0] [dict get $p d1 why] [lindex $v 1] [dict get $p d2 why]]
+    set line2 [format "  fout %.6f GHz, idd %.3f mA, run %s" \
+        [expr {[dict get $p fout] / 1e9}] [expr {[dict get $p idd] * 1e3}] $f]
+    return $line1\n$line2
 }
 
 # ------------------------------------------------------------------------------
@@ -239,7 +248,8 @@ proc heamix::bench::summary {corner fin p f} {
 proc heamix::bench::signoff {d ratio} {
     global env
     set d [::heamix::check $d]
-    foreach k {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_FIN SIGNOFF_VINJ} {
+    foreach k {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD
+               SIGNOFF_FIN SIGNOFF_VINJ} {
         if {![info exists env($k)] || $env($k) eq ""} { ::heamix::fail "$k is not set" }
     }
     foreach k {SIGNOFF_HEADER SIGNOFF_NETLIST} {

@@ -81,8 +81,8 @@ proc heamix::detect::read_fourier {path lines i rvar} {
         ::heamix::fail "$path: line [expr {$i + 1}] does not open the fourier table"
     }
     incr i
-    if {![regexp {^\s+No\. Harmonics: ([0-9]+), THD: \S+ %, Gridsize: ([0-9]+), Interpolation Degree: [0-9]+$} \
-            [lindex $lines $i] -> nh grid]} {
+    set summary {^\s+No\. Harmonics: ([0-9]+), THD: \S+ %, Gridsize: [0-9]+, Interpolation Degree: [0-9]+$}
+    if {![regexp $summary [lindex $lines $i] -> nh]} {
         ::heamix::fail "$path: line [expr {$i + 1}] is not the fourier table's summary"
     }
     incr i
@@ -125,8 +125,8 @@ proc heamix::detect::period_phase {r} {
     set n [llength $t]
     set out {locked 0 fout 0 period_err 0 excursion 0 slip 0}
     if {[dict get $r pp] < $swing_min || $n < 3} {
-        return [dict replace $out why [format "dead: %.3g V peak-to-peak and %d edges in the window" \
-            [dict get $r pp] $n]]
+        set why [format "dead: %.3g V peak-to-peak and %d edges in the window" [dict get $r pp] $n]
+        return [dict replace $out why $why]
     }
     set t0 [lindex $t 0]
     set tn [lindex $t end]

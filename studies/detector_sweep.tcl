@@ -20,12 +20,8 @@ set d [heamix::read [file join $root designs ilfd4_sky130.dict]]
 set fins {}
 for {set i -15} {$i <= 15} {incr i} { lappend fins [expr {4e9 * (1 + 0.01 * $i)}] }
 
-set ctx [heamix::bench::context $d tt 1.8 4 0.3]
 file mkdir $dir
-set hdr [file normalize [file join $dir header_tt.spice]]
-heamix::write_file $hdr [heamix::spice::header sky130 tt]
-dict set ctx header $hdr
-dict set ctx netlist [file normalize $netlist]
+set ctx [heamix::bench::attach [heamix::bench::context $d tt 1.8 4 0.3] sky130 $dir $netlist]
 set folders {}
 foreach fin $fins {
     set f [file join $dir [format %.2fGHz [expr {$fin / 1e9}]]]

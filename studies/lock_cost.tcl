@@ -28,12 +28,8 @@ set variants {
     10ps {10e-12 42 78}
     20ps {20e-12 42 78}
 }
-set ctx [heamix::bench::context $d tt 1.8 4 0.3]
 file mkdir $dir
-set hdr [file normalize [file join $dir header_tt.spice]]
-heamix::write_file $hdr [heamix::spice::header sky130 tt]
-dict set ctx header $hdr
-dict set ctx netlist [file normalize $netlist]
+set ctx [heamix::bench::attach [heamix::bench::context $d tt 1.8 4 0.3] sky130 $dir $netlist]
 set folders {}
 foreach {name v} $variants {
     lassign $v heamix::bench::tmax heamix::bench::settle_cycles heamix::bench::window_cycles

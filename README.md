@@ -34,8 +34,9 @@ and the planted faults; its last line is the verdict, and **only a last line `SI
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make test` and `signoff run` on every configuration,
 and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-CI_COMMIT with an empty HOME took CI_WALL s wall (CI_TESTS; SIGNOFF OPEN), on 2026-12-22, of
-which the sign-off's `lock4` runs (one transient a corner, three corners) take about 40 s.
+68a1dd5 with an empty HOME took 62.3 s wall (252 tests passed, 0 failed, 1 skipped, the listed
+miss; SIGNOFF OPEN), on 2026-12-22; the sign-off's spec check, the `lock4` runs (one transient
+a corner, three corners), took 41 s of it.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
@@ -147,11 +148,11 @@ At 4 GHz both read fin/4 with IN2 idle at either level. The hand-sizing record's
 band at tt, 3.68 to 4.32 GHz (16 %), does not reproduce: the extracted cell locks at 3.76 and
 4.24 GHz but not at 3.68 or 4.32 GHz, so its band lies between 12 % and 16 %. That band is
 **unconfirmed**: the lock bench's 1 % sweep (commit 4092d0a) reads 3.72 to 4.28 GHz locked in
-130 ns runs, but the gate bias drift keeps 3.72 and 4.28 GHz (and, after 500 ns, 3.76 GHz)
-from holding in longer runs, so the settled band is narrower still. This is a look, not a sign-off figure: lock
-is judged by frequency and slip alone. The hand-sizing record, with the tuning curves,
-currents and what was not run, is `doc/first-design.md`; the coupling capacitor against the
-input DC level is `tests/cases/coupling_cap_cv_sky130.sp`.
+130 ns runs, but the gate bias drift keeps 3.72 and 4.28 GHz (and, after 500 ns, 3.76 GHz) from
+holding in longer runs, so the settled band is narrower still. This is a look, not a sign-off
+figure: lock is judged by frequency and slip alone. The hand-sizing record, with the tuning
+curves, currents and what was not run, is `doc/first-design.md`; the coupling capacitor against
+the input DC level is `tests/cases/coupling_cap_cv_sky130.sp`.
 
 ## Not met yet
 

@@ -111,9 +111,10 @@ this run costs 0.15 s against 0.27 s.
 
 `ngspice -b tests/cases/bias_drift_ilfd4_sky130_extracted.sp` runs the bench's stimulus on the
 extracted cell at tt for 600 ns at 4.00, 3.76 and 4.24 GHz and prints 50 ns means. From its
-run on a clean clone of commit COMMIT_B, the divide-by-4 gate G4P rises from 985.6 mV (0 to 50 ns) to
-1004.0 mV (550 to 600 ns), in steps that shrink by about 0.78 every 50 ns: a time constant of
-about 200 ns, from the C4 coupling device and the R4 pseudo-resistor. S0 falls from 354 to
+run on a clean clone of commit 68a1dd5, the divide-by-4 gate G4P rises from 985.6 mV (0 to 50
+ns) to 1004.0 mV (550 to 600 ns), in steps that shrink by about 0.78 every 50 ns: a time constant of
+about 200 ns, from the C4 coupling device and the R4 pseudo-resistor, while the tail gate
+GT0 stays within 1 mV (982.5 to 983.4 mV). S0 falls from 354 to
 321 mV and the supply current rises from 2.032 to 2.068 mA at 4 GHz. The lock point drifts
 with it: at 3.76 GHz the output holds 0.94006 GHz until 500 ns and then slips (0.9458 GHz over
 500 to 540 ns), while 4.00 and 4.24 GHz hold to 600 ns.
@@ -145,12 +146,12 @@ hold.
 
 Supply current and output frequency, by a second simulation: the first-look deck
 `tests/cases/first_look_ilfd4_sky130_extracted.sp`, written apart from the bench (its own
-stimulus on a 1.8 V input level, an `.ic` start, its own measures over 130 to 190 ns), run on
-a clean clone of commit COMMIT_B, read at 4 GHz 2.0489 mA and 0.999995 GHz with IN2 idle at
-1.8 V. The bench at the same input level (`heamix::bench lock` with the dict's `bias input dc`
-set to 1.8, extracted cell, tt; commit 4092d0a) read 2.040 mA over 52 to 130 ns and 1.000014
-GHz. The current
-differs by 0.4 %, which the drift of section 5 between the two windows accounts for.
+stimulus on a 1.8 V input level, an `.ic` start, its own measures over 130 to 190 ns), run on a
+clean clone of commit 68a1dd5, read at 4 GHz 2.0489 mA and 0.999995 GHz with IN2 idle at 1.8 V
+(2.0521 mA with IN2 idle at 0 V). The bench at the same input level (`heamix::bench lock` with
+the dict's `bias input dc` set to 1.8, extracted cell, tt; commit 4092d0a) read 2.040 mA over 52
+to 130 ns and 1.000014 GHz. The current differs by 0.4 %, as in the drift of section 5 between
+the two windows (2.040 mA over 50 to 100 ns and 2.052 mA over 150 to 200 ns in that run).
 
 The stand-in cells `tests/cases/standin_*.spice` check the figures' path through sign-off mode
 by hand: 1.8 V over 900 ohm plus the 0.25 mA of IBIAS gives `idd_ma` 2.25, read as 2.2500

@@ -256,6 +256,14 @@ test detect-6.fundamental {a fourier table at the wrong fundamental fails} -body
     dict set r fourier [lreplace [dict get $r fourier] 1 1 {1 2.6e8 0}]
     list [catch {heamix::detect::fourier $r} e] [error_names $e {fundamental}]
 } -result {1 ok}
+# The fundamental must be fo/kp within 1e-8 (ngspice prints it to 12 digits).
+foreach {tag rel want} {in 0.9e-8 0 out 1.1e-8 1} {
+    test detect-6.fundamental_$tag "fundamental off by $rel: error $want" -body {
+        set r [synth]
+        dict set r fourier [lreplace [dict get $r fourier] 1 1 [list 1 [expr {2.5e8 * (1 + $rel)}] 0]]
+        catch {heamix::detect::fourier $r}
+    } -result $want
+}
 test detect-6.nfreqs {a fourier table of 3 kp rows fails: nfreqs must exceed 3 kp} -body {
     list [catch {heamix::detect::fourier [synth nh 12]} e] [error_names $e {12 {3 x 4}}]
 } -result {1 ok}

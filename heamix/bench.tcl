@@ -25,7 +25,6 @@ namespace eval heamix::bench {
     # Peak differential drive when the caller names none: the specification's vinj.
     variable vinj           0.3
     variable cell           heamix_ilfd4
-    variable ports {IN4P IN4N IN2P IN2N VTUNE IBIAS OUTP OUTN OUTQP OUTQN VDD VSS}
 }
 
 # ------------------------------------------------------------------------------
@@ -55,6 +54,7 @@ proc heamix::bench::lock {d args} {
     if {[dict get $opt -fin] eq ""} { ::heamix::fail "bench lock needs -fin" }
     set fin [::heamix::positive [dict get $opt -fin] "-fin" Hz]
     set v [::heamix::positive [dict get $opt -vinj] "-vinj" V]
+    set jobs [::heamix::spice::jobs [dict get $opt -jobs]]
     set facts [::heamix::kit [dict get $d kit]]
     set corners [dict get $opt -corners]
     if {$corners eq "all"} { set corners [dict keys [dict get $facts corners]] }
@@ -79,7 +79,7 @@ proc heamix::bench::lock {d args} {
         prepare $f [attach $ctx [dict get $d kit] $dir $netlist] $fin 1
         lappend folders $f
     }
-    ::heamix::spice::run $folders [dict get $opt -jobs]
+    ::heamix::spice::run $folders $jobs
     set out {}
     foreach c $corners f $folders {
         set p [point_result $f]
@@ -121,7 +121,7 @@ proc heamix::bench::attach {ctx kit dir netlist} {
 # Writes one run folder: deck.sp, and in tclsh a .spiceinit with one thread.
 proc heamix::bench::prepare {f ctx fin tclsh} {
     file mkdir $f
-    file delete [file join $f lock.out] [file join $f ngspice.log]
+    file delete [file join $f lock.out]
     ::heamix::write_file [file join $f deck.sp] [deck $ctx $fin]
     if {$tclsh} {
         ::heamix::write_file [file join $f .spiceinit] \
@@ -140,7 +140,6 @@ proc heamix::bench::deck {ctx fin} {
     variable kick
     variable cload
     variable cell
-    variable ports
     set ratio [dict get $ctx ratio]
     set fo [expr {$fin / $ratio}]
     set tw [expr {($startup_cycles + $settle_cycles) / $fo}]
@@ -151,7 +150,7 @@ proc heamix::bench::deck {ctx fin} {
     set idle [dict get $ctx vidle]
     lassign $kick ik tk
     set measure [file join $::heamix::root heamix lock_measure.spice]
-    set conn [lmap p $ports { expr {$p eq "VSS" ? 0 : $p} }]
+    set conn [lmap p $::heamix::netlist::ports { expr {$p eq "VSS" ? 0 : $p} }]
     subst {* $cell lock point, divide-by-$ratio, fin [format %.6g $fin] Hz, [dict get $ctx corner]
 * Written by heamix::bench; one run of heamix::bench lock.
 .include [dict get $ctx header]

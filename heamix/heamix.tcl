@@ -10,7 +10,6 @@ namespace eval heamix {
     variable ratios {2 4 8}
     # device roles of the divider cell, each with w, l, nf, m
     variable roles {M L C T RT CT I4 R4 C4 TR I4R BF BS}
-    variable corners {tt ss_hot ff_cold}
     # SPICE scale words, read without regard to case as SPICE reads them
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     variable units {Hz A V F s}
@@ -85,11 +84,9 @@ proc heamix::options {words defaults} {
         if {![dict exists $defaults $name]} {
             fail "unknown option '$name' (options: [join [dict keys $defaults] {, }])"
         }
-        if {[llength $words] % 2} {
-            fail "option '[lindex $words end]' has no value"
-        }
         dict set opt $name $val
     }
+    if {[llength $words] % 2} { fail "option '[lindex $words end]' has no value" }
     return $opt
 }
 
@@ -130,7 +127,7 @@ proc heamix::check {d {where design}} {
     if {[dict get $d ratio] ni $ratios} { fail "$where: unknown ratio '[dict get $d ratio]'" }
     positive [dict get $d fin] "$where: fin" Hz
     check_sizes [dict get $d sizes] $where
-    check_bias [dict get $d bias] $where [dict get $facts vdd]
+    check_bias [dict get $d bias] $where $facts
     return $d
 }
 
@@ -156,8 +153,10 @@ proc heamix::check_sizes {sizes where} {
     }
 }
 
-proc heamix::check_bias {bias where vdd} {
-    variable corners
+# Levels within 0 to the kit's VDD; a trim only for a corner the kit names.
+proc heamix::check_bias {bias where facts} {
+    set vdd [dict get $facts vdd]
+    set corners [dict keys [dict get $facts corners]]
     if {[catch {dict size $bias}]} { fail "$where: bias is not a dict" }
     foreach key {ibias vtune trim} {
         if {![dict exists $bias $key]} { fail "$where: bias has no '$key'" }

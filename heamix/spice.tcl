@@ -50,16 +50,22 @@ proc heamix::spice::cores {} {
     return 1
 }
 
+# The job count: the core count when none is given, else a positive whole number.
+proc heamix::spice::jobs {jobs} {
+    if {$jobs eq ""} { return [cores] }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        ::heamix::fail "jobs '$jobs' is not a positive whole number"
+    }
+    return $jobs
+}
+
 # Runs deck.sp in each folder, one ngspice process each and at most $jobs at once;
 # each writes ngspice.log beside its deck. Returns when all have ended. A folder
 # with a .spiceinit gets it as ngspice's start-up file. A run that exits non-zero
 # or logs an error fails, with a one-line error naming its folder, after all end.
 proc heamix::spice::run {folders {jobs ""}} {
     variable pool
-    if {$jobs eq ""} { set jobs [cores] }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        ::heamix::fail "jobs '$jobs' is not a positive whole number"
-    }
+    set jobs [jobs $jobs]
     foreach f $folders {
         if {![file readable [file join $f deck.sp]]} { ::heamix::fail "$f: no deck.sp" }
     }
@@ -81,6 +87,8 @@ proc heamix::spice::run {folders {jobs ""}} {
 
 proc heamix::spice::start {f} {
     variable pool
+    # A log left by an earlier run would be read as this one's if ngspice cannot start.
+    file delete [file join $f ngspice.log]
     set cmd [list sh -c {cd "$1" && exec ngspice -b -o ngspice.log deck.sp} sh [file normalize $f]]
     if {[file exists [file join $f .spiceinit]]} {
         set cmd [linsert $cmd 0 env SPICE_USERINIT_DIR=[file normalize $f]]

@@ -7,26 +7,11 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require heamix
+source [file join $root tests helpers.tcl]
 
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 set cases [file join $root tests cases]
 set design [heamix::read [file join $root designs ilfd4_sky130.dict]]
-
-proc scratch {tag} {
-    set dir [file join $::root build tests $tag-[pid]]
-    file delete -force $dir
-    file mkdir $dir
-    return $dir
-}
-
-proc error_names {msg words} {
-    if {![string match "heamix:*" $msg]} { return "not heamix form: $msg" }
-    if {[string first \n $msg] >= 0} { return "more than one line: $msg" }
-    foreach w $words {
-        if {[string first $w $msg] < 0} { return "does not name '$w': $msg" }
-    }
-    return ok
-}
 
 # ------------------------------------------------------------------------------
 # Bad requests: a one-line error, and no run folder written
@@ -45,6 +30,8 @@ foreach {tag edit opts words} {
     no_input    {dict unset d bias input}          {-ratio 4 -fin 4e9}                {input}
     no_trim     {dict unset d bias trim ff_cold}   {-ratio 4 -fin 4e9 -corners all}   {ff_cold trim}
     jobs        {}                                 {-ratio 4 -fin 4e9 -jobs 0}        {'0'}
+    vinj_zero   {}                                 {-ratio 4 -fin 4e9 -vinj 0}        {-vinj '0'}
+    vinj_abc    {}                                 {-ratio 4 -fin 4e9 -vinj 0.3x}     {-vinj '0.3x'}
     nokit       {dict set d kit nokit}             {-ratio 4 -fin 4e9}                {nokit}
 } {
     test bench-1.$tag "bench lock ($tag) fails naming [join $words {, }]; writes nothing" -body {
@@ -52,11 +39,10 @@ foreach {tag edit opts words} {
         eval $edit
         set dir [file join $root build tests bad-$tag-[pid]]
         set r [catch {heamix::bench lock $d -dir $dir {*}$opts} e]
-        # -jobs is read when the runs start, so its folder may exist; nothing has run in it
-        list $r [error_names $e $words] [expr {$tag eq "jobs" || ![file exists $dir]}]
+        list $r [error_names $e $words] [file exists $dir]
     } -cleanup {
         file delete -force $dir
-    } -result {1 ok 1}
+    } -result {1 ok 0}
 }
 
 test bench-1.what {an unknown bench fails naming it} -body {
@@ -136,14 +122,14 @@ test bench-4.edge_drift {extracted cell at 3.72 GHz, tt: unlocked, as in a run t
 
 # Sign-off mode through benches/lock4.tcl, with a stand-in of plain sources as the
 # cell: returns {exit-code stdout stderr}.
-proc lock4 {dir netlist {unset {}}} {
+proc lock4 {dir netlist {unset {}} {extra {}}} {
     set hdr [file join $dir header.spice]
     set f [open $hdr w]
     puts $f "* bench.test header\n.temp 27"
     close $f
     set envs [list SIGNOFF_DIR=$dir SIGNOFF_HEADER=$hdr SIGNOFF_NETLIST=$netlist \
         SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_FIN=4000000000.0 SIGNOFF_VINJ=0.3]
-    set envs [lsearch -all -inline -not -glob $envs $unset=*]
+    set envs [concat [lsearch -all -inline -not -glob $envs $unset=*] $extra]
     set rc [catch {exec env -u SIGNOFF_DIR {*}$envs tclsh [file join $::root benches lock4.tcl] \
         [file join $::root designs ilfd4_sky130.dict] 2> [file join $dir stderr]} out]
     set f [open [file join $dir stderr] r]
@@ -193,6 +179,14 @@ test bench-5.no_corner {sign-off mode: SIGNOFF_CORNER unset exits 1 naming it} -
     set dir [scratch lock4-nocorner]
     lassign [lock4 $dir [file join $::cases standin_locked.spice] SIGNOFF_CORNER] rc out err
     list $rc [error_names $err [list SIGNOFF_CORNER]]
+} -cleanup {
+    file delete -force $dir
+} -result {1 ok}
+
+test bench-5.garbled_fin {sign-off mode: a garbled SIGNOFF_FIN exits 1 naming it} -body {
+    set dir [scratch lock4-fin]
+    lassign [lock4 $dir [file join $::cases standin_locked.spice] {} SIGNOFF_FIN=4abc] rc out err
+    list $rc [error_names $err [list SIGNOFF_FIN '4abc']]
 } -cleanup {
     file delete -force $dir
 } -result {1 ok}

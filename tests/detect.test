@@ -9,26 +9,11 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require heamix
+source [file join $root tests helpers.tcl]
 
 set cases [file join $root tests cases]
 
 proc fixture {name} { heamix::detect::read [file join $::cases fixture_$name.out] }
-
-proc scratch {tag} {
-    set dir [file join $::root build tests $tag-[pid]]
-    file delete -force $dir
-    file mkdir $dir
-    return $dir
-}
-
-proc error_names {msg words} {
-    if {![string match "heamix:*" $msg]} { return "not heamix form: $msg" }
-    if {[string first \n $msg] >= 0} { return "more than one line: $msg" }
-    foreach w $words {
-        if {[string first $w $msg] < 0} { return "does not name '$w': $msg" }
-    }
-    return ok
-}
 
 # ------------------------------------------------------------------------------
 # Fixtures
@@ -242,12 +227,22 @@ foreach {tag script words} {
     no_fourier   {concat [lrange $lines 0 [expr {[lsearch $lines Fourier*] - 1}]] end} {fourier}
     short_table  {set i [lsearch $lines { 156 *}]; lreplace $lines $i $i}         {harmonic 156}
     garbled_row  {set i [lsearch $lines { 52 *}]; lset lines $i " 52 1e9 0.5x 0 1 0"; set lines} {{harmonic 52}}
+    edges_half   {lset lines 11 "edges = 7.750000000000e+01"; set lines}          {edges '77.5'}
     no_end       {lrange $lines 0 end-1}                                          {end}
     after_end    {concat $lines [list "edge = 1e-9"]}                             {end}
 } {
     test detect-6.$tag "results file edited ($tag) fails naming [join $words {, }]" -body {
         error_names [read_edited $tag $script] $words
     } -result ok
+}
+
+# Truncation: the data must reach the window's end within 1e-9 of it.
+foreach {tag short want} {in 0.5e-9 {read: no error} out 2e-9 truncated} {
+    test detect-6.tlast_$tag "data ending $short short of the window's end: $want" -body {
+        set msg [read_edited tlast_$tag [list lset lines 6 \
+            [format "tlast = %.12e" [expr {1.3e-7 * (1 - $short)}]]]\n[list set lines]]
+        string match *$want* $msg
+    } -result 1
 }
 
 # A table whose fundamental is not fo/kp, or with too few harmonics, is refused.

@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require heamix
+source [file join $root tests helpers.tcl]
 
 set cases [file join $root tests cases]
 set design [file join $root designs ilfd4_sky130.dict]
@@ -16,24 +17,6 @@ set design [file join $root designs ilfd4_sky130.dict]
 proc read_error {path} {
     if {![catch {heamix::read $path} msg]} { return "read: no error" }
     return $msg
-}
-
-# A scratch folder under build/, removed by the test's cleanup.
-proc scratch {tag} {
-    set dir [file join $::root build tests $tag-[pid]]
-    file delete -force $dir
-    file mkdir $dir
-    return $dir
-}
-
-# An error in heamix's form: starts 'heamix:', one line, and names every word in $words.
-proc error_names {msg words} {
-    if {![string match "heamix:*" $msg]} { return "not heamix form: $msg" }
-    if {[string first \n $msg] >= 0} { return "more than one line: $msg" }
-    foreach w $words {
-        if {[string first $w $msg] < 0} { return "does not name '$w': $msg" }
-    }
-    return ok
 }
 
 proc case_error {name words} {

@@ -7,24 +7,9 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require heamix
+source [file join $root tests helpers.tcl]
 
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-
-proc scratch {tag} {
-    set dir [file join $::root build tests $tag-[pid]]
-    file delete -force $dir
-    file mkdir $dir
-    return $dir
-}
-
-proc error_names {msg words} {
-    if {![string match "heamix:*" $msg]} { return "not heamix form: $msg" }
-    if {[string first \n $msg] >= 0} { return "more than one line: $msg" }
-    foreach w $words {
-        if {[string first $w $msg] < 0} { return "does not name '$w': $msg" }
-    }
-    return ok
-}
 
 # A run folder holding a deck of the given body, which ends in .end.
 proc folder {dir name body} {

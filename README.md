@@ -34,9 +34,9 @@ and the planted faults; its last line is the verdict, and **only a last line `SI
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make test` and `signoff run` on every configuration,
 and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-68a1dd5 with an empty HOME took 62.3 s wall (252 tests passed, 0 failed, 1 skipped, the listed
+d854918 with an empty HOME took 59.2 s wall (260 tests passed, 0 failed, 1 skipped, the listed
 miss; SIGNOFF OPEN), on 2026-12-22; the sign-off's spec check, the `lock4` runs (one transient
-a corner, three corners), took 41 s of it.
+a corner, three corners), took 38 s of it.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:

@@ -148,10 +148,17 @@ Supply current and output frequency, by a second simulation: the first-look deck
 `tests/cases/first_look_ilfd4_sky130_extracted.sp`, written apart from the bench (its own
 stimulus on a 1.8 V input level, an `.ic` start, its own measures over 130 to 190 ns), run on a
 clean clone of commit 68a1dd5, read at 4 GHz 2.0489 mA and 0.999995 GHz with IN2 idle at 1.8 V
-(2.0521 mA with IN2 idle at 0 V). The bench at the same input level (`heamix::bench lock` with
-the dict's `bias input dc` set to 1.8, extracted cell, tt; commit 4092d0a) read 2.040 mA over 52
-to 130 ns and 1.000014 GHz. The current differs by 0.4 %, as in the drift of section 5 between
-the two windows (2.040 mA over 50 to 100 ns and 2.052 mA over 150 to 200 ns in that run).
+(2.0521 mA with IN2 idle at 0 V). The bench at the same input level read 2.040 mA over 52 to
+130 ns and 1.000014 GHz, on a clean clone of commit d854918, after `make all` and `signoff extract
+signoff/ilfd4_sky130.toml heamix_ilfd4`, in tclsh from the project root:
+
+    lappend auto_path .; package require heamix
+    set d [heamix::read designs/ilfd4_sky130.dict]
+    dict set d bias input dc 1.8
+    heamix::bench lock $d -ratio 4 -fin 4e9 -netlist build/extracted/heamix_ilfd4.spice
+
+The current differs by 0.4 %, as in the drift of section 5 between the two windows (2.040 mA
+over 50 to 100 ns and 2.052 mA over 150 to 200 ns in that run).
 
 The stand-in cells `tests/cases/standin_*.spice` check the figures' path through sign-off mode
 by hand: 1.8 V over 900 ohm plus the 0.25 mA of IBIAS gives `idd_ma` 2.25, read as 2.2500

@@ -1,6 +1,7 @@
 # ==============================================================================
-# bench.tcl  Lock bench of the divider: one point at fin
+# bench.tcl  Lock bench of the divider: options, decks and runs of one point
 # ==============================================================================
+# The pass over a corner (trim, fin, band, false locks) is in lockpass.tcl.
 
 namespace eval heamix::bench {
     # Counts of one lock transient, in output periods, sized by Adler from the
@@ -25,14 +26,24 @@ namespace eval heamix::bench {
     # Peak differential drive when the caller names none: the specification's vinj.
     variable vinj           0.3
     variable cell           heamix_ilfd4
+    # The run at fin settles the slow bias of the driven path first: the
+    # divide-by-4 gate bias settles with tau of about 200 ns after the drive
+    # starts (the project's design review, finding P1). 600 output periods are
+    # 3 tau at 1 GHz, leaving about 1 mV of its 19 mV rise; every later run of
+    # the corner starts from the means this run reads (.ic), and reads them again.
+    variable bias_settle_cycles 600
+    variable bias_nodes     {4 {G4P G4N}}
 }
 
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
-# heamix::bench lock $d -ratio 4 -fin 4e9 ?-corners {tt ...}? ?-netlist FILE?
-#                        ?-vinj 0.3? ?-dir DIR? ?-jobs N?
+# heamix::bench lock $d -ratio 4 ?-fin F? ?-corners tt|all|{tt ...}? ?-netlist FILE?
+#                        ?-vinj 0.3? ?-dir DIR? ?-jobs N? ?-long DICTFILE?
+# With -fin, the one point at F (its bias settled first); without it, the pass of
+# each corner: trim, fin, band and false locks (lockpass.tcl). -long ignores the
+# stored edges and writes the measured edges and trims into DICTFILE.
 proc heamix::bench {what d args} {
     switch -- $what {
         lock    { return [bench::lock $d {*}$args] }
@@ -45,14 +56,19 @@ proc heamix::bench::lock {d args} {
     variable cell
     set d [::heamix::check $d]
     set opt [::heamix::options $args [dict create -ratio "" -fin "" \
-        -corners tt -netlist "" -vinj $vinj -dir "" -jobs ""]]
+        -corners tt -netlist "" -vinj $vinj -dir "" -jobs "" -long ""]]
     set ratio [dict get $opt -ratio]
     if {$ratio eq ""} { ::heamix::fail "bench lock needs -ratio" }
     if {$ratio ne "4"} {
         ::heamix::fail "bench lock -ratio '$ratio': only the divide-by-4 bench (-ratio 4) is built"
     }
-    if {[dict get $opt -fin] eq ""} { ::heamix::fail "bench lock needs -fin" }
-    set fin [::heamix::positive [dict get $opt -fin] "-fin" Hz]
+    set fin ""
+    if {[dict get $opt -fin] ne ""} { set fin [::heamix::positive [dict get $opt -fin] "-fin" Hz] }
+    set long [dict get $opt -long]
+    if {$long ne "" && $fin ne ""} { ::heamix::fail "bench lock: -long searches the band; it takes no -fin" }
+    if {$long ne "" && [file exists $long] && ![file writable $long]} {
+        ::heamix::fail "bench lock -long: '$long' is not writable"
+    }
     set v [::heamix::positive [dict get $opt -vinj] "-vinj" V]
     set jobs [::heamix::spice::jobs [dict get $opt -jobs]]
     set facts [::heamix::kit [dict get $d kit]]
@@ -65,7 +81,13 @@ proc heamix::bench::lock {d args} {
     set ctxs {}
     foreach c $corners {
         ::heamix::spice::header [dict get $d kit] $c
-        lappend ctxs [context $d $c [dict get $facts vdd] $ratio $v]
+        set ctx [context $d $c [dict get $facts vdd] $ratio $v]
+        if {$fin ne "" && [dict get $ctx trim] eq ""} {
+            ::heamix::fail "design [dict get $d name] has no VTUNE trim for corner '$c'; the point at -fin runs at the stored trim"
+        }
+        dict set ctx jobs $jobs
+        dict set ctx tclsh 1
+        lappend ctxs $ctx
     }
     if {$netlist ne "" && ![file readable $netlist]} { ::heamix::fail "no netlist '$netlist'" }
     file mkdir $dir
@@ -73,36 +95,48 @@ proc heamix::bench::lock {d args} {
         set netlist [file join $dir $cell.spice]
         ::heamix::write_file $netlist [::heamix::netlist::spice $d]
     }
-    set folders {}
-    foreach c $corners ctx $ctxs {
-        set f [file join $dir [format "%s_fin%.4fGHz" $c [expr {$fin / 1e9}]]]
-        prepare $f [attach $ctx [dict get $d kit] $dir $netlist] $fin 1
-        lappend folders $f
-    }
-    ::heamix::spice::run $folders $jobs
     set out {}
-    foreach c $corners f $folders {
-        set p [point_result $f]
-        puts [summary $c $fin $p $f]
+    foreach c $corners ctx $ctxs {
+        set ctx [attach $ctx [dict get $d kit] $dir $netlist]
+        if {$fin ne ""} {
+            dict set ctx dir [file join $dir [format "%s_fin%.4fGHz" $c [expr {$fin / 1e9}]]]
+            set p [settle $ctx $fin]
+            puts [summary $c $fin $p [dict get $p folder]]
+        } else {
+            dict set ctx dir [file join $dir $c]
+            set p [pass $ctx [expr {$long eq ""}]]
+            puts [figure_lines $p]
+        }
         lappend out $c $p
     }
+    if {$long ne ""} { write_long $d $long $ratio $out }
     return $out
 }
 
-# What one corner's runs need from the design: levels, trim, current.
+# What one corner's runs need from the design: levels, trim, current, stored edges.
 proc heamix::bench::context {d corner vdd ratio vinj} {
     set bias [dict get $d bias]
-    if {![dict exists $bias trim $corner]} {
-        ::heamix::fail "design [dict get $d name] has no VTUNE trim for corner '$corner'"
-    }
     if {![dict exists $bias input]} {
         ::heamix::fail "design [dict get $d name] states no input levels (bias input dc and idle)"
     }
-    dict create corner $corner vdd $vdd ratio $ratio vinj $vinj \
-        trim [::heamix::value [dict get $bias trim $corner] trim V] \
+    set vt [dict get $bias vtune]
+    set ctx [dict create corner $corner vdd $vdd ratio $ratio vinj $vinj \
+        fo [expr {[dict get $d fin] / [dict get $d ratio]}] \
+        vtune_lo [::heamix::value [dict get $vt lo] "vtune lo" V] \
+        vtune_hi [::heamix::value [dict get $vt hi] "vtune hi" V] \
         ibias [::heamix::value [dict get $bias ibias] ibias A] \
         vin_dc [::heamix::value [dict get $bias input dc] "input dc" V] \
-        vidle [::heamix::value [dict get $bias input idle] "input idle" V]
+        vidle [::heamix::value [dict get $bias input idle] "input idle" V] \
+        trim "" stored {} asym 0.0 jobs 1 tclsh 0]
+    if {[dict exists $bias trim $corner]} {
+        dict set ctx trim [::heamix::value [dict get $bias trim $corner] trim V]
+    }
+    if {[dict exists $d edges $ratio $corner]} {
+        set e [dict get $d edges $ratio $corner]
+        dict set ctx stored [dict filter $e key lo hi]
+        if {[dict exists $e a]} { dict set ctx asym [dict get $e a] }
+    }
+    return $ctx
 }
 
 # The corner's header, written into dir, and the netlist, both by full path.
@@ -115,43 +149,106 @@ proc heamix::bench::attach {ctx kit dir netlist} {
 }
 
 # ------------------------------------------------------------------------------
-# One point
+# Points
 # ------------------------------------------------------------------------------
 
+# A point: the drive fin on the ratio's input (vinj 0: free-running), judged at
+# ratio; window and kp in output periods; kick delay in s; ic, {NODE volts ...}
+# of the cell's inner nodes at the start.
+proc heamix::bench::point {tag fin ratio args} {
+    variable settle_cycles
+    variable window_cycles
+    variable fourier_cycles
+    dict merge [dict create tag $tag fin $fin ratio $ratio vinj "" settle $settle_cycles \
+        window $window_cycles kp $fourier_cycles kick_delay 0 ic {} vtune ""] $args
+}
+
+# Runs points at once, each in its own folder under the corner's; returns their
+# results in order, each from point_result with 'folder', and tallies them.
+proc heamix::bench::runs {ctx pts} {
+    variable tally
+    set folders {}
+    foreach pt $pts {
+        dict incr tally transients
+        set f [file join [dict get $ctx dir] [format "%02d_%s" [dict get $tally transients] [dict get $pt tag]]]
+        prepare $f $ctx $pt
+        lappend folders $f
+    }
+    ::heamix::spice::run $folders [dict get $ctx jobs]
+    set out {}
+    foreach f $folders pt $pts {
+        set p [point_result $f]
+        dict set p folder $f
+        dict set tally cpu [expr {[dict get $tally cpu] + max(0, [dict get $p cpu])}]
+        dict for {node v} [dict get $p bias] {
+            if {[dict exists $pt ic $node]} {
+                set dv [expr {1e3 * abs($v - [dict get $pt ic $node])}]
+                dict set tally drift [expr {max([dict get $tally drift], $dv)}]
+            }
+        }
+        lappend out $p
+    }
+    return $out
+}
+
+proc heamix::bench::reset_tally {} {
+    variable tally
+    set tally {transients 0 cpu 0.0 drift 0.0 disagreements 0}
+}
+
+# The point at fin with the driven path's bias settled first: a run of
+# bias_settle_cycles more periods, judged on its last window.
+proc heamix::bench::settle {ctx fin} {
+    variable bias_settle_cycles
+    reset_tally
+    lindex [runs $ctx [list [point fin $fin [dict get $ctx ratio] settle $bias_settle_cycles]]] 0
+}
+
 # Writes one run folder: deck.sp, and in tclsh a .spiceinit with one thread.
-proc heamix::bench::prepare {f ctx fin tclsh} {
+proc heamix::bench::prepare {f ctx pt} {
     file mkdir $f
-    file delete [file join $f lock.out]
-    ::heamix::write_file [file join $f deck.sp] [deck $ctx $fin]
-    if {$tclsh} {
+    file delete [file join $f lock.out] [file join $f bias.out]
+    ::heamix::write_file [file join $f deck.sp] [deck $ctx $pt]
+    if {[dict get $ctx tclsh]} {
         ::heamix::write_file [file join $f .spiceinit] \
             [join [lmap l [split [string trim $::heamix::spice::init] \n] {string trim $l}] \n]\n
     }
 }
 
-# The deck of one lock point at fin: drive on the ratio's input, the other input
-# idle, VTUNE at the corner's trim, a kick into OUT0P, then lock_measure.spice.
-proc heamix::bench::deck {ctx fin} {
+# The deck of one point: drive on the ratio's input, the other input idle, VTUNE
+# at the corner's trim, a kick into OUT0P, then lock_measure.spice and the means
+# of the driven path's slow bias nodes over the window.
+proc heamix::bench::deck {ctx pt} {
     variable startup_cycles
-    variable settle_cycles
-    variable window_cycles
-    variable fourier_cycles
     variable tmax
     variable kick
     variable cload
     variable cell
-    set ratio [dict get $ctx ratio]
+    variable bias_nodes
+    set fin [dict get $pt fin]
+    set ratio [dict get $pt ratio]
     set fo [expr {$fin / $ratio}]
-    set tw [expr {($startup_cycles + $settle_cycles) / $fo}]
-    set tend [expr {$tw + $window_cycles / $fo}]
-    set kp $fourier_cycles
-    set a [expr {[dict get $ctx vinj] / 2}]
+    set tw [expr {($startup_cycles + [dict get $pt settle]) / $fo}]
+    set tend [expr {$tw + [dict get $pt window] / $fo}]
+    set kp [dict get $pt kp]
+    set vinj [expr {[dict get $pt vinj] eq "" ? [dict get $ctx vinj] : [dict get $pt vinj]}]
+    set a [expr {$vinj / 2}]
+    set vtune [expr {[dict get $pt vtune] eq "" ? [dict get $ctx trim] : [dict get $pt vtune]}]
     set dc [dict get $ctx vin_dc]
     set idle [dict get $ctx vidle]
     lassign $kick ik tk
+    set td [dict get $pt kick_delay]
     set measure [file join $::heamix::root heamix lock_measure.spice]
     set conn [lmap p $::heamix::netlist::ports { expr {$p eq "VSS" ? 0 : $p} }]
-    subst {* $cell lock point, divide-by-$ratio, fin [format %.6g $fin] Hz, [dict get $ctx corner]
+    # The cell's ratio-4 input carries the drive in every lock and false-lock run.
+    set ic [join [lmap {n v} [dict get $pt ic] { format "v(x1.%s)=%.6f" [string tolower $n] $v }]]
+    set means {}
+    foreach n [dict get $bias_nodes 4] {
+        set m bias_[string tolower $n]
+        append means "meas tran $m avg v(x1.[string tolower $n]) from=\$window_start to=\$window_end\n"
+        append means "print $m >> bias.out\n"
+    }
+    subst {* $cell lock point [dict get $pt tag], drive [format %.6g $fin] Hz judged at ratio $ratio, [dict get $ctx corner]
 * Written by heamix::bench; one run of heamix::bench lock.
 .include [dict get $ctx header]
 .include [dict get $ctx netlist]
@@ -159,9 +256,9 @@ proc heamix::bench::deck {ctx fin} {
 * supplies and bias; IBIAS is drawn from VDD, so the supply current includes it
 VDD    VDD    0      [dict get $ctx vdd]
 IBIAS  VDD    IBIAS  [dict get $ctx ibias]
-VTUNE  VTUNE  0      [dict get $ctx trim]
+VTUNE  VTUNE  0      $vtune
 
-* divide-by-$ratio drive, [dict get $ctx vinj] V peak differential on $dc V; the other input idle
+* drive on IN4, $vinj V peak differential on $dc V; IN2 idle
 V4P    IN4P   0      sin($dc $a $fin 0 0 0)
 V4N    IN4N   0      sin($dc $a $fin 0 0 180)
 V2P    IN2P   0      dc $idle
@@ -175,16 +272,16 @@ CLN    OUTN   0      $cload
 CLQP   OUTQP  0      $cload
 CLQN   OUTQN  0      $cload
 
-* start-up kick into OUT0P, about [format %.2g [expr {$ik * $tk * 1e15}]] fC
-IKICK  0      x1.out0p  pulse(0 $ik 0 10p 10p $tk 1)
-
+* start-up kick into OUT0P, about [format %.2g [expr {$ik * $tk * 1e15}]] fC, at [format %.6g $td] s
+IKICK  0      x1.out0p  pulse(0 $ik $td 10p 10p $tk 1)
+[expr {$ic eq "" ? "" : "\n* the slow bias nodes start where the corner's settled run at fin left them\n.ic $ic\n"}]
 .tran $tmax $tend 0 $tmax
 
 .control
 set num_threads=1
 run
 let outd = v(outp) - v(outn)
-let vdrive = v(in4p) - v(in4n)
+[expr {$vinj > 0 ? "let vdrive = v(in4p) - v(in4n)" : "* no drive: a sine at fin stands as the reference of the phase reading\nlet vdrive = sin(2 * 3.141592653589793 * $fin * time)"}]
 let isup = -i(vdd)
 let fin = $fin
 let ratio = $ratio
@@ -195,22 +292,46 @@ set fourier_f = "[format %.12e [expr {$fo / $kp}]]"
 set nfreqs = [expr {3 * $kp + 1}]
 set fourgridsize = [expr {32 * $kp}]
 set resfile = lock.out
-set results_by = "heamix::bench, [dict get $ctx corner], fin [format %.6g $fin] Hz"
+set results_by = "heamix::bench, [dict get $ctx corner], [dict get $pt tag], drive [format %.6g $fin] Hz"
 .include $measure
+echo "heamix bias means 1" > bias.out
+${means}echo "end" >> bias.out
 rusage time tranpoints
 .endc
 .end
 }
 }
 
-# Both detectors on a finished run folder.
+# Both detectors on a finished run folder, with the bias means.
 proc heamix::bench::point_result {f} {
     set r [::heamix::detect::read [file join $f lock.out]]
     set b [::heamix::detect::both $r]
     dict set b idd [dict get $r idd]
     dict set b fout [dict get $b d1 fout]
     dict set b cpu [cpu_seconds $f]
+    dict set b phase [::heamix::falselock::phase $r]
+    dict set b bias [read_bias [file join $f bias.out]]
     return $b
+}
+
+# The bias means a run printed: {G4P volts ...}. A missing file or a line of no
+# known form is an error naming the file.
+proc heamix::bench::read_bias {path} {
+    if {![file exists $path]} { ::heamix::fail "no bias file '$path'" }
+    set fh [open $path r]
+    set lines [split [string trim [::read $fh]] \n]
+    close $fh
+    if {[lindex $lines 0] ne "heamix bias means 1" || [lindex $lines end] ne "end"} {
+        ::heamix::fail "$path: not a bias means file from a whole run"
+    }
+    set out {}
+    foreach line [lrange $lines 1 end-1] {
+        if {![regexp "^bias_(\\w+) = ($::heamix::number)\$" $line -> n v]} {
+            ::heamix::fail "$path: line '$line' is not 'bias_NODE = number'"
+        }
+        dict set out [string toupper $n] [expr {double($v)}]
+    }
+    return $out
 }
 
 # ngspice's own analysis time of a run (CPU seconds), from its log; -1 when absent.
@@ -226,49 +347,14 @@ proc heamix::bench::cpu_seconds {f} {
 }
 
 # Two lines: the verdict with each detector's reading, then fout, idd and the run folder.
-proc heamix::bench::summary {corner fin p f} {
+proc heamix::bench::summary {corner fin p f {what lock}} {
     set v [lmap k {d1 d2} { expr {[dict get $p $k locked] ? "locked" : "unlocked"} }]
     set verdict [expr {[dict get $p locked] ? "locked"
         : ([dict get $p agree] ? "unlocked" : "detectors disagree")}]
-    set line1 [format "lock %s fin %.4f GHz: %s (period and phase %s: %s; fourier %s: %s)" \
-        $corner [expr {$fin / 1e9}] $verdict \
+    set line1 [format "%s %s fin %.4f GHz: %s (period and phase %s: %s; fourier %s: %s)" \
+        $what $corner [expr {$fin / 1e9}] $verdict \
         [lindex $v 0] [dict get $p d1 why] [lindex $v 1] [dict get $p d2 why]]
     set line2 [format "  fout %.6f GHz, idd %.3f mA, run %s" \
         [expr {[dict get $p fout] / 1e9}] [expr {[dict get $p idd] * 1e3}] $f]
     return $line1\n$line2
-}
-
-# ------------------------------------------------------------------------------
-# Sign-off
-# ------------------------------------------------------------------------------
-
-# Bench lock4 under the sign-off command: one corner, named by SIGNOFF_CORNER,
-# with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, working in $SIGNOFF_DIR.
-proc heamix::bench::signoff {d ratio} {
-    global env
-    set d [::heamix::check $d]
-    foreach k {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD
-               SIGNOFF_FIN SIGNOFF_VINJ} {
-        if {![info exists env($k)] || $env($k) eq ""} { ::heamix::fail "$k is not set" }
-    }
-    foreach k {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![file readable $env($k)]} { ::heamix::fail "no file '$env($k)' ($k)" }
-    }
-    set fin [::heamix::positive $env(SIGNOFF_FIN) SIGNOFF_FIN Hz]
-    set ctx [context $d $env(SIGNOFF_CORNER) \
-        [::heamix::positive $env(SIGNOFF_VDD) SIGNOFF_VDD V] $ratio \
-        [::heamix::positive $env(SIGNOFF_VINJ) SIGNOFF_VINJ V]]
-    dict set ctx header [file normalize $env(SIGNOFF_HEADER)]
-    dict set ctx netlist [file normalize $env(SIGNOFF_NETLIST)]
-    set f [file join $env(SIGNOFF_DIR) fin]
-    prepare $f $ctx $fin 0
-    ::heamix::spice::run [list $f] 1
-    set p [point_result $f]
-    puts [summary $env(SIGNOFF_CORNER) $fin $p $f]
-    # A point where the detectors disagree is taken as unlocked, and counted.
-    puts [format "idd_ma = %.4f" [expr {[dict get $p idd] * 1e3}]]
-    puts "locked_at_fin = [dict get $p locked]"
-    puts [format "fout_ghz = %.6f" [expr {[dict get $p fout] / 1e9}]]
-    puts "transients = 1"
-    puts "disagreements = [expr {![dict get $p agree]}]"
 }

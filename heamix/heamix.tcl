@@ -128,6 +128,7 @@ proc heamix::check {d {where design}} {
     positive [dict get $d fin] "$where: fin" Hz
     check_sizes [dict get $d sizes] $where
     check_bias [dict get $d bias] $where $facts
+    if {[dict exists $d edges]} { check_edges [dict get $d edges] $where $facts }
     return $d
 }
 
@@ -196,6 +197,31 @@ proc heamix::check_bias {bias where facts} {
     }
 }
 
+# Stored lock edges from the bench's long form: {RATIO {CORNER {lo Hz hi Hz ?a x?}}}.
+# They say only where the bench looks first.
+proc heamix::check_edges {edges where facts} {
+    variable ratios
+    set corners [dict keys [dict get $facts corners]]
+    if {[catch {dict size $edges}]} { fail "$where: edges is not a dict" }
+    dict for {r per} $edges {
+        if {$r ni $ratios} { fail "$where: edges of unknown ratio '$r'" }
+        if {[catch {dict size $per}]} { fail "$where: edges of ratio $r is not a dict" }
+        dict for {c e} $per {
+            if {$c ni $corners} { fail "$where: edges of unknown corner '$c'" }
+            if {[catch {dict size $e}] || ![dict exists $e lo] || ![dict exists $e hi]} {
+                fail "$where: edges $r $c is not a dict of lo and hi"
+            }
+            set lo [positive [dict get $e lo] "$where: edges $r $c lo" Hz]
+            set hi [positive [dict get $e hi] "$where: edges $r $c hi" Hz]
+            if {$lo >= $hi} { fail "$where: edges $r $c lo '$lo' is not below hi '$hi'" }
+            if {[dict exists $e a]} {
+                set a [value [dict get $e a] "$where: edges $r $c a"]
+                if {abs($a) >= 0.5} { fail "$where: edges $r $c a '$a' is out of range" }
+            }
+        }
+    }
+}
+
 proc heamix::read {path} {
     if {![file readable $path]} { fail "no design file '$path'" }
     set f [open $path r]
@@ -214,4 +240,38 @@ proc heamix::write_file {path text} {
     puts -nonewline $f $text
     close $f
     file rename -force $tmp $path
+}
+
+# The dict's text as the design files lay it out: one key a line, one device a
+# line, the bias and stored edges one entry a line.
+proc heamix::format_dict {d} {
+    set lines {}
+    dict for {k v} $d {
+        switch -- $k {
+            sizes {
+                lappend lines "sizes \{"
+                dict for {role dev} $v {
+                    lappend lines [format "    %-3s {w %-4s l %-4s nf %s m %s}" $role \
+                        [dict get $dev w] [dict get $dev l] [dict get $dev nf] [dict get $dev m]]
+                }
+                lappend lines "\}"
+            }
+            bias {
+                lappend lines "bias \{"
+                dict for {bk bv} $v { lappend lines "    $bk [list $bv]" }
+                lappend lines "\}"
+            }
+            edges {
+                lappend lines "edges \{"
+                dict for {r per} $v {
+                    lappend lines "    $r \{"
+                    dict for {c e} $per { lappend lines "        $c [list $e]" }
+                    lappend lines "    \}"
+                }
+                lappend lines "\}"
+            }
+            default { lappend lines "$k [list $v]" }
+        }
+    }
+    return [join $lines \n]\n
 }

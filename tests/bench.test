@@ -33,6 +33,8 @@ foreach {tag edit opts words} {
     vinj_zero   {}                                 {-ratio 4 -fin 4e9 -vinj 0}        {-vinj '0'}
     vinj_abc    {}                                 {-ratio 4 -fin 4e9 -vinj 0.3x}     {-vinj '0.3x'}
     nokit       {dict set d kit nokit}             {-ratio 4 -fin 4e9}                {nokit}
+    long_fin    {}                                 {-ratio 4 -fin 4e9 -long x.dict}   {-long -fin}
+    edges_bad   {dict set d edges {4 {tt {lo 4.2e9 hi 3.8e9}}}} {-ratio 4}              {edges lo hi}
 } {
     test bench-1.$tag "bench lock ($tag) fails naming [join $words {, }]; writes nothing" -body {
         set d $design
@@ -66,7 +68,7 @@ test bench-2.adler {settle >= 5 tau, window >= 1.5 beats, kp >= 1 beat} -body {
 set ctx [heamix::bench::context $design ss_hot 1.8 4 0.3]
 dict set ctx header /h.spice
 dict set ctx netlist /n.spice
-set deck [heamix::bench::deck $ctx 4e9]
+set deck [heamix::bench::deck $ctx [heamix::bench::point fin 4e9 4]]
 
 foreach {tag pattern} {
     drive_p   {\nV4P\s+IN4P\s+0\s+sin\(1.7 0.15 4e9 0 0 0\)\n}
@@ -90,6 +92,22 @@ foreach {tag pattern} {
     } -result 1
 }
 
+# Other points' decks: {tag point-args pattern}.
+foreach {tag args pattern} {
+    settled   {fin 4e9 4 settle 600}                   {\nset window_start = "6.1\d*e-07"\nset window_end = "6.88\d*e-07"\n}
+    ic        {e 3.9e9 4 ic {G4P 1.004 G4N 1.0041}}    {\n\.ic v\(x1.g4p\)=1.004000 v\(x1.g4n\)=1.004100\n}
+    no_ic     {fin 4e9 4}                              {^(?!.*\n\.ic ).*$}
+    ratio3    {lo_x3 3e9 3}                            {\nlet fin = 3e9\nlet ratio = 3\n.*\nset window_end = "1.3\d*e-07"\n}
+    kick_late {exact_x3_kick2 3e9 3 kick_delay 2.5e-10} {\nIKICK\s+0\s+x1.out0p\s+pulse\(0 20e-6 2.5e-10 10p 10p 0.4e-9 1\)\n}
+    rerun     {lo_x3_long 3e9 3 window 156 kp 104}     {\nset window_end = "2.08\d*e-07"\n.*\nset nfreqs = 313\n}
+    free_ref  {f0 4e9 4 vinj 0 vtune 0.5}              {\nVTUNE\s+VTUNE\s+0\s+0.5\n.*\nV4P\s+IN4P\s+0\s+sin\(1.7 0 4e9 0 0 0\)\n.*\nlet vdrive = sin\(2 \* 3.14159\d* \* 4e9 \* time\)\n}
+    bias_read {fin 4e9 4}                              {\nmeas tran bias_g4p avg v\(x1.g4p\) from=\$window_start to=\$window_end\nprint bias_g4p >> bias.out\n}
+} {
+    test bench-3.point_$tag "ss_hot deck of point $tag" -body {
+        regexp $pattern [heamix::bench::deck $ctx [heamix::bench::point {*}$args]]
+    } -result 1
+}
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -107,11 +125,15 @@ test bench-4.dead_ring {the cell starved of bias reads unlocked by both detector
     file delete -force $dir
 } -output {*unlocked*} -match glob -result {0 0 0 0}
 
-# Listed miss (lock bench record, section 5): the divide-by-4 gate bias settles with
-# tau of about 200 ns after the drive starts, so a 130 ns run at 3.72 GHz, tt, reads
-# locked while a run twice as long loses lock. The bench should read unlocked here.
-# Needs the extracted cell (make all; signoff extract signoff/ilfd4_sky130.toml heamix_ilfd4).
-test bench-4.edge_drift {extracted cell at 3.72 GHz, tt: unlocked, as in a run twice as long} -constraints {ngspice knownMiss} -body {
+# Finding P1 (lock bench record, section 5): the divide-by-4 gate bias settles with
+# tau of about 200 ns after the drive starts, so a 130 ns run from the DC bias at
+# 3.72 GHz, tt, read locked while a run twice as long lost lock. The point at -fin now
+# settles that bias first (600 more output periods), and must read unlocked here.
+# Needs the extracted cell (make all; signoff extract signoff/ilfd4_sky130.toml
+# heamix_ilfd4), which CI builds only after the tests: there it is skipped, and the
+# sign-off pass's own edge search runs on the extracted cell.
+testConstraint extracted [file readable [file join $root build extracted heamix_ilfd4.spice]]
+test bench-4.edge_drift {extracted cell at 3.72 GHz, tt, bias settled: unlocked, as in a run twice as long} -constraints {ngspice extracted} -body {
     set dir [scratch drift]
     set out [heamix::bench lock $design -ratio 4 -fin 3.72e9 -dir $dir \
         -netlist [file join $root build extracted heamix_ilfd4.spice]]
@@ -147,22 +169,47 @@ proc figures {out} {
 # By hand: idd is 1.8 V / 900 ohm in the stand-in plus 0.25 mA of IBIAS from VDD,
 # 2.25 mA; 'late' slips one period in the window, so its n edges span n periods
 # of 1 ns for n - 1 cycles: fout = (n - 1)/n GHz, 76/77 for the 77 edges it gives.
-foreach {name locked disagree fout} {locked 1 0 1.0 am 0 1 1.0 late 0 1 0.987013} {
-    test bench-5.$name "sign-off mode on stand-in '$name': locked_at_fin $locked, disagreements $disagree, idd 2.25 mA, fout $fout GHz" -constraints ngspice -body {
+# 'am' and 'late' make the detectors disagree at fin: the band is empty after the
+# free-running run and the run at fin, two transients, and no false-lock drive runs.
+foreach {name locked disagree fout} {am 0 1 1.0 late 0 1 0.987013} {
+    test bench-5.$name "sign-off mode on stand-in '$name': locked_at_fin $locked, disagreements $disagree, idd 2.25 mA, fout $fout GHz, empty band" -constraints ngspice -body {
         set dir [scratch lock4-$name]
         lassign [lock4 $dir [file join $::cases standin_$name.spice]] rc out err
         set fig [figures $out]
         list $rc [dict get $fig locked_at_fin] [dict get $fig disagreements] [dict get $fig transients] \
-            [expr {abs([dict get $fig idd_ma] - 2.25) < 0.01}] [expr {abs([dict get $fig fout_ghz] - $fout) < 1e-4}]
+            [expr {abs([dict get $fig idd_ma] - 2.25) < 0.01}] [regexp -line "^  fout $fout" $out] \
+            [dict get $fig range_pct] [dict get $fig centre_err_pct] [dict exists $fig false_locks]
     } -cleanup {
         file delete -force $dir
-    } -result [list 0 $locked $disagree 1 1 1]
+    } -result [list 0 $locked $disagree 2 1 1 0.000 100.000 0]
 }
+
+# The locked stand-in holds 1 GHz whatever the drive, so by hand: the band is fin
+# alone, range 0 and centre 0. Each side runs the stored edge and the step beyond
+# it (both unlocked), then a grid step of a third of the stored edge's distance
+# (1.917 % low, 2.083 % high) and halvings to 0.25 % of fin: 3 low, 4 high. The
+# last high point, 4.0052 GHz, is 0.13 % off: 24 degrees of phase over detector 2's
+# 52 periods, which keeps more than 0.98 of the power at fo, so detector 2 reads a
+# lock there and detector 1 does not: one disagreement. f0 reads 1 GHz, so the
+# false-lock drives over the band aim at f0 and are not judged, the four near f0
+# read no lock, and both two-kick pairs repeat their phase (a kick moves nothing):
+# two false locks. Transients: 2 + 2 x 2 + 4 + 5 + 4 + 4 = 23.
+test bench-5.locked "sign-off mode on stand-in 'locked': fin alone, two false locks at exactly 3 f0 and 5 f0" -constraints ngspice -body {
+    set dir [scratch lock4-locked]
+    lassign [lock4 $dir [file join $::cases standin_locked.spice]] rc out err
+    set fig [figures $out]
+    list $rc [dict get $fig locked_at_fin] [dict get $fig fin_lo_ghz] [dict get $fig fin_hi_ghz] \
+        [dict get $fig range_pct] [dict get $fig centre_err_pct] [dict get $fig false_locks] \
+        [dict get $fig transients] [dict get $fig disagreements] [expr {abs([dict get $fig f0_ghz] - 1) < 1e-5}] \
+        [expr {abs([dict get $fig idd_ma] - 2.25) < 0.01}]
+} -cleanup {
+    file delete -force $dir
+} -result {0 1 4.0000 4.0000 0.000 0.000 2 23 1 1 1}
 
 test bench-5.ngspice_error {sign-off mode: an ngspice error exits 1 with one line naming the run folder} -constraints ngspice -body {
     set dir [scratch lock4-err]
     lassign [lock4 $dir [file join $::cases ilfd4_unknown_model.spice]] rc out err
-    list $rc [error_names $err [list [file join $dir fin] no_such_model]]
+    list $rc [error_names $err [list $dir no_such_model]]
 } -cleanup {
     file delete -force $dir
 } -result {1 ok}

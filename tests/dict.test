@@ -297,4 +297,48 @@ foreach {tag key value names} {
     } -result [expr {$names eq "read:" ? 1 : "ok"}]
 }
 
+# Stored lock edges, the bench's long form: {tag edges words-the-error-names}.
+foreach {tag edges names} {
+    edges_ok        {4 {tt {lo 3.77e9 hi 4.25e9 a 0.0012}}}    {read:}
+    edges_ghz       {4 {tt {lo 3.77GHz hi 4.25G}}}             {read:}
+    edges_ratio     {3 {tt {lo 3.77e9 hi 4.25e9}}}             {edges '3'}
+    edges_corner    {4 {ss {lo 3.77e9 hi 4.25e9}}}             {edges 'ss'}
+    edges_no_hi     {4 {tt {lo 3.77e9}}}                       {{edges 4 tt} {lo and hi}}
+    edges_reversed  {4 {tt {lo 4.25e9 hi 3.77e9}}}             {{edges 4 tt} below}
+    edges_equal     {4 {tt {lo 4e9 hi 4e9}}}                   {{edges 4 tt} below}
+    edges_neg       {4 {tt {lo -3.77e9 hi 4.25e9}}}            {{edges 4 tt lo} '-3.77e9' positive}
+    edges_abc       {4 {tt {lo 3.77e9 hi 4.25x}}}              {{edges 4 tt hi} '4.25x'}
+    edges_a_past    {4 {tt {lo 3.77e9 hi 4.25e9 a 0.5}}}       {{edges 4 tt a} '0.5' range}
+    edges_a_inside  {4 {tt {lo 3.77e9 hi 4.25e9 a -0.499}}}    {read:}
+    edges_garbled   {4 {tt}}                                   {{edges of ratio 4} {not a dict}}
+} {
+    test dict-9.$tag "edges '$edges': [expr {$names eq "read:" ? "reads" : "fails naming [join $names {, }]"}]" -body {
+        set d [heamix::read $design]
+        dict set d edges $edges
+        if {[catch {heamix::check $d} msg]} { set msg $msg } else { set msg "read: ok" }
+        if {$names eq "read:"} { string match "read:*" $msg } else { error_names $msg $names }
+    } -result [expr {$names eq "read:" ? 1 : "ok"}]
+}
+
+# The long form writes the dict back in the design file's own layout.
+test dict-10.format {format_dict gives the committed design's body, comment lines aside} -body {
+    set f [open $design r]
+    set text [read $f]
+    close $f
+    set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    expr {[heamix::format_dict [heamix::read $design]] eq $body}
+} -result 1
+
+test dict-10.round_trip {a dict with stored edges reads back equal after format_dict} -body {
+    set d [heamix::read $design]
+    dict set d edges {4 {tt {lo 3.77e9 hi 4.25e9 a 0.0012} ss_hot {lo 3.82e9 hi 4.19e9}}}
+    set dir [scratch fmt]
+    set path [file join $dir d.dict]
+    heamix::write_file $path [heamix::format_dict $d]
+    set r [heamix::read $path]
+    list [expr {[heamix::format_dict $r] eq [heamix::format_dict $d]}] [dict get $r edges 4 ss_hot hi]
+} -cleanup {
+    file delete -force $dir
+} -result {1 4.19e9}
+
 cleanupTests

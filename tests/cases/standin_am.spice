@@ -9,6 +9,9 @@
 RDD    VDD    VSS    900
 RIB    IBIAS  VSS    1k
 RKICK  OUT0P  VSS    1k
+* the divide-by-4 gate bias nodes that the bench reads (and starts with .ic), held at 0 V
+RG4P   G4P    VSS    1meg
+RG4N   G4N    VSS    1meg
 BP     OUTP   VSS    v = 0.9 + 0.3*(1 + 0.5*sin(6.283185307179586*time/7.3n))*sin(6.283185307179586e9*time)
 BN     OUTN   VSS    v = 0.9 - 0.3*(1 + 0.5*sin(6.283185307179586*time/7.3n))*sin(6.283185307179586e9*time)
 RQP    OUTQP  VSS    1k

@@ -1,0 +1,179 @@
+# ==============================================================================
+# band.test  Tests of the lock bench's searches on stubbed circuits
+# ==============================================================================
+# The stub locks wherever lo <= f <= hi, so each edge's place is known; it counts
+# the runs asked for.
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require heamix
+source [file join $root tests helpers.tcl]
+
+set fin 4e9
+proc stub {lo hi fins} {
+    incr ::runs [llength $fins]
+    lmap f $fins { expr {$f >= $lo && $f <= $hi} }
+}
+# A band with a hole: locked from lo to hi except between hole_lo and hole_hi.
+proc holed {lo hi hole_lo hole_hi fins} {
+    incr ::runs [llength $fins]
+    lmap f $fins { expr {$f >= $lo && $f <= $hi && !($f > $hole_lo && $f < $hole_hi)} }
+}
+# The reported edge is the last locked point: inside the true edge and at most
+# one resolution step (0.25 % of fin, 10 MHz) from it.
+proc near {got want side} {
+    set d [expr {$side eq "lo" ? $got - $want : $want - $got}]
+    expr {$d >= 0 && $d <= 0.0025 * $::fin * (1 + 1e-9)}
+}
+proc search {lockcmd {stored {}}} {
+    set ::runs 0
+    heamix::band::edges $::fin $lockcmd $stored
+}
+
+# ------------------------------------------------------------------------------
+# Edges from fin: grid and bisection
+# ------------------------------------------------------------------------------
+
+# {tag lo hi}: asymmetric in both orders, at +/-30 %, between grid points.
+foreach {tag lo hi} {
+    narrow_low   3.88e9  4.36e9
+    narrow_high  3.64e9  4.12e9
+    wide30       2.8e9   5.2e9
+    between      3.7930e9 4.2617e9
+    one_step     3.99e9  4.011e9
+} {
+    test band-1.$tag "edges at $lo and $hi Hz found within one resolution step, inside" -body {
+        set b [search [list stub $lo $hi]]
+        list [dict get $b empty] [near [dict get $b lo] $lo lo] [near [dict get $b hi] $hi hi] \
+            [dict get $b how lo] [dict get $b how hi]
+    } -result {0 1 1 {grid and bisection} {grid and bisection}}
+}
+
+test band-1.fin_first {fin unlocked: the band is empty after one run, even with edges beyond it} -body {
+    set b [search [list stub 4.1e9 4.5e9] {lo 3.9e9 hi 4.3e9}]
+    list $b $::runs [heamix::band::figures $fin $b]
+} -result {{empty 1} 1 {0 100}}
+
+test band-1.fin_known {a verdict at fin given by the caller is not run again} -body {
+    set ::runs 0
+    set b [heamix::band::edges $fin [list stub 3.76e9 4.24e9] {} 1]
+    list $::runs [near [dict get $b lo] 3.76e9 lo]
+} -result {12 1}
+
+test band-1.grid_end {a band past the grid's reach: each edge the last grid point, said so} -body {
+    set b [search [list stub 2.0e9 6.0e9]]
+    list [format %.6g [dict get $b lo]] [format %.6g [dict get $b hi]] [dict get $b how lo] [dict get $b how hi]
+} -result {2.72e+09 5.28e+09 {grid end} {grid end}}
+
+test band-1.hole {a hole ends the band: the edge is found inside the hole's first side} -body {
+    set b [search [list holed 3.5e9 4.5e9 4.10e9 4.2e9]]
+    list [near [dict get $b hi] 4.1e9 hi] [near [dict get $b lo] 3.5e9 lo]
+} -result {1 1}
+
+test band-1.count {runs for edges at -6 % and +6 %: fin, then per side 2 grid and 4 bisection runs} -body {
+    search [list stub 3.76e9 4.24e9]
+    set ::runs
+} -result 13
+
+test band-1.answers_fewer {a point function that answers fewer verdicts than points fails naming both counts} -body {
+    list [catch {heamix::band::edges $fin {apply {{fins} { lrange [lrepeat [llength $fins] 1] 1 end }}} {}} e] \
+        [error_names $e {lock search {1 points asked} {0 answered}}]
+} -result {1 ok}
+
+test band-1.garbled {a verdict that is not 0 or 1 fails naming it} -body {
+    list [catch {heamix::band::edges $fin {apply {{fins} { lrepeat [llength $fins] yes }}} {}} e] \
+        [error_names $e {lock search 'yes'}]
+} -result {1 ok}
+
+test band-1.answers_more {more answers than points fails, naming both counts} -body {
+    list [catch {heamix::band::edges $fin {apply {{fins} { lrepeat [expr {[llength $fins] + 1}] 1 }}} {}} e] \
+        [error_names $e {lock search {1 points asked} {2 answered}}]
+} -result {1 ok}
+
+# ------------------------------------------------------------------------------
+# Stored edges: two runs a side, or the grid on a failure
+# ------------------------------------------------------------------------------
+
+test band-2.stored_pass {stored edges that hold: locked at each, unlocked one step beyond; 5 runs} -body {
+    set b [search [list stub 3.8e9 4.25e9] {lo 3.8e9 hi 4.25e9}]
+    list [dict get $b lo] [dict get $b hi] [dict get $b how lo] [dict get $b how hi] $::runs
+} -result {3.8e9 4.25e9 stored stored 5}
+
+# {tag true-lo true-hi failing-side}: the stored edge is wrong on one side only.
+foreach {tag lo hi bad} {
+    lo_inside   3.85e9 4.25e9 lo
+    lo_outside  3.75e9 4.25e9 lo
+    hi_inside   3.8e9  4.2e9  hi
+    hi_outside  3.8e9  4.3e9  hi
+} {
+    test band-2.$tag "stored edges 3.8 and 4.25 GHz, true $lo to $hi: the $bad side searches again" -body {
+        set b [search [list stub $lo $hi] {lo 3.8e9 hi 4.25e9}]
+        set good [expr {$bad eq "lo" ? "hi" : "lo"}]
+        list [near [dict get $b $bad] [set $bad] $bad] [dict get $b how $bad] \
+            [format %.6g [dict get $b $good]] [dict get $b how $good]
+    } -result [list 1 {stored edge failed, then grid and bisection} \
+        [dict get {lo 4.25e+09 hi 3.8e+09} $bad] stored]
+}
+
+test band-2.stored_wrong_side {a stored low edge above fin is not looked at} -body {
+    set b [search [list stub 3.9e9 4.2e9] {lo 4.1e9}]
+    list [near [dict get $b lo] 3.9e9 lo] [dict get $b how lo]
+} -result {1 {grid and bisection}}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+# By hand: 3.6 to 4.2 GHz spans 0.6 around a 3.9 GHz centre, 15.385 %, and the
+# centre is 0.1 GHz, 2.5 %, below fin; 3.8 to 4.4 the same span, 14.634 %, 2.5 % above.
+foreach {lo hi want} {3.6e9 4.2e9 {15.385 2.500} 3.8e9 4.4e9 {14.634 2.500} 3.8e9 4.2e9 {10.000 0.000}} {
+    test band-3.figures_$lo "range and centre of $lo to $hi Hz" -body {
+        lmap x [heamix::band::figures $fin [list empty 0 lo $lo hi $hi]] { format %.3f $x }
+    } -result $want
+}
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+# A ring whose f0 falls with VTUNE, 1.3 GHz at 0 V to 0.508 GHz at 1.8 V.
+proc ring {v} { incr ::runs; expr {1.3e9 - 0.8e9 * $v + 0.2e9 * $v * $v} }
+proc dead {v} { incr ::runs; expr {$v > 1.0 ? 0 : 1.3e9 - 0.5e9 * $v} }
+proc flat {v} { incr ::runs; return 1.5e9 }
+
+test band-4.trim {f0 of 1 GHz reached within 0.2 % by secant steps from 0.9 V} -body {
+    set ::runs 0
+    set t [heamix::band::trim ring 1e9 0.9 0.99 0 1.8]
+    list [dict get $t how] [expr {abs([dict get $t f0] / 1e9 - 1) <= 0.002}] \
+        [expr {[dict get $t steps] == $::runs && $::runs <= 6}]
+} -result {trimmed 1 1}
+
+foreach {tag target want} {high 0.45e9 {at the high rail} low 1.4e9 {at the low rail}} {
+    test band-4.rail_$tag "a target past the $tag rail ends at that rail, said so" -body {
+        set ::runs 0
+        set t [heamix::band::trim ring $target 0.9 0.99 0 1.8]
+        list [dict get $t how] [dict get $t vtune] [expr {$::runs <= 6}]
+    } -result [list $want [expr {$tag eq "high" ? 1.8 : 0}] 1]
+}
+
+test band-4.dead {a ring that stops on the way is said to be dead, f0 0} -body {
+    set t [heamix::band::trim dead 0.6e9 0.9 0.99 0 1.8]
+    list [dict get $t how] [dict get $t f0]
+} -result {{ring dead} 0}
+
+test band-4.flat {VTUNE that moves nothing: the trim stops and says it is not within tolerance} -body {
+    set t [heamix::band::trim flat 1e9 0.9 0.99 0 1.8]
+    string match "not within*" [dict get $t how]
+} -result 1
+
+# Just inside and just past trim_tol: 0.2 % of 1 GHz.
+foreach {f want} {1.00199e9 trimmed 1.00201e9 other} {
+    test band-4.tol_$f "f0 $f Hz against a 1 GHz target in one run: $want" -body {
+        set t [heamix::band::trim [list apply {{f v} { set f }} $f] 1e9 0.9 0.99 0 1.8]
+        expr {[dict get $t how] eq "trimmed" ? "trimmed" : "other"}
+    } -result $want
+}
+
+cleanupTests

@@ -36,7 +36,10 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - high
      - false-lock drives away from the trim centre; a lock needs held phase and the output
        moved off f0
-     - step 3: a free-running ring at exactly drive/3, not counted
+     - now: ``tests/falselock.test``: falselock-3.two_kick_free (fixtures of a ring free at
+       exactly drive/3, read locked by both detectors, not counted), falselock-1.judged_*
+       (a drive aiming within 0.2 % of f0 is left to the two-kick runs),
+       falselock-2.verdict_both_free and falselock-2.moved_*; ``lock4`` in sign-off
    * - DR3
      - the ÷2 bench trims the ring to fin/2 (2 GHz on a 1 GHz ring): empty ÷2 band
      - high
@@ -47,7 +50,9 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - edges bisected inside a model bracket, fin never run: ``inj4_min_width`` reads 17-20 %
      - high
      - fin first, then an outward grid, then bisection; the model sets only the step
-     - step 3: ``inj4_min_width`` in sign-off; the edge search against a uniform sweep
+     - now: ``tests/band.test``, band-1.fin_first (fin unlocked: an empty band after one run,
+       stored edges beyond it notwithstanding) and band-1.*; ``inj4_min_width`` in sign-off
+       (the command runs nothing for it while ``lock_range_div4`` fails without it; run alone on the faulted copy, ``lock4`` reads ``range_pct`` 0 at all three corners, the lock bench record, section 8); the edge search against a uniform 1 % sweep (``doc/detector-sweep.md``)
    * - DR5
      - a dead ring makes the bench exit non-zero (a crash, not a catch); an empty band prints
        no false lock
@@ -56,7 +61,9 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
        non-zero
      - now: ``tests/bench.test``, bench-4.dead_ring (the cell with 1 nA of IBIAS reads
        unlocked with fout 0 and no error) and bench-5.ngspice_error (an ngspice error exits
-       1); ``tests/detect.test``, detect-5.no_edges; the empty band's figures in step 3
+       1); ``tests/detect.test``, detect-5.no_edges; the empty band's figures:
+       band-1.fin_first and ``tests/bench.test``, bench-5.am and bench-5.late (``range_pct`` 0,
+       ``centre_err_pct`` 100, no ``false_locks`` printed)
    * - DR6
      - IN2 and IN4 idle levels starve or unbalance stages (two owners of the tail bias)
      - high
@@ -81,8 +88,8 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - about 360 transients per kit against 2 core-hours of CI
      - medium
      - one ``lock4`` pass gives band, centre, false locks and current; stored trims
-     - now: ``lock4`` prints ``transients`` (1 a corner: the point at fin) and the README
-       keeps its count; the band and false-lock runs in step 3
+     - now: one ``lock4`` pass a corner prints band, centre, false locks, current and
+       ``transients``; the README keeps the measured table per corner
    * - DR10
      - SG13G2's 1.2 V stack has no headroom at ff_cold
      - high; medium since the plan's second feasibility sweep
@@ -112,23 +119,30 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - stored trims and edges checked in two runs each, 90-cycle runs, short mismatch runs,
        ``minutes`` per bench from its count
      - now: the cost of a run against its decision (``studies/lock_cost.tcl``; the lock bench
-       record, section 4), the per-run CPU time and the 2-core CI time in the README with
-       their commits, ``minutes = 5`` for ``lock4``; the stored-edge checks in step 3
+       record, section 4); stored edges checked in two runs a side (``tests/band.test``,
+       band-2.stored_pass: five runs with fin); the transients and CPU time per corner and
+       the 2-core CI time in the README with their commits; ``minutes`` for ``lock4`` from
+       the measured time
    * - DR15
      - five runs per edge reach 16 % from fin, so a 40 % ÷2 band reads at most 32 %
      - high
      - at least six grid steps per edge, or the stored-edge check
-     - step 3: the edge search on a stubbed point function with edges at ±30 %
+     - now: eight grid steps of 4 % of fin; ``tests/band.test``, band-1.wide30 (edges at ±30 %
+       found within one resolution step) and band-1.grid_end
    * - DR16
      - a ratio-3 or -5 lock narrower than ±2 % around f0 falls between the drives
      - high
      - drives at exactly 3 f0 and 5 f0, twice, the second kick a quarter period later
-     - step 3: fixtures locked at ratio 3 and free-running at drive/3
+     - now: ``tests/falselock.test``, falselock-3.two_kick_locked and two_kick_free (fixtures
+       locked at ratio 3 and free at exactly drive/3), falselock-3.held_* and
+       falselock-4.shift_* (the fold at ratio 3 and 5, just inside and past 9 degrees); the
+       ``lock4`` two-kick runs in sign-off
    * - DR17
      - bisection to 1 % reports the last locked point: a 15.9 % band reads 14.9 %
      - medium
      - resolution 0.25 % of fin
-     - step 3: the stubbed function with edges between grid points
+     - now: ``tests/band.test``, band-1.between and band-1.one_step (edges between grid points
+       found inside and within 0.25 % of fin)
    * - DR18
      - a ring of stage gain 1.44 needs ~55 cycles to grow from 1 mV; a short window calls it
        dead
@@ -153,10 +167,14 @@ Findings of the project's own runs:
        at tt the bench reads 3.72 and 4.28 GHz locked, a run of twice its counts unlocked,
        and 3.76 GHz slips after 500 ns (the lock bench record, section 5)
      - high: the band would read wide
-     - none yet: the band search must start from the settled bias, or the cell's bias
-       network must settle within the settling count (step 3, or the redesign of step 5)
-     - listed miss ``tests/bench.test``, bench-4.edge_drift (knownMiss);
-       ``tests/cases/bias_drift_ilfd4_sky130_extracted.sp``; the row ``unbuilt:heamix_bench``
+     - the bench, not the cell: each pass settles the point at fin for 600 more output
+       periods, and every later run starts with ``.ic`` on G4P and G4N at that run's means;
+       each run reads them again (``bias_drift_mv``). The cell's slow network stays, for the
+       redesign of step 5 to weigh
+     - ``tests/bench.test``, bench-4.edge_drift (the settled point at 3.72 GHz, tt, reads
+       unlocked; runs where the extraction exists, so not in CI, where the tests come before
+       it); ``bias_drift_mv`` of ``lock4`` in sign-off (0.73 to 0.93 mV at the three corners, sign-off run of 0b2a613, against the 19 mV rise);
+       ``tests/cases/bias_drift_ilfd4_sky130_extracted.sp``
 
 2. Cases of the second review
 -----------------------------
@@ -168,11 +186,15 @@ for a part not built yet is named in the reason of the ``unbuilt:heamix_bench`` 
 SR1: false locks near the free-running frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Holds for the plan: drives only at the band's edges and quarter points never reach a ratio-3
-or ratio-5 lock confined to a few percent around f0, and ``false_locks`` would read 0. Nothing
-was simulated: the lock bench is not built.
+or ratio-5 lock confined to a few percent around f0, and ``false_locks`` would read 0.
 
-Rule for ``lock``: also drive IN4 at 3 and 5 times f0 x (1 - 0.02) and f0 x (1 + 0.02),
-keeping the test that the output moved off f0 toward fin/3 or fin/5.
+Built: ``lock4`` also drives IN4 at 3 and 5 times f0 x (1 - 0.02) and f0 x (1 + 0.02), keeping
+the test that the output moved off f0 toward drive/3 or drive/5 (``heamix/falselock.tcl``;
+``tests/falselock.test``, falselock-1.drives by hand). In the sign-off run of 0b2a613 the four drives near f0 read no false lock at any corner;
+the one false lock counted, at ss_hot, came from the two-kick runs at exactly 3 f0 (the lock
+bench record, section 8). A ratio-5 drive raised and a ratio-3 drive lowered the ring's own
+frequency by up to 1.2 % and 0.7 % at tt, unlocked, so "moved off f0" is read against the
+drive's target, not against any shift.
 
 SR2: the input DC level sets the MOS coupling capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -218,9 +240,11 @@ order: ``am`` (edges held, amplitude modulated: detector 1 locked, detector 2 un
 ``late`` (one slip early in the window: detector 1 unlocked, detector 2 locked).
 ``tests/detect.test`` (detect-1.am, detect-1.late, detect-2.*) reads both, and
 ``tests/bench.test`` (bench-5.am, bench-5.late) runs both through ``lock4`` in sign-off
-mode, where the point at fin is taken as unlocked and ``disagreements`` counts it. The
-false-lock drives, where the rule below bites, are not built yet.
+mode, where the point at fin is taken as unlocked and ``disagreements`` counts it.
 
-Rule for ``lock``: a point counts as a false lock when either detector reports lock and the
-output has moved off f0 toward fin/3 or fin/5; a disagreement there is rerun once with a longer
-window (a fixed count) and stays counted if it is still undecided.
+Built: at a false-lock drive, either detector's lock counts when the output moved off f0
+toward drive/3 or drive/5; a disagreement there runs once more with twice the window and
+fourier periods (156 and 104), and counts when either detector still reads a lock
+(``heamix::falselock::verdict``; ``tests/falselock.test``, falselock-2.verdict_*: each
+detector alone, first and on the rerun, and a rerun that clears). At the two-kick drives a
+run is held when either detector reads a lock, and a pair held in one run only counts.

@@ -71,7 +71,8 @@ lappend lines "" "## Edges: the sweep against the search" ""
 if {![dict get $p0 locked] || [dict get $search empty]} {
     lappend lines "fin does not lock in the settled run: no band."
 } else {
-    set i0 [lsearch -exact $fins $fin]
+    # fin is the sweep's middle point, i = 0 of the loop above
+    set i0 15
     set lo $fin
     for {set i [expr {$i0 - 1}]} {$i >= 0 && [dict get $locked [lindex $fins $i]]} {incr i -1} { set lo [lindex $fins $i] }
     set hi $fin

@@ -6,7 +6,8 @@
 # 3.68 to 4.32 GHz, once per variant of the run's counts and largest time step,
 # and prints each run's decision and ngspice's analysis time as a markdown table.
 # The variant 'long' doubles the settling and the window at a 5 ps step; the
-# others keep the bench's counts. Then it runs the fixtures' generator
+# others keep the bench's counts. Every run starts from the DC bias, with no
+# settled run at fin before it (the lock bench record, sections 4 and 5). Then it runs the fixtures' generator
 # (tests/cases/lock_fixtures.sp) at 5, 10 and 20 ps and prints both detectors'
 # verdicts on each fixture.
 
@@ -30,12 +31,13 @@ set variants {
 }
 file mkdir $dir
 set ctx [heamix::bench::attach [heamix::bench::context $d tt 1.8 4 0.3] sky130 $dir $netlist]
+dict set ctx tclsh 1
 set folders {}
 foreach {name v} $variants {
-    lassign $v heamix::bench::tmax heamix::bench::settle_cycles heamix::bench::window_cycles
+    lassign $v heamix::bench::tmax settle window
     foreach fin $fins {
         set f [file join $dir $name [format %.2fGHz [expr {$fin / 1e9}]]]
-        heamix::bench::prepare $f $ctx $fin 1
+        heamix::bench::prepare $f $ctx [heamix::bench::point $name $fin 4 settle $settle window $window]
         lappend folders $f
     }
 }

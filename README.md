@@ -12,9 +12,11 @@ Built so far: the SKY130 divider cell `heamix_ilfd4`, generated from its design 
 `designs/ilfd4_sky130.dict` into a SPICE netlist (`cells/heamix_ilfd4.spice`) and a Magic Tcl
 layout (`build/layout/heamix_ilfd4.tcl`, drawn with the kit's Magic device generator), clean in
 DRC and LVS, extracted, and run through the sign-off command on every landing; the ngspice
-runner, both lock detectors, and the lock bench's point at fin, which the sign-off command runs
-on the extracted cell at three corners as bench `lock4` and which measures the supply current
-row. The lock band, the false locks and the phase error are open (see below).
+runner, both lock detectors, and the divide-by-4 lock bench: trim, the point at fin, the band's
+edges and the false locks at ratio 3 and 5, which the sign-off command runs on the extracted
+cell at three corners as bench `lock4`. The supply current and lock centre rows are met; the
+divide-by-4 band misses 15 % at two corners, and the divide-by-2 band and the phase error have
+no bench yet (see below).
 
 ## Set-up
 
@@ -34,9 +36,10 @@ and the planted faults; its last line is the verdict, and **only a last line `SI
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make test` and `signoff run` on every configuration,
 and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-d854918 with an empty HOME took 59.2 s wall (260 tests passed, 0 failed, 1 skipped, the listed
-miss; SIGNOFF OPEN), on 2026-12-22; the sign-off's spec check, the `lock4` runs (one transient
-a corner, three corners), took 38 s of it.
+0b2a613 with an empty HOME took 22 min 8 s wall (361 tests passed, 0 failed, 1 skipped: the
+settled-point case that needs the extraction, which CI builds later; SIGNOFF OPEN), on
+2026-12-22; the sign-off's spec check, three `lock4` passes of 22 transients each, took 16.8 min
+of it, and the faults 4.6 min.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
@@ -47,58 +50,78 @@ is a one-line error naming the word.
 
 ## Lock bench
 
-From tclsh, one lock point at fin at the chosen corners (`tt` by default, or `all`), each run
-in its own folder under `build/bench/` with one ngspice thread, `-jobs` runs at a time (the
-core count by default):
+From tclsh, the divide-by-4 pass at the chosen corners (`tt` by default, or `all`), each run in
+its own folder under `build/bench/` with one ngspice thread, `-jobs` runs at a time (the core
+count by default):
 
     lappend auto_path .; package require heamix
     set d [heamix::read designs/ilfd4_sky130.dict]
-    heamix::bench lock $d -ratio 4 -fin 4e9 -corners all -netlist build/extracted/heamix_ilfd4.spice
+    heamix::bench lock $d -ratio 4 -corners all -netlist build/extracted/heamix_ilfd4.spice
 
-It prints both detectors' verdicts, the output frequency, the supply current and the run
-folder. Without `-netlist` it runs the schematic netlist written from the dict, which lacks the
-21-26 fF of wiring on each ring node and so free-runs near 2.2 GHz instead of 1 GHz: for this
-cell the extracted netlist (`make all`, then `signoff extract signoff/ilfd4_sky130.toml
-heamix_ilfd4`) is the one to run. Under the sign-off command the same code runs as bench
-`lock4` (`benches/lock4.tcl`), once per corner, and prints `idd_ma`, `locked_at_fin`,
-`fout_ghz`, `transients` and `disagreements`.
+Per corner it runs the ring free at the dict's stored trim (secant steps on VTUNE when the dict
+has none), the point at fin after the divide-by-4 bias has settled, the band's edges (checking
+the dict's stored edges in two runs a side, else a grid outward from fin and bisection to 0.25 %
+of fin), and the false-lock drives, and prints each run's verdict, then `fin_lo_ghz`,
+`fin_hi_ghz`, `range_pct`, `centre_err_pct`, `false_locks`, `idd_ma`, `transients` and
+`disagreements`. `-fin F` runs the one settled point at F instead. `-long FILE` ignores the
+stored edges and writes the measured edges and trims into FILE for the designer to commit;
+the stored edges in `designs/ilfd4_sky130.dict` came from it. Under the sign-off command the
+same code runs as bench `lock4` (`benches/lock4.tcl`), one corner a run.
+
+Without `-netlist` it runs the schematic netlist written from the dict, which lacks the 21-26
+fF of wiring on each ring node and so free-runs near 2.2 GHz at the stored trim: fin does not
+lock and the band is empty. With the stored trim removed (`dict unset d bias trim tt`) the
+secant steps bring the schematic to 1 GHz: on a clean clone of commit 0b2a613 at tt, five steps
+set VTUNE to 1.1265 V (f0 0.997737 GHz) and the band read 3.7700 to 4.2917 GHz, 12.94 %, in 34
+transients (the lock bench record, section 8). For this cell the extracted
+netlist (`make all`, then `signoff extract signoff/ilfd4_sky130.toml heamix_ilfd4`) is the one
+to run.
 
 The run: drive 300 mV peak differential on IN4 at the dict's input DC level (1.7 V, the lower
 end of the stated input range), IN2 idle at 1.8 V, VTUNE at the dict's trim for the corner,
 IBIAS from the dict drawn from VDD (so the supply current includes it), 10 fF on each output,
 and an 8 fC kick into OUT0P at the start. Counts, in output periods, sized by Adler from the
-planned edge resolution of 0.25 % of fin and the least half band the specification allows
-(7.5 %): 10 of start-up, 42 of settling (at least 5 tau) and a window of 78 (at least 1.5 beat
-periods); largest time step 10 ps. Detector 1 reads the mean period over the window (within
-1e-3 of 4/fin) and the total excursion of the output edges' phase against the drive (under 30
-degrees); detector 2 reads ngspice's `fourier` with fundamental fo/52 over the last 52 output
-periods and `nfreqs` 157, locked when the harmonics of fo hold at least 0.98 of the output's
-power up to 3 fo. Both treat less than 0.1 V peak-to-peak (0.05 V at fo) as a dead ring. A
-point is locked only when both say so; a disagreement is taken as unlocked and counted. No
-oscillation and no lock are results; only an ngspice error, a missing or garbled results file
-or a run that stops early makes the bench fail, with one line naming the run folder.
+edge resolution of 0.25 % of fin and the least half band the specification allows (7.5 %): 10
+of start-up, 42 of settling (at least 5 tau) and a window of 78 (at least 1.5 beat periods);
+largest time step 10 ps. The run at fin settles 600 periods more, and the later runs start
+from its divide-by-4 gate bias, which otherwise rises 19 mV with a time constant of about 200
+ns (the lock bench record, section 5). Detector 1 reads the mean period over the window (within
+1e-3 of the ratio over the drive frequency) and the total excursion of the output edges' phase
+against the drive (under 30 degrees); detector 2 reads ngspice's `fourier` with fundamental
+fo/52 over the last 52 output periods and `nfreqs` 157, locked when the harmonics of fo hold at
+least 0.98 of the output's power up to 3 fo. Both treat less than 0.1 V peak-to-peak (0.05 V
+at fo) as a dead ring. A band point is locked only when both say so; a disagreement is taken as
+unlocked and counted. A false-lock drive counts when either detector reads a lock at ratio 3
+or 5 and the output moved toward drive/3 or drive/5; a disagreement there runs again with
+twice the window. The drives at exactly 3 f0 and 5 f0 run twice, the second kick a quarter
+period later, and count when the phase against the drive repeats. No oscillation and no lock
+are results; only an ngspice error, a missing or garbled results file or a run that stops
+early makes the bench fail, with one line naming the run folder.
 
 The detectors' fixtures (`tests/cases/fixture_*.out`) are written by ngspice from plain
 sources through the bench's own measuring lines (`make fixtures`, from
 `tests/cases/lock_fixtures.sp`): a locked output, a beating one, one slipping once per 30
-cycles, a dead one, and two on which the detectors disagree, one in each order.
+cycles, a dead one, two on which the detectors disagree, one in each order, and two pairs for
+the two-kick test (locked at ratio 3; free at exactly drive/3).
 
 `lock4` in `signoff run signoff/ilfd4_sky130.toml`, from `.ci/run` on a clean clone of commit
-4092d0a on 2 cores, on the extracted cell (the lock bench record, `doc/lock-bench.md`, has the
-counts, the cost study, the detector sweep and the hand checks):
+0b2a613 on 2 cores, on the extracted cell (the lock bench record, `doc/lock-bench.md`, has the
+counts, the cost study, the settling bias, the pass, the sweep and the hand checks):
 
-| corner | locked at fin | fout GHz | idd_ma (row `supply_current`, at most 3) | ngspice analysis s | transients |
-|---|---|---|---|---|---|
-| tt      | 1 | 1.000016 | 2.0423 | 19.7 | 1 |
-| ss_hot  | 1 | 1.000010 | 2.0379 | 19.5 | 1 |
-| ff_cold | 1 | 1.000025 | 2.0440 | 19.0 | 1 |
+| corner | fin_lo GHz | fin_hi GHz | range_pct (at least 15) | centre_err_pct (at most 10) | false_locks (0) | idd_ma (at most 3) | transients | CPU-min | disagreements |
+|---|---|---|---|---|---|---|---|---|---|
+| tt      | 3.7700 | 4.2500 | 11.970 | 0.250 | 0 | 2.0683 | 22 | 8.8 | 0 |
+| ss_hot  | 3.8200 | 4.1900 | 9.238  | 0.125 | 1 | 2.0545 | 22 | 8.5 | 0 |
+| ff_cold | 3.7700 | 4.4200 | 15.873 | 2.375 | 0 | 2.0781 | 22 | 7.6 | 1 |
 
-Per run, one 130 ns transient of the extracted cell at a 10 ps largest step costs about 19.5
-CPU-s (commit 4092d0a, above); at a 5 ps step it cost 36 s at tt (`studies/lock_cost.tcl`).
-No disagreement showed on a 1 % sweep at tt (`doc/detector-sweep.md`). Open: the divide-by-4
-gate bias settles with a time constant of about 200 ns, longer than a run, so near an edge a
-run can read a lock that a longer run loses (listed miss bench-4.edge_drift; the lock bench
-record, section 5).
+CPU-min is ngspice's analysis time summed over the pass (`cpu_s`). Each pass ran the free-running
+run, the settled run at fin (98 to 120 CPU-s), four edge checks (every stored edge held) and
+sixteen false-lock runs (17 to 19 CPU-s each). Met: `supply_current` and `lock_centre_div4`.
+Missed: `lock_range_div4` at tt and ss_hot; `false_lock` at ss_hot, where the ring driven at
+exactly 3 f0 held drive/3 in one run of the two-kick pair. The planted fault `inj4_min_width`
+cannot be caught while its row fails without it; run alone on the faulted copy, `lock4` reads
+`range_pct` 0 at every corner (the ring stops). The bench's `minutes` is 30: its three corners
+share 2 cores in CI, and the spec check took 16.8 min wall for all three.
 
 ## Layout
 
@@ -146,10 +169,9 @@ output phase lost against fin/4 over the 60 cycles, negative when the output run
 
 At 4 GHz both read fin/4 with IN2 idle at either level. The hand-sizing record's divide-by-4
 band at tt, 3.68 to 4.32 GHz (16 %), does not reproduce: the extracted cell locks at 3.76 and
-4.24 GHz but not at 3.68 or 4.32 GHz, so its band lies between 12 % and 16 %. That band is
-**unconfirmed**: the lock bench's 1 % sweep (commit 4092d0a) reads 3.72 to 4.28 GHz locked in
-130 ns runs, but the gate bias drift keeps 3.72 and 4.28 GHz (and, after 500 ns, 3.76 GHz) from
-holding in longer runs, so the settled band is narrower still. This is a look, not a sign-off
+4.24 GHz but not at 3.68 or 4.32 GHz, so its band lies between 12 % and 16 %. The lock bench measures the
+band from the settled divide-by-4 bias: 3.77 to 4.25 GHz at tt, 11.97 % (sign-off run of commit
+0b2a613, above), narrower than the 14 % that 130 ns runs from the DC bias read. This is a look, not a sign-off
 figure: lock is judged by frequency and slip alone. The hand-sizing record, with the tuning
 curves, currents and what was not run, is `doc/first-design.md`; the coupling capacitor against
 the input DC level is `tests/cases/coupling_cap_cv_sky130.sp`.
@@ -157,10 +179,10 @@ the input DC level is `tests/cases/coupling_cap_cv_sky130.sp`.
 ## Not met yet
 
 `signoff/pending` lists every open item, a row each with its reason; CI prints it. In short:
-the divide-by-4 and divide-by-2 lock ranges, the lock centre, the false-lock count and the ring
-phase error wait for their benches (the band search and false-lock drives of `lock4`, `lock2`,
-`freerun`), as do the planted faults `load_swap` and `inj4_min_width`; the lock bench has no
-VTUNE trim step yet (it runs at the dict's stored trim); the sizing tool, the xschem views, the datasheet, the
+the divide-by-4 lock range misses 15 % at tt and ss_hot and the false-lock row counts one at ss_hot; the
+planted fault `inj4_min_width` has no passing row to turn while the range row fails; the
+divide-by-2 lock range and the ring phase error wait for their benches (`lock2`, `freerun`),
+as does the planted fault `load_swap`; the sizing tool, the xschem views, the datasheet, the
 SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are not built. The plan's
 interdigitated common-centroid placement of the tail and divide-by-4 devices is not drawn yet.
 No release can be cut while the list holds a row.
@@ -169,11 +191,14 @@ No release can be cut while the list holds a row.
 
     heamix/        the Tcl package: heamix.tcl (dict, values, options, errors),
                    kits/sky130.tcl, netlist.tcl, layout.tcl, spice.tcl (ngspice runs),
-                   detect.tcl (lock detectors), bench.tcl (lock bench),
+                   detect.tcl (lock detectors), bench.tcl (lock bench: options,
+                   decks, runs), lockpass.tcl (a corner's pass), band.tcl (trim and
+                   edge searches), falselock.tcl (false-lock drives and rules),
                    lock_measure.spice (the lock runs' measuring lines), main.tcl (the
                    Makefile's command line)
     benches/       sign-off bench entry points (lock4.tcl)
-    studies/       studies of the benches: the cost of a run, the detectors side by side
+    studies/       studies of the benches: the cost of a run, the detectors and the edge
+                   search against a uniform sweep
     designs/       design dicts, one per design
     cells/         generated SPICE netlists (committed; the sign-off's rebuilt check holds
                    them to the freshly built ones)

@@ -1,15 +1,18 @@
-# Lock bench of heamix_ilfd4: the divide-by-4 point at fin
+# Lock bench of heamix_ilfd4: the divide-by-4 band
 
-The lock bench runs one transient of the divider at fin and reads it with two lock detectors.
-This record gives the run, its counts, the detectors and their fixtures, what a run costs,
-what a shorter run decides, and the checks of its figures against a hand calculation and a
-second simulation. Every figure names the run that made it; the runs were on ngspice-45 and
-the SKY130 kit under `$PDK_ROOT`.
+The lock bench runs transients of the divider and reads each with two lock detectors; one
+pass per corner finds the ring's free-running frequency at its trim, the point at fin, the
+band's edges and the false locks at ratio 3 and 5. This record gives the runs, their counts,
+the detectors and their fixtures, what a run costs, the slow bias of the divide-by-4 path and
+how the bench meets it, the pass, the checks of its figures against a hand calculation and a
+second simulation, and the sign-off figures. Every figure names the run that made it; the runs
+were on ngspice-45 and the SKY130 kit under `$PDK_ROOT`.
 
 ## 1. The run
 
 One ngspice process a run, `set num_threads=1`, in a run folder of its own (`heamix/spice.tcl`;
-in tclsh `-jobs` runs at a time, the core count by default). The deck (`heamix/bench.tcl`):
+`-jobs` runs at a time, the core count by default, in tclsh and under the sign-off command).
+The deck of a point (`heamix/bench.tcl`):
 
 - VDD at the corner's supply; IBIAS from the dict (250 uA) drawn from VDD, so the supply
   current includes it; VTUNE at the dict's trim for the corner (tt 0.36 V, ss_hot 0.35 V,
@@ -19,10 +22,15 @@ in tclsh `-jobs` runs at a time, the core count by default). The deck (`heamix/b
   coupling capacitor is weaker (the project's design review, case SR2); IN2 idle at 1.8 V;
 - 10 fF on each output port; a kick of about 8 fC into OUT0P (20 uA for 0.4 ns), since a
   balanced ring under a symmetric drive need not leave balance in a simulator;
+- a free-running point (the trim and f0) has no drive: IN4 sits at its DC level, and a sine at
+  fin computed in the control lines stands as the reference of the phase reading;
+- every point after the settled run at fin starts with the divide-by-4 gate bias nodes G4P and
+  G4N at that run's window means (`.ic`; section 5);
 - `.tran` to the window's end with a largest step of 10 ps; then `heamix/lock_measure.spice`
   writes the run's results file `lock.out`: the window, the peak-to-peak differential output,
   the mean supply current, one rising edge of the drive, every rising edge of OUTP-OUTN in the
-  window (counted first, so that no `meas` runs off the data), and ngspice's `fourier` table.
+  window (counted first, so that no `meas` runs off the data), and ngspice's `fourier` table;
+  the deck then writes the window means of G4P and G4N to `bias.out`.
 
 A run fails, with one line naming its folder, when ngspice exits non-zero or logs an error or
 an aborted run, when the results file is missing, holds a line of no known form or lacks a
@@ -43,7 +51,10 @@ specification allows, h = 7.5 % (a 15 % band): one step outside an edge the outp
 | fourier, detector 2 | 52 = K' | at least one beat period; the last 52 periods of the window |
 
 So a run lasts 130 output periods, 130 ns at fin = 4 GHz. `tests/bench.test` (bench-2.adler)
-holds the counts to these rules.
+holds the counts to these rules. Three runs of a pass differ: the run at fin settles 600 more
+periods first (section 5), 730 in all; a false-lock drive on which the detectors disagree is
+run again with twice the window and fourier periods (156 and 104); the windows of a false-lock
+drive count periods of drive/3 or drive/5.
 
 ## 3. Detectors and fixtures
 
@@ -75,6 +86,15 @@ The last two make the detectors disagree, one in each order. Hand checks in the 
 late fixture's slip is +360 degrees and its period error 1/75; the am fixture's share is
 0.36/(0.36 + 2 x 0.0225) = 0.889 by hand against 0.886 read.
 
+Two pairs for the two-kick test (design review, DR16), driven at 3 GHz and judged at ratio 3,
+read by `tests/falselock.test`: `lock3a`/`lock3b`, a ring locked at ratio 3 whose second run
+settles one drive period (120 output degrees) away, and `free3a`/`free3b`, a ring free at
+exactly drive/3 whose second run is a quarter period later. Both detectors read all four
+locked, which is why the phase decides: the locked pair's phase moves 0.0 degrees modulo 120,
+the free pair's -30.0 (90 folded). By hand the first free run's phase is 199.9 degrees (its
+rise at 319.9 degrees after a drive crossing at a multiple of 1 ns, less the 120 degrees to
+the drive's first rising crossing in the window, 1/3 ns later), read as 199.9.
+
 ## 4. Cost of a run, and what a shorter run decides
 
 `tclsh studies/lock_cost.tcl build/extracted/heamix_ilfd4.spice DIR 6` on a clean clone of
@@ -102,10 +122,11 @@ twice the settling and window reads unlocked. That is not the beat that Adler si
 by at most 3.9 degrees over the window, so the kicked ring had locked before the window
 opened; the start-up count alone was not varied.
 
-Per-run cost in sign-off: in CI on commit 4092d0a (`taskset -c 0,1 bash .ci/run`, section 7)
+Per-run cost in sign-off: in CI on commit 4092d0a (`taskset -c 0,1 bash .ci/run`)
 each corner's run of `lock4` took 19.0 to 19.7 s of ngspice analysis time for 13019 time
 points. The plan's reading was 40 CPU-s for 150 ns at a 5 ps step: per ns of simulated time
-this run costs 0.15 s against 0.27 s.
+this run costs 0.15 s against 0.27 s. In the sign-off run of commit 0b2a613 (section 8) the
+twenty ordinary runs of each corner's pass took 16.9 (ff_cold) to 19.3 (tt) CPU-s on average.
 
 ## 5. Finding: the divide-by-4 gate bias settles slowly
 
@@ -119,21 +140,81 @@ GT0 stays within 1 mV (982.5 to 983.4 mV). S0 falls from 354 to
 with it: at 3.76 GHz the output holds 0.94006 GHz until 500 ns and then slips (0.9458 GHz over
 500 to 540 ns), while 4.00 and 4.24 GHz hold to 600 ns.
 
-So a 130 ns run, and the 250 ns one of section 4, measure a band wider than the settled one,
-on the low side at least. This is a listed miss, not fixed here: `tests/bench.test`,
-bench-4.edge_drift (constraint knownMiss) runs 3.72 GHz and expects unlocked, and the bench
-reads locked. The band search must start from the settled bias, or the bias network must
-settle within the settling count (a redesign of the cell); the pending row
-`unbuilt:heamix_bench` carries it. At fin itself the point stays locked to 600 ns at tt, and
-the supply current the bench reports (2.042 mA) is 1.3 % below the settled 2.068 mA.
+So a 130 ns run from the DC bias, and the 250 ns one of section 4, measure a band wider than
+the settled one. The cell is not changed here; the bench meets the drift instead. Each pass
+first runs the point at fin for 600 more output periods (3 tau at 1 GHz, which leaves about
+1 mV of the 19 mV rise), judges fin on the last window of that run, reads the supply current
+there, and starts every later run of the corner with `.ic` on G4P and G4N at that window's
+means. Each run reads the two means again over its own window, and the pass prints the
+largest departure from the start as `bias_drift_mv`. The point at `-fin` in tclsh is the same
+settled run. In the sign-off run of commit 0b2a613 (section 8) the settled run's means of
+G4P were 1004.35 mV at tt, 1033.46 mV at ss_hot and 973.33 mV at ff_cold, and the runs that
+started from them read their own window means at most 0.90, 0.93 and 0.73 mV away
+(`bias_drift_mv`): the later runs see the settled bias within 1 mV, against the 19 mV rise.
+The settled run costs 98 to 120 CPU-s, about five ordinary runs.
 
-## 6. Second opinions
+`tests/bench.test`, bench-4.edge_drift, which was a listed miss, now passes where the extracted
+netlist exists: the settled point at 3.72 GHz at tt reads unlocked. CI builds the extraction
+only inside `signoff run`, after the tests, so there the case is skipped and the sign-off
+pass's own edge search on the extracted cell stands for it.
 
-Detector 1 against detector 2 on a uniform 1 % sweep: `tclsh studies/detector_sweep.tcl
-build/extracted/heamix_ilfd4.spice DIR doc/detector-sweep.md 6` on a clean clone of commit
-4092d0a wrote `doc/detector-sweep.md`: 31 points from 3.40 to 4.60 GHz at tt on the extracted
-cell, no disagreement. Both read locked from 3.72 to 4.28 GHz (14.0 % on the 1 % grid), with
-the reservation of section 5.
+## 6. The pass
+
+One pass a corner (`heamix/lockpass.tcl`), the same from tclsh (`heamix::bench lock $d -ratio
+4`, no `-fin`) and as sign-off bench `lock4` (`benches/lock4.tcl`, one corner a run):
+
+1. **Trim.** With the dict's stored trim for the corner, one free-running run there gives f0,
+   and the pass runs it beside the settled run at fin. With none, secant steps on VTUNE
+   (`heamix/band.tcl`, at most 6 runs, done within 0.2 %) aim at fo (1 + a), a the band's
+   asymmetry stored by the long form; a trim that ends on a VTUNE rail is printed as such.
+2. **fin.** The settled run (section 5). If fin is not locked, the pass prints `range_pct = 0`
+   and `centre_err_pct = 100` and stops; no false-lock drive runs, and no `false_locks` is
+   printed.
+3. **Edges** (`heamix::band::edges`). Where the dict holds the corner's edges from the long
+   form, two runs a side: locked at the stored edge, unlocked 0.25 % of fin beyond it. On
+   either failure, or with none stored, the side steps outward from fin on a grid of 8 steps
+   (4 % of fin, or a third of the stored edge's distance and at least 1 %) to the first
+   unlocked point, then halves the interval to 0.25 % of fin; the edge is the last locked
+   point. A side locked at every grid point prints "grid end": the band reaches past 32 %.
+   Both sides' next points run together. A disagreement reads unlocked and is counted.
+4. **False locks** (`heamix/falselock.tcl`). IN4 driven at 3 and 5 times six output
+   frequencies: fin_lo/4, the two quarter points, fin_hi/4, and f0 (1 -/+ 0.02) (design
+   review, SR1). A drive counts when either detector reads a lock at ratio 3 or 5 and the
+   output moved off f0 toward drive/3 or drive/5 (closer to that than to f0); a drive whose
+   target lies within 0.2 % of f0 is not judged this way (DR2), and a disagreement is run again
+   with twice the window and then counted when either detector still reads a lock (SR5). Then
+   IN4 at exactly 3 f0 and 5 f0, twice each, the second kick a quarter output period later
+   (DR16): a run is held when either detector reads the output at drive/3 or drive/5; held in
+   both, the pair counts when the phase against the drive repeats within 9 degrees modulo 120
+   or 72 (a free ring keeps the kick's 90 degrees: 30 from a multiple of 120, 18 from one of
+   72); held in one run only, it counts too, since a ring free at drive/ratio reads alike in
+   both; held in neither, the output is not at drive/ratio and nothing is read. The drive
+   itself moves f0: at tt on the extracted cell a ratio-5 drive raises the output to about
+   1.0067 to 1.0118 GHz and a ratio-3 drive lowers it to 0.9935 to 0.9961 GHz, unlocked
+   (sign-off run of section 8), so a ring is not free at exactly drive/ratio even at exactly 3 f0.
+5. **Figures:** `fin_lo_ghz`, `fin_hi_ghz`, `range_pct`, `centre_err_pct`, `false_locks`,
+   `idd_ma`, `transients`, `disagreements`, and for the record `locked_at_fin`, `trim_v`,
+   `f0_ghz`, `bias_drift_mv` and `cpu_s` (ngspice's analysis time summed over the runs).
+
+With `-long FILE` the pass ignores the stored edges, searches from fin, and writes each
+corner's edges, its asymmetry a (the shift of f0 that would centre the band on fin) and any
+trim it made into FILE, keeping the file's leading comments, for the designer to commit. The
+stored values only say where to look: the two checks run every time, and a failure falls back
+to the grid.
+
+The searches are tested on stubbed circuits in `tests/band.test` (edges asymmetric either way,
+at +/-30 %, between grid points, a hole, the grid's end, stored edges holding and failing on
+each side, the trim reaching its target or a rail) and the rules in `tests/falselock.test`
+(the detectors disagreeing in both orders, the moved test either side of f0, the two-kick
+fixtures, the fold just inside and past 9 degrees at ratio 3 and 5).
+
+## 7. Second opinions
+
+The edge search against a uniform 1 % sweep, and detector 1 against detector 2 at each point:
+`tclsh studies/detector_sweep.tcl build/extracted/heamix_ilfd4.spice DIR doc/detector-sweep.md
+6` wrote `doc/detector-sweep.md` (its run and commit are in its text): at tt on the extracted
+cell, from the bench's settled run at fin, 31 points from 3.40 to 4.60 GHz and the edge search
+from fin with no stored edges. SWEEP_FIGURES
 
 Supply current, by hand: each tail T (8 x 2 um) is twice the replica TR (4 x 2 um) and each
 divide-by-4 device I4 (16 x 2 um), which carries two tails, four times I4R (4 x 2 um), all on
@@ -158,34 +239,61 @@ signoff/ilfd4_sky130.toml heamix_ilfd4`, in tclsh from the project root:
     heamix::bench lock $d -ratio 4 -fin 4e9 -netlist build/extracted/heamix_ilfd4.spice
 
 The current differs by 0.4 %, as in the drift of section 5 between the two windows (2.040 mA
-over 50 to 100 ns and 2.052 mA over 150 to 200 ns in that run).
+over 50 to 100 ns and 2.052 mA over 150 to 200 ns in that run). The bench now reads the
+current in the settled run at fin: 2.0683 mA at tt (section 8), against 2.068 mA over 550 to
+600 ns in the 600 ns drift deck of section 5, run apart from the bench.
 
 The stand-in cells `tests/cases/standin_*.spice` check the figures' path through sign-off mode
 by hand: 1.8 V over 900 ohm plus the 0.25 mA of IBIAS gives `idd_ma` 2.25, read as 2.2500
 (`tests/bench.test`, bench-5.x).
 
-## 7. Sign-off figures
+## 8. Sign-off figures
 
-`signoff run signoff/ilfd4_sky130.toml` in `.ci/run` on a clean clone of commit 4092d0a, with
-an empty HOME, on 2 cores (`taskset -c 0,1`; 66.5 s wall for the whole of CI, SIGNOFF OPEN), on
-the extracted cell:
+`signoff run signoff/ilfd4_sky130.toml` in `.ci/run` on a clean clone of commit 0b2a613, with
+an empty HOME, on 2 cores (`taskset -c 0,1`; 22 min 8 s wall for the whole of CI, SIGNOFF
+OPEN), on the extracted cell, one `lock4` pass a corner with the stored trim and edges:
 
-| corner | locked_at_fin | fout GHz | idd_ma | disagreements | transients |
-|---|---|---|---|---|---|
-| tt | 1 | 1.000016 | 2.0423 | 0 | 1 |
-| ss_hot | 1 | 1.000010 | 2.0379 | 0 | 1 |
-| ff_cold | 1 | 1.000025 | 2.0440 | 0 | 1 |
+| corner | fin_lo GHz | fin_hi GHz | range_pct (at least 15) | centre_err_pct (at most 10) | false_locks (0) | idd_ma (at most 3) | f0 GHz | bias_drift_mv | disagreements | transients | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt      | 3.7700 | 4.2500 | 11.970 | 0.250 | 0 | 2.0683 | 0.999797 | 0.90 | 0 | 22 | 527.3 |
+| ss_hot  | 3.8200 | 4.1900 | 9.238  | 0.125 | 1 | 2.0545 | 0.999490 | 0.93 | 0 | 22 | 509.6 |
+| ff_cold | 3.7700 | 4.4200 | 15.873 | 2.375 | 0 | 2.0781 | 1.020386 | 0.73 | 1 | 22 | 456.4 |
 
-Row `supply_current` (at most 3 mA): met at all three corners. The other `lock4` rows wait for
-the band search and the false-lock drives.
+Every stored edge held (locked at the edge, unlocked 0.25 % of fin beyond it), so each pass ran
+2 + 4 + 16 transients: the free-running run, the settled run at fin (98 to 120 CPU-s), four edge
+checks and sixteen false-lock runs (about 17 to 19 CPU-s each); no false-lock drive needed a
+rerun. The disagreement at ff_cold is the point beyond the low edge, 3.76 GHz: detector 1 reads
+a mean period 0.32 % off, detector 2 a clean fo over its last 52 periods, a lock reached late
+in the window; it reads unlocked, as the rule says.
 
-## 8. Not done
+Rows: `supply_current` and `lock_centre_div4` are met at all three corners. `lock_range_div4`
+misses at tt (11.97 %) and ss_hot (9.24 %). `false_lock` misses at ss_hot: driven at exactly
+3 f0 (2.9985 GHz), the first run of the two-kick pair held 0.999089 GHz (period within 4e-4 of
+drive/3, phase within 11.1 degrees, fourier share 0.9991), the second ran at 0.996523 GHz and
+held nothing; a pair held in one run only counts, so `false_locks` is 1. A ring that the kick's
+timing moves between 0.9991 and 0.9965 GHz under the same drive is being pulled by it, so the
+count is kept rather than explained away; all twelve drives off f0 read no false lock at every
+corner. These rows stay in `signoff/pending` with these figures; the redesign is the plan's
+step 5.
 
-- No VTUNE trim step: the point runs at the dict's stored trim; the band's asymmetry is not
-  used yet.
-- No band search, false-lock drives or rerun of a disagreement with twice the window: the next
-  step.
-- The bias drift of section 5 is open, as is whether the other corners drift alike (run at tt
-  only).
-- The detector sweep ran at tt only, on the extracted cell.
+Planted fault `inj4_min_width`: the sign-off command runs nothing for it, because the row it
+must fail, `lock_range_div4`, fails without it too. Run alone on the faulted copy (a clean clone
+of 0b2a613, the patch applied, `make all`, then `signoff sim signoff/ilfd4_sky130.toml lock4`,
+extracted), `lock4` reads `range_pct` 0 and `centre_err_pct` 100 at all three corners: with both
+divide-by-4 devices at 0.42 um the tails starve, the ring stops (f0 0) and the supply current
+falls to 0.43 to 0.52 mA, two transients a corner.
+
+From tclsh on the schematic netlist (a clean clone of 0b2a613, tt, `heamix::bench lock $d -ratio
+4`): at the stored trim the ring runs at 2.226 GHz and fin does not lock, so the band is empty
+(two transients); with the tt trim removed from the dict, five secant steps brought VTUNE to
+1.1265 V (f0 0.997737 GHz, 0.04 % from its target) and the band read 3.7700 to 4.2917 GHz,
+12.94 %, at 1.05 mA, in 34 transients.
+
+## 9. Not done
+
+- The schematic netlist has no wiring capacitance, so its figures are not the cell's.
+- The sweep of section 7 and the cost study ran at tt only; the bias drift was measured at tt
+  in its own deck, and at all three corners only through `bias_drift_mv`.
+- The two-kick tolerance (9 degrees) and the moved rule were tried on fixtures and the present
+  cell only.
 - The divide-by-2 bench is not built: `-ratio 2` is refused.

@@ -250,7 +250,8 @@ proc heamix::bench::write_long {d path ratio passes} {
             dict set d bias trim $c [format %.4f [dict get $p trim vtune]]
         }
         set band [dict get $p band]
-        if {[dict get $band empty]} {
+        # An empty band, or fin alone, gives no edge to look at next time.
+        if {[dict get $band empty] || [dict get $band lo] >= [dict get $band hi]} {
             if {[dict exists $d edges $ratio $c]} { dict unset d edges $ratio $c }
             continue
         }

@@ -206,6 +206,29 @@ test bench-5.locked "sign-off mode on stand-in 'locked': fin alone, two false lo
     file delete -force $dir
 } -result {0 1 4.0000 4.0000 0.000 0.000 2 23 1 1 1}
 
+# The long form's file: by hand, f0 1.01 GHz and a band 3.8 to 4.4 GHz (centre 4.1)
+# give a = 1.01 x 4 / 4.1 - 1 = -0.0146; a stored trim stays as written, a trimmed
+# one is written; fin alone stores no edges; the file's leading comments stay.
+test bench-6.write_long {-long writes edges, asymmetry and made trims, keeping the comments} -body {
+    set dir [scratch long]
+    set path [file join $dir d.dict]
+    file copy [file join $root designs ilfd4_sky130.dict] $path
+    set passes {
+        tt      {trim {vtune 0.36 how stored} f0 1.01e9 band {empty 0 lo 3.8e9 hi 4.4e9}}
+        ss_hot  {trim {vtune 0.41234 how trimmed} f0 1e9 band {empty 0 lo 4e9 hi 4e9}}
+        ff_cold {trim {vtune 0.36 how stored} f0 0 band {empty 1}}
+    }
+    heamix::bench::write_long $design $path 4 $passes
+    set d [heamix::read $path]
+    set f [open $path r]
+    set first [gets $f]
+    close $f
+    list [dict get $d bias trim] [dict keys [dict get $d edges 4]] [dict get $d edges 4 tt] \
+        [string match "# ====*" $first]
+} -cleanup {
+    file delete -force $dir
+} -output {wrote *} -match glob -result {{tt 0.36 ss_hot 0.4123 ff_cold 0.36} tt {lo 3.8e+09 hi 4.4e+09 a -0.0146} 1}
+
 test bench-5.ngspice_error {sign-off mode: an ngspice error exits 1 with one line naming the run folder} -constraints ngspice -body {
     set dir [scratch lock4-err]
     lassign [lock4 $dir [file join $::cases ilfd4_unknown_model.spice]] rc out err

@@ -211,10 +211,14 @@ fixtures, the fold just inside and past 9 degrees at ratio 3 and 5).
 ## 7. Second opinions
 
 The edge search against a uniform 1 % sweep, and detector 1 against detector 2 at each point:
-`tclsh studies/detector_sweep.tcl build/extracted/heamix_ilfd4.spice DIR doc/detector-sweep.md
-6` wrote `doc/detector-sweep.md` (its run and commit are in its text): at tt on the extracted
+`tclsh studies/detector_sweep.tcl NETLIST DIR doc/detector-sweep.md 6` wrote
+`doc/detector-sweep.md` (its run and commit are in its text; NETLIST was the sign-off
+extraction of the unchanged layout, taken from the project's own build folder): at tt on the extracted
 cell, from the bench's settled run at fin, 31 points from 3.40 to 4.60 GHz and the edge search
-from fin with no stored edges. SWEEP_FIGURES
+from fin with no stored edges. On commit 9d02c49 the sweep read locked from 3.80 to 4.24 GHz
+and the search 3.7700 to 4.2500 GHz: 30 and 10 MHz apart, within the sweep's 40 MHz step, as
+the plan asks (the search resolves to 10 MHz, so its edges lie beyond the grid points). No
+point of the 31 made the detectors disagree.
 
 Supply current, by hand: each tail T (8 x 2 um) is twice the replica TR (4 x 2 um) and each
 divide-by-4 device I4 (16 x 2 um), which carries two tails, four times I4R (4 x 2 um), all on

@@ -180,15 +180,22 @@ proc heamix::bench::runs {ctx pts} {
         set p [point_result $f]
         dict set p folder $f
         dict set tally cpu [expr {[dict get $tally cpu] + max(0, [dict get $p cpu])}]
-        dict for {node v} [dict get $p bias] {
-            if {[dict exists $pt ic $node]} {
-                set dv [expr {1e3 * abs($v - [dict get $pt ic $node])}]
-                dict set tally drift [expr {max([dict get $tally drift], $dv)}]
-            }
-        }
+        dict set tally drift [expr {max([dict get $tally drift], [drift_mv [dict get $pt ic] [dict get $p bias]])}]
         lappend out $p
     }
     return $out
+}
+
+# The largest move of a started node over a run, in mV: its window mean (bias,
+# {NODE volts}) against its start (ic); 0 for a run started from the DC point.
+# A started node that the run did not read is an error.
+proc heamix::bench::drift_mv {ic bias} {
+    set worst 0.0
+    dict for {node v0} $ic {
+        if {![dict exists $bias $node]} { ::heamix::fail "bias node $node was started but not read" }
+        set worst [expr {max($worst, 1e3 * abs([dict get $bias $node] - $v0))}]
+    }
+    return $worst
 }
 
 proc heamix::bench::reset_tally {} {

@@ -24,7 +24,7 @@ proc heamix::bench::pass {ctx use_stored} {
     set c [dict get $ctx corner]
     # Step 1 and 2 together when the trim is stored: f0 at the trim, and fin.
     if {[dict get $ctx trim] ne ""} {
-        lassign [runs $ctx [list [freerun_point [dict get $ctx trim]] \
+        lassign [runs $ctx [list [freerun_point $ctx [dict get $ctx trim]] \
             [point fin $fin $ratio settle $::heamix::bench::bias_settle_cycles]]] pf p
         set f0 [dict get $pf fout]
         set tr [dict create vtune [dict get $ctx trim] f0 $f0 steps 0 how stored]
@@ -81,16 +81,16 @@ proc heamix::bench::locked_at {ctx fins} {
 # Trim
 # ------------------------------------------------------------------------------
 
-# A free-running run at a VTUNE: no drive, the input at its DC level.
-proc heamix::bench::freerun_point {vtune} {
-    point [format "f0_vtune%.4f" $vtune] [expr {4 * 1e9}] 4 vinj 0 vtune $vtune
+# A free-running run at a VTUNE: no drive, the input at its DC level; its counts
+# are periods of fo, and a sine at the ratio's fin is the phase reference.
+proc heamix::bench::freerun_point {ctx vtune} {
+    set r [dict get $ctx ratio]
+    point [format "f0_vtune%.4f" $vtune] [expr {$r * [dict get $ctx fo]}] $r vinj 0 vtune $vtune
 }
 
 # f0 of the ring at a VTUNE: fout of a free-running run judged against fo.
 proc heamix::bench::f0_at {ctx vtune} {
-    set pt [freerun_point $vtune]
-    dict set pt fin [expr {4 * [dict get $ctx fo]}]
-    set p [lindex [runs $ctx [list $pt]] 0]
+    set p [lindex [runs $ctx [list [freerun_point $ctx $vtune]]] 0]
     puts [format "  f0 at VTUNE %.4f V: %.6f GHz, run %s" $vtune [expr {[dict get $p fout] / 1e9}] \
         [dict get $p folder]]
     dict get $p fout

@@ -229,6 +229,63 @@ test bench-6.write_long {-long writes edges, asymmetry and made trims, keeping t
     file delete -force $dir
 } -output {wrote *} -match glob -result {{tt 0.36 ss_hot 0.4123 ff_cold 0.36} tt {lo 3.8e+09 hi 4.4e+09 a -0.0146} 1}
 
+# ------------------------------------------------------------------------------
+# Bias means: reading bias.out and the largest drift
+# ------------------------------------------------------------------------------
+
+proc bias_file {dir text} {
+    set path [file join $dir bias.out]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+test bench-7.read {a whole bias file reads into node means} -body {
+    set dir [scratch bias]
+    heamix::bench::read_bias [bias_file $dir "heamix bias means 1\nbias_g4p = 1.004352000000e+00\nbias_g4n = 1.004270000000e+00\nend\n"]
+} -cleanup {
+    file delete -force $dir
+} -result {G4P 1.004352 G4N 1.00427}
+
+foreach {tag text words} {
+    garbled  "heamix bias means 1\nbias_g4p = 1.00x\nend\n"       {bias.out {'bias_g4p = 1.00x'}}
+    no_end   "heamix bias means 1\nbias_g4p = 1.004\n"             {bias.out {whole run}}
+    no_head  "bias_g4p = 1.004\nend\n"                             {bias.out {whole run}}
+} {
+    test bench-7.$tag "a bias file that is $tag fails naming it" -body {
+        set dir [scratch bias-$tag]
+        list [catch {heamix::bench::read_bias [bias_file $dir $text]} e] [error_names $e $words]
+    } -cleanup {
+        file delete -force $dir
+    } -result {1 ok}
+}
+
+test bench-7.missing {a missing bias file fails naming it} -body {
+    list [catch {heamix::bench::read_bias /nonexistent/bias.out} e] [error_names $e {/nonexistent/bias.out}]
+} -result {1 ok}
+
+# The largest move, in both orders of the nodes' moves: 2 mV against 1 mV.
+foreach {tag bias} {g4p_worst {G4P 1.002 G4N 0.999} g4n_worst {G4P 1.001 G4N 0.998}} {
+    test bench-7.drift_$tag "drift from a 1 V start, $tag: 2 mV" -body {
+        format %.3f [heamix::bench::drift_mv {G4P 1.0 G4N 1.0} $bias]
+    } -result 2.000
+}
+
+test bench-7.drift_dc {a run started from the DC point moves nothing} -body {
+    heamix::bench::drift_mv {} {G4P 1.002}
+} -result 0.0
+
+test bench-7.drift_unread {a started node the run did not read fails naming it} -body {
+    list [catch {heamix::bench::drift_mv {G4P 1.0 G4N 1.0} {G4P 1.0}} e] [error_names $e {G4N}]
+} -result {1 ok}
+
+test bench-7.freerun_counts {the free-running point counts periods of the design's fo, not of a fixed 1 GHz} -body {
+    set c [dict replace [heamix::bench::context $design tt 1.8 4 0.3] fo 2e9]
+    set pt [heamix::bench::freerun_point $c 0.5]
+    list [dict get $pt fin] [dict get $pt ratio] [dict get $pt vinj] [dict get $pt vtune]
+} -result {8000000000.0 4 0 0.5}
+
 test bench-5.ngspice_error {sign-off mode: an ngspice error exits 1 with one line naming the run folder} -constraints ngspice -body {
     set dir [scratch lock4-err]
     lassign [lock4 $dir [file join $::cases ilfd4_unknown_model.spice]] rc out err

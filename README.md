@@ -173,7 +173,8 @@ At 4 GHz both read fin/4 with IN2 idle at either level. The hand-sizing record's
 band at tt, 3.68 to 4.32 GHz (16 %), does not reproduce: the extracted cell locks at 3.76 and
 4.24 GHz but not at 3.68 or 4.32 GHz, so its band lies between 12 % and 16 %. The lock bench measures the
 band from the settled divide-by-4 bias: 3.77 to 4.25 GHz at tt, 11.97 % (sign-off run of commit
-0b2a613, above), narrower than the 14 % that 130 ns runs from the DC bias read. This is a look, not a sign-off
+0b2a613, above), narrower than the 14 % that 130 ns runs from the DC bias read in the 1 % sweep of commit
+4092d0a. This is a look, not a sign-off
 figure: lock is judged by frequency and slip alone. The hand-sizing record, with the tuning
 curves, currents and what was not run, is `doc/first-design.md`; the coupling capacitor against
 the input DC level is `tests/cases/coupling_cap_cv_sky130.sp`.

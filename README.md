@@ -36,11 +36,11 @@ and the planted faults; its last line is the verdict, and **only a last line `SI
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make test` and `signoff run` on every configuration,
 and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-bda8652 with an empty HOME took 22 min 0 s wall (362 tests passed, 0 failed, 1 skipped: the
+3b0519b with an empty HOME took 20 min 59 s wall (372 tests passed, 0 failed, 1 skipped: the
 settled-point case that needs the extraction, which CI builds later; SIGNOFF OPEN), on
-2026-12-22; the sign-off's spec check, three `lock4` passes of 22 transients each, took 16.4 min
-of it, and the faults 4.8 min. The run of 0b2a613 took 22 min 8 s and gave the same `lock4`
-figures.
+2026-12-22; the sign-off's spec check, three `lock4` passes of 22 transients each, took 15.7 min
+of it, and the faults 4.6 min. The runs of 0b2a613 (22 min 8 s) and bda8652 (22 min 0 s) gave
+the same `lock4` figures.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
@@ -122,8 +122,8 @@ Missed: `lock_range_div4` at tt and ss_hot; `false_lock` at ss_hot, where the ri
 exactly 3 f0 held drive/3 in one run of the two-kick pair. The planted fault `inj4_min_width`
 cannot be caught while its row fails without it; run alone on the faulted copy, `lock4` reads
 `range_pct` 0 at every corner (the ring stops). The bench's `minutes` is 30: its three corners
-share 2 cores in CI, and the spec check took 16.4 to 16.8 min wall for all three (bda8652 and
-0b2a613).
+share 2 cores in CI, and the spec check took 15.7 to 16.8 min wall for all three (3b0519b,
+bda8652 and 0b2a613).
 
 ## Layout
 

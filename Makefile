@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SRC := $(wildcard heamix/*.tcl heamix/kits/*.tcl)
 CONFIGS := signoff/ilfd4_sky130.toml
 
-.PHONY: all netlists layout views fixtures test signoff clean
+.PHONY: all netlists layout extract views fixtures test signoff clean
 all: netlists layout
 
 # netlists
@@ -29,6 +29,15 @@ build/gds/heamix_ilfd4.gds: build/layout/heamix_ilfd4.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/heamix_ilfd4.magic.log 2>&1 < /dev/null
 	@test -s $@ && test -s build/lef/heamix_ilfd4.lef || { tail -20 build/layout/heamix_ilfd4.magic.log; exit 1; }
 
+# extraction: the sign-off command's own (Magic and netgen), the netlist the benches
+# run by default and the one bench-4.edge_drift needs
+extract: build/extracted/heamix_ilfd4.spice
+
+build/extracted/heamix_ilfd4.spice: build/gds/heamix_ilfd4.gds cells/heamix_ilfd4.spice
+	signoff extract signoff/ilfd4_sky130.toml heamix_ilfd4 > build/layout/heamix_ilfd4.extract.log 2>&1 \
+		|| { tail -20 build/layout/heamix_ilfd4.extract.log; exit 1; }
+	@test -s $@ || { echo "make extract: signoff extract wrote no $@"; exit 1; }
+
 # committed views, refreshed from build/
 views: netlists
 	cp build/cells/heamix_ilfd4.spice cells/heamix_ilfd4.spice
@@ -37,7 +46,8 @@ views: netlists
 fixtures:
 	cd tests/cases && ngspice -b -o ../../build/fixtures.log lock_fixtures.sp > /dev/null
 
-test:
+# The tests read the extraction (bench-4.edge_drift), so it is built first.
+test: extract
 	tclsh tests/all.tcl
 
 signoff: all

@@ -31,23 +31,14 @@ namespace eval heamix::band {
 # has run it already, else "". Returns a dict:
 #   empty 1                      fin itself does not lock
 #   empty 0 lo F hi F how {lo WORDS hi WORDS}
-# how is 'stored', 'grid and bisection' or 'grid end' (locked at the last grid
-# point: the band reaches past the grid, and the edge is a lower bound).
+# how is 'stored' (locked at the stored edge and at the grid's points inside it,
+# unlocked one step beyond), 'grid and bisection', 'grid end' (locked at the last
+# grid point: the band reaches past the grid, and the edge is a lower bound), or
+# 'stored edge failed (WHY), then ...' with the search that followed.
 proc heamix::band::edges {fin lockcmd stored {fin_locked ""}} {
     if {$fin_locked eq ""} { set fin_locked [lindex [ask $lockcmd [list $fin]] 0] }
     if {!$fin_locked} { return {empty 1} }
-    set sides {}
-    foreach side {lo hi} sign {-1 1} {
-        set s [dict create sign $sign last $fin]
-        if {[dict exists $stored $side] && ($side eq "lo" ? [dict get $stored $side] < $fin
-                                                          : [dict get $stored $side] > $fin)} {
-            dict set s stored [dict get $stored $side]
-        }
-        dict set s state [expr {[dict exists $s stored] ? "check" : "grid"}]
-        dict set s k 0
-        dict set s step [grid_step $fin $s]
-        dict set sides $side $s
-    }
+    set sides [start $fin $stored]
     # Each round runs the next points of both sides together.
     while 1 {
         set pts {}
@@ -74,6 +65,52 @@ proc heamix::band::edges {fin lockcmd stored {fin_locked ""}} {
     return $out
 }
 
+# Each side's first state: {lo S hi S}. A stored edge on the wrong side of fin is
+# not looked at.
+proc heamix::band::start {fin stored} {
+    set sides {}
+    foreach side {lo hi} sign {-1 1} {
+        set s [dict create sign $sign last $fin]
+        if {[dict exists $stored $side] && ($side eq "lo" ? [dict get $stored $side] < $fin
+                                                          : [dict get $stored $side] > $fin)} {
+            dict set s stored [dict get $stored $side]
+        }
+        dict set s state [expr {[dict exists $s stored] ? "check" : "grid"}]
+        dict set s k 0
+        dict set s step [grid_step $fin $s]
+        dict set sides $side $s
+    }
+    return $sides
+}
+
+# Runs the stored edges' checks take, both sides: {runs sides-checked}.
+proc heamix::band::check_runs {fin stored} {
+    set n 0
+    set sides 0
+    dict for {side s} [start $fin $stored] {
+        if {[dict get $s state] ne "check"} continue
+        incr n [llength [check_points $fin $s]]
+        incr sides
+    }
+    list $n $sides
+}
+
+# The points that check a stored edge, outward from fin: the grid's own points
+# inside the edge, since a hole there ends the band the grid would find; the
+# edge; one resolution step beyond it.
+proc heamix::band::check_points {fin s} {
+    variable resolution
+    set sign [dict get $s sign]
+    set e [dict get $s stored]
+    set step [dict get $s step]
+    set d [expr {abs($e - $fin) / $fin}]
+    set pts {}
+    for {set k 1} {$k * $step < $d * (1 - 1e-9)} {incr k} {
+        lappend pts [expr {$fin * (1 + $sign * $k * $step)}]
+    }
+    lappend pts $e [expr {$e + $sign * $resolution * $fin}]
+}
+
 # The point function's verdicts, one 0|1 for each point asked.
 proc heamix::band::ask {lockcmd pts} {
     set res [{*}$lockcmd $pts]
@@ -95,14 +132,12 @@ proc heamix::band::grid_step {fin s} {
     expr {max($grid_step_min, abs([dict get $s stored] - $fin) / $fin / 3)}
 }
 
-# The points a side asks for next: the stored edge and one resolution step beyond
-# it; the next grid point; the bisection's midpoint; nothing when done.
+# The points a side asks for next: the stored edge's check points; the next
+# grid point; the bisection's midpoint; nothing when done.
 proc heamix::band::next_points {fin s} {
-    variable resolution
     set sign [dict get $s sign]
     switch -- [dict get $s state] {
-        check  { set e [dict get $s stored]
-                 return [list $e [expr {$e + $sign * $resolution * $fin}]] }
+        check  { return [check_points $fin $s] }
         grid   { return [list [expr {$fin * (1 + $sign * ([dict get $s k] + 1) * [dict get $s step])}]] }
         bisect { return [list [expr {([dict get $s last] + [dict get $s first]) / 2}]] }
         done   { return {} }
@@ -115,16 +150,31 @@ proc heamix::band::advance {fin s verdicts} {
     variable grid_steps
     switch -- [dict get $s state] {
         check {
-            lassign $verdicts e at - beyond
-            if {$at && !$beyond} {
+            # Outward from fin, the band ends at the first unlocked point.
+            set last $fin
+            set first ""
+            foreach {f locked} $verdicts {
+                if {!$locked} { set first $f; break }
+                set last $f
+            }
+            set e [dict get $s stored]
+            if {$first eq ""} {
+                # Locked beyond the stored edge: the grid goes on outward from there.
+                set k [expr {int(abs($last - $fin) / $fin / [dict get $s step] + 1e-9)}]
+                return [dict replace $s state grid k $k last $last how "stored edge failed (locked beyond it)"]
+            }
+            if {$first == [lindex $verdicts end-1]} {
                 return [dict replace $s state done edge $e how stored]
             }
-            # Either failure: step outward from fin, as with no stored edge.
-            return [dict replace $s state grid k 0 how "stored edge failed"]
+            # The check points inside the edge are the grid's: bisect from what they showed.
+            set why [expr {$first == $e ? "unlocked at it"
+                : [format "unlocked inside it at %.4f GHz" [expr {$first / 1e9}]]}]
+            set s [dict replace $s first $first last $last how "stored edge failed ($why)"]
         }
         grid {
             lassign $verdicts f locked
             dict incr s k
+            dict set s gridded 1
             if {$locked} {
                 dict set s last $f
                 if {[dict get $s k] >= $grid_steps} {
@@ -141,7 +191,8 @@ proc heamix::band::advance {fin s verdicts} {
     }
     # Bisect until the last locked and first unlocked points are one resolution apart.
     if {abs([dict get $s first] - [dict get $s last]) <= $resolution * $fin * (1 + 1e-9)} {
-        set how [expr {[dict exists $s how] ? "[dict get $s how], then grid and bisection" : "grid and bisection"}]
+        set how [expr {[dict exists $s gridded] ? "grid and bisection" : "bisection"}]
+        if {[dict exists $s how]} { set how "[dict get $s how], then $how" }
         return [dict replace $s state done edge [dict get $s last] how $how]
     }
     dict set s state bisect

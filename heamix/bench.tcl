@@ -43,12 +43,46 @@ namespace eval heamix::bench {
 #                        ?-vinj 0.3? ?-dir DIR? ?-jobs N? ?-long DICTFILE?
 # With -fin, the one point at F (its bias settled first); without it, the pass of
 # each corner: trim, fin, band and false locks (lockpass.tcl). -long ignores the
-# stored edges and writes the measured edges and trims into DICTFILE.
-proc heamix::bench {what d args} {
-    switch -- $what {
-        lock    { return [bench::lock $d {*}$args] }
-        default { fail "unknown bench '$what' (benches: lock)" }
+# stored edges and writes the measured edges and trims into DICTFILE. Bare, it
+# prints its kinds and options.
+proc heamix::bench {args} {
+    if {![llength $args]} {
+        puts [bench::usage]
+        return
     }
+    set args [lassign $args what]
+    switch -- $what {
+        lock    {
+            if {![llength $args]} { fail "bench lock needs a design dict: heamix::bench lock \$d -ratio 4" }
+            return [bench::lock {*}$args]
+        }
+        freerun - supply - falselock - sens {
+            unbuilt "bench $what" unbuilt:heamix_bench
+        }
+        default { fail "unknown bench '$what' (benches: [join [bench::kinds] {, }])" }
+    }
+}
+
+namespace eval heamix::bench {
+    # The -fin of a single point lies within this share of the design's input frequency.
+    variable fin_span 0.5
+}
+
+proc heamix::bench::kinds {} { list lock freerun supply falselock sens }
+
+proc heamix::bench::usage {} {
+    join {
+        "heamix::bench KIND DICT ?-option value ...?"
+        "  lock       the lock bench: -ratio 4 (required; -ratio 2 is not built yet)"
+        "             -fin F        the one settled point at F instead of the pass"
+        "             -corners C    tt (default), all, or a list of the kit's corners"
+        "             -netlist FILE the cell's netlist (default: the extraction, else the schematic)"
+        "             -vinj V       peak differential drive (default 0.3)"
+        "             -dir DIR      run folders (default build/bench/NAME/lockR/NETLIST)"
+        "             -jobs N       ngspice runs at once (default: the core count)"
+        "             -long FILE    write the measured trims and edges into FILE"
+        "  freerun, supply, falselock, sens: not built yet (signoff/pending, row unbuilt:heamix_bench)"
+    } \n
 }
 
 proc heamix::bench::lock {d args} {
@@ -60,28 +94,30 @@ proc heamix::bench::lock {d args} {
     set ratio [dict get $opt -ratio]
     if {$ratio eq ""} { ::heamix::fail "bench lock needs -ratio" }
     if {$ratio ne "4"} {
-        ::heamix::fail "bench lock -ratio '$ratio': only the divide-by-4 bench (-ratio 4) is built"
+        ::heamix::fail "bench lock -ratio '$ratio': only the divide-by-4 bench (-ratio 4) is built (signoff/pending, row unbuilt:heamix_bench)"
     }
-    set fin ""
-    if {[dict get $opt -fin] ne ""} { set fin [::heamix::positive [dict get $opt -fin] "-fin" Hz] }
+    set facts [::heamix::kit [dict get $d kit]]
+    set fin [check_fin [dict get $opt -fin] [expr {$ratio * [dict get $d fin] / [dict get $d ratio]}]]
     set long [dict get $opt -long]
     if {$long ne "" && $fin ne ""} { ::heamix::fail "bench lock: -long searches the band; it takes no -fin" }
     if {$long ne "" && [file exists $long] && ![file writable $long]} {
         ::heamix::fail "bench lock -long: '$long' is not writable"
     }
+    set vdd [dict get $facts vdd]
     set v [::heamix::positive [dict get $opt -vinj] "-vinj" V]
+    if {$v > $vdd} { ::heamix::fail "-vinj '[dict get $opt -vinj]' is more than VDD, $vdd V" }
     set jobs [::heamix::spice::jobs [dict get $opt -jobs]]
-    set facts [::heamix::kit [dict get $d kit]]
-    set corners [dict get $opt -corners]
-    if {$corners eq "all"} { set corners [dict keys [dict get $facts corners]] }
+    set corners [check_corners [dict get $opt -corners] $facts]
+    lassign [choose_netlist $d [dict get $opt -netlist]] netlist source
     set dir [dict get $opt -dir]
-    if {$dir eq ""} { set dir [file join $::heamix::root build bench [dict get $d name] lock$ratio] }
-    set netlist [dict get $opt -netlist]
+    if {$dir eq ""} {
+        set dir [file join $::heamix::root build bench [dict get $d name] lock$ratio $source]
+    }
     # Everything is checked before the first file is written.
     set ctxs {}
     foreach c $corners {
         ::heamix::spice::header [dict get $d kit] $c
-        set ctx [context $d $c [dict get $facts vdd] $ratio $v]
+        set ctx [context $d $c $vdd $ratio $v]
         if {$fin ne "" && [dict get $ctx trim] eq ""} {
             ::heamix::fail "design [dict get $d name] has no VTUNE trim for corner '$c'; the point at -fin runs at the stored trim"
         }
@@ -89,7 +125,7 @@ proc heamix::bench::lock {d args} {
         dict set ctx tclsh 1
         lappend ctxs $ctx
     }
-    if {$netlist ne "" && ![file readable $netlist]} { ::heamix::fail "no netlist '$netlist'" }
+    if {$source eq "schematic"} { warn_schematic }
     file mkdir $dir
     if {$netlist eq ""} {
         set netlist [file join $dir $cell.spice]
@@ -100,17 +136,78 @@ proc heamix::bench::lock {d args} {
         set ctx [attach $ctx [dict get $d kit] $dir $netlist]
         if {$fin ne ""} {
             dict set ctx dir [file join $dir [format "%s_fin%.4fGHz" $c [expr {$fin / 1e9}]]]
+            progress_start $ctx {1 "1 run planned"}
             set p [settle $ctx $fin]
             puts [summary $c $fin $p [dict get $p folder]]
         } else {
             dict set ctx dir [file join $dir $c]
-            set p [pass $ctx [expr {$long eq ""}]]
+            set use_stored [expr {$long eq ""}]
+            progress_start $ctx [planned_runs $ctx $use_stored]
+            set p [pass $ctx $use_stored]
             puts [figure_lines $p]
         }
         lappend out $c $p
     }
     if {$long ne ""} { write_long $d $long $ratio $out }
     return $out
+}
+
+# -fin: "" for the pass, else a frequency within fin_span of the design's input
+# frequency for this ratio, so that a forgotten scale word stops here.
+proc heamix::bench::check_fin {word design_fin} {
+    variable fin_span
+    if {$word eq ""} { return "" }
+    set f [::heamix::positive $word "-fin" Hz]
+    set lo [expr {(1 - $fin_span) * $design_fin}]
+    set hi [expr {(1 + $fin_span) * $design_fin}]
+    if {$f < $lo || $f > $hi} {
+        ::heamix::fail [format "-fin '%s' is %.6g Hz, outside %.4g to %.4g GHz (within %g %% of the design's %.4g GHz)" \
+            $word $f [expr {$lo / 1e9}] [expr {$hi / 1e9}] [expr {100 * $fin_span}] [expr {$design_fin / 1e9}]]
+    }
+    return $f
+}
+
+# -corners: 'all', or a non-empty list of the kit's corners, each once.
+proc heamix::bench::check_corners {words facts} {
+    set known [dict keys [dict get $facts corners]]
+    if {$words eq "all"} { return $known }
+    if {[catch {llength $words} n] || $n == 0} {
+        ::heamix::fail "-corners '$words' names no corner (corners: all, [join $known {, }])"
+    }
+    set seen {}
+    foreach c $words {
+        if {$c ni $known} { ::heamix::fail "unknown corner '$c' (corners: all, [join $known {, }])" }
+        if {$c in $seen} { ::heamix::fail "-corners names '$c' twice" }
+        lappend seen $c
+    }
+    return $words
+}
+
+# The netlist a run reads, and where it comes from: the file given; else the
+# extraction when 'make extract' has built it; else the schematic netlist written
+# from the dict (netlist ""). Returns {netlist source}; source names the run folder.
+proc heamix::bench::choose_netlist {d given} {
+    if {$given ne ""} {
+        if {![file isfile $given] || ![file readable $given]} { ::heamix::fail "no netlist '$given'" }
+        if {[file normalize $given] eq [extraction]} { return [list $given extracted] }
+        set tag [file rootname [file tail $given]]
+        return [list $given [file tail [file dirname [file normalize $given]]]_$tag]
+    }
+    if {[file readable [extraction]]} { return [list [extraction] extracted] }
+    return [list "" schematic]
+}
+
+# Where 'make extract' writes the cell's extracted netlist.
+proc heamix::bench::extraction {} {
+    variable cell
+    file join $::heamix::root build extracted $cell.spice
+}
+
+proc heamix::bench::warn_schematic {} {
+    puts "warning: no extraction (build/extracted/heamix_ilfd4.spice): running the schematic\
+        netlist, which lacks the ring nodes' wiring (about 24 fF each), so the ring runs fast and\
+        fin may not lock; 'make extract' builds the extraction"
+    flush stdout
 }
 
 # What one corner's runs need from the design: levels, trim, current, stored edges.
@@ -174,16 +271,68 @@ proc heamix::bench::runs {ctx pts} {
         prepare $f $ctx $pt
         lappend folders $f
     }
-    ::heamix::spice::run $folders [dict get $ctx jobs]
+    ::heamix::spice::run $folders [dict get $ctx jobs] [namespace current]::progress_line
     set out {}
     foreach f $folders pt $pts {
         set p [point_result $f]
         dict set p folder $f
-        dict set tally cpu [expr {[dict get $tally cpu] + max(0, [dict get $p cpu])}]
+        dict set tally cpu [expr {[dict get $tally cpu] + [dict get $p cpu]}]
         dict set tally drift [expr {max([dict get $tally drift], [drift_mv [dict get $pt ic] [dict get $p bias]])}]
         lappend out $p
     }
     return $out
+}
+
+# ------------------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------------------
+
+# The first line of a corner's work, flushed: corner, netlist, run folder, runs planned.
+proc heamix::bench::progress_start {ctx planned} {
+    variable progress
+    set progress [dict create done 0 planned [lindex $planned 0]]
+    puts [format "lock %s: netlist %s, runs in %s, %s" [dict get $ctx corner] [dict get $ctx netlist] \
+        [dict get $ctx dir] [lindex $planned 1]]
+    flush stdout
+}
+
+# A line as each run ends: its folder's name, what it read, and the count so far.
+proc heamix::bench::progress_line {f why} {
+    variable progress
+    if {![info exists progress]} { set progress {done 0 planned ?} }
+    dict incr progress done
+    if {$why ne ""} {
+        set said "void: $why"
+    } elseif {[catch {point_result $f} p]} {
+        set said "unread: $p"
+    } else {
+        set said [format "%s, fout %.4f GHz" [verdict_words $p] [expr {[dict get $p fout] / 1e9}]]
+    }
+    puts [format "  run %s ended: %s (%d of %s)" [file tail $f] $said [dict get $progress done] \
+        [dict get $progress planned]]
+    flush stdout
+}
+
+proc heamix::bench::verdict_words {p} {
+    expr {[dict get $p locked] ? "locked" : ([dict get $p agree] ? "unlocked" : "detectors disagree")}
+}
+
+# Runs a corner's pass plans: {count words}. With the stored trim and edges the
+# count is exact unless a stored edge fails or a false-lock drive is run again.
+proc heamix::bench::planned_runs {ctx use_stored} {
+    set fin [expr {[dict get $ctx ratio] * [dict get $ctx fo]}]
+    set stored [expr {$use_stored ? [dict get $ctx stored] : {}}]
+    lassign [::heamix::band::check_runs $fin $stored] checks sides
+    # a side searched from fin: about 2 grid runs and 4 halvings
+    set n [expr {2 + $checks + 6 * (2 - $sides) + 16}]
+    set exact [expr {[dict get $ctx trim] ne "" && $sides == 2}]
+    if {[dict get $ctx trim] eq ""} {
+        incr n [expr {$::heamix::band::trim_steps - 1}]
+    }
+    if {$exact} {
+        return [list $n "$n runs planned (more if a stored edge fails or a false-lock drive is run again)"]
+    }
+    list $n "about $n runs planned (the trim and a search from fin take as many as they need)"
 }
 
 # The largest move of a started node over a run, in mV: its window mean (bias,
@@ -341,23 +490,29 @@ proc heamix::bench::read_bias {path} {
     return $out
 }
 
-# ngspice's own analysis time of a run (CPU seconds), from its log; -1 when absent.
+# ngspice's own analysis time of a run (CPU seconds), from the line that the
+# deck's 'rusage time' writes into its log. A missing log, a missing line or a
+# garbled number fails, naming the log: a run's cost is never read as zero.
 proc heamix::bench::cpu_seconds {f} {
-    set fh [open [file join $f ngspice.log] r]
+    set log [file join $f ngspice.log]
+    if {![file readable $log]} { ::heamix::fail "no ngspice log '$log'" }
+    set fh [open $log r]
     set text [::read $fh]
     close $fh
-    if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} $text -> s]
-            && [string is double -strict $s]} {
-        return $s
+    if {![regexp -line {^Total analysis time \(seconds\) = (.*)$} $text -> s]} {
+        ::heamix::fail "$log: no line 'Total analysis time (seconds) = number'"
     }
-    return -1
+    set s [string trim $s]
+    if {![regexp "^$::heamix::number\$" $s] || $s < 0} {
+        ::heamix::fail "$log: analysis time '$s' is not a number of seconds"
+    }
+    return [expr {double($s)}]
 }
 
 # Two lines: the verdict with each detector's reading, then fout, idd and the run folder.
 proc heamix::bench::summary {corner fin p f {what lock}} {
     set v [lmap k {d1 d2} { expr {[dict get $p $k locked] ? "locked" : "unlocked"} }]
-    set verdict [expr {[dict get $p locked] ? "locked"
-        : ([dict get $p agree] ? "unlocked" : "detectors disagree")}]
+    set verdict [verdict_words $p]
     set line1 [format "%s %s fin %.4f GHz: %s (period and phase %s: %s; fourier %s: %s)" \
         $what $corner [expr {$fin / 1e9}] $verdict \
         [lindex $v 0] [dict get $p d1 why] [lindex $v 1] [dict get $p d2 why]]

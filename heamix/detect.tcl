@@ -113,24 +113,30 @@ proc heamix::detect::read_fourier {path lines i rvar} {
 # Detector 1: period and phase
 # ------------------------------------------------------------------------------
 
+# A dead ring: a differential swing under swing_min over the window, or fewer
+# than three output edges in it. The false-lock phase reading keeps the same rule.
+proc heamix::detect::dead {r} {
+    variable swing_min
+    expr {[dict get $r pp] < $swing_min || [llength [dict get $r edge]] < 3}
+}
+
 # Returns {locked 0|1 fout Hz period_err x excursion deg slip deg why text}.
 # slip: phase lost against the drive from the first to the last edge, negative
 # when the output runs fast.
 proc heamix::detect::period_phase {r} {
     variable period_tol
     variable excursion_max
-    variable swing_min
     set P [expr {[dict get $r ratio] / [dict get $r fin]}]
     set t [dict get $r edge]
     set n [llength $t]
     set out {locked 0 fout 0 period_err 0 excursion 0 slip 0}
-    if {[dict get $r pp] < $swing_min || $n < 3} {
-        set why [format "dead: %.3g V peak-to-peak and %d edges in the window" [dict get $r pp] $n]
+    if {[dead $r]} {
+        set why [format "dead: %.3f V peak-to-peak differential and %d edges in the window" [dict get $r pp] $n]
         return [dict replace $out why $why]
     }
     set t0 [lindex $t 0]
     set tn [lindex $t end]
-    set fout [expr {($n - 1) / ($tn - $t0)}]
+    set fout [edge_frequency $r]
     set perr [expr {($tn - $t0) / ($n - 1) / $P - 1}]
     set tin [dict get $r tin]
     set phase {}
@@ -144,15 +150,18 @@ proc heamix::detect::period_phase {r} {
     set out [dict create locked 0 fout $fout period_err $perr excursion $exc slip $slip]
     # Edges must reach both ends of the window: a ring that stops inside it is not locked.
     if {$t0 - [dict get $r tw] > 2 * $P || [dict get $r tend] - $tn > 2 * $P} {
-        return [dict replace $out why [format "edges span only %.4g to %.4g s of the window" $t0 $tn]]
+        return [dict replace $out why [format "edges only from %.2f to %.2f ns of a window from %.2f to %.2f ns" \
+            [expr {$t0 * 1e9}] [expr {$tn * 1e9}] [expr {[dict get $r tw] * 1e9}] [expr {[dict get $r tend] * 1e9}]]]
     }
     if {abs($perr) > $period_tol} {
-        return [dict replace $out why [format "mean period off by %.3g, more than %g" $perr $period_tol]]
+        return [dict replace $out why [format "output at %.4f GHz, not at fo %.4f GHz: mean period %+.3f %% off, limit %g %%" \
+            [expr {$fout / 1e9}] [expr {1e-9 / $P}] [expr {100 * $perr}] [expr {100 * $period_tol}]]]
     }
     if {$exc >= $excursion_max} {
-        return [dict replace $out why [format "phase moved %.1f deg, %g or more" $exc $excursion_max]]
+        return [dict replace $out why [format "at fo, but the phase moved %.1f deg over the window, limit %g deg" $exc $excursion_max]]
     }
-    dict replace $out locked 1 why [format "period within %.2g, phase within %.1f deg" $perr $exc]
+    dict replace $out locked 1 why [format "mean period within %.3f %% and phase within %.1f deg" \
+        [expr {100 * abs($perr)}] $exc]
 }
 
 # ------------------------------------------------------------------------------
@@ -185,13 +194,25 @@ proc heamix::detect::fourier {r} {
     }
     set share [expr {$all > 0 ? $harm / $all : 0.0}]
     set out [dict create locked 0 share $share amp $amp]
+    set fo [expr {$kp * $f1}]
     if {$amp < $amp_min} {
-        return [dict replace $out why [format "no output at fo: %.3g V" $amp]]
+        set why [format "%.1f mV at fo %.4f GHz, under %g mV" [expr {1e3 * $amp}] [expr {$fo / 1e9}] [expr {1e3 * $amp_min}]]
+        set f [edge_frequency $r]
+        if {$f > 0} { append why [format "; the output runs at %.4f GHz" [expr {$f / 1e9}]] }
+        return [dict replace $out why $why]
     }
     if {$share < $share_min} {
-        return [dict replace $out why [format "harmonics of fo hold %.4f of the power, below %g" $share $share_min]]
+        return [dict replace $out why [format "harmonics of fo %.4f GHz hold %.4f of the power, limit %g" \
+            [expr {$fo / 1e9}] $share $share_min]]
     }
-    dict replace $out locked 1 why [format "harmonics of fo hold %.4f of the power" $share]
+    dict replace $out locked 1 why [format "harmonics of fo %.4f GHz hold %.4f of the power" [expr {$fo / 1e9}] $share]
+}
+
+# The output's mean frequency from its edges in the window; 0 with fewer than two.
+proc heamix::detect::edge_frequency {r} {
+    set t [dict get $r edge]
+    if {[llength $t] < 2} { return 0 }
+    expr {([llength $t] - 1) / ([lindex $t end] - [lindex $t 0])}
 }
 
 # ------------------------------------------------------------------------------

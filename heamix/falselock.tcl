@@ -78,11 +78,10 @@ proc heamix::falselock::verdict {p f0 target {p2 {}}} {
 
 # The output's phase against the drive, in output degrees (0 to 360), as the
 # circular mean over the window's edges: each edge at 360 frac((t - tin) fdrive / ratio).
-# Returns "" for a dead ring, as detector 1 reads one: a swing under swing_min or
-# fewer than three edges.
+# Returns "" for a dead ring, as detector 1 reads one.
 proc heamix::falselock::phase {r} {
+    if {[::heamix::detect::dead $r]} { return "" }
     set t [dict get $r edge]
-    if {[llength $t] < 3 || [dict get $r pp] < $::heamix::detect::swing_min} { return "" }
     set fo [expr {[dict get $r fin] / [dict get $r ratio]}]
     set tin [dict get $r tin]
     set c 0.0
@@ -121,17 +120,24 @@ proc heamix::falselock::repeats {phase1 phase2 ratio} {
 # lock. Held in both: a lock when the phase repeats, else a ring running free at
 # drive/ratio (DR2). Held in one run only: counted, since a ring free at
 # drive/ratio would read alike in both. Held in neither: the output is not at
-# drive/ratio (the drive moves f0 too), and no phase is read.
+# drive/ratio (the drive moves f0 too), and no phase is read. Held in both with
+# no phase read in a run: undecided, so counted, naming the run.
 proc heamix::falselock::two_kick {p1 p2 ratio} {
     set held [lmap p [list $p1 $p2] { expr {[dict get $p d1 locked] || [dict get $p d2 locked]} }]
     switch -- [join $held ""] {
         00 { return {false 0 why "output not held at drive/ratio in either run"} }
         01 - 10 { return {false 1 why "held at drive/ratio in one run of the two"} }
     }
+    foreach p [list $p1 $p2] k {1 2} {
+        if {[dict get $p phase] eq ""} {
+            set run [expr {[dict exists $p folder] ? "run [dict get $p folder]" : "run $k of the two"}]
+            return [list false 1 why "held at drive/ratio, but $run gave no phase: undecided, counted"]
+        }
+    }
+    set m [expr {360.0 / $ratio}]
     set d [shift [dict get $p1 phase] [dict get $p2 phase] $ratio]
     if {[repeats [dict get $p1 phase] [dict get $p2 phase] $ratio]} {
-        return [list false 1 why [format "phase repeats: moved %.1f deg modulo %g" $d [expr {360.0 / $ratio}]]]
+        return [list false 1 why [format "phase repeats: moved %.1f deg modulo %g deg" $d $m]]
     }
-    if {$d eq ""} { return {false 0 why "no ring"} }
-    list false 0 why [format "free at drive/ratio: phase moved %.1f deg modulo %g" $d [expr {360.0 / $ratio}]]
+    list false 0 why [format "free at drive/ratio: phase moved %.1f deg modulo %g deg" $d $m]
 }

@@ -14,6 +14,12 @@ namespace eval heamix {
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     variable units {Hz A V F s}
     variable number {[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    # Ranges a design's values must lie in, so that a forgotten or doubled scale word
+    # stops at the reader. fin: 0.1 GHz to 40 GHz, twice the paper's 20 GHz divider.
+    # ibias: 1 uA to 3 mA, the specification's whole supply current. Fingers and
+    # copies of a device: at most 64 each.
+    variable range {fin {1e8 4e10 Hz} ibias {1e-6 3e-3 A}}
+    variable count_max 64
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -72,6 +78,18 @@ proc heamix::microns {word {what size}} {
     return $x
 }
 
+# A command of the plan that is not built yet answers in one line, naming its row in
+# signoff/pending; the step that builds it replaces the line.
+proc heamix::unbuilt {what row} {
+    fail "$what is not built yet (signoff/pending, row $row)"
+}
+
+proc heamix::size {args} { unbuilt heamix::size unbuilt:heamix_size }
+proc heamix::schematic {args} { unbuilt heamix::schematic unbuilt:heamix_schematic }
+proc heamix::sheet {args} { unbuilt heamix::sheet unbuilt:heamix_sheet }
+# The SKY130 divider's Magic script is written by 'make layout' (heamix::layout::write).
+proc heamix::layout {args} { unbuilt heamix::layout unbuilt:heamix_layout }
+
 # ------------------------------------------------------------------------------
 # Options
 # ------------------------------------------------------------------------------
@@ -122,18 +140,30 @@ proc heamix::check {d {where design}} {
     if {[dict get $d format] ne $format} {
         fail "$where: format '[dict get $d format]' is not $format"
     }
-    set facts [kit [dict get $d kit]]
+    if {[catch {kit [dict get $d kit]} facts]} { fail "$where: [string range $facts 8 end]" }
     if {[dict get $d block] ni $blocks} { fail "$where: unknown block '[dict get $d block]'" }
     if {[dict get $d ratio] ni $ratios} { fail "$where: unknown ratio '[dict get $d ratio]'" }
-    positive [dict get $d fin] "$where: fin" Hz
-    check_sizes [dict get $d sizes] $where
+    within [dict get $d fin] "$where: fin" fin
+    check_sizes [dict get $d sizes] $where $facts
     check_bias [dict get $d bias] $where $facts
     if {[dict exists $d edges]} { check_edges [dict get $d edges] $where $facts }
     return $d
 }
 
-proc heamix::check_sizes {sizes where} {
+# A value within its stated range (variable range), in one line naming the key.
+proc heamix::within {word what key} {
+    variable range
+    lassign [dict get $range $key] lo hi unit
+    set x [positive $word $what $unit]
+    if {$x < $lo || $x > $hi} {
+        fail "$what '$word' is outside $lo to $hi $unit"
+    }
+    return $x
+}
+
+proc heamix::check_sizes {sizes where facts} {
     variable roles
+    variable count_max
     if {[catch {dict size $sizes}]} { fail "$where: sizes is not a dict" }
     foreach role $roles {
         if {![dict exists $sizes $role]} { fail "$where: sizes has no device '$role'" }
@@ -142,14 +172,24 @@ proc heamix::check_sizes {sizes where} {
         foreach k {w l nf m} {
             if {![dict exists $dev $k]} { fail "$where: device '$role' has no '$k'" }
         }
-        foreach k {w l} { microns [dict get $dev $k] "$where: device '$role' $k" }
+        # each finger within the kit's least and largest
+        foreach k {w l} {
+            set x [microns [dict get $dev $k] "$where: device '$role' $k"]
+            set lo [dict get $facts min $k]
+            set hi [dict get $facts max $k]
+            if {$x < $lo || $x > $hi} {
+                fail "$where: device '$role' $k '[dict get $dev $k]' is outside the kit's $lo to $hi um"
+            }
+        }
         # fingers and copies are counts
         foreach k {nf m} {
             set n [dict get $dev $k]
             if {![string is integer -strict $n]} {
                 fail "$where: device '$role' $k '$n' is not a whole number"
             }
-            if {$n < 1} { fail "$where: device '$role' $k '$n' is out of range" }
+            if {$n < 1 || $n > $count_max} {
+                fail "$where: device '$role' $k '$n' is outside 1 to $count_max"
+            }
         }
     }
 }
@@ -162,7 +202,7 @@ proc heamix::check_bias {bias where facts} {
     foreach key {ibias vtune trim} {
         if {![dict exists $bias $key]} { fail "$where: bias has no '$key'" }
     }
-    positive [dict get $bias ibias] "$where: ibias" A
+    within [dict get $bias ibias] "$where: ibias" ibias
     set vt [dict get $bias vtune]
     if {[catch {dict size $vt}] || ![dict exists $vt lo] || ![dict exists $vt hi]} {
         fail "$where: bias vtune is not a dict of lo and hi"
@@ -211,8 +251,8 @@ proc heamix::check_edges {edges where facts} {
             if {[catch {dict size $e}] || ![dict exists $e lo] || ![dict exists $e hi]} {
                 fail "$where: edges $r $c is not a dict of lo and hi"
             }
-            set lo [positive [dict get $e lo] "$where: edges $r $c lo" Hz]
-            set hi [positive [dict get $e hi] "$where: edges $r $c hi" Hz]
+            set lo [within [dict get $e lo] "$where: edges $r $c lo" fin]
+            set hi [within [dict get $e hi] "$where: edges $r $c hi" fin]
             if {$lo >= $hi} { fail "$where: edges $r $c lo '$lo' is not below hi '$hi'" }
             if {[dict exists $e a]} {
                 set a [value [dict get $e a] "$where: edges $r $c a"]
@@ -223,11 +263,14 @@ proc heamix::check_edges {edges where facts} {
 }
 
 proc heamix::read {path} {
-    if {![file readable $path]} { fail "no design file '$path'" }
+    if {![file exists $path]} { fail "no design file '$path'" }
+    if {[file isdirectory $path]} { fail "design file '$path' is a directory" }
+    if {![file readable $path]} { fail "design file '$path' is not readable" }
     set f [open $path r]
     set text [::read $f]
     close $f
     set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    if {[string trim $body] eq ""} { fail "design file '$path' is empty: it holds no dict" }
     if {[catch {dict size $body}]} { fail "$path: garbled, not a Tcl dict" }
     check $body $path
 }
@@ -240,6 +283,15 @@ proc heamix::write_file {path text} {
     puts -nonewline $f $text
     close $f
     file rename -force $tmp $path
+}
+
+# A path as the project's documents name it: from the project's root, or by its
+# file name alone when it lies outside, so that no machine's folders are written.
+proc heamix::project_path {path} {
+    variable root
+    set n [file normalize $path]
+    if {[string first $root/ $n] == 0} { return [string range $n [string length $root/] end] }
+    file tail $n
 }
 
 # The dict's text as the design files lay it out: one key a line, one device a

@@ -233,6 +233,7 @@ proc heamix::bench::signoff {d ratio} {
     dict set ctx netlist [file normalize $env(SIGNOFF_NETLIST)]
     dict set ctx dir [file normalize $env(SIGNOFF_DIR)]
     dict set ctx jobs [::heamix::spice::cores]
+    progress_start $ctx [planned_runs $ctx 1]
     puts [figure_lines [pass $ctx 1]]
 }
 

@@ -63,13 +63,15 @@ proc heamix::spice::jobs {jobs} {
 # each writes ngspice.log beside its deck. Returns when all have ended. A folder
 # with a .spiceinit gets it as ngspice's start-up file. A run that exits non-zero
 # or logs an error fails, with a one-line error naming its folder, after all end.
-proc heamix::spice::run {folders {jobs ""}} {
+# ended, when given, is a command prefix called with each folder and "" (or why
+# the run is void) as the run ends, for progress lines.
+proc heamix::spice::run {folders {jobs ""} {ended ""}} {
     variable pool
     set jobs [jobs $jobs]
     foreach f $folders {
         if {![file readable [file join $f deck.sp]]} { ::heamix::fail "$f: no deck.sp" }
     }
-    set pool [dict create queue $folders running 0 errors {}]
+    set pool [dict create queue $folders running 0 errors {} ended $ended]
     while {[llength [dict get $pool queue]] || [dict get $pool running]} {
         while {[dict get $pool running] < $jobs && [llength [dict get $pool queue]]} {
             set f [lindex [dict get $pool queue] 0]
@@ -108,6 +110,8 @@ proc heamix::spice::done {ch f} {
     set status [catch {close $ch}]
     set why [check $f $status]
     if {$why ne ""} { dict lappend pool errors "ngspice run in $f failed: $why" }
+    set ended [dict get $pool ended]
+    if {$ended ne ""} { {*}$ended $f $why }
     dict incr pool running -1
 }
 

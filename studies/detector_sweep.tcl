@@ -44,7 +44,7 @@ set lines [list \
         $heamix::bench::fourier_cycles; largest step [expr {$heamix::bench::tmax * 1e12}] ps)," \
     [format "each run started from the divide-by-4 gate bias of the bench's settled run at fin\
         (G4P %.2f mV, G4N %.2f mV)." [expr {1e3 * [dict get $ctx ic G4P]}] [expr {1e3 * [dict get $ctx ic G4N]}]] \
-    "Run: \`tclsh studies/detector_sweep.tcl $netlist DIR OUT\` on commit $commit." \
+    "Run: \`tclsh studies/detector_sweep.tcl [heamix::project_path $netlist] DIR OUT\` on commit $commit." \
     "Detector 1 reads the mean period and the phase excursion against the drive;" \
     "detector 2 the share of the output's power in the harmonics of fo." "" \
     "| fin GHz | fout GHz | detector 1 | period error | excursion deg | detector 2 | share | verdict |" \

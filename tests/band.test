@@ -93,29 +93,59 @@ test band-1.answers_more {more answers than points fails, naming both counts} -b
 } -result {1 ok}
 
 # ------------------------------------------------------------------------------
-# Stored edges: two runs a side, or the grid on a failure
+# Stored edges: the grid's points inside, the edge, one step beyond; else bisection or the grid
 # ------------------------------------------------------------------------------
 
-test band-2.stored_pass {stored edges that hold: locked at each, unlocked one step beyond; 5 runs} -body {
+# By hand, stored 3.8 and 4.25 GHz around fin 4 GHz: the low edge is 5 % out, so its grid
+# step is a third of that, 1.667 %, and its points inside are 3.9333 and 3.8667 GHz; the
+# high edge is 6.25 % out, step 2.083 %, points 4.0833 and 4.1667 GHz. With the edge and one
+# step beyond, 4 runs a side and fin: 9.
+test band-2.stored_pass {stored edges that hold: locked inside and at each, unlocked one step beyond; 9 runs} -body {
     set b [search [list stub 3.8e9 4.25e9] {lo 3.8e9 hi 4.25e9}]
     list [dict get $b lo] [dict get $b hi] [dict get $b how lo] [dict get $b how hi] $::runs
-} -result {3.8e9 4.25e9 stored stored 5}
+} -result {3.8e9 4.25e9 stored stored 9}
 
-# {tag true-lo true-hi failing-side}: the stored edge is wrong on one side only.
-foreach {tag lo hi bad} {
-    lo_inside   3.85e9 4.25e9 lo
-    lo_outside  3.75e9 4.25e9 lo
-    hi_inside   3.8e9  4.2e9  hi
-    hi_outside  3.8e9  4.3e9  hi
+test band-2.check_points {the check points of the stored edges, outward from fin, by hand} -body {
+    set sides [heamix::band::start $fin {lo 3.8e9 hi 4.25e9}]
+    lmap side {lo hi} { lmap f [heamix::band::check_points $fin [dict get $sides $side]] { format %.4f [expr {$f / 1e9}] } }
+} -result {{3.9333 3.8667 3.8000 3.7900} {4.0833 4.1667 4.2500 4.2600}}
+
+test band-2.check_runs {the check runs a pass plans: 8 for both sides, 4 with one side stored} -body {
+    list [heamix::band::check_runs $fin {lo 3.8e9 hi 4.25e9}] [heamix::band::check_runs $fin {hi 4.25e9}] \
+        [heamix::band::check_runs $fin {}]
+} -result {{8 2} {4 1} {0 0}}
+
+# {tag true-lo true-hi failing-side how}: the stored edge is wrong on one side only.
+foreach {tag lo hi bad how} {
+    lo_inside   3.85e9 4.25e9 lo {stored edge failed (unlocked at it), then bisection}
+    lo_outside  3.75e9 4.25e9 lo {stored edge failed (locked beyond it), then grid and bisection}
+    hi_inside   3.8e9  4.2e9  hi {stored edge failed (unlocked at it), then bisection}
+    hi_outside  3.8e9  4.3e9  hi {stored edge failed (locked beyond it), then grid and bisection}
 } {
     test band-2.$tag "stored edges 3.8 and 4.25 GHz, true $lo to $hi: the $bad side searches again" -body {
         set b [search [list stub $lo $hi] {lo 3.8e9 hi 4.25e9}]
         set good [expr {$bad eq "lo" ? "hi" : "lo"}]
         list [near [dict get $b $bad] [set $bad] $bad] [dict get $b how $bad] \
             [format %.6g [dict get $b $good]] [dict get $b how $good]
-    } -result [list 1 {stored edge failed, then grid and bisection} \
-        [dict get {lo 4.25e+09 hi 3.8e+09} $bad] stored]
+    } -result [list 1 $how [dict get {lo 4.25e+09 hi 3.8e+09} $bad] stored]
 }
+
+# The review's case: locked from 3.5 to 4.5 GHz but for a hole from 4.10 to 4.20 GHz, the
+# long form's edges stored at 3.5 and 4.5 GHz. Checking the edge and one step beyond read
+# 25 %; the band outward from fin ends at the hole, 3.5 to 4.1 GHz, 15.79 % by hand
+# (0.6 over a 3.8 GHz centre). The high side's first point inside, 4.1667 GHz, is in the
+# hole, so the side bisects between fin and it, to within one step inside 4.10 GHz.
+test band-2.hole_inside {a hole inside the stored band ends it there, as the grid finds it} -body {
+    set b [search [list holed 3.5e9 4.5e9 4.10e9 4.20e9] {lo 3.5e9 hi 4.5e9}]
+    lassign [heamix::band::figures $fin $b] range
+    list [dict get $b lo] [near [dict get $b hi] 4.1e9 hi] [dict get $b how hi] \
+        [expr {abs($range - 15.79) < 0.3}]
+} -result {3.5e9 1 {stored edge failed (unlocked inside it at 4.1667 GHz), then bisection} 1}
+
+test band-2.hole_grid {the same hole with no stored edges: the grid ends the band at it too} -body {
+    set b [search [list holed 3.5e9 4.5e9 4.10e9 4.20e9]]
+    list [near [dict get $b hi] 4.1e9 hi] [dict get $b how hi]
+} -result {1 {grid and bisection}}
 
 test band-2.stored_wrong_side {a stored low edge above fin is not looked at} -body {
     set b [search [list stub 3.9e9 4.2e9] {lo 4.1e9}]
@@ -174,6 +204,31 @@ foreach {f want} {1.00199e9 trimmed 1.00201e9 other} {
         set t [heamix::band::trim [list apply {{f v} { set f }} $f] 1e9 0.9 0.99 0 1.8]
         expr {[dict get $t how] eq "trimmed" ? "trimmed" : "other"}
     } -result $want
+}
+
+# When no run is within trim_tol, the trim keeps the run closest to its target. A ring
+# whose f0 ignores VTUNE gives six scripted values against a 1 GHz target; by hand the
+# closest is 1.004 GHz (0.4 % off; 0.995 GHz is 0.5 % off), first in one order and last in
+# the other, and 0.997 GHz (0.3 % below) where the closest lies below the target.
+proc scripted {v} {
+    set f [lindex $::script $::runs]
+    dict set ::visited $f $v
+    incr ::runs
+    return $f
+}
+foreach {tag script want} {
+    best_first {1.004e9 0.990e9 1.010e9 0.985e9 1.015e9 0.995e9} 1.004e9
+    best_last  {0.995e9 1.015e9 0.985e9 1.010e9 0.990e9 1.004e9} 1.004e9
+    best_below {1.005e9 0.997e9 1.012e9 0.983e9 1.016e9 0.994e9} 0.997e9
+} {
+    test band-4.$tag "no run within 0.2 %: the trim keeps the closest, $want Hz, and its VTUNE ($tag)" -body {
+        set ::script $script
+        set ::runs 0
+        set ::visited {}
+        set t [heamix::band::trim scripted 1e9 0.9 0.99 -1e3 1e3]
+        list [dict get $t f0] [expr {[dict get $t vtune] == [dict get $::visited [dict get $t f0]]}] [dict get $t steps] \
+            [string match "not within*" [dict get $t how]]
+    } -result [list $want 1 6 1]
 }
 
 cleanupTests

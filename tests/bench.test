@@ -22,11 +22,20 @@ foreach {tag edit opts words} {
     option      {}                                 {-ratio 4 -fin 4e9 -finn 4e9}      {-finn}
     odd         {}                                 {-ratio 4 -fin}                    {-fin {no value}}
     no_ratio    {}                                 {-fin 4e9}                         {-ratio}
-    ratio2      {}                                 {-ratio 2 -fin 2e9}                {'2'}
+    ratio2      {}                                 {-ratio 2 -fin 2e9}                {'2' unbuilt:heamix_bench}
     fin_abc     {}                                 {-ratio 4 -fin 4abc}               {'4abc'}
     fin_neg     {}                                 {-ratio 4 -fin -4e9}               {'-4e9'}
+    fin_noscale {}                                 {-ratio 4 -fin 4}                  {-fin '4' {2 to 6 GHz}}
+    fin_huge    {}                                 {-ratio 4 -fin 4e99}               {-fin '4e99' {2 to 6 GHz}}
+    fin_below   {}                                 {-ratio 4 -fin 1.99e9}             {-fin '1.99e9' {2 to 6 GHz}}
+    fin_above   {}                                 {-ratio 4 -fin 6.01e9}             {-fin '6.01e9' {2 to 6 GHz}}
     corner      {}                                 {-ratio 4 -fin 4e9 -corners {tt ss}} {'ss'}
+    corners_none {}                                {-ratio 4 -corners {}}             {-corners {no corner}}
+    corners_twice {}                               {-ratio 4 -fin 4e9 -corners {tt tt}} {'tt' twice}
+    corners_garbled {}                             {-ratio 4 -corners "tt \{"}        {-corners}
+    vinj_over   {}                                 {-ratio 4 -fin 4e9 -vinj 1.81}     {-vinj '1.81' VDD}
     no_netlist  {}                                 {-ratio 4 -fin 4e9 -netlist nothing.spice} {nothing.spice}
+    dir_netlist {}                                 {-ratio 4 -fin 4e9 -netlist /tmp}  {/tmp}
     no_input    {dict unset d bias input}          {-ratio 4 -fin 4e9}                {input}
     no_trim     {dict unset d bias trim ff_cold}   {-ratio 4 -fin 4e9 -corners all}   {ff_cold trim}
     jobs        {}                                 {-ratio 4 -fin 4e9 -jobs 0}        {'0'}
@@ -50,6 +59,39 @@ foreach {tag edit opts words} {
 test bench-1.what {an unknown bench fails naming it} -body {
     list [catch {heamix::bench lok $design} e] [error_names $e {lok}]
 } -result {1 ok}
+
+# The -fin range's ends, 2 and 6 GHz for the divide-by-4 input of a 4 GHz design, are
+# inside it: checked with a dict whose corner has no trim, which fails after the range.
+foreach f {2e9 6e9} {
+    test bench-1.fin_edge_$f "-fin $f, at an end of the range, passes the range check" -body {
+        set d $design
+        dict unset d bias trim tt
+        catch {heamix::bench lock $d -ratio 4 -fin $f -dir [file join $root build tests edge-[pid]]} e
+        error_names $e {trim tt}
+    } -result ok
+}
+
+test bench-1.lock_no_dict {bench lock with no dict fails in one line} -body {
+    list [catch {heamix::bench lock} e] [error_names $e {lock dict}]
+} -result {1 ok}
+
+# Kinds and commands of the plan not built yet answer in one line, naming their row.
+foreach {kind row} {freerun unbuilt:heamix_bench supply unbuilt:heamix_bench
+                    falselock unbuilt:heamix_bench sens unbuilt:heamix_bench} {
+    test bench-1.unbuilt_$kind "bench $kind is not built: one line naming $row" -body {
+        list [catch {heamix::bench $kind $design} e] [error_names $e [list $kind {not built} $row]]
+    } -result {1 ok}
+}
+foreach {cmd row} {size unbuilt:heamix_size schematic unbuilt:heamix_schematic
+                   layout unbuilt:heamix_layout sheet unbuilt:heamix_sheet} {
+    test bench-1.unbuilt_$cmd "heamix::$cmd is not built: one line naming $row" -body {
+        list [catch {heamix::$cmd $design} e] [error_names $e [list heamix::$cmd {not built} $row]]
+    } -result {1 ok}
+}
+
+test bench-1.bare {bare heamix::bench prints its kinds and options, and fails nothing} -body {
+    list [catch {heamix::bench} e] $e
+} -match glob -output "heamix::bench KIND DICT*lock*-ratio 4*-fin F*-corners*-netlist*-vinj*-dir*-jobs*-long*freerun, supply, falselock, sens: not built yet*" -result {0 {}}
 
 # ------------------------------------------------------------------------------
 # Counts and deck
@@ -112,13 +154,15 @@ foreach {tag args pattern} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# The real cell with 1 nA of reference current: its tails carry nothing and the ring
-# stays dead. That is a measured 'unlocked' with fout 0, never an error.
+# The real cell with 1 uA of reference current, the least the reader takes: its tails
+# carry 2 uA and the ring stays dead, its output the solver's noise about 0 V (6e-14 V
+# peak-to-peak), where ngspice's edge measure once voided the run. That is a measured
+# 'unlocked' with fout 0, never an error.
 test bench-4.dead_ring {the cell starved of bias reads unlocked by both detectors, fout 0} -constraints ngspice -body {
     set d $design
-    dict set d bias ibias 1e-9
+    dict set d bias ibias 1e-6
     set dir [scratch dead]
-    set out [heamix::bench lock $d -ratio 4 -fin 4e9 -dir $dir]
+    set out [heamix::bench lock $d -ratio 4 -fin 4e9 -dir $dir -netlist [file join $root cells heamix_ilfd4.spice]]
     set p [dict get $out tt]
     list [dict get $p locked] [dict get $p d1 locked] [dict get $p d2 locked] [dict get $p fout]
 } -cleanup {
@@ -129,11 +173,12 @@ test bench-4.dead_ring {the cell starved of bias reads unlocked by both detector
 # tau of about 200 ns after the drive starts, so a 130 ns run from the DC bias at
 # 3.72 GHz, tt, read locked while a run twice as long lost lock. The point at -fin now
 # settles that bias first (600 more output periods), and must read unlocked here.
-# Needs the extracted cell (make all; signoff extract signoff/ilfd4_sky130.toml
-# heamix_ilfd4), which CI builds only after the tests: there it is skipped, and the
-# sign-off pass's own edge search runs on the extracted cell.
-testConstraint extracted [file readable [file join $root build extracted heamix_ilfd4.spice]]
-test bench-4.edge_drift {extracted cell at 3.72 GHz, tt, bias settled: unlocked, as in a run twice as long} -constraints {ngspice extracted} -body {
+# Needs the extracted cell, which 'make extract' builds before the tests (make test
+# depends on it); without it the case fails.
+test bench-4.edge_drift {extracted cell at 3.72 GHz, tt, bias settled: unlocked, as in a run twice as long} -constraints ngspice -body {
+    if {![file readable [file join $root build extracted heamix_ilfd4.spice]]} {
+        error "no extraction: run 'make extract'"
+    }
     set dir [scratch drift]
     set out [heamix::bench lock $design -ratio 4 -fin 3.72e9 -dir $dir \
         -netlist [file join $root build extracted heamix_ilfd4.spice]]
@@ -185,15 +230,16 @@ foreach {name locked disagree fout} {am 0 1 1.0 late 0 1 0.987013} {
 }
 
 # The locked stand-in holds 1 GHz whatever the drive, so by hand: the band is fin
-# alone, range 0 and centre 0. Each side runs the stored edge and the step beyond
-# it (both unlocked), then a grid step of a third of the stored edge's distance
-# (1.917 % low, 2.083 % high) and halvings to 0.25 % of fin: 3 low, 4 high. The
+# alone, range 0 and centre 0. Each side checks its stored edge at the grid's two
+# points inside it (a third of the edge's distance apart: 1.917 % low, 2.083 % high),
+# the edge and one step beyond, all unlocked; the first point inside is the first
+# unlocked, so the side halves between fin and it to 0.25 % of fin: 3 low, 4 high. The
 # last high point, 4.0052 GHz, is 0.13 % off: 24 degrees of phase over detector 2's
 # 52 periods, which keeps more than 0.98 of the power at fo, so detector 2 reads a
 # lock there and detector 1 does not: one disagreement. f0 reads 1 GHz, so the
 # false-lock drives over the band aim at f0 and are not judged, the four near f0
 # read no lock, and both two-kick pairs repeat their phase (a kick moves nothing):
-# two false locks. Transients: 2 + 2 x 2 + 4 + 5 + 4 + 4 = 23.
+# two false locks. Transients: 2 + 2 x 4 + 3 + 4 + 4 + 4 = 25.
 test bench-5.locked "sign-off mode on stand-in 'locked': fin alone, two false locks at exactly 3 f0 and 5 f0" -constraints ngspice -body {
     set dir [scratch lock4-locked]
     lassign [lock4 $dir [file join $::cases standin_locked.spice]] rc out err
@@ -204,7 +250,7 @@ test bench-5.locked "sign-off mode on stand-in 'locked': fin alone, two false lo
         [expr {abs([dict get $fig idd_ma] - 2.25) < 0.01}]
 } -cleanup {
     file delete -force $dir
-} -result {0 1 4.0000 4.0000 0.000 0.000 2 23 1 1 1}
+} -result {0 1 4.0000 4.0000 0.000 0.000 2 25 1 1 1}
 
 # The long form's file: by hand, f0 1.01 GHz and a band 3.8 to 4.4 GHz (centre 4.1)
 # give a = 1.01 x 4 / 4.1 - 1 = -0.0146; a stored trim stays as written, a trimmed
@@ -286,6 +332,21 @@ test bench-7.freerun_counts {the free-running point counts periods of the design
     list [dict get $pt fin] [dict get $pt ratio] [dict get $pt vinj] [dict get $pt vtune]
 } -result {8000000000.0 4 0 0.5}
 
+# Progress: the first line names the corner, netlist, run folder and runs planned; a
+# line as each run ends counts up to the transients the pass reports (the 'am' stand-in:
+# the free-running run and the run at fin).
+test bench-5.progress {sign-off mode prints a first line and a line as each run ends, flushed} -constraints ngspice -body {
+    set dir [scratch lock4-progress]
+    lassign [lock4 $dir [file join $::cases standin_am.spice]] rc out err
+    set lines [split $out \n]
+    set ended [lsearch -all -inline -regexp $lines {^  run \S+ ended: }]
+    list $rc [regexp {^lock tt: netlist \S+standin_am.spice, runs in \S+, 26 runs planned} [lindex $lines 0]] \
+        [llength $ended] [regexp {\(2 of 26\)$} [lindex $ended end]] \
+        [regexp {^  run 0[12]_\S+ ended: (locked|unlocked|detectors disagree), fout [0-9.]+ GHz \(1 of 26\)$} [lindex $ended 0]]
+} -cleanup {
+    file delete -force $dir
+} -result {0 1 2 1 1}
+
 test bench-5.ngspice_error {sign-off mode: an ngspice error exits 1 with one line naming the run folder} -constraints ngspice -body {
     set dir [scratch lock4-err]
     lassign [lock4 $dir [file join $::cases ilfd4_unknown_model.spice]] rc out err
@@ -317,5 +378,79 @@ test bench-5.garbled_fin {sign-off mode: a garbled SIGNOFF_FIN exits 1 naming it
 } -cleanup {
     file delete -force $dir
 } -result {1 ok}
+
+# ------------------------------------------------------------------------------
+# A run's CPU time, from ngspice's log
+# ------------------------------------------------------------------------------
+
+proc log_with {dir text} {
+    set f [open [file join $dir ngspice.log] w]
+    puts -nonewline $f $text
+    close $f
+    return $dir
+}
+
+test bench-8.cpu {the analysis time line reads as seconds} -body {
+    set dir [scratch cpu]
+    heamix::bench::cpu_seconds [log_with $dir "Note: x\nTotal analysis time (seconds) = 17.25\nTotal elapsed time (seconds) = 18.1 \n"]
+} -cleanup {
+    file delete -force $dir
+} -result 17.25
+
+foreach {tag text words} {
+    no_line  "Note: no rusage here\n"                           {ngspice.log {Total analysis time}}
+    garbled  "Total analysis time (seconds) = 1.2.3\n"         {ngspice.log '1.2.3'}
+    negative "Total analysis time (seconds) = -1\n"            {ngspice.log '-1'}
+    empty    ""                                                {ngspice.log {Total analysis time}}
+} {
+    test bench-8.cpu_$tag "a log whose CPU line is $tag fails naming it" -body {
+        set dir [scratch cpu-$tag]
+        list [catch {heamix::bench::cpu_seconds [log_with $dir $text]} e] [error_names $e $words]
+    } -cleanup {
+        file delete -force $dir
+    } -result {1 ok}
+}
+
+test bench-8.cpu_no_log {a run folder with no log fails naming it} -body {
+    set dir [scratch cpu-nolog]
+    list [catch {heamix::bench::cpu_seconds $dir} e] [error_names $e [list $dir ngspice.log]]
+} -cleanup {
+    file delete -force $dir
+} -result {1 ok}
+
+# ------------------------------------------------------------------------------
+# The netlist a run reads, and its folder
+# ------------------------------------------------------------------------------
+
+test bench-9.extracted {no -netlist, with the extraction built: the extraction, folder 'extracted'} -body {
+    lassign [heamix::bench::choose_netlist $design ""] n src
+    list [expr {$n eq [file join $root build extracted heamix_ilfd4.spice]}] $src
+} -result {1 extracted}
+
+test bench-9.schematic {no -netlist and no extraction: the schematic, folder 'schematic'} -setup {
+    rename heamix::bench::extraction saved_extraction
+    proc heamix::bench::extraction {} { return /nonexistent/heamix_ilfd4.spice }
+} -body {
+    heamix::bench::choose_netlist $design ""
+} -cleanup {
+    rename heamix::bench::extraction {}
+    rename saved_extraction heamix::bench::extraction
+} -result {{} schematic}
+
+test bench-9.given {a netlist given by path runs in a folder named from its folder and name} -body {
+    list [lindex [heamix::bench::choose_netlist $design [file join $root cells heamix_ilfd4.spice]] 1] \
+        [lindex [heamix::bench::choose_netlist $design [file join $root build extracted heamix_ilfd4.spice]] 1]
+} -result {cells_heamix_ilfd4 extracted}
+
+test bench-9.warning {the schematic's warning is one line naming what it lacks and make extract} -body {
+    heamix::bench::warn_schematic
+} -match glob -output "warning: no extraction*wiring*'make extract'*\n" -result {}
+
+test bench-9.warning_one_line {the warning is a single line} -body {
+    set ch [open |[list tclsh << "lappend auto_path [list $root]; package require heamix; heamix::bench::warn_schematic"] r]
+    set text [read $ch]
+    close $ch
+    llength [split [string trim $text] \n]
+} -result 1
 
 cleanupTests

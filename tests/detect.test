@@ -187,6 +187,23 @@ test detect-5.no_edges {no edges at all: unlocked with fout 0, no error} -body {
     list [dict get $p locked] [dict get $p fout]
 } -result {0 0}
 
+# The dead rule, one copy for detector 1 and the false-lock phase: under 0.1 V
+# peak-to-peak or fewer than three edges, each just inside and just past.
+foreach {tag pp n want} {swing_in 0.1001 77 0 swing_out 0.0999 77 1 edges_in 0.5 3 0 edges_out 0.5 2 1} {
+    test detect-5.dead_$tag "pp $pp V and $n edges: dead $want, and no phase when dead" -body {
+        set r [synth pp $pp n $n]
+        list [heamix::detect::dead $r] [expr {[heamix::falselock::phase $r] eq ""}]
+    } -result [list $want $want]
+}
+
+# The verdicts say what was measured, with units. By hand: 194 edges 0.4 ns apart are
+# 2.5 GHz against fo 1 GHz, a mean period 60 % short; a 1 mV harmonic at fo is under
+# the 50 mV floor while the edges show 2.5 GHz.
+test detect-5.words_fast {a ring at 2.5 GHz, fo 1 GHz: both detectors say so in GHz and %} -body {
+    set r [synth err -0.6 n 194 harm 0.001]
+    list [dict get [heamix::detect::period_phase $r] why] [dict get [heamix::detect::fourier $r] why]
+} -result {{output at 2.5000 GHz, not at fo 1.0000 GHz: mean period -60.000 % off, limit 0.1 %} {1.0 mV at fo 1.0000 GHz, under 50 mV; the output runs at 2.5000 GHz}}
+
 # ------------------------------------------------------------------------------
 # Results files that must fail
 # ------------------------------------------------------------------------------

@@ -24,19 +24,41 @@ proc case_error {name words} {
     error_names [read_error $path] [concat $words [list $path]]
 }
 
-test dict-1.1 {the committed design reads and holds every required key} -body {
+# The committed design's values, written here: a reader that drops, reorders or
+# misreads a key fails these.
+test dict-1.1 {the committed design reads with its written values} -body {
     set d [heamix::read $design]
-    lmap key $heamix::required { dict exists $d $key }
-} -result {1 1 1 1 1 1 1 1}
+    list [dict get $d format] [dict get $d name] [dict get $d kit] [dict get $d block] \
+        [dict get $d ratio] [dict get $d fin] [dict get $d sizes I4] [dict get $d sizes RT] \
+        [dict get $d bias ibias] [dict get $d bias trim] [dict get $d edges 4 ss_hot]
+} -result {1 ilfd4_sky130 sky130 ilfd 4 4e9 {w 2    l 0.15 nf 16 m 1} {w 0.42 l 5    nf 1 m 1} 250e-6 {tt 0.36 ss_hot 0.35 ff_cold 0.36} {lo 3.82e+09 hi 4.19e+09 a -0.0018}}
 
-test dict-1.2 {the required keys are the first form's keys} -body {
-    set heamix::required
-} -result {format name kit block ratio fin sizes bias}
-
-test dict-1.3 {the committed design passes heamix::check unchanged} -body {
+# A file written here, with comment lines and blank lines between keys, reads as the
+# dict written in the test.
+test dict-1.2 {a small design file reads to exactly the dict it holds} -setup {
+    set dir [scratch dict-small]
+    set path [file join $dir small.dict]
     set d [heamix::read $design]
-    expr {[heamix::check $d] eq $d}
-} -result 1
+    set f [open $path w]
+    puts $f "# a design written by dict-1.2\n"
+    foreach k {format name kit block ratio fin} { puts $f "$k [list [dict get $d $k]]" }
+    puts $f "# sizes and bias as the committed design has them"
+    puts $f "sizes [list [dict get $d sizes]]\nbias [list [dict get $d bias]]"
+    close $f
+} -body {
+    set r [heamix::read $path]
+    list [dict keys $r] [dict get $r fin] [dict get $r sizes M] [dict get $r bias input]
+} -cleanup {
+    file delete -force $dir
+} -result {{format name kit block ratio fin sizes bias} 4e9 {w 2    l 0.15 nf 4 m 1} {dc 1.7 idle 1.8}}
+
+# check returns the dict it was given when it is good, and fails on one bad value.
+test dict-1.3 {heamix::check passes a good dict through and stops a bad one} -body {
+    set d [heamix::read $design]
+    set bad $d
+    dict set bad sizes I4 w 0.41
+    list [dict get [heamix::check $d] sizes T] [catch {heamix::check $bad} e] [error_names $e {I4 '0.41'}]
+} -result {{w 2    l 0.15 nf 8 m 1} 1 ok}
 
 foreach key {format name kit block ratio fin sizes bias} {
     test dict-2.$key "missing key '$key' is a one-line error naming it and the file" -body {
@@ -52,16 +74,24 @@ test dict-3.2 {plain prose: fails, names the file} -body {
     case_error dict_garbled_prose.dict {}
 } -result ok
 
-test dict-3.3 {a dict file holding only a comment fails} -body {
-    case_error dict_empty.dict {}
+test dict-3.3 {a dict file holding only a comment fails, saying it is empty} -body {
+    case_error dict_empty.dict {empty}
 } -result ok
 
-test dict-3.4 {a file of zero bytes fails, naming the file} -setup {
+test dict-3.4 {a file of zero bytes fails, naming the file and saying it is empty} -setup {
     set dir [scratch dict-empty]
     set path [file join $dir zero.dict]
     close [open $path w]
 } -body {
-    error_names [read_error $path] [list $path]
+    error_names [read_error $path] [list $path empty]
+} -cleanup {
+    file delete -force $dir
+} -result ok
+
+test dict-3.6 {a directory fails, naming it and saying it is a directory} -setup {
+    set dir [scratch dict-dir]
+} -body {
+    error_names [read_error $dir] [list $dir directory]
 } -cleanup {
     file delete -force $dir
 } -result ok
@@ -70,9 +100,8 @@ test dict-3.5 {a missing file fails, naming the path} -body {
     case_error no_such_design.dict {}
 } -result ok
 
-# The kit's error comes from heamix::kit, which does not know the file; it names the kit.
-test dict-4.1 {kit nokit fails naming it} -body {
-    error_names [read_error [file join $cases dict_nokit.dict]] {'nokit'}
+test dict-4.1 {kit nokit fails naming it and the file} -body {
+    case_error dict_nokit.dict {'nokit'}
 } -result ok
 
 test dict-4.2 {an empty kit name is an unknown kit, in heamix's one-line form} -body {
@@ -255,6 +284,43 @@ foreach {case names} {
     } -result ok
 }
 
+# Sizes against the kit's least and largest finger (w 0.42 to 100 um, l 0.15 to 100 um)
+# and counts within 1 to 64, and fin and ibias within their stated ranges (0.1 to 40
+# GHz, 1 uA to 3 mA): each just inside and just past. {tag key-path value names}
+foreach {tag path value names} {
+    w_least     {sizes I4 w} 0.42   read:
+    w_under     {sizes I4 w} 0.41   {I4 '0.41' 0.42}
+    w_tenth     {sizes I4 w} 0.1    {I4 '0.1' 0.42}
+    w_most      {sizes I4 w} 100    read:
+    w_over      {sizes I4 w} 100.01 {I4 '100.01' 100}
+    w_million   {sizes I4 w} 1e6    {I4 '1e6' 100}
+    l_least     {sizes M l}  0.15   read:
+    l_under     {sizes M l}  0.149  {M '0.149' 0.15}
+    l_half      {sizes M l}  0.05   {M '0.05' 0.15}
+    l_most      {sizes RT l} 100    read:
+    l_over      {sizes RT l} 100.01 {RT '100.01' 100}
+    nf_most     {sizes I4 nf} 64    read:
+    nf_over     {sizes I4 nf} 65    {I4 nf '65' 64}
+    m_over      {sizes BF m} 65     {BF m '65' 64}
+    fin_least   {fin}        1e8    read:
+    fin_under   {fin}        0.99e8 {fin '0.99e8' 1e8}
+    fin_most    {fin}        40G    read:
+    fin_over    {fin}        40.1G  {fin '40.1G' 4e10}
+    fin_4e15    {fin}        4e15   {fin '4e15'}
+    ibias_least {bias ibias} 1u     read:
+    ibias_under {bias ibias} 0.99u  {ibias '0.99u' 1e-6}
+    ibias_most  {bias ibias} 3mA    read:
+    ibias_over  {bias ibias} 3.01m  {ibias '3.01m' 3e-3}
+    ibias_amp   {bias ibias} 1      {ibias '1'}
+} {
+    test dict-8.range_$tag "[join $path] '$value': [expr {$names eq "read:" ? "reads" : "fails naming [join $names {, }]"}]" -body {
+        set d [heamix::read $::design]
+        dict set d {*}$path $value
+        if {[catch {heamix::check $d} msg]} { set msg $msg } else { set msg "read: ok" }
+        if {$names eq "read:"} { string match "read:*" $msg } else { error_names $msg $names }
+    } -result [expr {$names eq "read:" ? 1 : "ok"}]
+}
+
 # The committed design with one key of its bias replaced, read back from a scratch file.
 proc read_with_bias {tag key value} {
     set d [heamix::read $::design]
@@ -318,6 +384,19 @@ foreach {tag edges names} {
         if {[catch {heamix::check $d} msg]} { set msg $msg } else { set msg "read: ok" }
         if {$names eq "read:"} { string match "read:*" $msg } else { error_names $msg $names }
     } -result [expr {$names eq "read:" ? 1 : "ok"}]
+}
+
+# Paths in the project's documents: from the root, or the file name alone outside it,
+# also for a folder whose name only starts like the root's.
+foreach {tag path want} {
+    inside  {ROOT/build/extracted/heamix_ilfd4.spice} build/extracted/heamix_ilfd4.spice
+    dotted  {ROOT/build/../cells/heamix_ilfd4.spice}  cells/heamix_ilfd4.spice
+    outside {/nonexistent/x/cell.spice}               cell.spice
+    lookalike {ROOTx/cell.spice}                      cell.spice
+} {
+    test dict-11.path_$tag "project_path of a path $tag the project" -body {
+        heamix::project_path [string map [list ROOT $root] $path]
+    } -result $want
 }
 
 # The long form writes the dict back in the design file's own layout.

@@ -116,7 +116,7 @@ test falselock-3.two_kick_locked {the locked pair through the two-kick rule: a f
 test falselock-3.two_kick_free {the pair free at exactly drive/3 through the two-kick rule: no false lock} -body {
     set v [heamix::falselock::two_kick [fixture_point free3a] [fixture_point free3b] 3]
     list [dict get $v false] [dict get $v why]
-} -result {0 {free at drive/ratio: phase moved -30.0 deg modulo 120}}
+} -result {0 {free at drive/ratio: phase moved -30.0 deg modulo 120 deg}}
 
 # Held means either detector reads a lock; phases 10 and 11 degrees would repeat.
 foreach {tag h1 h2 want} {
@@ -137,6 +137,17 @@ test falselock-3.held_apart {held in both runs, phases 90 degrees apart at ratio
     set p2 [dict replace [pt 1 1 1e9] phase 100.0]
     dict get [heamix::falselock::two_kick $p1 $p2 5] false
 } -result 0
+
+# Held in both runs, yet a run gave no phase: undecided, so it counts, naming the run,
+# whichever run lacks it.
+foreach {tag ph1 ph2 run} {first {} 11.0 /r/01_exact_x3_kick1 second 10.0 {} /r/02_exact_x3_kick2} {
+    test falselock-3.no_phase_$tag "held in both runs, no phase in the $tag: a false lock naming that run" -body {
+        set p1 [dict replace [pt 1 1 1e9] phase $ph1 folder /r/01_exact_x3_kick1]
+        set p2 [dict replace [pt 1 0 1e9] phase $ph2 folder /r/02_exact_x3_kick2]
+        set v [heamix::falselock::two_kick $p1 $p2 3]
+        list [dict get $v false] [string match "*run $run gave no phase*" [dict get $v why]]
+    } -result {1 1}
+}
 
 test falselock-3.both_detectors {both rings of the pairs read locked by the detectors} -body {
     lmap n {lock3a lock3b free3a free3b} {

@@ -58,10 +58,15 @@ test spice-1.pdk_root {with PDK_ROOT unset the header fails} -setup {
 # Runs
 # ------------------------------------------------------------------------------
 
-test spice-2.cores {the core count is a positive whole number} -body {
-    set n [heamix::spice::cores]
-    expr {[string is integer -strict $n] && $n >= 1}
-} -result 1
+# The core count follows the affinity mask, as taskset sets it for CI: one core, then two.
+proc cores_under {mask} {
+    exec taskset -c $mask tclsh << "lappend auto_path [list $::root]; package require heamix; puts \[heamix::spice::cores\]"
+}
+foreach {mask want} {0 1 0,1 2} {
+    test spice-2.cores_$mask "under taskset -c $mask the core count is $want" -body {
+        cores_under $mask
+    } -result $want
+}
 
 test spice-2.two_jobs {three good decks on two jobs each leave a log} -constraints ngspice -body {
     set dir [scratch runs]
@@ -88,6 +93,19 @@ test spice-2.aborted {a transient that aborts fails the run, naming its folder} 
 } -cleanup {
     file delete -force $dir
 } -result {1 ok}
+
+# The runner calls back as each run ends: every folder once, "" for a good run and the
+# reason for a bad one.
+test spice-2.ended {the ended callback gets each folder once, with the bad run's reason} -constraints ngspice -body {
+    set dir [scratch ended]
+    set a [folder $dir a $good]
+    set b [folder $dir b "X1 a b nosub\n.tran 1n 10n\n.control\nrun\n.endc"]
+    set ::heard {}
+    catch {heamix::spice::run [list $a $b] 2 {apply {{f why} { lappend ::heard [file tail $f] [expr {$why ne ""}] }}}}
+    lsort -stride 2 $::heard
+} -cleanup {
+    file delete -force $dir
+} -result {a 0 b 1}
 
 # One bad run among good ones: the pool ends every run, then fails naming the bad one.
 test spice-2.one_bad {one bad deck of three fails the batch after all have run} -constraints ngspice -body {

@@ -4,6 +4,8 @@
 
 # corners: as the specification names them. A MOS-only cell reads the process
 # section alone; the res and cap corners act on its extraction.
+# min and max: a finger's least width and length (the layout rules' diffusion and poly)
+# and its largest (the kit's model bins end at 100 um in both).
 namespace eval heamix::kit::sky130 {
     variable facts {
         name sky130
@@ -18,6 +20,7 @@ namespace eval heamix::kit::sky130 {
             ff_cold {process ff temp -40}
         }
         min {w 0.42 l 0.15}
+        max {w 100 l 100}
         magicrc sky130A/libs.tech/magic/sky130A.magicrc
         magic_prefix sky130::
         rules {

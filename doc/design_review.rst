@@ -119,8 +119,9 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - stored trims and edges checked in two runs each, 90-cycle runs, short mismatch runs,
        ``minutes`` per bench from its count
      - now: the cost of a run against its decision (``studies/lock_cost.tcl``; the lock bench
-       record, section 4); stored edges checked in two runs a side (``tests/band.test``,
-       band-2.stored_pass: five runs with fin); the transients and CPU time per corner and
+       record, section 4); stored edges checked in four runs a side, two more than the plan's
+       two, since the edge and one step beyond miss a hole inside the band (finding LB6;
+       ``tests/band.test``, band-2.stored_pass: nine runs with fin); the transients and CPU time per corner and
        the 2-core CI time in the README with their commits; ``minutes`` for ``lock4`` from
        the measured time
    * - DR15
@@ -172,9 +173,148 @@ Findings of the project's own runs:
        each run reads them again (``bias_drift_mv``). The cell's slow network stays, for the
        redesign of step 5 to weigh
      - ``tests/bench.test``, bench-4.edge_drift (the settled point at 3.72 GHz, tt, reads
-       unlocked; runs where the extraction exists, so not in CI, where the tests come before
-       it); ``bias_drift_mv`` of ``lock4`` in sign-off (0.73 to 0.93 mV at the three corners, sign-off run of 0b2a613, against the 19 mV rise);
+       unlocked; runs in CI, since ``make test`` builds the extraction first, finding LB8);
+       ``bias_drift_mv`` of ``lock4`` in sign-off (0.73 to 0.93 mV at the three corners, sign-off run of 0b2a613, against the 19 mV rise);
        ``tests/cases/bias_drift_ilfd4_sky130_extracted.sp``
+
+   * - P2
+     - a ring with no bias (IBIAS at the reader's least, 1 uA) sits at the solver's noise about
+       0 V (6e-14 V peak-to-peak); its noise crosses zero 114 times in the window, and
+       ngspice's ``meas ... rise=60`` missed one of the crossings that the count saw, so the
+       run failed with an ngspice error instead of reading a dead ring (design review, DR5)
+     - high: a dead ring would crash the bench, not fail its row
+     - ``heamix/lock_measure.spice`` records no edge under 1 mV peak-to-peak; the detectors call
+       anything under 0.1 V dead, so no verdict changes (the fixtures regenerate unchanged)
+     - ``tests/bench.test``, bench-4.dead_ring (the real cell at 1 uA reads unlocked, fout 0,
+       no error); ``tests/detect.test``, detect-4.regenerate
+
+Findings of the review after the lock bench (a clean clone of 6c616dc, run as a new user
+would and read file by file). Each covering test fails on the code of 6c616dc and passes now,
+except where the row says otherwise:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - failing case
+     - severity
+     - fix
+     - test that covers it
+   * - LB1
+     - ``-fin 4`` (scale word forgotten) ran 688 us of ring for hours; ``-fin 4e99`` reached
+       ngspice; ``-corners {}`` returned nothing without a word; each left a run folder
+     - medium
+     - ``-fin`` within 50 % of the design's input frequency (the error names the range), a
+       non-empty list of the kit's corners each once, ``-vinj`` at most VDD, a positive
+       ``-jobs``, a built ratio, a readable netlist file, all before the first folder
+     - ``tests/bench.test``: bench-1.fin_noscale, fin_huge, fin_below, fin_above,
+       corners_none, corners_twice, corners_garbled, vinj_over, dir_netlist (each also asserts
+       that no folder was made); bench-1.fin_edge_* (the range's ends pass)
+   * - LB2
+     - ``heamix::size``, ``schematic``, ``layout``, ``sheet`` gave Tcl's "invalid command
+       name"; bare ``heamix::bench`` Tcl's argument error; a directory or empty file read as a
+       channel error or a missing key; ``nokit`` did not name the file; a 0.1 um width, a 1e6
+       um width, ``ibias 1`` and ``fin 4e15`` were read
+     - medium
+     - one line naming the row of ``signoff/pending`` for each command and bench kind not
+       built; bare ``heamix::bench`` prints kinds and options; the reader says "is a
+       directory" or "is empty" and names the file in the kit's error; each finger from the
+       kit's least to 100 um (the model bins' end), fingers and copies 1 to 64, ``fin`` 0.1
+       to 40 GHz, ``ibias`` 1 uA to 3 mA
+     - bench-1.unbuilt_*, bench-1.bare, bench-1.lock_no_dict; ``tests/dict.test``: dict-3.3,
+       dict-3.4, dict-3.6, dict-4.1, dict-8.range_* (each bound just inside and just past)
+   * - LB3
+     - a pass of 22 to 34 transients printed nothing until it ended; runs on the schematic
+       and on the extraction shared one folder, the second overwriting the first
+     - low
+     - a flushed first line (corner, netlist, run folder, runs planned) and a line as each run
+       ends (folder, verdict, output frequency, count); the default folder ends in the
+       netlist's source
+     - bench-5.progress, ``tests/spice.test`` spice-2.ended, bench-9.given
+   * - LB4
+     - without ``-netlist`` the bench ran the schematic, which lacks the wiring and reads
+       "unlocked" with no hint; the README's example needed an extraction that ``make all``
+       does not build
+     - medium
+     - ``make extract``; the default netlist is the extraction when it exists, else the
+       schematic with a one-line warning that names what it lacks and ``make extract``
+     - bench-9.extracted, bench-9.schematic, bench-9.warning, bench-9.warning_one_line
+   * - LB5
+     - verdicts such as "off by -0.551" had no unit, and "no output at fo" was printed for a
+       ring running at another frequency
+     - low
+     - each detector's reason gives what was measured, in GHz, %, mV and degrees ("output at
+       2.5000 GHz, not at fo 1.0000 GHz: mean period -60.000 % off")
+     - ``tests/detect.test``, detect-5.words_fast
+   * - LB6
+     - the stored-edge check ran only the edge and one step beyond, so a band with a hole
+       inside read whole: locked 3.5 to 4.5 GHz but for 4.10 to 4.20 read 25 %, where the
+       grid finds 15.79 %
+     - high: a band would read wide
+     - the check also runs the grid's points inside the stored edge; the band ends at the
+       first unlocked point outward from fin, by bisection from the points run, and a lock
+       beyond the edge sends the grid on outward. A hole narrower than the check points'
+       spacing (a third of the edge's distance from fin) is missed, as the grid misses it
+     - ``tests/band.test``: band-2.hole_inside (the review's case), band-2.hole_grid,
+       band-2.check_points, band-2.check_runs, band-2.stored_pass, band-2.lo_* and hi_*
+   * - LB7
+     - ``falselock::two_kick`` read a pair held in both runs with no phase reading as "no
+       ring", no false lock: an undecided result passed
+     - high
+     - counted as a false lock, naming the run with no phase
+     - ``tests/falselock.test``, falselock-3.no_phase_first and no_phase_second
+   * - LB8
+     - the trim's pick of the closest run had no case in both orders; flipping its comparison
+       passed every test
+     - medium
+     - cases added; the code was right
+     - ``tests/band.test``, band-4.best_first, best_last, best_below (each fails with the
+       comparison flipped; on 6c616dc they pass, since the code was right)
+   * - LB9
+     - a log without ngspice's CPU line gave -1, which the tally's ``max(0, ...)`` turned into
+       0 CPU-s
+     - low
+     - a missing log, a missing line or a garbled or negative number fails the run in one line
+       naming the log
+     - ``tests/bench.test``, bench-8.cpu_no_line, cpu_garbled, cpu_negative, cpu_empty,
+       cpu_no_log
+   * - LB10
+     - the dead-ring rule was written twice (``detect.tcl`` and ``falselock.tcl``)
+     - low
+     - one proc, ``heamix::detect::dead``, read by both
+     - ``tests/detect.test``, detect-5.dead_* (each limit just inside and past; the phase
+       reading agrees)
+   * - LB11
+     - tests that could not fail: dict-1.3 compared a value with itself; dict-1.1, dict-1.2
+       and spice-2.cores accepted what the code returned; layout-1.1 re-checked the size rows
+       that the sign-off command judges; Magic ran under a 25-second time-out; ``make test``
+       printed "Sourced 0 Test Files"
+     - medium
+     - each compares with values written in the test (the committed design's values, a small
+       file's dict, the core count under ``taskset -c 0`` and ``0,1``); layout-1.1 removed;
+       no time-out; ``tests/all.tcl`` prints each file's counts and removes an empty
+       ``build/tests``
+     - dict-1.1, dict-1.2, dict-1.3, spice-2.cores_0, spice-2.cores_0,1 (these pass on
+       6c616dc too: they test the reader and runner, which were right)
+   * - LB12
+     - bench-4.edge_drift, the case for finding P1, was skipped in every CI run: the
+       extraction existed only inside ``signoff run``
+     - medium
+     - ``make test`` depends on ``make extract``, and ``.ci/run`` runs ``make extract`` before
+       it; the case fails, not skips, without the extraction
+     - bench-4.edge_drift in every CI run
+   * - LB13
+     - documents: the detector sweep named a machine path; the README's false-lock paragraph
+       left out the pair held in one run; the configuration said "about 24 transients"; the
+       hand-sizing record named no commit in sections 2 to 5 and 7; the README did not list
+       the commands; the lock bench record gave no edge error against longer runs
+     - low
+     - the sweep's generator writes paths from the project's root (``heamix::project_path``);
+       the README lists every command, its options and returns; the record states the edge
+       check against 1.2 us runs
+     - ``tests/dict.test``, dict-11.path_*; ``doc/detector-sweep.md`` and
+       ``doc/edge-long.md``, each written by its study
 
 2. Cases of the second review
 -----------------------------

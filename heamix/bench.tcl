@@ -28,11 +28,15 @@ namespace eval heamix::bench {
     variable cell           heamix_ilfd4
     # The run at fin settles the slow bias of the driven path first: the
     # divide-by-4 gate bias settles with tau of about 200 ns after the drive
-    # starts (the project's design review, finding P1). 600 output periods are
-    # 3 tau at 1 GHz, leaving about 1 mV of its 19 mV rise; every later run of
-    # the corner starts from the means this run reads (.ic), and reads them again.
-    variable bias_settle_cycles 600
+    # starts (the project's design review, finding P1). 1000 output periods are
+    # 5 tau at 1 GHz, leaving about 0.1 mV of its 19 mV rise: the 1.6 mV that 600
+    # periods left moved the ss_hot low edge by one step (finding P3); every later
+    # run of the corner starts from the means this run reads (.ic), and reads them again.
+    variable bias_settle_cycles 1000
     variable bias_nodes     {4 {G4P G4N}}
+    # The -fin of a single point lies within this share of the design's input
+    # frequency, so that a forgotten scale word stops before any run.
+    variable fin_span       0.5
 }
 
 # ------------------------------------------------------------------------------
@@ -61,11 +65,6 @@ proc heamix::bench {args} {
         }
         default { fail "unknown bench '$what' (benches: [join [bench::kinds] {, }])" }
     }
-}
-
-namespace eval heamix::bench {
-    # The -fin of a single point lies within this share of the design's input frequency.
-    variable fin_span 0.5
 }
 
 proc heamix::bench::kinds {} { list lock freerun supply falselock sens }

@@ -136,7 +136,7 @@ foreach {tag pattern} {
 
 # Other points' decks: {tag point-args pattern}.
 foreach {tag args pattern} {
-    settled   {fin 4e9 4 settle 600}                   {\nset window_start = "6.1\d*e-07"\nset window_end = "6.88\d*e-07"\n}
+    settled   {fin 4e9 4 settle 1000}                  {\nset window_start = "1.01\d*e-06"\nset window_end = "1.088\d*e-06"\n}
     ic        {e 3.9e9 4 ic {G4P 1.004 G4N 1.0041}}    {\n\.ic v\(x1.g4p\)=1.004000 v\(x1.g4n\)=1.004100\n}
     no_ic     {fin 4e9 4}                              {^(?!.*\n\.ic ).*$}
     ratio3    {lo_x3 3e9 3}                            {\nlet fin = 3e9\nlet ratio = 3\n.*\nset window_end = "1.3\d*e-07"\n}
@@ -172,7 +172,7 @@ test bench-4.dead_ring {the cell starved of bias reads unlocked by both detector
 # Finding P1 (lock bench record, section 5): the divide-by-4 gate bias settles with
 # tau of about 200 ns after the drive starts, so a 130 ns run from the DC bias at
 # 3.72 GHz, tt, read locked while a run twice as long lost lock. The point at -fin now
-# settles that bias first (600 more output periods), and must read unlocked here.
+# settles that bias first (1000 more output periods), and must read unlocked here.
 # Needs the extracted cell, which 'make extract' builds before the tests (make test
 # depends on it); without it the case fails.
 test bench-4.edge_drift {extracted cell at 3.72 GHz, tt, bias settled: unlocked, as in a run twice as long} -constraints ngspice -body {
@@ -186,6 +186,25 @@ test bench-4.edge_drift {extracted cell at 3.72 GHz, tt, bias settled: unlocked,
 } -cleanup {
     file delete -force $dir
 } -output * -match glob -result 0
+
+# Finding P3 (the lock bench record, section 7): from a bias settled over 600 periods
+# (G4P 1033.46 mV) the band point at 3.82 GHz, ss_hot, read locked, where 1.2 us runs
+# from the DC point read it unlocked and 3.83 GHz locked (the edge study). Settled over
+# 1000 periods (G4P 1035.05 mV, as in the long runs) the band's own run reads them so.
+test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.82 GHz unlocked, 3.83 GHz locked} -constraints ngspice -body {
+    set net [file join $root build extracted heamix_ilfd4.spice]
+    if {![file readable $net]} { error "no extraction: run 'make extract'" }
+    set dir [scratch settle]
+    set ctx [heamix::bench::attach [heamix::bench::context $design ss_hot 1.8 4 0.3] sky130 $dir $net]
+    dict set ctx tclsh 1
+    dict set ctx jobs [heamix::spice::cores]
+    dict set ctx dir [file join $dir ss_hot]
+    set p0 [heamix::bench::settle $ctx 4e9]
+    dict set ctx ic [dict get $p0 bias]
+    heamix::bench::locked_at $ctx {3.82e9 3.83e9}
+} -cleanup {
+    file delete -force $dir
+} -output * -match glob -result {0 1}
 
 # Sign-off mode through benches/lock4.tcl, with a stand-in of plain sources as the
 # cell: returns {exit-code stdout stderr}.

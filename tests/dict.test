@@ -75,7 +75,7 @@ test dict-3.2 {plain prose: fails, names the file} -body {
 } -result ok
 
 test dict-3.3 {a dict file holding only a comment fails, saying it is empty} -body {
-    case_error dict_empty.dict {empty}
+    case_error dict_empty.dict {{is empty}}
 } -result ok
 
 test dict-3.4 {a file of zero bytes fails, naming the file and saying it is empty} -setup {
@@ -83,7 +83,7 @@ test dict-3.4 {a file of zero bytes fails, naming the file and saying it is empt
     set path [file join $dir zero.dict]
     close [open $path w]
 } -body {
-    error_names [read_error $path] [list $path empty]
+    error_names [read_error $path] [list $path {is empty}]
 } -cleanup {
     file delete -force $dir
 } -result ok
@@ -91,7 +91,7 @@ test dict-3.4 {a file of zero bytes fails, naming the file and saying it is empt
 test dict-3.6 {a directory fails, naming it and saying it is a directory} -setup {
     set dir [scratch dict-dir]
 } -body {
-    error_names [read_error $dir] [list $dir directory]
+    error_names [read_error $dir] [list $dir {is a directory}]
 } -cleanup {
     file delete -force $dir
 } -result ok

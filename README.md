@@ -20,13 +20,17 @@ no bench yet (see below).
 
 ## Set-up
 
-Build every view and run the sign-off of the default design:
+Build every view and the extraction, and run the sign-off of the default design:
 
-    make all && signoff run signoff/ilfd4_sky130.toml
+    make all && make extract && signoff run signoff/ilfd4_sky130.toml
 
-Run the tests:
+Run the tests (`make test` builds the views and the extraction first, since one case runs
+the extracted cell):
 
     make test
+
+It prints each test file's counts, the skips by constraint and a closing line
+`N passed, N failed, N skipped`, and fails when a test fails.
 
 Tools the project needs, all on the `chip` machine image: Tcl 8.6 (`tclsh`, tcltest), GNU make,
 `patch`, Magic 8.3, netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice-45, the
@@ -34,49 +38,91 @@ SKY130 kit under `$PDK_ROOT` (`sky130A`), and **`signoff`**, the project's sign-
 `signoff run` judges DRC, LVS, extraction, the LEF, the specification's rows, the rebuilt views
 and the planted faults; its last line is the verdict, and **only a last line `SIGNOFF PASS` is
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
-installs what is missing, runs `make all`, `make test` and `signoff run` on every configuration,
-and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean clone of commit
-3b0519b with an empty HOME took 20 min 59 s wall (372 tests passed, 0 failed, 1 skipped: the
-settled-point case that needs the extraction, which CI builds later; SIGNOFF OPEN), on
-2026-12-22; the sign-off's spec check, three `lock4` passes of 22 transients each, took 15.7 min
-of it, and the faults 4.6 min. The runs of 0b2a613 (22 min 8 s) and bda8652 (22 min 0 s) gave
-the same `lock4` figures.
+installs what is missing, runs `make all`, `make extract`, `make test` and `signoff run` on every
+configuration, and prints the pending list. CI_TIME_LINE
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
 `4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since
 SPICE reads it as milli; write `m` or `meg`. As in SPICE, a scale word is read before a unit, so
 `10F` is 10 fF. Device sizes are plain numbers in um. Anything else, such as `4abc` or `1.2.3`,
-is a one-line error naming the word.
+is a one-line error naming the word. Each value must lie in a stated range, so that a forgotten
+or doubled scale word stops at the reader: `fin` 0.1 to 40 GHz, `ibias` 1 uA to 3 mA, each
+finger's width and length from the kit's least (0.42 and 0.15 um on SKY130) to 100 um (where
+the kit's model bins end), fingers and copies 1 to 64, and VTUNE, trims and input levels within
+0 V to VDD.
+
+## Commands
+
+From tclsh in the project root, after `lappend auto_path .; package require heamix`. Every
+command checks all of its input before it writes a file or starts a run; a bad word is a one-line
+error that starts `heamix:` and names it.
+
+| command | what it does | returns |
+|---|---|---|
+| `heamix::read FILE` | reads a design dict file and checks every key and value | the dict |
+| `heamix::check DICT` | the reader's checks on a dict in hand | the dict |
+| `heamix::value WORD ?WHAT? ?UNIT?` | a number with an optional scale word and unit | the number |
+| `heamix::bench` | prints the bench kinds and their options | nothing |
+| `heamix::bench lock DICT -ratio 4 ?options?` | the divide-by-4 lock pass of each corner, or one settled point with `-fin` (below) | a dict: corner, then that corner's figures |
+| `heamix::bench freerun`, `supply`, `falselock`, `sens`; `-ratio 2` | not built yet: one line naming the row `unbuilt:heamix_bench` | (error) |
+| `heamix::size`, `heamix::schematic`, `heamix::layout`, `heamix::sheet` | not built yet: one line naming the row (`unbuilt:heamix_size`, `_schematic`, `_layout`, `_sheet`) of `signoff/pending` | (error) |
+
+Options of `heamix::bench lock`: `-ratio 4` (required), `-fin F` (the one point at F, within
+50 % of the design's divide-by-4 input, 2 to 6 GHz for `ilfd4_sky130`), `-corners tt|all|LIST`
+(default `tt`; each corner of the kit at most once), `-netlist FILE` (default: the extraction
+`build/extracted/heamix_ilfd4.spice` when `make extract` has built it, else the schematic netlist
+written from the dict, with a one-line warning), `-vinj V` (peak differential drive, above 0 and
+at most VDD; default 0.3), `-dir DIR` (default `build/bench/NAME/lock4/SOURCE`, where SOURCE is
+`extracted`, `schematic` or the given netlist's folder and name, so runs on different netlists
+never share a folder), `-jobs N` (ngspice runs at once; default the core count), `-long FILE`
+(write the measured trims and edges into FILE). With `-fin`, each corner's value in the returned
+dict is the point's reading: `locked`, `agree`, `fout` (Hz), `idd` (A), `d1` and `d2` (each
+detector's `locked` and `why`), `folder`; without it, the pass's figures: `band` (`lo`, `hi` in Hz
+and how each was found), `range_pct`, `centre_err_pct`, `false_locks`, `idd`, `f0`, `trim`,
+`transients`, `cpu`, `disagreements`.
+
+What it prints, flushed as it goes: a first line per corner (corner, netlist, run folder, runs
+planned), a line as each run ends (its folder, its verdict and output frequency, the count so
+far), then the trim, the point at fin, the band and each false-lock drive with both detectors'
+reasons in GHz, %, mV and degrees, and last the figures as `name = value` lines.
+
+Make targets: `make all` (netlist and layout, GDS and LEF under `build/`), `make extract` (the
+sign-off command's extraction, `build/extracted/heamix_ilfd4.spice`), `make views` (copies the
+built netlist over the committed one), `make fixtures` (the detectors' fixtures), `make test`,
+`make signoff`, `make clean`. `tclsh heamix/main.tcl netlist|layout DICT OUT` writes one view;
+`tclsh benches/lock4.tcl DICT` is the sign-off bench (below).
 
 ## Lock bench
 
-From tclsh, the divide-by-4 pass at the chosen corners (`tt` by default, or `all`), each run in
-its own folder under `build/bench/` with one ngspice thread, `-jobs` runs at a time (the core
-count by default):
+From tclsh, after `make all && make extract`, the divide-by-4 pass at the chosen corners (`tt`
+by default, or `all`), each run in its own folder under `build/bench/` with one ngspice thread,
+`-jobs` runs at a time (the core count by default):
 
     lappend auto_path .; package require heamix
     set d [heamix::read designs/ilfd4_sky130.dict]
-    heamix::bench lock $d -ratio 4 -corners all -netlist build/extracted/heamix_ilfd4.spice
+    heamix::bench lock $d -ratio 4 -corners all
 
 Per corner it runs the ring free at the dict's stored trim (secant steps on VTUNE when the dict
-has none), the point at fin after the divide-by-4 bias has settled, the band's edges (checking
-the dict's stored edges in two runs a side, else a grid outward from fin and bisection to 0.25 %
-of fin), and the false-lock drives, and prints each run's verdict, then `fin_lo_ghz`,
-`fin_hi_ghz`, `range_pct`, `centre_err_pct`, `false_locks`, `idd_ma`, `transients` and
-`disagreements`. `-fin F` runs the one settled point at F instead. `-long FILE` ignores the
-stored edges and writes the measured edges and trims into FILE for the designer to commit;
-the stored edges in `designs/ilfd4_sky130.dict` came from it. Under the sign-off command the
-same code runs as bench `lock4` (`benches/lock4.tcl`), one corner a run.
+has none), the point at fin after the divide-by-4 bias has settled, the band's edges, and the
+false-lock drives, and prints each run's verdict, then `fin_lo_ghz`, `fin_hi_ghz`, `range_pct`,
+`centre_err_pct`, `false_locks`, `idd_ma`, `transients` and `disagreements`. A stored edge
+from the dict is checked at the grid's points inside it (a third and two thirds of its distance
+from fin), at the edge and one 0.25 % step beyond: a hole inside the stored band or a failure at
+the edge ends the band where the grid would, by bisection from the points already run; a lock
+beyond it sends the grid on outward. With no stored edge the side steps outward from fin on a
+grid and bisects to 0.25 % of fin. `-fin F` runs the one settled point at F instead. `-long FILE`
+ignores the stored edges and writes the measured edges and trims into FILE for the designer to
+commit; the stored edges in `designs/ilfd4_sky130.dict` came from it. Under the sign-off command
+the same code runs as bench `lock4` (`benches/lock4.tcl`), one corner a run.
 
-Without `-netlist` it runs the schematic netlist written from the dict, which lacks the 21-26
-fF of wiring on each ring node and so free-runs near 2.2 GHz at the stored trim: fin does not
-lock and the band is empty. With the stored trim removed (`dict unset d bias trim tt`) the
-secant steps bring the schematic to 1 GHz: on a clean clone of commit 0b2a613 at tt, five steps
-set VTUNE to 1.1265 V (f0 0.997737 GHz) and the band read 3.7700 to 4.2917 GHz, 12.94 %, in 34
-transients (the lock bench record, section 8). For this cell the extracted
-netlist (`make all`, then `signoff extract signoff/ilfd4_sky130.toml heamix_ilfd4`) is the one
-to run.
+With no extraction built, the bench runs the schematic netlist written from the dict and says so
+in one warning line: that netlist lacks the 21-26 fF of wiring on each ring node and so
+free-runs near 2.2 GHz at the stored trim, fin does not lock and the band is empty. With the
+stored trim removed (`dict unset d bias trim tt`) the secant steps bring the schematic to 1 GHz:
+on a clean clone of commit 0b2a613 at tt, five steps set VTUNE to 1.1265 V (f0 0.997737 GHz) and
+the band read 3.7700 to 4.2917 GHz, 12.94 %, in 34 transients (the lock bench record, section
+8). For this cell the extraction is the one to run.
 
 The run: drive 300 mV peak differential on IN4 at the dict's input DC level (1.7 V, the lower
 end of the stated input range), IN2 idle at 1.8 V, VTUNE at the dict's trim for the corner,
@@ -95,9 +141,13 @@ at fo) as a dead ring. A band point is locked only when both say so; a disagreem
 unlocked and counted. A false-lock drive counts when either detector reads a lock at ratio 3
 or 5 and the output moved toward drive/3 or drive/5; a disagreement there runs again with
 twice the window. The drives at exactly 3 f0 and 5 f0 run twice, the second kick a quarter
-period later, and count when the phase against the drive repeats. No oscillation and no lock
-are results; only an ngspice error, a missing or garbled results file or a run that stops
-early makes the bench fail, with one line naming the run folder.
+period later; a run is held when either detector reads the output at drive/3 or drive/5. The
+pair counts as a false lock when it is held in both runs and the phase against the drive
+repeats (within 9 degrees modulo 120 or 72), when it is held in one run of the two only (a ring
+free at drive/ratio would read alike in both, so an undecided pair is never a pass), and when it
+is held in both but a run gives no phase reading (undecided, the run named). No oscillation and
+no lock are results; only an ngspice error, a missing or garbled results file or CPU-time line,
+or a run that stops early makes the bench fail, with one line naming the run folder or log.
 
 The detectors' fixtures (`tests/cases/fixture_*.out`) are written by ngspice from plain
 sources through the bench's own measuring lines (`make fixtures`, from

@@ -153,10 +153,9 @@ started from them read their own window means at most 0.90, 0.93 and 0.73 mV awa
 (`bias_drift_mv`): the later runs see the settled bias within 1 mV, against the 19 mV rise.
 The settled run costs 98 to 120 CPU-s, about five ordinary runs.
 
-`tests/bench.test`, bench-4.edge_drift, which was a listed miss, now passes where the extracted
-netlist exists: the settled point at 3.72 GHz at tt reads unlocked. CI builds the extraction
-only inside `signoff run`, after the tests, so there the case is skipped and the sign-off
-pass's own edge search on the extracted cell stands for it.
+`tests/bench.test`, bench-4.edge_drift, which was a listed miss, now passes: the settled point
+at 3.72 GHz at tt reads unlocked. `make test` builds the extraction first (`make extract`), so
+the case runs in every CI run, and fails rather than skips where the extraction is missing.
 
 ## 6. The pass
 
@@ -171,12 +170,18 @@ One pass a corner (`heamix/lockpass.tcl`), the same from tclsh (`heamix::bench l
    and `centre_err_pct = 100` and stops; no false-lock drive runs, and no `false_locks` is
    printed.
 3. **Edges** (`heamix::band::edges`). Where the dict holds the corner's edges from the long
-   form, two runs a side: locked at the stored edge, unlocked 0.25 % of fin beyond it. On
-   either failure, or with none stored, the side steps outward from fin on a grid of 8 steps
-   (4 % of fin, or a third of the stored edge's distance and at least 1 %) to the first
-   unlocked point, then halves the interval to 0.25 % of fin; the edge is the last locked
-   point. A side locked at every grid point prints "grid end": the band reaches past 32 %.
-   Both sides' next points run together. A disagreement reads unlocked and is counted.
+   form, four runs a side: the grid's two points inside the stored edge (a third and two
+   thirds of its distance from fin, the grid's step with a stored edge), the edge, and one
+   0.25 % step beyond it. The side holds when all but the last are locked and the last is
+   not. Otherwise the band ends at the first unlocked point outward from fin (a hole inside
+   the stored band ends it there, as it would end the grid's band), and the side halves the
+   interval from the last locked point before it to 0.25 % of fin; a lock beyond the edge
+   sends the grid on outward. With no stored edge, the side steps outward from fin on a grid
+   of 8 steps of 4 % of fin to the first unlocked point, then halves the interval to 0.25 % of
+   fin; the edge is the last locked point. A hole narrower than the grid's step, between two
+   of its points, is missed either way. A side locked at every grid point prints "grid end":
+   the band reaches past 32 %. Both sides' next points run together. A disagreement reads
+   unlocked and is counted.
 4. **False locks** (`heamix/falselock.tcl`). IN4 driven at 3 and 5 times six output
    frequencies: fin_lo/4, the two quarter points, fin_hi/4, and f0 (1 -/+ 0.02) (design
    review, SR1). A drive counts when either detector reads a lock at ratio 3 or 5 and the
@@ -300,4 +305,5 @@ From tclsh on the schematic netlist (a clean clone of 0b2a613, tt, `heamix::benc
   in its own deck, and at all three corners only through `bias_drift_mv`.
 - The two-kick tolerance (9 degrees) and the moved rule were tried on fixtures and the present
   cell only.
-- The divide-by-2 bench is not built: `-ratio 2` is refused.
+- The divide-by-2 bench is not built: `-ratio 2` is refused in one line naming the row
+  `unbuilt:heamix_bench`.

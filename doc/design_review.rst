@@ -168,8 +168,8 @@ Findings of the project's own runs:
        at tt the bench reads 3.72 and 4.28 GHz locked, a run of twice its counts unlocked,
        and 3.76 GHz slips after 500 ns (the lock bench record, section 5)
      - high: the band would read wide
-     - the bench, not the cell: each pass settles the point at fin for 600 more output
-       periods, and every later run starts with ``.ic`` on G4P and G4N at that run's means;
+     - the bench, not the cell: each pass settles the point at fin for 1000 more output
+       periods (600 at first; finding P3), and every later run starts with ``.ic`` on G4P and G4N at that run's means;
        each run reads them again (``bias_drift_mv``). The cell's slow network stays, for the
        redesign of step 5 to weigh
      - ``tests/bench.test``, bench-4.edge_drift (the settled point at 3.72 GHz, tt, reads
@@ -187,6 +187,17 @@ Findings of the project's own runs:
        anything under 0.1 V dead, so no verdict changes (the fixtures regenerate unchanged)
      - ``tests/bench.test``, bench-4.dead_ring (the real cell at 1 uA reads unlocked, fout 0,
        no error); ``tests/detect.test``, detect-4.regenerate
+
+   * - P3
+     - 600 periods of settling left G4P 1.6 mV short of its settled level at ss_hot (1033.46
+       against 1035.05 mV), and the band's run at 3.82 GHz read locked there, where 1.2 us runs
+       from the DC point read it unlocked (slipping 90 output degrees every 50 periods) and
+       3.83 GHz locked: the ss_hot low edge read one step wide (the lock bench record,
+       sections 5 and 7)
+     - medium: a band would read one step wide
+     - the settled run at fin runs 1000 more periods (5 tau), about 60 CPU-s more a corner
+     - ``tests/bench.test``, bench-4.edge_settle (ss_hot, from the settled bias: 3.82 GHz
+       unlocked, 3.83 GHz locked); ``doc/edge-long.md``, written by ``studies/edge_long.tcl``
 
 Findings of the review after the lock bench (a clean clone of 6c616dc, run as a new user
 would and read file by file). Each covering test fails on the code of 6c616dc and passes now,

@@ -12,7 +12,8 @@ namespace eval heamix::falselock {
     # Two-kick test: the second run's kick comes a quarter output period later,
     # so a free-running ring's phase moves 90 degrees: 30 from the nearest
     # multiple of 120 at ratio 3, 18 from one of 72 at ratio 5. A lock returns
-    # to a multiple, within repeat_tol.
+    # to a multiple, within repeat_tol; a free ring keeps the kick's shift, within
+    # repeat_tol; any other shift is undecided.
     variable repeat_tol 9.0
 }
 
@@ -114,11 +115,24 @@ proc heamix::falselock::repeats {phase1 phase2 ratio} {
     expr {$d ne "" && abs($d) < $repeat_tol}
 }
 
+# The phase kept the kick's quarter period, as a free ring's does: within
+# repeat_tol of 90 degrees folded to the ratio (30 at ratio 3, 18 at ratio 5).
+# A shift that neither repeats nor keeps the kick is undecided (a ring still
+# pulling in over the window), and the caller counts it.
+proc heamix::falselock::keeps_kick {phase1 phase2 ratio} {
+    variable repeat_tol
+    set d [shift $phase1 $phase2 $ratio]
+    if {$d eq ""} { return 0 }
+    set free [expr {abs([shift 0 90 $ratio])}]
+    expr {abs(abs($d) - $free) < $repeat_tol}
+}
+
 # The verdict on a pair of runs at exactly ratio times f0, from their point
 # results: {false 0|1 why text}. A phase against the drive exists only where the
 # output holds drive/ratio, so a run counts as held when either detector reads a
 # lock. Held in both: a lock when the phase repeats, else a ring running free at
-# drive/ratio (DR2). Held in one run only: counted, since a ring free at
+# drive/ratio (DR2), but only when the shift is the kick's own; any other shift
+# is undecided and counted. Held in one run only: counted, since a ring free at
 # drive/ratio would read alike in both. Held in neither: the output is not at
 # drive/ratio (the drive moves f0 too), and no phase is read. Held in both with
 # no phase read in a run: undecided, so counted, naming the run.
@@ -135,9 +149,14 @@ proc heamix::falselock::two_kick {p1 p2 ratio} {
         }
     }
     set m [expr {360.0 / $ratio}]
-    set d [shift [dict get $p1 phase] [dict get $p2 phase] $ratio]
-    if {[repeats [dict get $p1 phase] [dict get $p2 phase] $ratio]} {
+    lassign [list [dict get $p1 phase] [dict get $p2 phase]] a b
+    set d [shift $a $b $ratio]
+    if {[repeats $a $b $ratio]} {
         return [list false 1 why [format "phase repeats: moved %.1f deg modulo %g deg" $d $m]]
     }
-    list false 0 why [format "free at drive/ratio: phase moved %.1f deg modulo %g deg" $d $m]
+    if {[keeps_kick $a $b $ratio]} {
+        return [list false 0 why [format "free at drive/ratio: phase moved %.1f deg modulo %g deg, as the kick" $d $m]]
+    }
+    list false 1 why [format "undecided, counted: phase moved %.1f deg modulo %g deg, neither repeating nor\
+        keeping the kick's %.0f deg" $d $m [expr {abs([shift 0 90 $ratio])}]]
 }

@@ -200,11 +200,32 @@ test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.82 GH
     dict set ctx jobs [heamix::spice::cores]
     dict set ctx dir [file join $dir ss_hot]
     set p0 [heamix::bench::settle $ctx 4e9]
+    puts [format "settled G4P %.2f mV" [expr {1e3 * [dict get $p0 bias G4P]}]]
     dict set ctx ic [dict get $p0 bias]
     heamix::bench::locked_at $ctx {3.82e9 3.83e9}
 } -cleanup {
     file delete -force $dir
 } -output * -match glob -result {0 1}
+
+# Listed miss (the lock bench record, section 7): a 1.2 us run from the DC point locks at
+# 3.77 GHz at tt (the edge study), but the band's 130-period run from the bias settled over
+# 1000 periods reads it unlocked (the output at 0.9484 GHz against 0.9425): so near the edge
+# the ring needs longer than the run's 52 periods of start-up and settling to pull in, and
+# the bench reads the tt low edge one step narrow. A narrow edge never passes a band that
+# misses its row; the case stays in, off, until the counts are sized for it.
+test bench-4.edge_acquire {extracted cell, tt, from the settled bias: 3.77 GHz locked, as in a 1.2 us run} -constraints {ngspice knownMiss} -body {
+    set net [file join $root build extracted heamix_ilfd4.spice]
+    set dir [scratch acquire]
+    set ctx [heamix::bench::attach [heamix::bench::context $design tt 1.8 4 0.3] sky130 $dir $net]
+    dict set ctx tclsh 1
+    dict set ctx jobs [heamix::spice::cores]
+    dict set ctx dir [file join $dir tt]
+    set p0 [heamix::bench::settle $ctx 4e9]
+    dict set ctx ic [dict get $p0 bias]
+    heamix::bench::locked_at $ctx {3.77e9}
+} -cleanup {
+    file delete -force $dir
+} -output * -match glob -result 1
 
 # Sign-off mode through benches/lock4.tcl, with a stand-in of plain sources as the
 # cell: returns {exit-code stdout stderr}.

@@ -116,7 +116,7 @@ test falselock-3.two_kick_locked {the locked pair through the two-kick rule: a f
 test falselock-3.two_kick_free {the pair free at exactly drive/3 through the two-kick rule: no false lock} -body {
     set v [heamix::falselock::two_kick [fixture_point free3a] [fixture_point free3b] 3]
     list [dict get $v false] [dict get $v why]
-} -result {0 {free at drive/ratio: phase moved -30.0 deg modulo 120 deg}}
+} -result {0 {free at drive/ratio: phase moved -30.0 deg modulo 120 deg, as the kick}}
 
 # Held means either detector reads a lock; phases 10 and 11 degrees would repeat.
 foreach {tag h1 h2 want} {
@@ -173,6 +173,27 @@ foreach {a b r want rep} {
     test falselock-4.shift_${a}_${b}_$r "phases $a then $b at ratio $r: shift $want, repeats $rep" -body {
         list [format %.1f [heamix::falselock::shift $a $b $r]] [heamix::falselock::repeats $a $b $r]
     } -result [list $want $rep]
+}
+
+# A free ring keeps the kick's shift within 9 degrees: 30 at ratio 3, 18 at ratio 5, either
+# sign, each bound just inside and just past. {phase2 ratio keeps}, phase1 0.
+foreach {b r want} {
+    21.1 3 1   20.9 3 0   -21.1 3 1   -20.9 3 0   38.9 3 1   39.1 3 0   30 3 1   12 3 0
+    9.1  5 1   8.9  5 0   -9.1  5 1   26.9  5 1   27.1 5 0   18 5 1
+} {
+    test falselock-4.keeps_${b}_$r "phases 0 then $b at ratio $r: keeps the kick $want" -body {
+        heamix::falselock::keeps_kick 0 $b $r
+    } -result $want
+}
+
+# Held in both runs, the phase neither repeating nor keeping the kick (12 degrees at ratio
+# 3, as the ss_hot pair of the lock bench record, section 8): undecided, counted; in the
+# other order of the runs too.
+foreach {tag a b} {forward 10.0 22.0 backward 22.0 10.0} {
+    test falselock-3.undecided_$tag "held in both, phases $a and $b at ratio 3: undecided, a false lock" -body {
+        set v [heamix::falselock::two_kick [dict replace [pt 1 1 1e9] phase $a] [dict replace [pt 1 1 1e9] phase $b] 3]
+        list [dict get $v false] [string match "undecided, counted*" [dict get $v why]]
+    } -result {1 1}
 }
 
 test falselock-4.no_ring {a run with no ring has no phase, and never repeats} -body {

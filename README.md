@@ -130,9 +130,10 @@ IBIAS from the dict drawn from VDD (so the supply current includes it), 10 fF on
 and an 8 fC kick into OUT0P at the start. Counts, in output periods, sized by Adler from the
 edge resolution of 0.25 % of fin and the least half band the specification allows (7.5 %): 10
 of start-up, 42 of settling (at least 5 tau) and a window of 78 (at least 1.5 beat periods);
-largest time step 10 ps. The run at fin settles 600 periods more, and the later runs start
-from its divide-by-4 gate bias, which otherwise rises 19 mV with a time constant of about 200
-ns (the lock bench record, section 5). Detector 1 reads the mean period over the window (within
+largest time step 10 ps. The run at fin settles 1000 periods more (5 time constants), and the
+later runs start from its divide-by-4 gate bias, which otherwise rises 19 mV with a time
+constant of about 200 ns; 600 periods left 1.6 mV of it, enough to read the ss_hot low edge one
+step wide against 1.2 us runs (the lock bench record, sections 5 and 7). Detector 1 reads the mean period over the window (within
 1e-3 of the ratio over the drive frequency) and the total excursion of the output edges' phase
 against the drive (under 30 degrees); detector 2 reads ngspice's `fourier` with fundamental
 fo/52 over the last 52 output periods and `nfreqs` 157, locked when the harmonics of fo hold at
@@ -251,7 +252,7 @@ No release can be cut while the list holds a row.
                    Makefile's command line)
     benches/       sign-off bench entry points (lock4.tcl)
     studies/       studies of the benches: the cost of a run, the detectors and the edge
-                   search against a uniform sweep
+                   search against a uniform sweep, the band's edges against 1.2 us runs
     designs/       design dicts, one per design
     cells/         generated SPICE netlists (committed; the sign-off's rebuilt check holds
                    them to the freshly built ones)
@@ -260,4 +261,5 @@ No release can be cut while the list holds a row.
                    fixtures and their generator, stand-in cells), tests/faults (planted-fault
                    patches)
     doc/           the design review table (design_review.rst), the hand-sizing record
-                   (first-design.md)
+                   (first-design.md), the lock bench record (lock-bench.md), and the
+                   studies' generated records (detector-sweep.md, edge-long.md)

@@ -51,8 +51,8 @@ specification allows, h = 7.5 % (a 15 % band): one step outside an edge the outp
 | fourier, detector 2 | 52 = K' | at least one beat period; the last 52 periods of the window |
 
 So a run lasts 130 output periods, 130 ns at fin = 4 GHz. `tests/bench.test` (bench-2.adler)
-holds the counts to these rules. Three runs of a pass differ: the run at fin settles 600 more
-periods first (section 5), 730 in all; a false-lock drive on which the detectors disagree is
+holds the counts to these rules. Three runs of a pass differ: the run at fin settles 1000 more
+periods first (section 5), 1130 in all; a false-lock drive on which the detectors disagree is
 run again with twice the window and fourier periods (156 and 104); the windows of a false-lock
 drive count periods of drive/3 or drive/5.
 
@@ -142,8 +142,8 @@ with it: at 3.76 GHz the output holds 0.94006 GHz until 500 ns and then slips (0
 
 So a 130 ns run from the DC bias, and the 250 ns one of section 4, measure a band wider than
 the settled one. The cell is not changed here; the bench meets the drift instead. Each pass
-first runs the point at fin for 600 more output periods (3 tau at 1 GHz, which leaves about
-1 mV of the 19 mV rise), judges fin on the last window of that run, reads the supply current
+first runs the point at fin for more output periods (600 when this was written, 3 tau at
+1 GHz, which leaves about 1 mV of the 19 mV rise; 1000 since, below), judges fin on the last window of that run, reads the supply current
 there, and starts every later run of the corner with `.ic` on G4P and G4N at that window's
 means. Each run reads the two means again over its own window, and the pass prints the
 largest departure from the start as `bias_drift_mv`. The point at `-fin` in tclsh is the same
@@ -151,7 +151,19 @@ settled run. In the sign-off run of commit 0b2a613 (section 8) the settled run's
 G4P were 1004.35 mV at tt, 1033.46 mV at ss_hot and 973.33 mV at ff_cold, and the runs that
 started from them read their own window means at most 0.90, 0.93 and 0.73 mV away
 (`bias_drift_mv`): the later runs see the settled bias within 1 mV, against the 19 mV rise.
-The settled run costs 98 to 120 CPU-s, about five ordinary runs.
+The settled run cost 98 to 120 CPU-s there, about five ordinary runs.
+
+Those 600 periods were not enough. The edge study of section 7 found the ss_hot low edge one
+step wide against 1.2 us runs, whose G4P means sat 1.2 to 1.5 mV above the settled run's
+(finding P3 of the project's design review). With the band's run at 3.82 GHz started from a
+bias settled over 600 periods (G4P 1033.46 mV) it read locked; settled over 1000 periods (G4P
+1035.05 mV, as in the long runs) it read unlocked, and 3.83 GHz locked, as the long runs and
+the review's own 1.2 us runs read (ss_hot, the extracted cell of commit 7ecdb10, the bench's
+settled run and band runs from tclsh, once with each count; `tests/bench.test`,
+bench-4.edge_settle, repeats the 1000-period case and prints its G4P). The bench now settles 1000 periods, 5 tau at 1 GHz, which
+leaves about 0.1 mV of the rise; `tests/bench.test`, bench-4.edge_settle, runs that case on
+every CI run. The sign-off figures of section 8 that name a run before this change read the
+ss_hot low edge at 3.82 GHz; see the README for the figures after it.
 
 `tests/bench.test`, bench-4.edge_drift, which was a listed miss, now passes: the settled point
 at 3.72 GHz at tt reads unlocked. `make test` builds the extraction first (`make extract`), so

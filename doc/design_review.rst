@@ -195,9 +195,28 @@ Findings of the project's own runs:
        3.83 GHz locked: the ss_hot low edge read one step wide (the lock bench record,
        sections 5 and 7)
      - medium: a band would read one step wide
-     - the settled run at fin runs 1000 more periods (5 tau), about 60 CPU-s more a corner
+     - the settled run at fin runs 1000 more periods (5 tau), about 60 CPU-s more a corner;
+       the long form, run again on commit e265e4b, stored ss_hot's low edge at 3.83 GHz and
+       tt's at 3.78 GHz. Not mended: from the settled bias, tt's 3.77 GHz now reads unlocked
+       (the output at 0.9484 GHz, not yet pulled in after 52 periods), where a 1.2 us run from
+       the DC point locks: the tt low edge reads one step narrow. A narrow edge never passes a
+       band that misses its row; it stays a listed miss until the counts are sized for the
+       pull-in at the edge
      - ``tests/bench.test``, bench-4.edge_settle (ss_hot, from the settled bias: 3.82 GHz
-       unlocked, 3.83 GHz locked); ``doc/edge-long.md``, written by ``studies/edge_long.tcl``
+       unlocked, 3.83 GHz locked); bench-4.edge_acquire (tt 3.77 GHz locked; a listed miss,
+       off under ``knownMiss``); ``doc/edge-long.md``, written by ``studies/edge_long.tcl``
+   * - P4
+     - with 1000 periods of settling, the ss_hot pair at exactly 3 f0 was held at drive/3 in
+       both runs but its phase moved 12.0 degrees between them (outputs 0.999287 and 0.999578
+       GHz against drive/3 at 0.999500 GHz), and the rule read any shift past 9 degrees as a
+       free ring: no false lock, where the review's 1.2 us runs hold drive/3 within 3.5e-5
+       and 4 degrees over 300 periods. A free ring keeps the kick's shift (30 degrees at
+       ratio 3, 18 at ratio 5); 12 degrees is neither that nor a repeat
+     - high: a real false lock would pass
+     - a pair held in both runs counts unless its shift lies within 9 degrees of the kick's
+       own; a shift that neither repeats nor keeps the kick is undecided, and counted
+     - ``tests/falselock.test``, falselock-4.keeps_* (each bound just inside and past, either
+       sign, ratio 3 and 5), falselock-3.undecided_forward and undecided_backward
 
 Findings of the review after the lock bench (a clean clone of 6c616dc, run as a new user
 would and read file by file). Each covering test fails on the code of 6c616dc and passes now,

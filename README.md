@@ -144,9 +144,11 @@ or 5 and the output moved toward drive/3 or drive/5; a disagreement there runs a
 twice the window. The drives at exactly 3 f0 and 5 f0 run twice, the second kick a quarter
 period later; a run is held when either detector reads the output at drive/3 or drive/5. The
 pair counts as a false lock when it is held in both runs and the phase against the drive
-repeats (within 9 degrees modulo 120 or 72), when it is held in one run of the two only (a ring
-free at drive/ratio would read alike in both, so an undecided pair is never a pass), and when it
-is held in both but a run gives no phase reading (undecided, the run named). No oscillation and
+repeats (within 9 degrees modulo 120 or 72); it reads as a free ring only when held in both and
+the phase keeps the kick's own shift (within 9 degrees of 30 at ratio 3, 18 at ratio 5). Every
+other pair held in a run counts, since an undecided pair is never a pass: held in one run of the
+two only (a ring free at drive/ratio would read alike in both), held in both with a shift that
+is neither, or held in both with no phase reading in a run (the run named). No oscillation and
 no lock are results; only an ngspice error, a missing or garbled results file or CPU-time line,
 or a run that stops early makes the bench fail, with one line naming the run folder or log.
 

@@ -3,49 +3,49 @@
 
 The lock point of `designs/ilfd4_sky130.dict` at tt, fin from 3.40 to 4.60 GHz in steps of
 1 % of 4 GHz, on `heamix_ilfd4.spice`, with the bench's counts (start-up 10, settling 42 and window 78 output periods; fourier over the last 52; largest step 10.0 ps),
-each run started from the divide-by-4 gate bias of the bench's settled run at fin (G4P 1004.35 mV, G4N 1004.27 mV).
-Run: `tclsh studies/detector_sweep.tcl /work/main/build/extracted/heamix_ilfd4.spice DIR OUT` on commit 9d02c49.
+each run started from the divide-by-4 gate bias of the bench's settled run at fin (G4P 1005.06 mV, G4N 1004.98 mV).
+Run: `tclsh studies/detector_sweep.tcl build/extracted/heamix_ilfd4.spice DIR OUT` on commit c72df92.
 Detector 1 reads the mean period and the phase excursion against the drive;
 detector 2 the share of the output's power in the harmonics of fo.
 
 | fin GHz | fout GHz | detector 1 | period error | excursion deg | detector 2 | share | verdict |
 |---|---|---|---|---|---|---|---|
-| 3.40 | 0.989886 | unlocked | -1.41e-01 | 4578.6 | unlocked | 0.0012 | unlocked |
-| 3.44 | 0.988859 | unlocked | -1.30e-01 | 4175.1 | unlocked | 0.0007 | unlocked |
-| 3.48 | 0.987725 | unlocked | -1.19e-01 | 3775.9 | unlocked | 0.0000 | unlocked |
-| 3.52 | 0.986229 | unlocked | -1.08e-01 | 3334.8 | unlocked | 0.0016 | unlocked |
-| 3.56 | 0.984984 | unlocked | -9.64e-02 | 2950.8 | unlocked | 0.0030 | unlocked |
-| 3.60 | 0.982080 | unlocked | -8.36e-02 | 2527.4 | unlocked | 0.0023 | unlocked |
-| 3.64 | 0.978748 | unlocked | -7.02e-02 | 2098.8 | unlocked | 0.0001 | unlocked |
-| 3.68 | 0.976026 | unlocked | -5.74e-02 | 1694.5 | unlocked | 0.0021 | unlocked |
-| 3.72 | 0.969470 | unlocked | -4.07e-02 | 1172.5 | unlocked | 0.0065 | unlocked |
-| 3.76 | 0.957364 | unlocked | -1.81e-02 | 515.8 | unlocked | 0.0224 | unlocked |
-| 3.80 | 0.950001 | locked | -1.50e-06 | 0.1 | locked | 1.0000 | locked |
-| 3.84 | 0.960002 | locked | -1.66e-06 | 0.1 | locked | 1.0000 | locked |
-| 3.88 | 0.970001 | locked | -1.30e-06 | 0.1 | locked | 1.0000 | locked |
-| 3.92 | 0.980001 | locked | -1.13e-06 | 0.1 | locked | 1.0000 | locked |
-| 3.96 | 0.990001 | locked | -1.51e-06 | 0.1 | locked | 1.0000 | locked |
-| 4.00 | 1.000001 | locked | -5.19e-07 | 0.0 | locked | 1.0000 | locked |
-| 4.04 | 1.010001 | locked | -8.36e-07 | 0.0 | locked | 1.0000 | locked |
-| 4.08 | 1.020000 | locked | -3.45e-07 | 0.0 | locked | 1.0000 | locked |
-| 4.12 | 1.029999 | locked | 1.18e-06 | 0.1 | locked | 1.0000 | locked |
-| 4.16 | 1.039997 | locked | 2.41e-06 | 0.1 | locked | 1.0000 | locked |
-| 4.20 | 1.049996 | locked | 3.77e-06 | 0.1 | locked | 1.0000 | locked |
-| 4.24 | 1.059992 | locked | 7.85e-06 | 0.2 | locked | 1.0000 | locked |
-| 4.28 | 1.042282 | unlocked | 2.66e-02 | 718.0 | unlocked | 0.0412 | unlocked |
-| 4.32 | 1.033185 | unlocked | 4.53e-02 | 1207.1 | unlocked | 0.0123 | unlocked |
-| 4.36 | 1.026930 | unlocked | 6.14e-02 | 1614.0 | unlocked | 0.0000 | unlocked |
-| 4.40 | 1.022816 | unlocked | 7.55e-02 | 1928.8 | unlocked | 0.0063 | unlocked |
-| 4.44 | 1.020537 | unlocked | 8.77e-02 | 2240.7 | unlocked | 0.0021 | unlocked |
-| 4.48 | 1.018589 | unlocked | 9.96e-02 | 2508.9 | unlocked | 0.0030 | unlocked |
-| 4.52 | 1.017009 | unlocked | 1.11e-01 | 2759.7 | unlocked | 0.0015 | unlocked |
-| 4.56 | 1.015660 | unlocked | 1.22e-01 | 2996.9 | unlocked | 0.0026 | unlocked |
-| 4.60 | 1.014020 | unlocked | 1.34e-01 | 3282.8 | unlocked | 0.0005 | unlocked |
+| 3.40 | 0.990138 | unlocked | -1.42e-01 | 4585.7 | unlocked | 0.0013 | unlocked |
+| 3.44 | 0.989652 | unlocked | -1.31e-01 | 4197.5 | unlocked | 0.0005 | unlocked |
+| 3.48 | 0.987973 | unlocked | -1.19e-01 | 3782.9 | unlocked | 0.0001 | unlocked |
+| 3.52 | 0.987053 | unlocked | -1.08e-01 | 3357.8 | unlocked | 0.0016 | unlocked |
+| 3.56 | 0.985262 | unlocked | -9.67e-02 | 2958.6 | unlocked | 0.0029 | unlocked |
+| 3.60 | 0.982719 | unlocked | -8.42e-02 | 2545.4 | unlocked | 0.0018 | unlocked |
+| 3.64 | 0.980276 | unlocked | -7.17e-02 | 2142.1 | unlocked | 0.0000 | unlocked |
+| 3.68 | 0.975732 | unlocked | -5.71e-02 | 1665.6 | unlocked | 0.0028 | unlocked |
+| 3.72 | 0.969870 | unlocked | -4.11e-02 | 1183.9 | unlocked | 0.0114 | unlocked |
+| 3.76 | 0.958089 | unlocked | -1.89e-02 | 537.0 | unlocked | 0.0012 | unlocked |
+| 3.80 | 0.949998 | locked | 1.71e-06 | 0.1 | locked | 1.0000 | locked |
+| 3.84 | 0.960000 | locked | 4.57e-07 | 0.0 | locked | 1.0000 | locked |
+| 3.88 | 0.970000 | locked | 4.62e-07 | 0.0 | locked | 1.0000 | locked |
+| 3.92 | 0.980000 | locked | -3.64e-07 | 0.0 | locked | 1.0000 | locked |
+| 3.96 | 0.990001 | locked | -1.39e-06 | 0.0 | locked | 1.0000 | locked |
+| 4.00 | 1.000000 | locked | -1.30e-07 | 0.0 | locked | 1.0000 | locked |
+| 4.04 | 1.009999 | locked | 6.06e-07 | 0.0 | locked | 1.0000 | locked |
+| 4.08 | 1.020000 | locked | 4.49e-07 | 0.0 | locked | 1.0000 | locked |
+| 4.12 | 1.029999 | locked | 1.45e-06 | 0.1 | locked | 1.0000 | locked |
+| 4.16 | 1.039997 | locked | 3.09e-06 | 0.1 | locked | 1.0000 | locked |
+| 4.20 | 1.049996 | locked | 3.36e-06 | 0.1 | locked | 1.0000 | locked |
+| 4.24 | 1.059992 | locked | 7.17e-06 | 0.2 | locked | 1.0000 | locked |
+| 4.28 | 1.042157 | unlocked | 2.67e-02 | 721.3 | unlocked | 0.0431 | unlocked |
+| 4.32 | 1.032522 | unlocked | 4.60e-02 | 1225.0 | unlocked | 0.0129 | unlocked |
+| 4.36 | 1.026768 | unlocked | 6.16e-02 | 1618.4 | unlocked | 0.0000 | unlocked |
+| 4.40 | 1.022755 | unlocked | 7.55e-02 | 1930.5 | unlocked | 0.0063 | unlocked |
+| 4.44 | 1.020555 | unlocked | 8.76e-02 | 2240.2 | unlocked | 0.0021 | unlocked |
+| 4.48 | 1.018664 | unlocked | 9.95e-02 | 2506.9 | unlocked | 0.0031 | unlocked |
+| 4.52 | 1.017028 | unlocked | 1.11e-01 | 2759.2 | unlocked | 0.0015 | unlocked |
+| 4.56 | 1.015684 | unlocked | 1.22e-01 | 2996.3 | unlocked | 0.0027 | unlocked |
+| 4.60 | 1.014196 | unlocked | 1.34e-01 | 3278.0 | unlocked | 0.0005 | unlocked |
 
 Disagreements: 0 of 31 points.
 
 ## Edges: the sweep against the search
 
 - sweep, last locked point each side of fin: 3.8000 to 4.2400 GHz
-- edge search from fin (grid and bisection to 0.25 % of fin): 3.7700 to 4.2500 GHz
-- differences -30.0 and +10.0 MHz against a step of 40 MHz: the same edges within one step
+- edge search from fin (grid and bisection to 0.25 % of fin): 3.7800 to 4.2500 GHz
+- differences -20.0 and +10.0 MHz against a step of 40 MHz: the same edges within one step

@@ -203,9 +203,12 @@ One pass a corner (`heamix/lockpass.tcl`), the same from tclsh (`heamix::bench l
    IN4 at exactly 3 f0 and 5 f0, twice each, the second kick a quarter output period later
    (DR16): a run is held when either detector reads the output at drive/3 or drive/5; held in
    both, the pair counts when the phase against the drive repeats within 9 degrees modulo 120
-   or 72 (a free ring keeps the kick's 90 degrees: 30 from a multiple of 120, 18 from one of
-   72); held in one run only, it counts too, since a ring free at drive/ratio reads alike in
-   both; held in neither, the output is not at drive/ratio and nothing is read. The drive
+   or 72, and reads as a free ring only when it keeps the kick's 90 degrees (30 from a
+   multiple of 120, 18 from one of 72) within 9 degrees; any other shift is undecided and
+   counts (finding P4: the ss_hot pair moved 12 degrees while still pulling in). Held in one
+   run only, it counts too, since a ring free at drive/ratio reads alike in both; held in both
+   with no phase read in a run, it counts, naming the run; held in neither, the output is not
+   at drive/ratio and nothing is read. The drive
    itself moves f0: at tt on the extracted cell a ratio-5 drive raises the output to about
    1.0067 to 1.0118 GHz and a ratio-3 drive lowers it to 0.9935 to 0.9961 GHz, unlocked
    (sign-off run of section 8), so a ring is not free at exactly drive/ratio even at exactly 3 f0.

@@ -159,24 +159,30 @@ cycles, a dead one, two on which the detectors disagree, one in each order, and 
 the two-kick test (locked at ratio 3; free at exactly drive/3).
 
 `lock4` in `signoff run signoff/ilfd4_sky130.toml`, from `.ci/run` on a clean clone of commit
-0b2a613 on 2 cores, on the extracted cell (the lock bench record, `doc/lock-bench.md`, has the
-counts, the cost study, the settling bias, the pass, the sweep and the hand checks):
+6aec527 on 2 cores (`taskset -c 0,1`, empty HOME), on the extracted cell (the lock bench
+record, `doc/lock-bench.md`, has the counts, the cost study, the settling bias, the pass, the
+sweep, the long runs and the hand checks):
 
 | corner | fin_lo GHz | fin_hi GHz | range_pct (at least 15) | centre_err_pct (at most 10) | false_locks (0) | idd_ma (at most 3) | transients | CPU-min | disagreements |
 |---|---|---|---|---|---|---|---|---|---|
-| tt      | 3.7700 | 4.2500 | 11.970 | 0.250 | 0 | 2.0683 | 22 | 8.8 | 0 |
-| ss_hot  | 3.8200 | 4.1900 | 9.238  | 0.125 | 1 | 2.0545 | 22 | 8.5 | 0 |
-| ff_cold | 3.7700 | 4.4200 | 15.873 | 2.375 | 0 | 2.0781 | 22 | 7.6 | 1 |
+| tt      | 3.7800 | 4.2500 | 11.706 | 0.375 | 0 | 2.0696 | 26 | 10.6 | 0 |
+| ss_hot  | 3.8300 | 4.1900 | 8.978  | 0.250 | 1 | 2.0565 | 26 | 10.6 | 0 |
+| ff_cold | 3.7700 | 4.4200 | 15.873 | 2.375 | 0 | 2.0784 | 26 | 10.5 | 1 |
 
 CPU-min is ngspice's analysis time summed over the pass (`cpu_s`). Each pass ran the free-running
-run, the settled run at fin (98 to 120 CPU-s), four edge checks (every stored edge held) and
-sixteen false-lock runs (17 to 19 CPU-s each). Met: `supply_current` and `lock_centre_div4`.
-Missed: `lock_range_div4` at tt and ss_hot; `false_lock` at ss_hot, where the ring driven at
-exactly 3 f0 held drive/3 in one run of the two-kick pair. The planted fault `inj4_min_width`
-cannot be caught while its row fails without it; run alone on the faulted copy, `lock4` reads
-`range_pct` 0 at every corner (the ring stops). The bench's `minutes` is 30: its three corners
-share 2 cores in CI, and the spec check took 15.7 to 16.8 min wall for all three (3b0519b,
-bda8652 and 0b2a613).
+run, the settled run at fin (151 to 175 CPU-s), eight edge checks (every stored edge held: the
+grid's two points inside it, the edge, one step beyond) and sixteen false-lock runs; the 25
+runs other than the settled one took 15.4 to 28.1 CPU-s each. Met: `supply_current` and
+`lock_centre_div4`. Missed: `lock_range_div4` at tt and ss_hot; `false_lock` at ss_hot, where
+the ring driven at exactly 3 f0 held drive/3 in both runs of the two-kick pair with phases 12.0
+degrees apart, neither a repeat nor the kick's 30 degrees: undecided, so counted (a 1.2 us run
+of the review held it within 4 degrees). The edges moved from the run of 0b2a613 (tt low 3.77,
+ss_hot low 3.82 GHz) when the bench's settled run grew from 600 to 1000 periods; against 1.2 us
+runs the bench now reads tt's low edge one step narrow and the other three as they lie (the
+lock bench record, section 7). The planted fault `inj4_min_width` cannot be caught while its row
+fails without it; run alone on the faulted copy of 0b2a613, `lock4` read `range_pct` 0 at every
+corner (the ring stops). The bench's `minutes` is 30: its three corners share 2 cores in CI, and
+the spec check took 22.0 min wall for all three (6aec527).
 
 ## Layout
 

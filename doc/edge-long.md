@@ -2,11 +2,11 @@
 # The lock bench's band edges against long transients
 
 The divide-by-4 lock point of `designs/ilfd4_sky130.dict` on `build/extracted/heamix_ilfd4.spice`,
-at each band edge of the sign-off run of commit 0b2a613 (the lock bench record, section 8) and one step of 0.25 % of fin (10 MHz) beyond it,
+at each of the stored edges of `designs/ilfd4_sky130.dict` (the bench's long form; every sign-off pass checks them), one step of 0.25 % of fin (10 MHz) inside it and one beyond it,
 with the bench's deck and detectors but longer counts: start-up 10, settling 900 and window 300 output periods, fourier over the last 52, largest step 10 ps;
 each run started from the DC point (no .ic), VDD 1.8 V, drive 0.3 V, VTUNE at the stored trim (tt 0.36 V, ss_hot 0.35 V).
-Run: `tclsh studies/edge_long.tcl build/extracted/heamix_ilfd4.spice DIR doc/edge-long.md` on commit 6c616dc, the study not yet committed.
-The bench's figures under test: tt edges 3.7700 and 4.2500 GHz, ss_hot 3.8200 and 4.1900 GHz; the bench column is its verdict there (each edge locked, one step beyond unlocked).
+Run: `tclsh studies/edge_long.tcl build/extracted/heamix_ilfd4.spice DIR doc/edge-long.md` on commit 6aec527.
+The bench's figures under test: tt edges 3.7800 and 4.2500 GHz, ss_hot 3.8300 and 4.1900 GHz; the bench column is its verdict there (each edge locked, one step beyond unlocked).
 Detector 1 reads the mean period and the phase excursion against the drive over the window;
 detector 2 the share of the output's power in the harmonics of fo. Both is locked only when
 both detectors read locked; G4P is the window mean of the divide-by-4 gate bias;
@@ -14,21 +14,25 @@ CPU s is ngspice's analysis time of the run.
 
 | corner | fin GHz | bench (sign-off) | detector 1 | detector 2 | both | fout GHz | period error | excursion deg | share | G4P mV | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.7600 | unlocked | unlocked | unlocked | unlocked | 0.954207 | -1.49e-02 | 1624.1 | 0.0412 | 1004.95 | 177.0 |
-| tt | 3.7700 | locked | locked | locked | locked | 0.942501 | -1.20e-06 | 0.4 | 1.0000 | 1004.98 | 179.5 |
-| tt | 4.2500 | locked | locked | locked | locked | 1.062501 | -9.41e-07 | 0.4 | 1.0000 | 1004.70 | 160.2 |
-| tt | 4.2600 | unlocked | unlocked | unlocked | unlocked | 1.057014 | 7.56e-03 | 805.1 | 0.5041 | 1004.63 | 162.1 |
-| ss_hot | 3.8100 | unlocked | unlocked | unlocked | unlocked | 0.968431 | -1.65e-02 | 1800.4 | 0.0112 | 1034.97 | 176.1 |
-| ss_hot | 3.8200 | locked | unlocked | unlocked | unlocked | 0.960601 | -5.83e-03 | 629.7 | 0.6084 | 1034.99 | 177.2 |
-| ss_hot | 4.1900 | locked | locked | locked | locked | 1.047499 | 6.05e-07 | 0.4 | 1.0000 | 1034.66 | 166.1 |
-| ss_hot | 4.2000 | unlocked | unlocked | unlocked | unlocked | 1.042014 | 7.66e-03 | 816.7 | 0.4442 | 1034.60 | 162.4 |
-| ss_hot | 4.2100 | not run (outside its band) | unlocked | unlocked | unlocked | 1.034138 | 1.78e-02 | 1879.3 | 0.0132 | 1034.61 | 151.6 |
+| tt | 3.7700 | unlocked | locked | locked | locked | 0.942501 | -1.20e-06 | 0.4 | 1.0000 | 1004.98 | 177.0 |
+| tt | 3.7800 | locked | locked | locked | locked | 0.945002 | -2.26e-06 | 0.4 | 1.0000 | 1005.01 | 174.2 |
+| tt | 3.7900 | inside its band | locked | locked | locked | 0.947502 | -1.85e-06 | 0.4 | 1.0000 | 1005.04 | 174.8 |
+| tt | 4.2400 | inside its band | locked | locked | locked | 1.060000 | 1.00e-07 | 0.4 | 1.0000 | 1004.74 | 163.3 |
+| tt | 4.2500 | locked | locked | locked | locked | 1.062501 | -9.41e-07 | 0.4 | 1.0000 | 1004.70 | 161.5 |
+| tt | 4.2600 | unlocked | unlocked | unlocked | unlocked | 1.057014 | 7.56e-03 | 805.1 | 0.5041 | 1004.63 | 160.3 |
+| ss_hot | 3.8200 | unlocked | unlocked | unlocked | unlocked | 0.960601 | -5.83e-03 | 629.7 | 0.6084 | 1034.99 | 173.6 |
+| ss_hot | 3.8300 | locked | locked | locked | locked | 0.957502 | -2.05e-06 | 0.6 | 1.0000 | 1035.02 | 172.5 |
+| ss_hot | 3.8400 | inside its band | locked | locked | locked | 0.960001 | -7.49e-07 | 0.3 | 1.0000 | 1035.05 | 175.7 |
+| ss_hot | 4.1800 | inside its band | locked | locked | locked | 1.045000 | -3.56e-07 | 0.4 | 1.0000 | 1034.70 | 161.4 |
+| ss_hot | 4.1900 | locked | locked | locked | locked | 1.047499 | 6.05e-07 | 0.4 | 1.0000 | 1034.66 | 158.2 |
+| ss_hot | 4.2000 | unlocked | unlocked | unlocked | unlocked | 1.042014 | 7.66e-03 | 816.7 | 0.4442 | 1034.60 | 160.1 |
+| ss_hot | 4.2100 | not run (outside its band) | unlocked | unlocked | unlocked | 1.034138 | 1.78e-02 | 1879.3 | 0.0132 | 1034.61 | 160.6 |
 
 Disagreements between the detectors: 0.
 
 ## Edges
 
-- tt low edge 3.7700 GHz: agrees: the long runs lock at 3.7700 GHz and not at 3.7600 GHz, one step beyond.
+- tt low edge 3.7800 GHz: the long runs lock at every point run, out to 3.7700 GHz: the bench's edge is at least 1 step narrow; nothing beyond was run.
 - tt high edge 4.2500 GHz: agrees: the long runs lock at 4.2500 GHz and not at 4.2600 GHz, one step beyond.
-- ss_hot low edge 3.8200 GHz: the long run does not lock at the edge: the bench's edge is at least one step (10 MHz) wide; no point inside it was run.
+- ss_hot low edge 3.8300 GHz: agrees: the long runs lock at 3.8300 GHz and not at 3.8200 GHz, one step beyond.
 - ss_hot high edge 4.1900 GHz: agrees: the long runs lock at 4.1900 GHz and not at 4.2000 GHz, one step beyond.

@@ -151,7 +151,8 @@ settled run. In the sign-off run of commit 0b2a613 (section 8) the settled run's
 G4P were 1004.35 mV at tt, 1033.46 mV at ss_hot and 973.33 mV at ff_cold, and the runs that
 started from them read their own window means at most 0.90, 0.93 and 0.73 mV away
 (`bias_drift_mv`): the later runs see the settled bias within 1 mV, against the 19 mV rise.
-The settled run cost 98 to 120 CPU-s there, about five ordinary runs.
+The settled run cost 98 to 120 CPU-s there, about five ordinary runs; at 1000 periods it costs
+151 to 175 CPU-s (section 8).
 
 Those 600 periods were not enough. The edge study of section 7 found the ss_hot low edge one
 step wide against 1.2 us runs, whose G4P means sat 1.2 to 1.5 mV above the settled run's
@@ -162,8 +163,8 @@ the review's own 1.2 us runs read (ss_hot, the extracted cell of commit 7ecdb10,
 settled run and band runs from tclsh, once with each count; `tests/bench.test`,
 bench-4.edge_settle, repeats the 1000-period case and prints its G4P). The bench now settles 1000 periods, 5 tau at 1 GHz, which
 leaves about 0.1 mV of the rise; `tests/bench.test`, bench-4.edge_settle, runs that case on
-every CI run. The sign-off figures of section 8 that name a run before this change read the
-ss_hot low edge at 3.82 GHz; see the README for the figures after it.
+every CI run. Section 8 gives the sign-off figures after the change (commit 6aec527) and
+before it (commit 0b2a613).
 
 `tests/bench.test`, bench-4.edge_drift, which was a listed miss, now passes: the settled point
 at 3.72 GHz at tt reads unlocked. `make test` builds the extraction first (`make extract`), so
@@ -231,14 +232,32 @@ fixtures, the fold just inside and past 9 degrees at ratio 3 and 5).
 ## 7. Second opinions
 
 The edge search against a uniform 1 % sweep, and detector 1 against detector 2 at each point:
-`tclsh studies/detector_sweep.tcl NETLIST DIR doc/detector-sweep.md 6` wrote
-`doc/detector-sweep.md` (its run and commit are in its text; NETLIST was the sign-off
-extraction of the unchanged layout, taken from the project's own build folder): at tt on the extracted
+`tclsh studies/detector_sweep.tcl build/extracted/heamix_ilfd4.spice DIR doc/detector-sweep.md`
+wrote `doc/detector-sweep.md` (its run and commit are in its text): at tt on the extracted
 cell, from the bench's settled run at fin, 31 points from 3.40 to 4.60 GHz and the edge search
-from fin with no stored edges. On commit 9d02c49 the sweep read locked from 3.80 to 4.24 GHz
-and the search 3.7700 to 4.2500 GHz: 30 and 10 MHz apart, within the sweep's 40 MHz step, as
-the plan asks (the search resolves to 10 MHz, so its edges lie beyond the grid points). No
-point of the 31 made the detectors disagree.
+from fin with no stored edges. On commit c72df92 (1000 periods of settling) the sweep read
+locked from 3.80 to 4.24 GHz and the search 3.7800 to 4.2500 GHz: 20 and 10 MHz apart, within
+the sweep's 40 MHz step, as the plan asks (the search resolves to 10 MHz, so its edges lie
+beyond the grid points). No point of the 31 made the detectors disagree. On commit 9d02c49
+(600 periods) the sweep read the same and the search 3.7700 to 4.2500 GHz.
+
+The band's edges against long runs, one point beyond each edge and one inside it:
+`tclsh studies/edge_long.tcl build/extracted/heamix_ilfd4.spice DIR doc/edge-long.md` wrote
+`doc/edge-long.md` (its run and commit are in its text). At tt and ss_hot it runs the lock
+point at each of the dict's stored edges, one 0.25 % step inside and one beyond, with the
+bench's deck and detectors but 1.21 us long: started from the DC point, 900 output periods of
+settling after the start-up, judged over the last 300 (fourier over the last 52), so that the
+divide-by-4 gate bias settles under the point's own drive. On the stored edges of the long
+form of commit e265e4b, the long runs agree with three of the four edges: ss_hot 3.83 and 4.19
+GHz and tt 4.25 GHz lock and one step beyond does not. At tt's low edge the long run also locks
+at 3.77 GHz, where the bench reads unlocked: the bench reads that edge one step (10 MHz)
+narrow, the edge error measured at this corner. The study's first form, run on the sign-off
+edges of commit 0b2a613 (600 periods of settling), found the opposite at ss_hot's low edge: the
+bench read 3.82 GHz locked, where the long run slips (629.7 degrees over its window, in the
+table), its G4P 1.2 to 1.5 mV above the bench's settled start of 1033.46 mV: one step wide.
+That is finding P3 of the project's design review (section 5); `tests/bench.test`, bench-4.edge_settle and bench-4.edge_acquire (a listed
+miss) hold the two cases. The review's own 1.2 us runs had read ss_hot's upper edge at 4.20 GHz;
+here 4.20 GHz does not lock, in either form, and how those runs were started is not recorded.
 
 Supply current, by hand: each tail T (8 x 2 um) is twice the replica TR (4 x 2 um) and each
 divide-by-4 device I4 (16 x 2 um), which carries two tails, four times I4R (4 x 2 um), all on
@@ -273,32 +292,49 @@ by hand: 1.8 V over 900 ohm plus the 0.25 mA of IBIAS gives `idd_ma` 2.25, read 
 
 ## 8. Sign-off figures
 
-`signoff run signoff/ilfd4_sky130.toml` in `.ci/run` on a clean clone of commit 0b2a613, with
-an empty HOME, on 2 cores (`taskset -c 0,1`; 22 min 8 s wall for the whole of CI, SIGNOFF
-OPEN), on the extracted cell, one `lock4` pass a corner with the stored trim and edges:
+`signoff run signoff/ilfd4_sky130.toml` in `.ci/run` on a clean clone of commit 6aec527, with
+an empty HOME, on 2 cores (`taskset -c 0,1`; SIGNOFF OPEN), on the extracted cell, one `lock4`
+pass a corner with the stored trim and the stored edges of the long form of commit e265e4b, and
+1000 periods of settling at fin:
 
 | corner | fin_lo GHz | fin_hi GHz | range_pct (at least 15) | centre_err_pct (at most 10) | false_locks (0) | idd_ma (at most 3) | f0 GHz | bias_drift_mv | disagreements | transients | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt      | 3.7800 | 4.2500 | 11.706 | 0.375 | 0 | 2.0696 | 0.999797 | 0.66 | 0 | 26 | 637.5 |
+| ss_hot  | 3.8300 | 4.1900 | 8.978  | 0.250 | 1 | 2.0565 | 0.999490 | 0.51 | 0 | 26 | 635.5 |
+| ff_cold | 3.7700 | 4.4200 | 15.873 | 2.375 | 0 | 2.0784 | 1.020386 | 0.67 | 1 | 26 | 630.4 |
+
+Every stored edge held (locked at the grid's two points inside it and at the edge, unlocked
+0.25 % of fin beyond it), so each pass ran 2 + 8 + 16 transients: the free-running run, the
+settled run at fin (151 to 175 CPU-s), eight edge checks and sixteen false-lock runs (the 25
+runs other than the settled one took 15.4 to 28.1 CPU-s each); no false-lock drive needed a
+rerun. The spec check took 22.0 min wall for the three corners on 2 cores.
+
+Rows: `supply_current` and `lock_centre_div4` are met at all three corners. `lock_range_div4`
+misses at tt (11.71 %) and ss_hot (8.98 %). `false_lock` misses at ss_hot: driven at exactly
+3 f0 (2.9985 GHz), both runs of the two-kick pair held drive/3 (outputs 0.999287 and 0.999578
+GHz), and their phases against the drive moved 12.0 degrees between them, neither a repeat
+(within 9 degrees of a multiple of 120) nor the kick's own 30 degrees, so the pair is undecided
+and counted (finding P4). The review's 1.2 us runs held drive/3 there within 3.5e-5 of the
+period and 4 degrees of phase over 300 periods, so the count stands for a real false lock. All
+twelve drives off f0 read no false lock at every corner. These rows stay in `signoff/pending`
+with these figures; the redesign is the plan's step 5.
+
+The same sign-off run on a clean clone of commit 0b2a613, with 600 periods of settling and the
+stored edges of that time, read:
+
+| corner | fin_lo GHz | fin_hi GHz | range_pct | centre_err_pct | false_locks | idd_ma | f0 GHz | bias_drift_mv | disagreements | transients | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt      | 3.7700 | 4.2500 | 11.970 | 0.250 | 0 | 2.0683 | 0.999797 | 0.90 | 0 | 22 | 527.3 |
 | ss_hot  | 3.8200 | 4.1900 | 9.238  | 0.125 | 1 | 2.0545 | 0.999490 | 0.93 | 0 | 22 | 509.6 |
 | ff_cold | 3.7700 | 4.4200 | 15.873 | 2.375 | 0 | 2.0781 | 1.020386 | 0.73 | 1 | 22 | 456.4 |
 
-Every stored edge held (locked at the edge, unlocked 0.25 % of fin beyond it), so each pass ran
-2 + 4 + 16 transients: the free-running run, the settled run at fin (98 to 120 CPU-s), four edge
-checks and sixteen false-lock runs (about 17 to 19 CPU-s each); no false-lock drive needed a
-rerun. The disagreement at ff_cold is the point beyond the low edge, 3.76 GHz: detector 1 reads
-a mean period 0.32 % off, detector 2 a clean fo over its last 52 periods, a lock reached late
-in the window; it reads unlocked, as the rule says.
-
-Rows: `supply_current` and `lock_centre_div4` are met at all three corners. `lock_range_div4`
-misses at tt (11.97 %) and ss_hot (9.24 %). `false_lock` misses at ss_hot: driven at exactly
-3 f0 (2.9985 GHz), the first run of the two-kick pair held 0.999089 GHz (period within 4e-4 of
-drive/3, phase within 11.1 degrees, fourier share 0.9991), the second ran at 0.996523 GHz and
-held nothing; a pair held in one run only counts, so `false_locks` is 1. A ring that the kick's
-timing moves between 0.9991 and 0.9965 GHz under the same drive is being pulled by it, so the
-count is kept rather than explained away; all twelve drives off f0 read no false lock at every
-corner. These rows stay in `signoff/pending` with these figures; the redesign is the plan's
-step 5.
+There each pass ran 2 + 4 + 16 transients (the edge and one step beyond, each side). The
+disagreement at ff_cold, in both runs, is the point beyond the low edge, 3.76 GHz: detector 1
+reads a mean period 0.32 % off, detector 2 a clean fo over its last 52 periods, a lock reached
+late in the window; it reads unlocked, as the rule says. Its ss_hot false lock was of the other
+undecided kind: the first run of the pair held 0.999089 GHz (period within 4e-4 of drive/3,
+phase within 11.1 degrees, fourier share 0.9991), the second ran at 0.996523 GHz and held
+nothing; a pair held in one run only counts.
 
 Planted fault `inj4_min_width`: the sign-off command runs nothing for it, because the row it
 must fail, `lock_range_div4`, fails without it too. Run alone on the faulted copy (a clean clone
@@ -318,7 +354,13 @@ From tclsh on the schematic netlist (a clean clone of 0b2a613, tt, `heamix::benc
 - The schematic netlist has no wiring capacitance, so its figures are not the cell's.
 - The sweep of section 7 and the cost study ran at tt only; the bias drift was measured at tt
   in its own deck, and at all three corners only through `bias_drift_mv`.
-- The two-kick tolerance (9 degrees) and the moved rule were tried on fixtures and the present
-  cell only.
+- The two-kick tolerance (9 degrees), the kick's band around 30 and 18 degrees and the moved
+  rule were tried on fixtures, stubbed readings and the present cell only.
+- The long runs of section 7 ran at tt and ss_hot only, not at ff_cold. The tt low edge reads
+  one step narrow against them (bench-4.edge_acquire, a listed miss): near the edge the ring
+  needs longer than the run's 52 periods of start-up and settling to pull in. The counts are
+  not yet sized for that pull-in.
+- The review's own 1.2 us runs, quoted in sections 7 and 8, are not kept in the project; how
+  they were started is not recorded.
 - The divide-by-2 bench is not built: `-ratio 2` is refused in one line naming the row
   `unbuilt:heamix_bench`.

@@ -216,7 +216,9 @@ Findings of the project's own runs:
      - a pair held in both runs counts unless its shift lies within 9 degrees of the kick's
        own; a shift that neither repeats nor keeps the kick is undecided, and counted
      - ``tests/falselock.test``, falselock-4.keeps_* (each bound just inside and past, either
-       sign, ratio 3 and 5), falselock-3.undecided_forward and undecided_backward
+       sign, ratio 3 and 5), falselock-3.undecided_forward and undecided_backward;
+       ``doc/falselock-long.md``, written by ``studies/falselock_long.tcl``: the same pair run
+       1.21 us long holds drive/3 in both runs and repeats its phase within 6.4 degrees
 
 Findings of the review after the lock bench (a clean clone of 6c616dc, run as a new user
 would and read file by file). Each covering test fails on the code of 6c616dc and passes now,

@@ -39,7 +39,10 @@ SKY130 kit under `$PDK_ROOT` (`sky130A`), and **`signoff`**, the project's sign-
 and the planted faults; its last line is the verdict, and **only a last line `SIGNOFF PASS` is
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make extract`, `make test` and `signoff run` on every
-configuration, and prints the pending list. CI_TIME_LINE
+configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean
+clone of commit 6aec527 with an empty HOME took 35 min 44 s wall (467 tests passed, 0 failed, 1
+skipped: bench-4.edge_acquire, a listed miss; SIGNOFF OPEN), on 2026-12-22; the sign-off's spec
+check, three `lock4` passes of 26 transients each, took 22.0 min of it, and the faults 6.9 min.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
@@ -175,8 +178,8 @@ grid's two points inside it, the edge, one step beyond) and sixteen false-lock r
 runs other than the settled one took 15.4 to 28.1 CPU-s each. Met: `supply_current` and
 `lock_centre_div4`. Missed: `lock_range_div4` at tt and ss_hot; `false_lock` at ss_hot, where
 the ring driven at exactly 3 f0 held drive/3 in both runs of the two-kick pair with phases 12.0
-degrees apart, neither a repeat nor the kick's 30 degrees: undecided, so counted (a 1.2 us run
-of the review held it within 4 degrees). The edges moved from the run of 0b2a613 (tt low 3.77,
+degrees apart, neither a repeat nor the kick's 30 degrees: undecided, so counted; run 1.21 us
+long, the pair holds drive/3 and its phase repeats within 6.4 degrees (`doc/falselock-long.md`). The edges moved from the run of 0b2a613 (tt low 3.77,
 ss_hot low 3.82 GHz) when the bench's settled run grew from 600 to 1000 periods; against 1.2 us
 runs the bench now reads tt's low edge one step narrow and the other three as they lie (the
 lock bench record, section 7). The planted fault `inj4_min_width` cannot be caught while its row
@@ -260,7 +263,8 @@ No release can be cut while the list holds a row.
                    Makefile's command line)
     benches/       sign-off bench entry points (lock4.tcl)
     studies/       studies of the benches: the cost of a run, the detectors and the edge
-                   search against a uniform sweep, the band's edges against 1.2 us runs
+                   search against a uniform sweep, the band's edges and the ss_hot false
+                   lock against 1.2 us runs
     designs/       design dicts, one per design
     cells/         generated SPICE netlists (committed; the sign-off's rebuilt check holds
                    them to the freshly built ones)
@@ -270,4 +274,5 @@ No release can be cut while the list holds a row.
                    patches)
     doc/           the design review table (design_review.rst), the hand-sizing record
                    (first-design.md), the lock bench record (lock-bench.md), and the
-                   studies' generated records (detector-sweep.md, edge-long.md)
+                   studies' generated records (detector-sweep.md, edge-long.md,
+                   falselock-long.md)

@@ -314,8 +314,11 @@ misses at tt (11.71 %) and ss_hot (8.98 %). `false_lock` misses at ss_hot: drive
 3 f0 (2.9985 GHz), both runs of the two-kick pair held drive/3 (outputs 0.999287 and 0.999578
 GHz), and their phases against the drive moved 12.0 degrees between them, neither a repeat
 (within 9 degrees of a multiple of 120) nor the kick's own 30 degrees, so the pair is undecided
-and counted (finding P4). The review's 1.2 us runs held drive/3 there within 3.5e-5 of the
-period and 4 degrees of phase over 300 periods, so the count stands for a real false lock. All
+and counted (finding P4). The same pair run 1.21 us long from the DC point
+(`studies/falselock_long.tcl`, written to `doc/falselock-long.md` on commit d5f6c38) holds
+drive/3 in both runs (mean period within 1.3e-4 of drive/3, phase within 15.5 degrees over 300
+periods) and its phase repeats within 6.4 degrees modulo 120: the two-kick rule reads a false
+lock there too, so the count stands for a ring held by the drive at ratio 3. All
 twelve drives off f0 read no false lock at every corner. These rows stay in `signoff/pending`
 with these figures; the redesign is the plan's step 5.
 
@@ -360,7 +363,7 @@ From tclsh on the schematic netlist (a clean clone of 0b2a613, tt, `heamix::benc
   one step narrow against them (bench-4.edge_acquire, a listed miss): near the edge the ring
   needs longer than the run's 52 periods of start-up and settling to pull in. The counts are
   not yet sized for that pull-in.
-- The review's own 1.2 us runs, quoted in sections 7 and 8, are not kept in the project; how
-  they were started is not recorded.
+- The review's own 1.2 us runs, quoted in section 7, are not kept in the project; how they were
+  started is not recorded.
 - The divide-by-2 bench is not built: `-ratio 2` is refused in one line naming the row
   `unbuilt:heamix_bench`.

@@ -242,7 +242,9 @@ except where the row says otherwise:
        ``-jobs``, a built ratio, a readable netlist file, all before the first folder
      - ``tests/bench.test``: bench-1.fin_noscale, fin_huge, fin_below, fin_above,
        corners_none, corners_twice, corners_garbled, vinj_over, dir_netlist (each also asserts
-       that no folder was made); bench-1.fin_edge_* (the range's ends pass)
+       that no folder was made); bench-1.fin_edge_* (the range's ends pass, on 6c616dc too). On
+       6c616dc bench-1.fin_noscale does not fail in bounded time: it runs the 688 us transient,
+       which is the bug
    * - LB2
      - ``heamix::size``, ``schematic``, ``layout``, ``sheet`` gave Tcl's "invalid command
        name"; bare ``heamix::bench`` Tcl's argument error; a directory or empty file read as a
@@ -255,7 +257,8 @@ except where the row says otherwise:
        kit's least to 100 um (the model bins' end), fingers and copies 1 to 64, ``fin`` 0.1
        to 40 GHz, ``ibias`` 1 uA to 3 mA
      - bench-1.unbuilt_*, bench-1.bare, bench-1.lock_no_dict; ``tests/dict.test``: dict-3.3,
-       dict-3.4, dict-3.6, dict-4.1, dict-8.range_* (each bound just inside and just past)
+       dict-3.4, dict-3.6, dict-4.1, dict-8.range_* (each bound just inside and just past; the
+       cases just inside pass on 6c616dc too)
    * - LB3
      - a pass of 22 to 34 transients printed nothing until it ended; runs on the schematic
        and on the extraction shared one folder, the second overwriting the first
@@ -327,15 +330,17 @@ except where the row says otherwise:
        file's dict, the core count under ``taskset -c 0`` and ``0,1``); layout-1.1 removed;
        no time-out; ``tests/all.tcl`` prints each file's counts and removes an empty
        ``build/tests``
-     - dict-1.1, dict-1.2, dict-1.3, spice-2.cores_0, spice-2.cores_0,1 (these pass on
-       6c616dc too: they test the reader and runner, which were right)
+     - dict-1.1, dict-1.2, dict-1.3, spice-2.cores_0, spice-2.cores_0,1 (all but dict-1.3
+       pass on 6c616dc too: they test a reader and runner that were right; dict-1.3 fails
+       there, since the old reader took a 0.41 um width)
    * - LB12
      - bench-4.edge_drift, the case for finding P1, was skipped in every CI run: the
        extraction existed only inside ``signoff run``
      - medium
      - ``make test`` depends on ``make extract``, and ``.ci/run`` runs ``make extract`` before
        it; the case fails, not skips, without the extraction
-     - bench-4.edge_drift in every CI run
+     - bench-4.edge_drift in every CI run (it passes on 6c616dc too where the extraction
+       exists; what changed is that CI now builds it first)
    * - LB13
      - documents: the detector sweep named a machine path; the README's false-lock paragraph
        left out the pair held in one run; the configuration said "about 24 transients"; the

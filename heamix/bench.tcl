@@ -96,7 +96,7 @@ proc heamix::bench::lock {d args} {
         ::heamix::fail "bench lock -ratio '$ratio': only the divide-by-4 bench (-ratio 4) is built (signoff/pending, row unbuilt:heamix_bench)"
     }
     set facts [::heamix::kit [dict get $d kit]]
-    set fin [check_fin [dict get $opt -fin] [expr {$ratio * [dict get $d fin] / [dict get $d ratio]}]]
+    set fin [check_fin [dict get $opt -fin] [expr {$ratio * [design_fo $d]}]]
     set long [dict get $opt -long]
     if {$long ne "" && $fin ne ""} { ::heamix::fail "bench lock: -long searches the band; it takes no -fin" }
     if {$long ne "" && [file exists $long] && ![file writable $long]} {
@@ -209,6 +209,12 @@ proc heamix::bench::warn_schematic {} {
     flush stdout
 }
 
+# The design's output frequency fo = fin / ratio, its fin read as a number: a dict
+# may write fin with a scale word and unit (4G, 4GHz).
+proc heamix::bench::design_fo {d} {
+    expr {[::heamix::value [dict get $d fin] fin Hz] / [dict get $d ratio]}
+}
+
 # What one corner's runs need from the design: levels, trim, current, stored edges.
 proc heamix::bench::context {d corner vdd ratio vinj} {
     set bias [dict get $d bias]
@@ -217,7 +223,7 @@ proc heamix::bench::context {d corner vdd ratio vinj} {
     }
     set vt [dict get $bias vtune]
     set ctx [dict create corner $corner vdd $vdd ratio $ratio vinj $vinj \
-        fo [expr {[dict get $d fin] / [dict get $d ratio]}] \
+        fo [design_fo $d] \
         vtune_lo [::heamix::value [dict get $vt lo] "vtune lo" V] \
         vtune_hi [::heamix::value [dict get $vt hi] "vtune hi" V] \
         ibias [::heamix::value [dict get $bias ibias] ibias A] \

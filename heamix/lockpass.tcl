@@ -256,9 +256,10 @@ proc heamix::bench::write_long {d path ratio passes} {
             if {[dict exists $d edges $ratio $c]} { dict unset d edges $ratio $c }
             continue
         }
-        set fin [expr {$ratio * ([dict get $d fin] / [dict get $d ratio])}]
+        set fo [design_fo $d]
+        set fin [expr {$ratio * $fo}]
         set centre [expr {([dict get $band lo] + [dict get $band hi]) / 2}]
-        set a [expr {[dict get $p f0] / ([dict get $d fin] / [dict get $d ratio]) * $fin / $centre - 1}]
+        set a [expr {[dict get $p f0] / $fo * $fin / $centre - 1}]
         dict set d edges $ratio $c [list lo [format %.5g [dict get $band lo]] \
             hi [format %.5g [dict get $band hi]] a [format %.4f $a]]
     }

@@ -32,7 +32,7 @@ set beyond {tt {lo 1 hi 1} ss_hot {lo 1 hi 2}}
 set settle 900
 set window 300
 
-set fin0 [dict get $d fin]
+set fin0 [heamix::value [dict get $d fin] fin Hz]
 set step [expr {$heamix::bench::edge_step * $fin0}]
 
 # The points of one corner: {side k fin}, k steps outward from the edge on side,

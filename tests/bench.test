@@ -71,6 +71,18 @@ foreach f {2e9 6e9} {
     } -result ok
 }
 
+# fin written with a scale word and unit, as the reader takes it: the bench reads it as
+# a number (it once failed with Tcl's "non-numeric string"). By hand, 4GHz / 4 is fo 1 GHz,
+# so the -fin range is still 2 to 6 GHz, and the long form's asymmetry is unchanged.
+test bench-1.fin_with_unit {a dict with fin 4GHz: fo 1 GHz, and -fin 1.99e9 fails naming 2 to 6 GHz} -body {
+    set d $design
+    dict set d fin 4GHz
+    set dir [file join $root build tests fin-unit-[pid]]
+    set r [catch {heamix::bench lock $d -ratio 4 -fin 1.99e9 -dir $dir} e]
+    list [heamix::bench::design_fo $d] [dict get [heamix::bench::context $d tt 1.8 4 0.3] fo] \
+        $r [error_names $e {-fin {2 to 6 GHz}}] [file exists $dir]
+} -result {1000000000.0 1000000000.0 1 ok 0}
+
 test bench-1.lock_no_dict {bench lock with no dict fails in one line} -body {
     list [catch {heamix::bench lock} e] [error_names $e {lock dict}]
 } -result {1 ok}
@@ -292,7 +304,7 @@ test bench-5.locked "sign-off mode on stand-in 'locked': fin alone, two false lo
     file delete -force $dir
 } -result {0 1 4.0000 4.0000 0.000 0.000 2 25 1 1 1}
 
-# The long form's file: by hand, f0 1.01 GHz and a band 3.8 to 4.4 GHz (centre 4.1)
+# The long form's file (the design's fin written 4G): by hand, f0 1.01 GHz and a band 3.8 to 4.4 GHz (centre 4.1)
 # give a = 1.01 x 4 / 4.1 - 1 = -0.0146; a stored trim stays as written, a trimmed
 # one is written; fin alone stores no edges; the file's leading comments stay.
 test bench-6.write_long {-long writes edges, asymmetry and made trims, keeping the comments} -body {
@@ -304,7 +316,9 @@ test bench-6.write_long {-long writes edges, asymmetry and made trims, keeping t
         ss_hot  {trim {vtune 0.41234 how trimmed} f0 1e9 band {empty 0 lo 4e9 hi 4e9}}
         ff_cold {trim {vtune 0.36 how stored} f0 0 band {empty 1}}
     }
-    heamix::bench::write_long $design $path 4 $passes
+    set d $design
+    dict set d fin 4G
+    heamix::bench::write_long $d $path 4 $passes
     set d [heamix::read $path]
     set f [open $path r]
     set first [gets $f]

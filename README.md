@@ -40,10 +40,10 @@ and the planted faults; its last line is the verdict, and **only a last line `SI
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make extract`, `make test` and `signoff run` on every
 configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean
-clone of commit 88b0668 with an empty HOME took 34 min 34 s wall (467 tests passed, 0 failed, 1
+clone of commit cad79eb with an empty HOME took 34 min 38 s wall (468 tests passed, 0 failed, 1
 skipped: bench-4.edge_acquire, a listed miss; SIGNOFF OPEN), on 2026-12-23; the sign-off's spec
-check, three `lock4` passes of 26 transients each, took 21.3 min of it, and the faults 6.8 min.
-The run of 6aec527 took 35 min 44 s with the same figures.
+check, three `lock4` passes of 26 transients each, took 20.8 min of it, and the faults 6.9 min.
+The runs of 6aec527 (35 min 44 s) and 88b0668 (34 min 34 s) gave the same figures.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:

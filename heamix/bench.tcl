@@ -32,8 +32,15 @@ namespace eval heamix::bench {
     # 5 tau at 1 GHz, leaving about 0.1 mV of its 19 mV rise: the 1.6 mV that 600
     # periods left moved the ss_hot low edge by one step (finding P3); every later
     # run of the corner starts from the means this run reads (.ic), and reads them again.
-    variable bias_settle_cycles 1000
-    variable bias_nodes     {4 {G4P G4N}}
+    # The divide-by-2 gates GT0 and GT2 rise 12 mV with tau of about 50 ns when IN2 is
+    # driven (tt and ss_hot, the divide-by-2 bench record); 300 periods are 6 tau and
+    # leave under 0.1 mV.
+    variable bias_settle_cycles {4 1000 2 300}
+    # The slow bias nodes of each ratio's driven path: the gates that its input's
+    # coupling capacitors drive, each biased through a MOS pseudo-resistor.
+    variable bias_nodes     {4 {G4P G4N} 2 {GT0 GT2}}
+    # Each ratio's input pins, driven in its runs; the other ratio's sit idle.
+    variable inputs         {4 {IN4P IN4N} 2 {IN2P IN2N}}
     # The -fin of a single point lies within this share of the design's input
     # frequency, so that a forgotten scale word stops before any run.
     variable fin_span       0.5
@@ -43,7 +50,7 @@ namespace eval heamix::bench {
 # Command
 # ------------------------------------------------------------------------------
 
-# heamix::bench lock $d -ratio 4 ?-fin F? ?-corners tt|all|{tt ...}? ?-netlist FILE?
+# heamix::bench lock $d -ratio 4|2 ?-fin F? ?-corners tt|all|{tt ...}? ?-netlist FILE?
 #                        ?-vinj 0.3? ?-dir DIR? ?-jobs N? ?-long DICTFILE?
 # With -fin, the one point at F (its bias settled first); without it, the pass of
 # each corner: trim, fin, band and false locks (lockpass.tcl). -long ignores the
@@ -60,7 +67,11 @@ proc heamix::bench {args} {
             if {![llength $args]} { fail "bench lock needs a design dict: heamix::bench lock \$d -ratio 4" }
             return [bench::lock {*}$args]
         }
-        freerun - supply - falselock - sens {
+        freerun {
+            if {![llength $args]} { fail "bench freerun needs a design dict: heamix::bench freerun \$d" }
+            return [bench::freerun {*}$args]
+        }
+        supply - falselock - sens {
             unbuilt "bench $what" unbuilt:heamix_bench
         }
         default { fail "unknown bench '$what' (benches: [join [bench::kinds] {, }])" }
@@ -72,7 +83,8 @@ proc heamix::bench::kinds {} { list lock freerun supply falselock sens }
 proc heamix::bench::usage {} {
     join {
         "heamix::bench KIND DICT ?-option value ...?"
-        "  lock       the lock bench: -ratio 4 (required; -ratio 2 is not built yet)"
+        "  lock       the lock bench: -ratio 4 or 2 (required): the band on the divide-by-4 or the"
+        "             divide-by-2 input, at one output frequency and one trim per corner"
         "             -fin F        the one settled point at F instead of the pass"
         "             -corners C    tt (default), all, or a list of the kit's corners"
         "             -netlist FILE the cell's netlist (default: the extraction, else the schematic)"
@@ -80,7 +92,9 @@ proc heamix::bench::usage {} {
         "             -dir DIR      run folders (default build/bench/NAME/lockR/NETLIST)"
         "             -jobs N       ngspice runs at once (default: the core count)"
         "             -long FILE    write the measured trims and edges into FILE"
-        "  freerun, supply, falselock, sens: not built yet (signoff/pending, row unbuilt:heamix_bench)"
+        "  freerun    the ring free-running from balance at each corner's stored trim: f0, swing,"
+        "             phase error, supply current, start-up gain (-corners, -netlist, -dir, -jobs)"
+        "  supply, falselock, sens: not built yet (signoff/pending, row unbuilt:heamix_bench)"
     } \n
 }
 
@@ -92,8 +106,8 @@ proc heamix::bench::lock {d args} {
         -corners tt -netlist "" -vinj $vinj -dir "" -jobs "" -long ""]]
     set ratio [dict get $opt -ratio]
     if {$ratio eq ""} { ::heamix::fail "bench lock needs -ratio" }
-    if {$ratio ne "4"} {
-        ::heamix::fail "bench lock -ratio '$ratio': only the divide-by-4 bench (-ratio 4) is built (signoff/pending, row unbuilt:heamix_bench)"
+    if {$ratio ni {4 2}} {
+        ::heamix::fail "bench lock -ratio '$ratio': the lock benches are -ratio 4 and -ratio 2 (the divide-by-8 bench comes with the ilfd8 release, signoff/pending, row unbuilt:ilfd8_sky130)"
     }
     set facts [::heamix::kit [dict get $d kit]]
     set fin [check_fin [dict get $opt -fin] [expr {$ratio * [design_fo $d]}]]
@@ -215,7 +229,8 @@ proc heamix::bench::design_fo {d} {
     expr {[::heamix::value [dict get $d fin] fin Hz] / [dict get $d ratio]}
 }
 
-# What one corner's runs need from the design: levels, trim, current, stored edges.
+# What one corner's runs need from the design: levels, trim, current, the stored
+# edges of the bench's ratio.
 proc heamix::bench::context {d corner vdd ratio vinj} {
     set bias [dict get $d bias]
     if {![dict exists $bias input]} {
@@ -234,10 +249,12 @@ proc heamix::bench::context {d corner vdd ratio vinj} {
         dict set ctx trim [::heamix::value [dict get $bias trim $corner] trim V]
     }
     if {[dict exists $d edges $ratio $corner]} {
-        set e [dict get $d edges $ratio $corner]
-        dict set ctx stored [dict filter $e key lo hi]
-        if {[dict exists $e a]} { dict set ctx asym [dict get $e a] }
+        dict set ctx stored [dict filter [dict get $d edges $ratio $corner] key lo hi]
     }
+    # One trim serves every ratio of the cell (DR3): its target shift is the
+    # design ratio's band asymmetry, whichever input the bench drives.
+    set own [dict get $d ratio]
+    if {[dict exists $d edges $own $corner a]} { dict set ctx asym [dict get $d edges $own $corner a] }
     return $ctx
 }
 
@@ -328,14 +345,17 @@ proc heamix::bench::planned_runs {ctx use_stored} {
     set fin [expr {[dict get $ctx ratio] * [dict get $ctx fo]}]
     set stored [expr {$use_stored ? [dict get $ctx stored] : {}}]
     lassign [::heamix::band::check_runs $fin $stored] checks sides
-    # a side searched from fin: about 2 grid runs and 4 halvings
-    set n [expr {2 + $checks + 6 * (2 - $sides) + 16}]
+    # a side searched from fin: about 2 grid runs and 4 halvings; the false-lock
+    # runs (12 drives and two pairs of kicks) of the divide-by-4 pass
+    set fl [expr {[dict get $ctx ratio] == 4 ? 16 : 0}]
+    set n [expr {2 + $checks + 6 * (2 - $sides) + $fl}]
     set exact [expr {[dict get $ctx trim] ne "" && $sides == 2}]
     if {[dict get $ctx trim] eq ""} {
         incr n [expr {$::heamix::band::trim_steps - 1}]
     }
     if {$exact} {
-        return [list $n "$n runs planned (more if a stored edge fails or a false-lock drive is run again)"]
+        set more [expr {$fl ? " or a false-lock drive is run again" : ""}]
+        return [list $n "$n runs planned (more if a stored edge fails$more)"]
     }
     list $n "about $n runs planned (the trim and a search from fin take as many as they need)"
 }
@@ -360,9 +380,14 @@ proc heamix::bench::reset_tally {} {
 # The point at fin with the driven path's bias settled first: a run of
 # bias_settle_cycles more periods, judged on its last window.
 proc heamix::bench::settle {ctx fin} {
-    variable bias_settle_cycles
     reset_tally
-    lindex [runs $ctx [list [point fin $fin [dict get $ctx ratio] settle $bias_settle_cycles]]] 0
+    lindex [runs $ctx [list [point fin $fin [dict get $ctx ratio] settle [bias_settle $ctx]]]] 0
+}
+
+# The settled run's extra periods for the bench's ratio.
+proc heamix::bench::bias_settle {ctx} {
+    variable bias_settle_cycles
+    dict get $bias_settle_cycles [dict get $ctx ratio]
 }
 
 # Writes one run folder: deck.sp, and in tclsh a .spiceinit with one thread.
@@ -401,10 +426,22 @@ proc heamix::bench::deck {ctx pt} {
     set td [dict get $pt kick_delay]
     set measure [file join $::heamix::root heamix lock_measure.spice]
     set conn [lmap p $::heamix::netlist::ports { expr {$p eq "VSS" ? 0 : $p} }]
-    # The cell's ratio-4 input carries the drive in every lock and false-lock run.
+    # The bench's input carries the drive in every run of its pass, the false-lock
+    # runs judged at ratio 3 and 5 included; the other input sits idle.
+    variable inputs
+    set bench_ratio [dict get $ctx ratio]
+    lassign [dict get $inputs $bench_ratio] dp dn
+    set idle_pins [concat {*}[dict values [dict remove $inputs $bench_ratio]]]
+    set sources ""
+    foreach p [list $dp $dn] ph {0 180} {
+        append sources [format "%-6s %-6s 0      sin(%s %s %s 0 0 %s)\n" V[string range $p 2 end] $p $dc $a $fin $ph]
+    }
+    foreach p $idle_pins {
+        append sources [format "%-6s %-6s 0      dc %s\n" V[string range $p 2 end] $p $idle]
+    }
     set ic [join [lmap {n v} [dict get $pt ic] { format "v(x1.%s)=%.6f" [string tolower $n] $v }]]
     set means {}
-    foreach n [dict get $bias_nodes 4] {
+    foreach n [dict get $bias_nodes $bench_ratio] {
         set m bias_[string tolower $n]
         append means "meas tran $m avg v(x1.[string tolower $n]) from=\$window_start to=\$window_end\n"
         append means "print $m >> bias.out\n"
@@ -419,12 +456,8 @@ VDD    VDD    0      [dict get $ctx vdd]
 IBIAS  VDD    IBIAS  [dict get $ctx ibias]
 VTUNE  VTUNE  0      $vtune
 
-* drive on IN4, $vinj V peak differential on $dc V; IN2 idle
-V4P    IN4P   0      sin($dc $a $fin 0 0 0)
-V4N    IN4N   0      sin($dc $a $fin 0 0 180)
-V2P    IN2P   0      dc $idle
-V2N    IN2N   0      dc $idle
-
+* drive on $dp and $dn, $vinj V peak differential on $dc V; [join $idle_pins { and }] idle at $idle V
+$sources
 X1 $conn $cell
 
 * output load
@@ -442,7 +475,7 @@ IKICK  0      x1.out0p  pulse(0 $ik $td 10p 10p $tk 1)
 set num_threads=1
 run
 let outd = v(outp) - v(outn)
-[expr {$vinj > 0 ? "let vdrive = v(in4p) - v(in4n)" : "* no drive: a sine at fin stands as the reference of the phase reading\nlet vdrive = sin(2 * 3.141592653589793 * $fin * time)"}]
+[expr {$vinj > 0 ? "let vdrive = v([string tolower $dp]) - v([string tolower $dn])" : "* no drive: a sine at fin stands as the reference of the phase reading\nlet vdrive = sin(2 * 3.141592653589793 * $fin * time)"}]
 let isup = -i(vdd)
 let fin = $fin
 let ratio = $ratio

@@ -25,7 +25,7 @@ proc heamix::bench::pass {ctx use_stored} {
     # Step 1 and 2 together when the trim is stored: f0 at the trim, and fin.
     if {[dict get $ctx trim] ne ""} {
         lassign [runs $ctx [list [freerun_point $ctx [dict get $ctx trim]] \
-            [point fin $fin $ratio settle $::heamix::bench::bias_settle_cycles]]] pf p
+            [point fin $fin $ratio settle [bias_settle $ctx]]]] pf p
         set f0 [dict get $pf fout]
         set tr [dict create vtune [dict get $ctx trim] f0 $f0 steps 0 how stored]
     } else {
@@ -33,7 +33,7 @@ proc heamix::bench::pass {ctx use_stored} {
         dict set ctx trim [dict get $tr vtune]
         set f0 [dict get $tr f0]
         set p [lindex [runs $ctx [list [point fin $fin $ratio \
-            settle $::heamix::bench::bias_settle_cycles]]] 0]
+            settle [bias_settle $ctx]]]] 0]
     }
     set target [expr {$fo * (1 + [dict get $ctx asym])}]
     puts [format "trim %s: VTUNE %.4f V (%s), f0 %.6f GHz, %+.2f %% from its target %.6f GHz" $c \
@@ -58,7 +58,10 @@ proc heamix::bench::pass {ctx use_stored} {
     puts [format "band %s: %.4f to %.4f GHz (low edge: %s; high edge: %s)" $c \
         [expr {[dict get $band lo] / 1e9}] [expr {[dict get $band hi] / 1e9}] \
         [dict get $band how lo] [dict get $band how hi]]
-    dict set out false_locks [false_locks $ctx [dict get $band lo] [dict get $band hi] $f0]
+    # False locks at ratio 3 and 5 are a property of the divide-by-4 input, the row
+    # false_lock's (the plan, section 5.3 step 4); the divide-by-2 pass ends at its band.
+    dict set out false_locks [expr {$ratio == 4
+        ? [false_locks $ctx [dict get $band lo] [dict get $band hi] $f0] : ""}]
     dict merge $out [dict filter $tally key transients disagreements cpu drift]
 }
 
@@ -210,7 +213,7 @@ proc heamix::bench::figure_lines {p} {
 # Sign-off
 # ------------------------------------------------------------------------------
 
-# Bench lock4 under the sign-off command: one corner, named by SIGNOFF_CORNER,
+# Bench lock4 or lock2 under the sign-off command: one corner, named by SIGNOFF_CORNER,
 # with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, working in $SIGNOFF_DIR.
 proc heamix::bench::signoff {d ratio} {
     global env
@@ -226,8 +229,11 @@ proc heamix::bench::signoff {d ratio} {
     set ctx [context $d $env(SIGNOFF_CORNER) \
         [::heamix::positive $env(SIGNOFF_VDD) SIGNOFF_VDD V] $ratio \
         [::heamix::positive $env(SIGNOFF_VINJ) SIGNOFF_VINJ V]]
-    if {abs($fin / ($ratio * [dict get $ctx fo]) - 1) > 1e-9} {
-        ::heamix::fail "SIGNOFF_FIN $fin Hz is not the design's fin [expr {$ratio * [dict get $ctx fo]}] Hz"
+    # The specification's fin is the design's own input (divide-by-4 in ilfd4); a
+    # bench of another ratio drives its input at ratio fo of the same fo.
+    set design_fin [expr {[dict get $d ratio] * [dict get $ctx fo]}]
+    if {abs($fin / $design_fin - 1) > 1e-9} {
+        ::heamix::fail "SIGNOFF_FIN $fin Hz is not the design's fin $design_fin Hz"
     }
     dict set ctx header [file normalize $env(SIGNOFF_HEADER)]
     dict set ctx netlist [file normalize $env(SIGNOFF_NETLIST)]
@@ -246,8 +252,11 @@ proc heamix::bench::signoff {d ratio} {
 # that would have centred the band on fin; the trim step reads it only when a
 # corner has no stored trim.
 proc heamix::bench::write_long {d path ratio passes} {
+    # The trim and the asymmetry belong to the design's own ratio (DR3): another
+    # ratio's pass writes its edges alone.
+    set own [expr {$ratio == [dict get $d ratio]}]
     dict for {c p} $passes {
-        if {[dict get $p trim how] ne "stored"} {
+        if {$own && [dict get $p trim how] ne "stored"} {
             dict set d bias trim $c [format %.4f [dict get $p trim vtune]]
         }
         set band [dict get $p band]
@@ -260,8 +269,9 @@ proc heamix::bench::write_long {d path ratio passes} {
         set fin [expr {$ratio * $fo}]
         set centre [expr {([dict get $band lo] + [dict get $band hi]) / 2}]
         set a [expr {[dict get $p f0] / $fo * $fin / $centre - 1}]
-        dict set d edges $ratio $c [list lo [format %.5g [dict get $band lo]] \
-            hi [format %.5g [dict get $band hi]] a [format %.4f $a]]
+        set e [list lo [format %.5g [dict get $band lo]] hi [format %.5g [dict get $band hi]]]
+        if {$own} { lappend e a [format %.4f $a] }
+        dict set d edges $ratio $c $e
     }
     set head {}
     if {[file readable $path]} {

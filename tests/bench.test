@@ -22,7 +22,10 @@ foreach {tag edit opts words} {
     option      {}                                 {-ratio 4 -fin 4e9 -finn 4e9}      {-finn}
     odd         {}                                 {-ratio 4 -fin}                    {-fin {no value}}
     no_ratio    {}                                 {-fin 4e9}                         {-ratio}
-    ratio2      {}                                 {-ratio 2 -fin 2e9}                {'2' unbuilt:heamix_bench}
+    ratio8      {}                                 {-ratio 8 -fin 8e9}                {'8' {-ratio 4 and -ratio 2} unbuilt:ilfd8_sky130}
+    ratio3      {}                                 {-ratio 3 -fin 3e9}                {'3' {-ratio 4 and -ratio 2}}
+    fin2_noscale {}                                {-ratio 2 -fin 2}                  {-fin '2' {1 to 3 GHz}}
+    fin2_above  {}                                 {-ratio 2 -fin 3.01e9}             {-fin '3.01e9' {1 to 3 GHz}}
     fin_abc     {}                                 {-ratio 4 -fin 4abc}               {'4abc'}
     fin_neg     {}                                 {-ratio 4 -fin -4e9}               {'-4e9'}
     fin_noscale {}                                 {-ratio 4 -fin 4}                  {-fin '4' {2 to 6 GHz}}
@@ -88,8 +91,8 @@ test bench-1.lock_no_dict {bench lock with no dict fails in one line} -body {
 } -result {1 ok}
 
 # Kinds and commands of the plan not built yet answer in one line, naming their row.
-foreach {kind row} {freerun unbuilt:heamix_bench supply unbuilt:heamix_bench
-                    falselock unbuilt:heamix_bench sens unbuilt:heamix_bench} {
+foreach {kind row} {supply unbuilt:heamix_bench falselock unbuilt:heamix_bench
+                    sens unbuilt:heamix_bench} {
     test bench-1.unbuilt_$kind "bench $kind is not built: one line naming $row" -body {
         list [catch {heamix::bench $kind $design} e] [error_names $e [list $kind {not built} $row]]
     } -result {1 ok}
@@ -103,7 +106,11 @@ foreach {cmd row} {size unbuilt:heamix_size schematic unbuilt:heamix_schematic
 
 test bench-1.bare {bare heamix::bench prints its kinds and options, and fails nothing} -body {
     list [catch {heamix::bench} e] $e
-} -match glob -output "heamix::bench KIND DICT*lock*-ratio 4*-fin F*-corners*-netlist*-vinj*-dir*-jobs*-long*freerun, supply, falselock, sens: not built yet*" -result {0 {}}
+} -match glob -output "heamix::bench KIND DICT*lock*-ratio 4 or 2*-fin F*-corners*-netlist*-vinj*-dir*-jobs*-long*freerun*phase error*supply, falselock, sens: not built yet*" -result {0 {}}
+
+test bench-1.freerun_no_dict {bench freerun with no dict fails in one line} -body {
+    list [catch {heamix::bench freerun} e] [error_names $e {freerun dict}]
+} -result {1 ok}
 
 # ------------------------------------------------------------------------------
 # Counts and deck
@@ -161,6 +168,49 @@ foreach {tag args pattern} {
         regexp $pattern [heamix::bench::deck $ctx [heamix::bench::point {*}$args]]
     } -result 1
 }
+
+# The divide-by-2 deck: the drive on IN2 at 2 fo, IN4 idle at the dict's idle level, the
+# ring at the same stored trim, the phase read against IN2, the settled bias at GT0 and GT2.
+set ctx2 [heamix::bench::context $design ss_hot 1.8 2 0.3]
+dict set ctx2 header /h.spice
+dict set ctx2 netlist /n.spice
+set deck2 [heamix::bench::deck $ctx2 [heamix::bench::point fin 2e9 2]]
+foreach {tag pattern} {
+    drive_p   {\nV2P\s+IN2P\s+0\s+sin\(1.7 0.15 2e9 0 0 0\)\n}
+    drive_n   {\nV2N\s+IN2N\s+0\s+sin\(1.7 0.15 2e9 0 0 180\)\n}
+    idle_p    {\nV4P\s+IN4P\s+0\s+dc 1.8\n}
+    idle_n    {\nV4N\s+IN4N\s+0\s+dc 1.8\n}
+    trim      {\nVTUNE\s+VTUNE\s+0\s+0.35\n}
+    vdrive    {\nlet vdrive = v\(in2p\) - v\(in2n\)\n}
+    ratio     {\nlet fin = 2e9\nlet ratio = 2\n}
+    bias_gt0  {\nmeas tran bias_gt0 avg v\(x1.gt0\) from=\$window_start to=\$window_end\n}
+    bias_gt2  {\nmeas tran bias_gt2 avg v\(x1.gt2\) from=\$window_start to=\$window_end\n}
+    no_g4     {^(?!.*bias_g4).*$}
+    no_in4_drive {^(?!.*V4P\s+IN4P\s+0\s+sin).*$}
+} {
+    test bench-3.div2_$tag "ss_hot divide-by-2 deck at 2 GHz: $tag" -body {
+        regexp $pattern $deck2
+    } -result 1
+}
+
+# One trim for both ratios (DR3): the divide-by-2 context keeps the divide-by-4 trim and
+# asymmetry, and its own stored edges; its settled run is 300 periods against 1000.
+test bench-3.div2_context {divide-by-2 context: fo 1 GHz, the stored trim and a of divide-by-4, its own edges} -body {
+    set d $design
+    dict set d edges {4 {ss_hot {lo 3.8e9 hi 4.2e9 a -0.02}} 2 {ss_hot {lo 1.8e9 hi 2.3e9}}}
+    set c2 [heamix::bench::context $d ss_hot 1.8 2 0.3]
+    set c4 [heamix::bench::context $d ss_hot 1.8 4 0.3]
+    list [dict get $c2 fo] [dict get $c2 trim] [dict get $c2 asym] [dict get $c2 stored] \
+        [dict get $c4 stored] [heamix::bench::bias_settle $c2] [heamix::bench::bias_settle $c4]
+} -result {1000000000.0 0.35 -0.02 {lo 1.8e9 hi 2.3e9} {lo 3.8e9 hi 4.2e9} 300 1000}
+
+# Planned runs with both edges stored at a third steps: by hand, the divide-by-4 pass is 2 +
+# 8 checks + 16 false-lock runs = 26; the divide-by-2 pass runs no false-lock drive, 10.
+test bench-3.div2_planned {runs planned: 26 for divide-by-4, 10 for divide-by-2, both edges stored} -body {
+    set d $design
+    dict set d edges {4 {tt {lo 3.8e9 hi 4.2e9}} 2 {tt {lo 1.8e9 hi 2.2e9}}}
+    lmap r {4 2} { lindex [heamix::bench::planned_runs [heamix::bench::context $d tt 1.8 $r 0.3] 1] 0 }
+} -result {26 10}
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -241,7 +291,7 @@ test bench-4.edge_acquire {extracted cell, tt, from the settled bias: 3.77 GHz l
 
 # Sign-off mode through benches/lock4.tcl, with a stand-in of plain sources as the
 # cell: returns {exit-code stdout stderr}.
-proc lock4 {dir netlist {unset {}} {extra {}}} {
+proc lock4 {dir netlist {unset {}} {extra {}} {bench lock4}} {
     set hdr [file join $dir header.spice]
     set f [open $hdr w]
     puts $f "* bench.test header\n.temp 27"
@@ -249,7 +299,7 @@ proc lock4 {dir netlist {unset {}} {extra {}}} {
     set envs [list SIGNOFF_DIR=$dir SIGNOFF_HEADER=$hdr SIGNOFF_NETLIST=$netlist \
         SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_FIN=4000000000.0 SIGNOFF_VINJ=0.3]
     set envs [concat [lsearch -all -inline -not -glob $envs $unset=*] $extra]
-    set rc [catch {exec env -u SIGNOFF_DIR {*}$envs tclsh [file join $::root benches lock4.tcl] \
+    set rc [catch {exec env -u SIGNOFF_DIR {*}$envs tclsh [file join $::root benches $bench.tcl] \
         [file join $::root designs ilfd4_sky130.dict] 2> [file join $dir stderr]} out]
     set f [open [file join $dir stderr] r]
     set err [string trim [read $f]]
@@ -280,6 +330,28 @@ foreach {name locked disagree fout} {am 0 1 1.0 late 0 1 0.987013} {
         file delete -force $dir
     } -result [list 0 $locked $disagree 2 1 1 0.000 100.000 0]
 }
+
+# Bench lock2 reads the specification's fin, the divide-by-4 input's 4 GHz, and drives
+# IN2 at 2 GHz; on 'am' the detectors disagree at fin, so the band is empty after two
+# transients, and no false_locks line is printed since the divide-by-2 pass runs none.
+test bench-5.lock2_am "sign-off mode lock2 on stand-in 'am': fin 2 GHz, empty band, two transients, no false_locks" -constraints ngspice -body {
+    set dir [scratch lock2-am]
+    lassign [lock4 $dir [file join $::cases standin_am.spice] {} {} lock2] rc out err
+    set fig [figures $out]
+    list $rc [regexp -line {^lock tt fin 2.0000 GHz: } $out] [dict get $fig locked_at_fin] \
+        [dict get $fig transients] [dict get $fig range_pct] [dict exists $fig false_locks] \
+        [regexp {10 runs planned \(more if a stored edge fails\)} $out]
+} -cleanup {
+    file delete -force $dir
+} -result {0 1 0 2 0.000 0 1}
+
+test bench-5.lock2_fin "sign-off mode lock2: SIGNOFF_FIN at 2 GHz is not the design's 4 GHz fin, exit 1 naming it" -body {
+    set dir [scratch lock2-fin]
+    lassign [lock4 $dir [file join $::cases standin_am.spice] SIGNOFF_FIN SIGNOFF_FIN=2e9 lock2] rc out err
+    list $rc [error_names $err {SIGNOFF_FIN 4000000000}]
+} -cleanup {
+    file delete -force $dir
+} -result {1 ok}
 
 # The locked stand-in holds 1 GHz whatever the drive, so by hand: the band is fin
 # alone, range 0 and centre 0. Each side checks its stored edge at the grid's two
@@ -328,6 +400,22 @@ test bench-6.write_long {-long writes edges, asymmetry and made trims, keeping t
 } -cleanup {
     file delete -force $dir
 } -output {wrote *} -match glob -result {{tt 0.36 ss_hot 0.4123 ff_cold 0.36} tt {lo 3.8e+09 hi 4.4e+09 a -0.0146} 1}
+
+# The divide-by-2 long form writes its edges alone: a trimmed VTUNE and the asymmetry
+# belong to the divide-by-4 design (one trim per corner, DR3), so neither is written.
+test bench-6.write_long_div2 {-long -ratio 2 writes lo and hi only, and no trim} -body {
+    set dir [scratch long2]
+    set path [file join $dir d.dict]
+    file copy [file join $root designs ilfd4_sky130.dict] $path
+    set passes {
+        tt      {trim {vtune 0.41 how trimmed} f0 1.01e9 band {empty 0 lo 1.8e9 hi 2.3e9}}
+    }
+    heamix::bench::write_long $design $path 2 $passes
+    set d [heamix::read $path]
+    list [dict get $d bias trim tt] [dict get $d edges 2 tt] [dict get $d edges 4 tt] 
+} -cleanup {
+    file delete -force $dir
+} -output {wrote *} -match glob -result [list 0.36 {lo 1.8e+09 hi 2.3e+09} [dict get $design edges 4 tt]]
 
 # ------------------------------------------------------------------------------
 # Bias means: reading bias.out and the largest drift

@@ -14,6 +14,9 @@ RKICK  OUT0P  VSS    1k
 * the divide-by-4 gate bias nodes that the bench reads (and starts with .ic), held at 0 V
 RG4P   G4P    VSS    1meg
 RG4N   G4N    VSS    1meg
+* the divide-by-2 gate bias nodes, read by the divide-by-2 bench, likewise
+RGT0   GT0    VSS    1meg
+RGT2   GT2    VSS    1meg
 BP     OUTP   VSS    v = 0.9 + 0.3*sin(6.283185307179586e9*time - 6.283185307179586*(3*pow(min(max((time-1013n)/15n,0),1),2) - 2*pow(min(max((time-1013n)/15n,0),1),3)))
 BN     OUTN   VSS    v = 0.9 - 0.3*sin(6.283185307179586e9*time - 6.283185307179586*(3*pow(min(max((time-1013n)/15n,0),1),2) - 2*pow(min(max((time-1013n)/15n,0),1),3)))
 RQP    OUTQP  VSS    1k

@@ -50,7 +50,7 @@ foreach {a b} $passes {
         if {$p eq ""} continue
         lassign $p tag ratio idle f script
         set log [file join $f pass.log]
-        lappend running [list $p [open |[list tclsh $script > $log 2>@1] r]]
+        lappend running [list $p [open |[list sh -c {exec tclsh "$1" > "$2" 2>&1} sh $script $log] r]]
         puts "started $tag (IN[expr {$ratio == 4 ? 2 : 4}] idle at $idle V), log $log"
         flush stdout
     }

@@ -37,8 +37,7 @@ foreach ratio {4 2} {
         heamix::write_file $script [join [list \
             [list lappend auto_path $root] "package require heamix" \
             [list set d $d] \
-            [list set out [list heamix::bench lock \$d -ratio $ratio -corners tt -netlist $netlist -dir $f -jobs $jobs]] \
-            {set r [eval $out]} \
+            "set r \[heamix::bench lock \$d [list -ratio $ratio -corners tt -netlist $netlist -dir $f -jobs $jobs]\]" \
             {puts "pass [list [dict get $r tt band] [dict get $r tt range_pct] [dict get $r tt transients]]"}] \n]\n
         lappend passes [list $tag $ratio $idle $f $script]
     }

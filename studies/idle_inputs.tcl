@@ -7,7 +7,7 @@
 # an unused input may sit at any DC level; the design review, DR6). Every pass
 # checks the dict's stored edges, so a band that moved shows as a failed check and
 # is found by the grid and bisection. Prints each band and, per ratio, the move of
-# each edge between the two levels in resolution steps (0.25 % of fin). Four
+# each edge at 0 V from its place at VDD, in resolution steps (0.25 % of fin). Four
 # passes, each in its own folder under DIR, run two at a time.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -83,8 +83,9 @@ foreach ratio {4 2} {
         continue
     }
     set step [expr {$heamix::band::resolution * $ratio * $fo}]
-    set moves [lmap s {lo hi} { expr {round(([dict get $b1 $s] - [dict get $b0 $s]) / $step)} }]
-    set verdict [expr {max(abs([lindex $moves 0]), abs([lindex $moves 1])) > 1 ? "moved by more than one step: a finding" : "within one step"}]
-    puts [format "divide-by-%d band, other input idle at 0 V against %s V: low edge %+d, high edge %+d steps, %s" \
+    set moves [lmap s {lo hi} { expr {([dict get $b0 $s] - [dict get $b1 $s]) / $step} }]
+    set verdict [expr {max(abs([lindex $moves 0]), abs([lindex $moves 1])) > 1 + 1e-6
+        ? "moved by more than one step: a finding" : "within one step"}]
+    puts [format "divide-by-%d band with the other input idle at 0 V, against idle at %s V: low edge %+.1f steps, high edge %+.1f steps, %s" \
         $ratio $vdd {*}$moves $verdict]
 }

@@ -1,0 +1,26 @@
+* heamix_ilfd4 stand-in from plain sources: grown just inside the start-up count
+* ==============================================================================
+* standin_freerun_grown.spice  A ring made of ideal sources, for the free-running bench's tests
+* ==============================================================================
+* A four-stage ring at 1 GHz, the stages 45 degrees apart (stage i lags stage 0 by 45 i),
+* whose swing grows with a 1 ns time constant and saturates at 19 ns: one output period
+* inside the bench's start-up count of 20 periods, so the window's first period is at full
+* swing and the ring reads grown.
+* It draws 1.8 V / 900 ohm = 2 mA from VDD; IBIAS sinks into 1 kohm; the outputs into 1 kohm.
+.subckt heamix_ilfd4 IN4P IN4N IN2P IN2N VTUNE IBIAS OUTP OUTN OUTQP OUTQN VDD VSS
+RDD    VDD    VSS    900
+RIB    IBIAS  VSS    1k
+RP     OUTP   VSS    1k
+RN     OUTN   VSS    1k
+RQP    OUTQP  VSS    1k
+RQN    OUTQN  VSS    1k
+* the ring nodes: stage i's differential output is 1.5 V x envelope x sin(2 pi 1e9 t - lag_i)
+B0P    OUT0P   VSS    v = 0.9 + 0.75*min(1, exp((time - 19n)/1n))*sin(6.283185307179586e9*time)
+B0N    OUT0N   VSS    v = 0.9 - 0.75*min(1, exp((time - 19n)/1n))*sin(6.283185307179586e9*time)
+B1P    OUT1P   VSS    v = 0.9 + 0.75*min(1, exp((time - 19n)/1n))*sin(6.283185307179586e9*time - 0.785398163397448)
+B1N    OUT1N   VSS    v = 0.9 - 0.75*min(1, exp((time - 19n)/1n))*sin(6.283185307179586e9*time - 0.785398163397448)
+B2P    OUT2P   VSS    v = 0.9 + 0.75*min(1, exp((time - 19n)/1n))*sin(6.283185307179586e9*time - 1.5707963267949)
+B2N    OUT2N   VSS    v = 0.9 - 0.75*min(1, exp((time - 19n)/1n))*sin(6.283185307179586e9*time - 1.5707963267949)
+B3P    OUT3P   VSS    v = 0.9 + 0.75*min(1, exp((time - 19n)/1n))*sin(6.283185307179586e9*time - 2.35619449019234)
+B3N    OUT3N   VSS    v = 0.9 - 0.75*min(1, exp((time - 19n)/1n))*sin(6.283185307179586e9*time - 2.35619449019234)
+.ends heamix_ilfd4

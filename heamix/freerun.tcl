@@ -294,22 +294,24 @@ proc heamix::freerun::done {path lines i} {
 }
 
 # A free-running results file (freerun_measure.spice) into a dict: fo tw tend tlast,
-# stage {0 {pp pp_first pp_last rise {times}} ...} and idd.
+# stage {0 {pp pp_first pp_last rise {times} fall {times}} ...} and idd.
 proc heamix::freerun::read {path} {
     variable stages
-    set lines [body $path "heamix freerun results 1"]
+    set lines [body $path "heamix freerun results 2"]
     set i 0
     set r {}
     foreach k {fo tw tend tlast} { dict set r $k [take $path $lines i $k] }
     foreach s $stages {
         foreach k {pp pp_first pp_last} { dict set r stage $s $k [take $path $lines i ${k}_$s] }
-        set n [take $path $lines i rises_$s]
-        if {$n != int($n) || $n < 0} { ::heamix::fail "$path: rises_$s '$n' is not a count" }
-        set times {}
-        for {set k 1} {$k <= $n} {incr k} {
-            lappend times [take $path $lines i rise_$s " (crossing $k of [expr {int($n)}] of stage $s)"]
+        foreach {count one key sense} {rises_ rise_ rise rising falls_ fall_ fall falling} {
+            set n [take $path $lines i $count$s]
+            if {$n != int($n) || $n < 0} { ::heamix::fail "$path: $count$s '$n' is not a count" }
+            set times {}
+            for {set k 1} {$k <= $n} {incr k} {
+                lappend times [take $path $lines i $one$s " ($sense crossing $k of [expr {int($n)}] of stage $s)"]
+            }
+            dict set r stage $s $key $times
         }
-        dict set r stage $s rise $times
     }
     dict set r idd [take $path $lines i idd]
     done $path $lines $i
@@ -388,11 +390,15 @@ proc heamix::freerun::wrap {deg} {
     return $x
 }
 
-# The four adjacent steps from the stages' phases: 0 to 1, 1 to 2, 2 to 3, and 3 to
-# 0, where the ring closes crossed, so stage 0 lags the inverse of stage 3.
-proc heamix::freerun::steps {phases} {
+# The four adjacent steps from the stages' phases (rising crossings) and stage 3's
+# falling crossings' phase p3f: 0 to 1, 1 to 2, 2 to 3, and 3 to 0, where the ring
+# closes crossed, so stage 0 follows the inverse of stage 3, whose rising crossings
+# are stage 3's falling ones. p3f is read, not taken as p3 + 180: stage 3 of the
+# extracted cell is high for 178.8 to 179.3 degrees a period, which moved the
+# closing step by 0.7 to 1.2 degrees (the free-running bench record, section 3).
+proc heamix::freerun::steps {phases p3f} {
     lassign $phases p0 p1 p2 p3
-    lmap d [list [expr {$p1 - $p0}] [expr {$p2 - $p1}] [expr {$p3 - $p2}] [expr {$p0 + 180 - $p3}]] {
+    lmap d [list [expr {$p1 - $p0}] [expr {$p2 - $p1}] [expr {$p3 - $p2}] [expr {$p0 - $p3f}]] {
         wrap $d
     }
 }
@@ -403,11 +409,13 @@ proc heamix::freerun::phase_err {steps} {
     tcl::mathfunc::max {*}[lmap d $steps { expr {abs($d - $step_deg)} }]
 }
 
-# The phases of the four stages against stage 0; "" when a stage has none.
+# The phases of the four stages' rising crossings against stage 0's, then that of
+# stage 3's falling crossings; "" where a stage has none.
 proc heamix::freerun::phases {r} {
     set ref [dict get $r stage 0 rise]
     set T [period $ref]
-    lmap s [dict keys [dict get $r stage]] { phase $ref [dict get $r stage $s rise] $T }
+    set out [lmap s [dict keys [dict get $r stage]] { phase $ref [dict get $r stage $s rise] $T }]
+    lappend out [phase $ref [dict get $r stage 3 fall] $T]
 }
 
 # The figures of a free-running results dict: grown, f0 (Hz), swing (least stage's
@@ -424,7 +432,7 @@ proc heamix::freerun::figures {r} {
     dict set out f0 [expr {1 / [period [dict get $r stage 0 rise]]}]
     # A stage with no crossing after stage 0's first has no phase: undecided, so 180.
     if {"" in $ph} { return $out }
-    set st [steps $ph]
+    set st [steps [lrange $ph 0 3] [lindex $ph 4]]
     dict merge $out [dict create phase_err [phase_err $st] steps $st]
 }
 

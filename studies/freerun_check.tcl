@@ -202,7 +202,7 @@ proc hand_reading {w} {
     lassign [hand_steps $x rise $f0] rise nr
     lassign [hand_steps $x fall $f0] fall nf
     # Each stage's time above zero a period: 180 degrees when its falling crossing
-    # lies half a period after its rising one, as the bench's step 3 to 0 takes it.
+    # lies half a period after its rising one.
     set high [lmap s {0 1 2 3} {
         expr {360.0 * $f0 * [lindex [mean_lag [dict get $x $s rise] [dict get $x $s fall]] 0]}
     }]
@@ -335,8 +335,8 @@ proc corner_lines {c bench hand four cpu beyondvar} {
     lappend lines {*}[hand_rows $c $bench $hand beyond]
     lappend lines "" [format "The hand f0 is over %d rising crossings of ring0 in the window's last %d periods;\
         each step is a mean over at least %d cycles. Each stage's time above zero a period, from the\
-        saved waveform (180 degrees when its falling crossing lies half a period after its rising one, as\
-        the bench's step 3 to 0 takes it): stage 0 %.3f, stage 1 %.3f, stage 2 %.3f, stage 3 %.3f degrees." \
+        saved waveform (180 degrees when its falling crossing lies half a period after its rising one):\
+        stage 0 %.3f, stage 1 %.3f, stage 2 %.3f, stage 3 %.3f degrees." \
         [dict get $hand f0_count] $f0_cycles [dict get $hand cycles] {*}[dict get $hand high]] ""
     lappend lines {*}[fourier_rows $c $bench $four beyond] ""
     return $lines
@@ -387,7 +387,8 @@ set lines [list \
     "- bench: \`heamix::freerun::read\` and \`heamix::freerun::figures\` on the run's \`freerun.out\`, as\
         \`heamix::bench freerun\` prints them: f0 from stage 0's rising crossings over the window,\
         (last - first) / (count - 1); each stage's phase the circular mean of its rising crossings'\
-        lag behind stage 0's; the step 3 to 0 as stage 0's phase + 180 less stage 3's." \
+        lag behind stage 0's; the step 3 to 0 from the phase of stage 3's falling crossings, which the\
+        inverse of stage 3 (stage 0's input) rises at." \
     [format "- hand: ring0 to ring3 linearized by ngspice to a %.0f ps step over the window and written out\
         (\`rings.txt\`), read by the study's own code: zero crossings by linear interpolation between\
         samples, rising and falling; f0 from ring0's rising crossings in the window's last %d periods,\
@@ -396,8 +397,8 @@ set lines [list \
         to 0 from stage 3's falling crossing to stage 0's next rising one (rising column), and from\
         stage 3's rising crossing to stage 0's next falling one (falling column), since the ring\
         closes crossed. Together the two columns are the eight spacings round a period of the ring's\
-        eight phases (each stage's rising and falling crossing): the bench reads the rising crossings\
-        only, and takes each falling one to lie half a period after its rising one." \
+        eight phases (each stage's rising and falling crossing): the bench reads the rising column's\
+        crossings." \
         [expr {$lin_step * 1e12}] $f0_cycles] \
     [format "- fourier: ngspice's \`fourier\` of ring0 with fundamental fo/%d = %.0f MHz, so over the\
         window's last %d periods of fo (the whole window), %d harmonics, grid %d points; f0 is the\

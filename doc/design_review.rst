@@ -45,7 +45,10 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - high
      - one fo per cell; IN2 driven around 2 fo at the ÷4 trim
      - now: the dict holds one ``fin`` and one trim per corner (``tests/dict.test``, dict-1.1);
-       the ÷2 bench on that trim in step 4
+       ``tests/bench.test``, bench-3.div2_context (the ÷2 context keeps the ÷4 trim and
+       asymmetry, fo 1 GHz), bench-3.div2_* (IN2 driven at 2 GHz, IN4 idle), bench-5.lock2_fin
+       (``SIGNOFF_FIN`` of 2 GHz refused); ``lock2`` in sign-off sweeps IN2 around 2 GHz at the
+       stored trims (the divide-by-2 bench record, ``doc/lock2-bench.md``)
    * - DR4
      - edges bisected inside a model bracket, fin never run: ``inj4_min_width`` reads 17-20 %
      - high
@@ -63,20 +66,25 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
        unlocked with fout 0 and no error) and bench-5.ngspice_error (an ngspice error exits
        1); ``tests/detect.test``, detect-5.no_edges; the empty band's figures:
        band-1.fin_first and ``tests/bench.test``, bench-5.am and bench-5.late (``range_pct`` 0,
-       ``centre_err_pct`` 100, no ``false_locks`` printed)
+       ``centre_err_pct`` 100, no ``false_locks`` printed), bench-5.lock2_am; ``tests/freerun.test``:
+       a dead stand-in and a ring that reaches full swing just past the start-up count print
+       ``f0_mhz = 0`` and ``phase_err_deg = 180`` and exit 0, one just inside reads grown
    * - DR6
      - IN2 and IN4 idle levels starve or unbalance stages (two owners of the tail bias)
      - high
      - one bias owner, the on-cell reference; both inputs AC-coupled by MOS capacitors
-     - now: ``tests/netlist.test`` (netlist-5.x, netlist-6.x); the first-look decks run IN2
-       idle at 0 V and 1.8 V (hand-sizing record, section 6); the bands at both levels in
-       step 4
+     - now: ``tests/netlist.test`` (netlist-5.x, netlist-6.x); ``studies/idle_inputs.tcl`` on
+       15ab257 at tt (the divide-by-2 bench record, section 4): the ÷2 band is the same with IN4
+       idle at 0 V and at VDD, but with IN2 idle at 0 V the ÷4 band moves up 4.6 steps at its low
+       edge and 1.9 at its high edge: open, finding B1
    * - DR7
      - ``load_swap`` voids the run when ring nodes are not labelled in the top cell
      - medium
      - every ring node, S0..S3, X02 and X13 labelled on metal3 with the schematic's name
-     - now: ``tests/layout.test`` (layout-2.1, and layout-6.1 reading the GDS); ``load_swap``
-       in step 4
+     - now: ``tests/layout.test`` (layout-2.1, and layout-6.1 reading the GDS); ``freerun``
+       probes only the labelled ring nodes (``heamix/freerun.tcl``) and runs in sign-off on the
+       extraction; ``load_swap`` is in the configuration and, on this cell, changes neither view
+       (finding B4), so ``signoff run`` simulates the phase row on a copy equal to the clean cell
    * - DR8
      - a slip once per ~36 cycles passes a 20-cycle window; a 12 % band reads 15 %
      - high
@@ -129,7 +137,9 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - high
      - at least six grid steps per edge, or the stored-edge check
      - now: eight grid steps of 4 % of fin; ``tests/band.test``, band-1.wide30 (edges at ±30 %
-       found within one resolution step) and band-1.grid_end
+       found within one resolution step) and band-1.grid_end; the ÷2 long form on 3a17aeb found
+       every edge by grid and bisection, 6.3 to 17.5 % from fin (the divide-by-2 bench record,
+       section 3)
    * - DR16
      - a ratio-3 or -5 lock narrower than ±2 % around f0 falls between the drives
      - high
@@ -149,7 +159,11 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
        dead
      - medium
      - g_m R at least 1.6 at ss_hot at the lowest trim; a stated start-up count
-     - step 4 (``freerun`` from balance); step 6 (the model's gain check)
+     - now: ``freerun`` from balance with a 40 aC kick and a start-up count of 20 periods at each
+       corner's trim; its ``startup_gain`` (least stage g_m R at balance from the operating
+       point) reads 7.22, 6.09 and 8.11 at tt, ss_hot and ff_cold (``signoff sim freerun`` on
+       8840efc, the free-running bench record); ``tests/freerun.test`` (the least of four in
+       each order, a non-positive conductance fails); step 6 (the model's gain check)
 
 Findings of the project's own runs:
 
@@ -219,6 +233,64 @@ Findings of the project's own runs:
        sign, ratio 3 and 5), falselock-3.undecided_forward and undecided_backward;
        ``doc/falselock-long.md``, written by ``studies/falselock_long.tcl``: the same pair run
        1.21 us long holds drive/3 in both runs and repeats its phase within 6.4 degrees
+
+Findings of the divide-by-2 and free-running benches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it, or the step that brings it
+   * - B1
+     - with IN2 idle at 0 V in place of VDD, the tt ÷4 band moves up: 3.8258 to 4.2692 GHz
+       against 3.7800 to 4.2500 GHz (low edge 4.6 steps, high edge 1.9 steps of 0.25 % of
+       fin), and f0 at the trim rises from 0.999797 to 1.007665 GHz; the plan says an idle
+       input may sit at any level (DR6). The coupling capacitors CT0 and CT2 have their gate
+       on IN2: at 0 V they lose their channel, so stages 0 and 2 no longer match 1 and 3. The
+       ÷2 band with IN4 idle at 0 V and at VDD is the same
+     - medium: the ÷4 band depends on an unused pin's level
+     - not mended here (this step builds benches, not the cell): the coupling is the
+       redesign's (the plan's step 5, the input DC range); listed in the reason of
+       ``ilfd4_sky130:spec:lock_range_div4`` in ``signoff/pending``
+     - ``studies/idle_inputs.tcl`` on 15ab257 (the divide-by-2 bench record, section 4)
+   * - B2
+     - the ÷2 pass starts each edge point from the gate bias settled at fin, but at the low
+       edge GT0's window mean settles 4.5 mV lower (tt, 1.85 GHz; ``bias_drift_mv`` 4.8 at tt
+       against under 1 mV in the ÷4 pass); the 52 periods before the window are about one
+       50 ns time constant, so an edge point's bias is not at its own steady value, and an
+       edge may read a step off
+     - low: an edge one step off, on a row that misses by over 20 points
+     - not mended; the check against long runs from the DC point, as for the ÷4 edges
+       (``doc/edge-long.md``), was not run for ÷2
+     - ``bias_drift_mv`` of ``lock2`` in sign-off; the divide-by-2 bench record, sections 2 and 6
+   * - B4
+     - ``load_swap`` exchanges the triode load's and the cross-coupled pair's sizes in stage 1,
+       but this cell gives both the same size (w 1, l 0.15, 3 fingers): the faulted copy equals
+       the clean cell, and the phase row cannot catch it
+     - medium: a planted fault that cannot fail
+     - the cell is not made weaker to catch it: the fault stays listed as not caught
+       (``ilfd4_sky130:faults:load_swap`` in ``signoff/pending``) until the redesign sizes the
+       two loads apart
+     - ``tests/netlist.test``, netlist-9.1 (with the two sizes apart, stage 1 alone exchanges
+       them) and netlist-9.2 (on this design the netlist is unchanged); ``signoff run`` runs the
+       fault on every landing
+   * - B5
+     - the free-running bench took stage 3's falling crossing as lying half a period after its
+       rising one when it read the closing step (stage 0 follows the inverse of stage 3); stage
+       3 is above zero for 178.8 to 179.3 degrees a period, so the step read 0.7 to 1.2 degrees
+       low and the phase error 0.67 to 0.87 degrees high (1.97 against 1.16 at tt), and under
+       mismatch one of 30 samples read 5.13 degrees, past the row's 5
+     - medium: a phase error off by a degree, on the side that fails a good ring
+     - the measure records falling crossings too, and the closing step is read from stage 3's
+       falling crossings (commit c811da5); the 30 samples now read at most 3.13 degrees
+     - ``tests/freerun.test``, freerun-1.duty3_* (stage 3 high for 179 and 181 degrees reads a
+       closing step of 46 and 44) and freerun-1.no_falls3; ``doc/freerun-check.md``, written by
+       ``studies/freerun_check.tcl`` (the hand reading of the saved waveform agrees within 0.003
+       degree at three corners)
 
 Findings of the review after the lock bench (a clean clone of 6c616dc, run as a new user
 would and read file by file). Each covering test fails on the code of 6c616dc and passes now,
@@ -401,10 +473,25 @@ Rule for ``freerun``: at each corner's trim, start once from the balanced DC ope
 with about 1 mV of imbalance, and report no oscillation (``f0_mhz = 0``,
 ``phase_err_deg = 180``) when the ring does not grow to full swing.
 
+Built: ``heamix::bench freerun`` and sign-off bench ``freerun`` start from the operating point
+(no ``.ic``, no ``uic``, ``tests/freerun.test``, freerun-6.no_ic; all eight ring nodes at
+1.2312 V at tt) with a 40 aC kick into OUT0P
+and allow 20 periods before the window; a stage still growing at the window's start (its first
+period's swing under 0.95 of its last) reads as not grown. On the extracted cell every corner
+grew within 2 periods. The kick does not decide the start here: with no kick the solver's own
+disturbance of the balanced point also starts the ring (0.51 V over the first nanosecond at
+tt), so the bench shows that this ring starts from balance, not that it grows from exactly 1 mV
+(``tests/freerun.test``: stand-ins reaching full swing just inside and just past the count).
+
 SR4: phase error measured at the typical VTUNE
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Holds for the plan: ``freerun`` at the tt trim at every corner measures a ring that is not at
-the output frequency at ss_hot and ff_cold. Nothing was simulated: the bench is not built.
+the output frequency at ss_hot and ff_cold.
+
+Built: ``freerun`` reads the corner's own stored trim (a corner with none is a one-line error
+before any file), and the mismatch samples keep the tt trim fixed; ``tests/freerun.test``,
+freerun-6.deck_trim (the ss_hot deck at ss_hot's own 0.35 V, against tt's 0.36 V) and
+freerun-5.no_trim (a corner with no stored trim fails, and no folder is written).
 
 Rule for ``freerun``: run at its own corner's stored trim, and keep that trim fixed over the
 mismatch samples, so that the drift row still shows drift.

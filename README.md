@@ -12,11 +12,12 @@ Built so far: the SKY130 divider cell `heamix_ilfd4`, generated from its design 
 `designs/ilfd4_sky130.dict` into a SPICE netlist (`cells/heamix_ilfd4.spice`) and a Magic Tcl
 layout (`build/layout/heamix_ilfd4.tcl`, drawn with the kit's Magic device generator), clean in
 DRC and LVS, extracted, and run through the sign-off command on every landing; the ngspice
-runner, both lock detectors, and the divide-by-4 lock bench: trim, the point at fin, the band's
-edges and the false locks at ratio 3 and 5, which the sign-off command runs on the extracted
-cell at three corners as bench `lock4`. The supply current and lock centre rows are met; the
-divide-by-4 band misses 15 % at two corners, and the divide-by-2 band and the phase error have
-no bench yet (see below).
+runner, both lock detectors, the lock bench on each input (trim, the point at fin, the band's
+edges, and on the divide-by-4 input the false locks at ratio 3 and 5) and the free-running bench
+(f0, swing, phase error, supply current and start-up gain, with 30 mismatch samples), which the
+sign-off command runs on the extracted cell at three corners as benches `lock4`, `lock2` and
+`freerun`. The supply current, lock centre and phase error rows are met; the divide-by-4 band
+misses 15 % at two corners and the divide-by-2 band 40 % at all three (see below).
 
 ## Set-up
 
@@ -68,19 +69,23 @@ error that starts `heamix:` and names it.
 | `heamix::check DICT` | the reader's checks on a dict in hand | the dict |
 | `heamix::value WORD ?WHAT? ?UNIT?` | a number with an optional scale word and unit | the number |
 | `heamix::bench` | prints the bench kinds and their options | nothing |
-| `heamix::bench lock DICT -ratio 4 ?options?` | the divide-by-4 lock pass of each corner, or one settled point with `-fin` (below) | a dict: corner, then that corner's figures |
-| `heamix::bench freerun`, `supply`, `falselock`, `sens`; `-ratio 2` | not built yet: one line naming the row `unbuilt:heamix_bench` | (error) |
+| `heamix::bench lock DICT -ratio 4\|2 ?options?` | the lock pass of each corner on the divide-by-4 or divide-by-2 input, or one settled point with `-fin` (below) | a dict: corner, then that corner's figures |
+| `heamix::bench freerun DICT ?options?` | the ring free-running from balance at each corner's stored trim (below) | a dict: corner, then that corner's figures |
+| `heamix::bench supply`, `falselock`, `sens`; `lock -ratio 8` | not built yet: one line naming the row (`unbuilt:heamix_bench`, `unbuilt:ilfd8_sky130`) | (error) |
 | `heamix::size`, `heamix::schematic`, `heamix::layout`, `heamix::sheet` | not built yet: one line naming the row (`unbuilt:heamix_size`, `_schematic`, `_layout`, `_sheet`) of `signoff/pending` | (error) |
 
-Options of `heamix::bench lock`: `-ratio 4` (required), `-fin F` (the one point at F, within
-50 % of the design's divide-by-4 input, 2 to 6 GHz for `ilfd4_sky130`), `-corners tt|all|LIST`
+Options of `heamix::bench lock`: `-ratio 4` or `-ratio 2` (required), `-fin F` (the one point at
+F, within 50 % of the ratio's input frequency: 2 to 6 GHz for `-ratio 4` and 1 to 3 GHz for
+`-ratio 2` on `ilfd4_sky130`), `-corners tt|all|LIST`
 (default `tt`; each corner of the kit at most once), `-netlist FILE` (default: the extraction
 `build/extracted/heamix_ilfd4.spice` when `make extract` has built it, else the schematic netlist
 written from the dict, with a one-line warning), `-vinj V` (peak differential drive, above 0 and
 at most VDD; default 0.3), `-dir DIR` (default `build/bench/NAME/lock4/SOURCE`, where SOURCE is
 `extracted`, `schematic` or the given netlist's folder and name, so runs on different netlists
 never share a folder), `-jobs N` (ngspice runs at once; default the core count), `-long FILE`
-(write the measured trims and edges into FILE). With `-fin`, each corner's value in the returned
+(write the measured trims and edges into FILE; `-ratio 2` writes its edges only, since the trim
+is the divide-by-4 design's). Options of `heamix::bench freerun`: `-corners`, `-netlist`, `-dir`
+(default `build/bench/NAME/freerun/SOURCE`), `-jobs`, as for `lock`. With `-fin`, each corner's value in the returned
 dict is the point's reading: `locked`, `agree`, `fout` (Hz), `idd` (A), `d1` and `d2` (each
 detector's `locked` and `why`), `folder`; without it, the pass's figures: `band` (`lo`, `hi` in Hz
 and how each was found), `range_pct`, `centre_err_pct`, `false_locks`, `idd`, `f0`, `trim`,
@@ -95,7 +100,7 @@ Make targets: `make all` (netlist and layout, GDS and LEF under `build/`), `make
 sign-off command's extraction, `build/extracted/heamix_ilfd4.spice`), `make views` (copies the
 built netlist over the committed one), `make fixtures` (the detectors' fixtures), `make test`,
 `make signoff`, `make clean`. `tclsh heamix/main.tcl netlist|layout DICT OUT` writes one view;
-`tclsh benches/lock4.tcl DICT` is the sign-off bench (below).
+`tclsh benches/lock4.tcl DICT`, `lock2.tcl` and `freerun.tcl` are the sign-off benches (below).
 
 ## Lock bench
 
@@ -187,6 +192,42 @@ lock bench record, section 7). The planted fault `inj4_min_width` cannot be caug
 fails without it; run alone on the faulted copy of 0b2a613, `lock4` read `range_pct` 0 at every
 corner (the ring stops). The bench's `minutes` is 30: its three corners share 2 cores in CI, and
 the spec check took 22.0 min wall for all three (6aec527).
+
+## Divide-by-2 lock bench
+
+`heamix::bench lock $d -ratio 2` is the same pass with the drive on IN2 around 2 fo (2 GHz for
+the 1 GHz ring of `ilfd4_sky130`), the ring at the corner's stored trim (one trim for both
+inputs), IN4 idle at the dict's idle level (1.8 V), the tail gates GT0 and GT2 as the settled
+bias (300 periods of settling: they settle with a time constant of about 50 ns) and no
+false-lock drives, whose row judges the divide-by-4 input. The stored divide-by-2 edges come from
+its long form. Under the sign-off command it is bench `lock2` (`benches/lock2.tcl`), 10
+transients a corner with both stored edges held. On commit c65c7cb (`signoff sim ... lock2`) it
+read 18.18 % at tt, 13.90 % at ss_hot and 24.34 % at ff_cold, against at least 40 %: the
+divide-by-2 injection is too weak (the divide-by-2 bench record, `doc/lock2-bench.md`, which
+also has the bands with each idle input at 0 V and at VDD: with IN2 at 0 V the divide-by-4 band
+moves up by 4.6 steps at its low edge).
+
+## Free-running bench
+
+`heamix::bench freerun $d -corners all` runs the ring with no injection at each corner's own
+stored trim, from its balanced DC operating point (no `.ic`) with a 40 aC kick into OUT0P,
+allows 20 periods of start-up and reads a window of 40: `f0_mhz`, `swing_mv`, `phase_err_deg`
+(the largest departure of the four adjacent stage steps from 45 degrees, each stage's phase read
+from its rising crossings, the closing step from stage 3's falling ones, since the ring closes
+crossed), `idd_ma` and `startup_gain` (the least stage's g_m R at balance, from an operating
+point of the schematic netlist). A ring that does not reach full swing within the count prints
+`f0_mhz = 0` and `phase_err_deg = 180`. Under the sign-off command it is bench `freerun`
+(`benches/freerun.tcl`): one run a corner, and one a mismatch sample of the stretch row
+`freerun_drift_mc` (30 fixed seeds at tt, the tt trim held, a 20-period window). On commit
+c811da5 (`signoff sim ... freerun --samples 30`) the phase error read 1.160 / 1.092 / 1.202
+degrees (tt / ss_hot / ff_cold; at most 5), the start-up gain 7.22 / 6.09 / 8.11 (the plan keeps
+1.6 at ss_hot) and the samples' sigma/mean of f0 0.51 % (at most 1 %). The free-running bench
+record, `doc/freerun-bench.md`, has the counts, the reading, its second opinions
+(`doc/freerun-check.md`) and the samples.
+
+The planted fault `load_swap` (`tests/faults/load_swap.patch`) exchanges stage 1's triode-load
+and cross-coupled sizes in the device list that both views read; on this cell the two are the
+same size, so the fault changes nothing and stays listed as not caught.
 
 ## Layout
 

@@ -100,7 +100,6 @@ proc heamix::bench::usage {} {
 
 proc heamix::bench::lock {d args} {
     variable vinj
-    variable cell
     set d [::heamix::check $d]
     set opt [::heamix::options $args [dict create -ratio "" -fin "" \
         -corners tt -netlist "" -vinj $vinj -dir "" -jobs "" -long ""]]
@@ -138,12 +137,7 @@ proc heamix::bench::lock {d args} {
         dict set ctx tclsh 1
         lappend ctxs $ctx
     }
-    if {$source eq "schematic"} { warn_schematic }
-    file mkdir $dir
-    if {$netlist eq ""} {
-        set netlist [file join $dir $cell.spice]
-        ::heamix::write_file $netlist [::heamix::netlist::spice $d]
-    }
+    set netlist [place_netlist $d $dir $netlist $source]
     set out {}
     foreach c $corners ctx $ctxs {
         set ctx [attach $ctx [dict get $d kit] $dir $netlist]
@@ -208,6 +202,20 @@ proc heamix::bench::choose_netlist {d given} {
     }
     if {[file readable [extraction]]} { return [list [extraction] extracted] }
     return [list "" schematic]
+}
+
+# The first files of a bench's runs: the folder, and the schematic netlist written
+# from the dict when choose_netlist gave none, with the warning that says so.
+# Returns the netlist the runs read.
+proc heamix::bench::place_netlist {d dir netlist source} {
+    variable cell
+    if {$source eq "schematic"} { warn_schematic }
+    file mkdir $dir
+    if {$netlist eq ""} {
+        set netlist [file join $dir $cell.spice]
+        ::heamix::write_file $netlist [::heamix::netlist::spice $d]
+    }
+    return $netlist
 }
 
 # Where 'make extract' writes the cell's extracted netlist.

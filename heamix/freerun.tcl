@@ -47,7 +47,6 @@ namespace eval heamix::freerun {
 # Per corner: the transient from balance and the start-up gain's operating point,
 # run together; prints the figures and returns {corner figures ...}.
 proc heamix::bench::freerun {d args} {
-    variable cell
     set d [::heamix::check $d]
     set opt [::heamix::options $args [dict create -corners tt -netlist "" -dir "" -jobs ""]]
     set facts [::heamix::kit [dict get $d kit]]
@@ -67,12 +66,7 @@ proc heamix::bench::freerun {d args} {
         dict set ctx tclsh 1
         lappend ctxs $ctx
     }
-    if {$source eq "schematic"} { warn_schematic }
-    file mkdir $dir
-    if {$netlist eq ""} {
-        set netlist [file join $dir $cell.spice]
-        ::heamix::write_file $netlist [::heamix::netlist::spice $d]
-    }
+    set netlist [place_netlist $d $dir $netlist $source]
     set out {}
     foreach c $corners ctx $ctxs {
         set ctx [attach $ctx [dict get $d kit] $dir $netlist]

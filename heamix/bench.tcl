@@ -317,30 +317,40 @@ proc heamix::bench::runs {ctx pts} {
 # Progress
 # ------------------------------------------------------------------------------
 
-# The first line of a corner's work, flushed: corner, netlist, run folder, runs planned.
-proc heamix::bench::progress_start {ctx planned} {
+# The first line of a corner's work, flushed: what runs (by default 'lock CORNER'),
+# netlist, run folder, runs planned ({count words}).
+proc heamix::bench::progress_start {ctx planned {what ""}} {
     variable progress
+    if {$what eq ""} { set what "lock [dict get $ctx corner]" }
     set progress [dict create done 0 planned [lindex $planned 0]]
-    puts [format "lock %s: netlist %s, runs in %s, %s" [dict get $ctx corner] [dict get $ctx netlist] \
+    puts [format "%s: netlist %s, runs in %s, %s" $what [dict get $ctx netlist] \
         [dict get $ctx dir] [lindex $planned 1]]
     flush stdout
 }
 
+# A line as each lock run ends (the job pool's callback).
+proc heamix::bench::progress_line {f why} { progress_report [namespace current]::said $f $why }
+
 # A line as each run ends: its folder's name, what it read, and the count so far.
-proc heamix::bench::progress_line {f why} {
+# say is the command prefix that words a finished run's folder.
+proc heamix::bench::progress_report {say f why} {
     variable progress
     if {![info exists progress]} { set progress {done 0 planned ?} }
     dict incr progress done
     if {$why ne ""} {
         set said "void: $why"
-    } elseif {[catch {point_result $f} p]} {
-        set said "unread: $p"
-    } else {
-        set said [format "%s, fout %.4f GHz" [verdict_words $p] [expr {[dict get $p fout] / 1e9}]]
+    } elseif {[catch {{*}$say $f} said]} {
+        set said "unread: $said"
     }
     puts [format "  run %s ended: %s (%d of %s)" [file tail $f] $said [dict get $progress done] \
         [dict get $progress planned]]
     flush stdout
+}
+
+# A finished lock point in words: its verdict and output frequency.
+proc heamix::bench::said {f} {
+    set p [point_result $f]
+    format "%s, fout %.4f GHz" [verdict_words $p] [expr {[dict get $p fout] / 1e9}]
 }
 
 proc heamix::bench::verdict_words {p} {

@@ -109,7 +109,8 @@ proc heamix::freerun::corner {ctx seed} {
         lappend folders $gain
     }
     progress_start $ctx $seed [llength $folders]
-    ::heamix::spice::run $folders [dict get $ctx jobs] [namespace current]::progress_line
+    ::heamix::spice::run $folders [dict get $ctx jobs] \
+        [list ::heamix::bench::progress_report [namespace current]::said]
     set fig [figures [read [file join $tran freerun.out]]]
     set cpu [::heamix::bench::cpu_seconds $tran]
     dict set fig startup_gain ""
@@ -479,38 +480,22 @@ proc heamix::freerun::figure_lines {fig} {
 
 # The first line, flushed: corner (and sample), netlist, run folder, runs planned.
 proc heamix::freerun::progress_start {ctx seed planned} {
-    variable progress
-    set progress [dict create done 0 planned $planned]
     set what [expr {$seed eq "" ? [dict get $ctx corner] : "[dict get $ctx corner] sample $seed"}]
-    puts [format "freerun %s: netlist %s, runs in %s, %d run%s planned" $what [dict get $ctx netlist] \
-        [dict get $ctx dir] $planned [expr {$planned == 1 ? "" : "s"}]]
-    flush stdout
+    ::heamix::bench::progress_start $ctx [list $planned \
+        [format "%d run%s planned" $planned [expr {$planned == 1 ? "" : "s"}]]] "freerun $what"
 }
 
-# A line as each run ends: its folder's name, what it read, and the count so far.
-proc heamix::freerun::progress_line {f why} {
-    variable progress
-    if {![info exists progress]} { set progress {done 0 planned ?} }
-    dict incr progress done
-    if {$why ne ""} {
-        set said "void: $why"
-    } elseif {[file tail $f] eq "gain"} {
-        if {[catch {startup_gain [read_gain [file join $f gain.out]]} g]} {
-            set said "unread: $g"
-        } else {
-            set said [format "start-up gain %.3f" $g]
-        }
-    } elseif {[catch {figures [read [file join $f freerun.out]]} p]} {
-        set said "unread: $p"
-    } elseif {[dict get $p grown]} {
-        set said [format "grown, f0 %.4f GHz, phase error %.2f deg" [expr {[dict get $p f0] / 1e9}] \
-            [dict get $p phase_err]]
-    } else {
-        set said [format "not grown (least swing %.1f mV)" [expr {[dict get $p swing] * 1e3}]]
+# A finished run in words, for the bench's progress line: the gain run's least
+# stage gain, or the transient's growth, f0 and phase error.
+proc heamix::freerun::said {f} {
+    if {[file tail $f] eq "gain"} {
+        return [format "start-up gain %.3f" [startup_gain [read_gain [file join $f gain.out]]]]
     }
-    puts [format "  run %s ended: %s (%d of %s)" [file tail $f] $said [dict get $progress done] \
-        [dict get $progress planned]]
-    flush stdout
+    set p [figures [read [file join $f freerun.out]]]
+    if {![dict get $p grown]} {
+        return [format "not grown (least swing %.1f mV)" [expr {[dict get $p swing] * 1e3}]]
+    }
+    format "grown, f0 %.4f GHz, phase error %.2f deg" [expr {[dict get $p f0] / 1e9}] [dict get $p phase_err]
 }
 
 # ------------------------------------------------------------------------------

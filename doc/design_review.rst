@@ -263,10 +263,14 @@ Findings of the divide-by-2 and free-running benches:
        against under 1 mV in the ÷4 pass); the 52 periods before the window are about one
        50 ns time constant, so an edge point's bias is not at its own steady value, and an
        edge may read a step off
-     - low: an edge one step off, on a row that misses by over 20 points
-     - not mended; the check against long runs from the DC point, as for the ÷4 edges
-       (``doc/edge-long.md``), was not run for ÷2
-     - ``bias_drift_mv`` of ``lock2`` in sign-off; the divide-by-2 bench record, sections 2 and 6
+     - low: the band reads narrow, never wide, on a row that misses by over 20 points
+     - not mended. Run against 1.2 us runs from the DC point (``studies/edge_long.tcl`` with ratio
+       2 on 25560cf, ``doc/edge-long-div2.md``): the long runs lock one step beyond the tt low,
+       tt high and ss_hot low edges (their GT0 settles 4.4 mV below the bench's start at the tt
+       low edge), and agree at the ss_hot high edge; how far beyond was not run. A narrow edge
+       cannot pass a failing row; the counts are not sized for this bias yet
+     - ``bias_drift_mv`` of ``lock2`` in sign-off; ``doc/edge-long-div2.md``; the divide-by-2
+       bench record, sections 2 and 6
    * - B4
      - ``load_swap`` exchanges the triode load's and the cross-coupled pair's sizes in stage 1,
        but this cell gives both the same size (w 1, l 0.15, 3 fingers): the faulted copy equals

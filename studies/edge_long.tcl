@@ -123,7 +123,7 @@ set lines [list \
         $heamix::bench::fourier_cycles, largest step [format %.0f [expr {$heamix::bench::tmax * 1e12}]] ps;" \
     [format "each run started from the DC point (no .ic), VDD 1.8 V, drive 0.3 V, VTUNE at the stored trim\
         (tt %.2f V, ss_hot %.2f V)." [dict get $results tt trim] [dict get $results ss_hot trim]] \
-    "Run: \`tclsh studies/edge_long.tcl [heamix::project_path $netlist] DIR [heamix::project_path $out][expr {$ratio == 4 ? "" : " JOBS $ratio"}]\`\
+    "Run: \`tclsh studies/edge_long.tcl [heamix::project_path $netlist] DIR [heamix::project_path $out][expr {$ratio == 4 ? "" : " $jobs $ratio"}]\`\
         on commit $commit[expr {$changed eq "" ? "" : ", with changes to its code"}][expr {$tracked ne ""
         ? "" : ", the study not yet committed"}]." \
     "The bench's figures under test: tt edges\

@@ -53,8 +53,14 @@ Later runs of the pass start from the settled bias at fin, and the bias they set
 differs with the drive frequency: at the low edge (1.85 GHz, tt) the window mean of GT0 was
 4.5 mV below the settled 0.9916 V, against under 1 mV in the divide-by-4 pass. The runs'
 52 periods before the window are about one time constant, so an edge point's gate bias is
-not yet at its own steady value. Whether that moves an edge by a step was not checked here:
-no run of the divide-by-2 edges from the DC point with long settling was made (section 6).
+not yet at its own steady value. Against runs of 1.2 us from the DC
+point (`tclsh studies/edge_long.tcl build/extracted/heamix_ilfd4.spice DIR doc/edge-long-div2.md 2 2`
+on commit 25560cf, `doc/edge-long-div2.md`: 900 periods of settling, a 300-period window) the
+bench reads three of the four edges at tt and ss_hot at least one step narrow: the long runs
+lock one step beyond the tt low (1.845 GHz), tt high (2.225 GHz) and ss_hot low (1.870 GHz)
+edges, with GT0 at 987.2 mV at 1.845 GHz against the 991.6 mV the bench starts from, and agree
+at the ss_hot high edge. A narrow edge never passes a band that misses its row (finding B2 of
+the project's design review).
 
 ## 3. Long form: the stored edges
 
@@ -117,8 +123,8 @@ weak, as the reading of the first cell's extraction found (12 to 28 %); it stays
 
 ## 6. Not done
 
-- The divide-by-2 edges were not run against long transients from the DC point, as the
-  divide-by-4 edges were (`doc/edge-long.md`); given section 2, an edge may read a step off.
+- The long runs of section 2 went one step beyond each edge only, so how far the bench's
+  divide-by-2 edges read narrow is not known; ff_cold was not run long.
 - The stored edges come from the bench's own long form, which settles the same way as the
   sign-off pass; a second search method (a uniform fine sweep) was not run for divide-by-2.
 - The long form and the idle-input study ran at the corners named, on one extraction.

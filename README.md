@@ -40,11 +40,11 @@ SKY130 kit under `$PDK_ROOT` (`sky130A`), and **`signoff`**, the project's sign-
 and the planted faults; its last line is the verdict, and **only a last line `SIGNOFF PASS` is
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make extract`, `make test` and `signoff run` on every
-configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean
-clone of commit cad79eb with an empty HOME took 34 min 38 s wall (468 tests passed, 0 failed, 1
-skipped: bench-4.edge_acquire, a listed miss; SIGNOFF OPEN), on 2026-12-23; the sign-off's spec
-check, three `lock4` passes of 26 transients each, took 20.8 min of it, and the faults 6.9 min.
-The runs of 6aec527 (35 min 44 s) and 88b0668 (34 min 34 s) gave the same figures.
+configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean clone of commit c724fa6 with an empty HOME took
+39 min 47 s wall (584 tests passed, 0 failed, 1 skipped: bench-4.edge_acquire, a listed miss;
+SIGNOFF OPEN), on 2026-12-23; the sign-off's spec check (`lock4`, `lock2` and `freerun` at three
+corners and 30 mismatch samples) took 24.2 min of it, and the faults 8.9 min. Before `lock2` and
+`freerun`, commit cad79eb took 34 min 38 s (spec 20.8 min, faults 6.9 min).
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
@@ -190,8 +190,10 @@ ss_hot low 3.82 GHz) when the bench's settled run grew from 600 to 1000 periods;
 runs the bench now reads tt's low edge one step narrow and the other three as they lie (the
 lock bench record, section 7). The planted fault `inj4_min_width` cannot be caught while its row
 fails without it; run alone on the faulted copy of 0b2a613, `lock4` read `range_pct` 0 at every
-corner (the ring stops). The bench's `minutes` is 30: its three corners share 2 cores in CI, and
-the spec check took 22.0 min wall for all three (6aec527).
+corner (the ring stops). The CI run of c724fa6 read the same band, centre, false-lock and
+current figures (CPU 10.1, 9.9 and 11.0 min). The bench's `minutes` is 45: its three corners
+share 2 cores in CI with `lock2` and `freerun`, and the spec check took 24.2 min wall for all of
+them (c724fa6).
 
 ## Divide-by-2 lock bench
 
@@ -201,9 +203,18 @@ inputs), IN4 idle at the dict's idle level (1.8 V), the tail gates GT0 and GT2 a
 bias (300 periods of settling: they settle with a time constant of about 50 ns) and no
 false-lock drives, whose row judges the divide-by-4 input. The stored divide-by-2 edges come from
 its long form. Under the sign-off command it is bench `lock2` (`benches/lock2.tcl`), 10
-transients a corner with both stored edges held. On commit c65c7cb (`signoff sim ... lock2`) it
-read 18.18 % at tt, 13.90 % at ss_hot and 24.34 % at ff_cold, against at least 40 %: the
-divide-by-2 injection is too weak (the divide-by-2 bench record, `doc/lock2-bench.md`, which
+transients a corner with both stored edges held. From `.ci/run` on commit c724fa6 (2 cores,
+empty HOME), on the extracted cell:
+
+| corner | fin_lo GHz | fin_hi GHz | range_pct (at least 40) | centre_err_pct | idd_ma | f0 GHz | bias_drift_mv | transients | CPU-min | disagreements |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt      | 1.8500 | 2.2200 | 18.182 | 1.750 | 2.0472 | 1.000659 | 4.82 | 10 | 4.2 | 1 |
+| ss_hot  | 1.8750 | 2.1550 | 13.896 | 0.750 | 2.0430 | 0.999944 | 3.09 | 10 | 3.8 | 1 |
+| ff_cold | 1.8400 | 2.3500 | 24.344 | 4.750 | 2.0424 | 1.021561 | 4.33 | 10 | 3.8 | 0 |
+
+Every stored edge held. `lock_range_div2` misses at every corner: the divide-by-2 injection is
+too weak; against 1.2 us runs three of the four tt and ss_hot edges read a step narrow
+(`doc/edge-long-div2.md`) (the divide-by-2 bench record, `doc/lock2-bench.md`, which
 also has the bands with each idle input at 0 V and at VDD: with IN2 at 0 V the divide-by-4 band
 moves up by 4.6 steps at its low edge).
 
@@ -218,16 +229,25 @@ crossed), `idd_ma` and `startup_gain` (the least stage's g_m R at balance, from 
 point of the schematic netlist). A ring that does not reach full swing within the count prints
 `f0_mhz = 0` and `phase_err_deg = 180`. Under the sign-off command it is bench `freerun`
 (`benches/freerun.tcl`): one run a corner, and one a mismatch sample of the stretch row
-`freerun_drift_mc` (30 fixed seeds at tt, the tt trim held, a 20-period window). On commit
-c811da5 (`signoff sim ... freerun --samples 30`) the phase error read 1.160 / 1.092 / 1.202
-degrees (tt / ss_hot / ff_cold; at most 5), the start-up gain 7.22 / 6.09 / 8.11 (the plan keeps
-1.6 at ss_hot) and the samples' sigma/mean of f0 0.51 % (at most 1 %). The free-running bench
+`freerun_drift_mc` (30 fixed seeds at tt, the tt trim held, a 20-period window). From `.ci/run`
+on commit c724fa6:
+
+| corner | f0_mhz | swing_mv | phase_err_deg (at most 5) | idd_ma | startup_gain | CPU s |
+|---|---|---|---|---|---|---|
+| tt      | 999.6791  | 3055.4 | 1.160 | 2.0425 | 7.217 | 9.4 |
+| ss_hot  | 999.2460  | 2975.1 | 1.092 | 2.0400 | 6.090 | 8.4 |
+| ff_cold | 1020.4243 | 3055.7 | 1.202 | 2.0434 | 8.109 | 8.9 |
+
+The 30 samples' sigma/mean of f0 read 0.005109 (at most 0.01; stretch), their phase error at
+most 3.13 degrees. `phase_error` is met; the start-up gain is at least 6.09 against the plan's
+1.6 at ss_hot. The free-running bench
 record, `doc/freerun-bench.md`, has the counts, the reading, its second opinions
 (`doc/freerun-check.md`) and the samples.
 
 The planted fault `load_swap` (`tests/faults/load_swap.patch`) exchanges stage 1's triode-load
 and cross-coupled sizes in the device list that both views read; on this cell the two are the
-same size, so the fault changes nothing and stays listed as not caught.
+same size, so the fault changes nothing and stays listed as not caught: in the CI run of c724fa6
+the faulted copy read the clean cell's phase errors, 1.160 / 1.092 / 1.202 degrees.
 
 ## Layout
 

@@ -163,7 +163,13 @@ the cross-coupled pair's term at tt (where gm of C1 is 7 uS, the gain with it ad
 
 ## 4. Sign-off figures
 
-SIGNOFF_TABLE
+From `.ci/run` on a clean clone of commit c724fa6 (2 cores, empty HOME), `signoff run
+signoff/ilfd4_sky130.toml`, bench `freerun`: the figures of section 2 to every printed digit
+(phase error 1.160, 1.092 and 1.202 degrees at tt, ss_hot and ff_cold against at most 5: met;
+start-up gain 7.217, 6.090, 8.109; 8.4 to 9.4 CPU-s a corner, both runs), and the stretch row
+`freerun_drift_mc` 0.005109 (met). The planted fault `load_swap` ran on its faulted copy and read
+the same phase errors: not caught, since on this cell the two loads it exchanges are the same
+size (`signoff/pending`; the project's design review, B4).
 
 ## 5. Mismatch samples
 

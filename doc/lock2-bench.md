@@ -106,7 +106,8 @@ gates of stages 0 and 2 no longer carry the load that CT1 and CT3 give stages 1 
 ## 5. Sign-off figures
 
 `signoff sim signoff/ilfd4_sky130.toml lock2` on commit c65c7cb (the extracted cell, the sign-off
-command's headers; the CI run's figures are in the README):
+command's headers); `.ci/run` on a clean clone of c724fa6 read the same edges, ranges, currents,
+drifts and counts (CPU 250.6, 225.1 and 226.9 s), in the README:
 
 | corner | fin_lo GHz | fin_hi GHz | range_pct (at least 40) | centre_err_pct | idd_ma | f0 GHz | bias_drift_mv | disagreements | transients | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|

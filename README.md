@@ -44,7 +44,9 @@ configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/ru
 39 min 47 s wall (584 tests passed, 0 failed, 1 skipped: bench-4.edge_acquire, a listed miss;
 SIGNOFF OPEN), on 2026-12-23; the sign-off's spec check (`lock4`, `lock2` and `freerun` at three
 corners and 30 mismatch samples) took 24.2 min of it, and the faults 8.9 min. Before `lock2` and
-`freerun`, commit cad79eb took 34 min 38 s (spec 20.8 min, faults 6.9 min).
+`freerun`, commit cad79eb took 34 min 38 s (spec 20.8 min, faults 6.9 min). The run of e9bce80
+(the records of c724fa6 on top of two refactors and the divide-by-2 long-run study) took
+40 min 54 s (spec 25.3 min, faults 6.9 min) with the same tests and figures.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:

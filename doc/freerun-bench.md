@@ -50,8 +50,8 @@ Counts, in periods of the design's output frequency fo = 1 GHz, with the reasons
 | window, corner run | 40 | each stage's phase is a mean over about 40 crossings |
 | window, mismatch sample | 20 | start-up plus about 20 cycles is enough for f0 (the plan, section 5.3) |
 
-So a corner run lasts 60 ns and a mismatch sample 40 ns. A corner run's transient cost 8.3 to
-9.3 CPU-s of ngspice analysis time in the runs of section 3.
+So a corner run lasts 60 ns and a mismatch sample 40 ns. A corner run's transient cost 7.8 to
+8.0 CPU-s of ngspice analysis time in the runs of section 3 (commit 9d2cd30).
 
 A run fails, with one line naming its folder or file, when ngspice exits non-zero or logs an
 error or an aborted run, when a results file is missing, has another first line, a line of no

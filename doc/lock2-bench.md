@@ -47,7 +47,7 @@ of GT0, GT2 and G4P over the period that ends at each mark:
 bench record, section 5): their coupling capacitor is 4 um^2 against 128 um^2. G4P does not move
 when IN2 is driven. The settled run at fin therefore runs 300 periods more (6 time constants,
 under 0.1 mV left at both corners) instead of the divide-by-4 bench's 1000
-(`bias_settle_cycles` in `heamix/bench.tcl`); it cost 50.5 CPU-s at tt.
+(`bias_settle_cycles` in `heamix/bench.tcl`); in the CI run of e9bce80 the settled run at fin cost 61.5, 57.4 and 60.3 CPU-s (tt, ss_hot, ff_cold).
 
 Later runs of the pass start from the settled bias at fin, and the bias they settle toward
 differs with the drive frequency: at the low edge (1.85 GHz, tt) the window mean of GT0 was

@@ -10,6 +10,10 @@ namespace eval heamix {
     variable ratios {2 4 8}
     # device roles of the divider cell, each with w, l, nf, m
     variable roles {M L C T RT CT I4 R4 C4 TR I4R BF BS}
+    # roles drawn as the kit's MIM capacitor (w and l of the plate), not as a transistor:
+    # the input couplings, whose value must not follow the input's DC level (the
+    # project's design review, case SR2)
+    variable caps {CT C4}
     # SPICE scale words, read without regard to case as SPICE reads them
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     variable units {Hz A V F s}
@@ -163,6 +167,7 @@ proc heamix::within {word what key} {
 
 proc heamix::check_sizes {sizes where facts} {
     variable roles
+    variable caps
     variable count_max
     if {[catch {dict size $sizes}]} { fail "$where: sizes is not a dict" }
     foreach role $roles {
@@ -172,11 +177,12 @@ proc heamix::check_sizes {sizes where facts} {
         foreach k {w l nf m} {
             if {![dict exists $dev $k]} { fail "$where: device '$role' has no '$k'" }
         }
-        # each finger within the kit's least and largest
+        # each finger, or a capacitor's plate, within the kit's least and largest
+        set lim [expr {$role in $caps ? [dict get $facts mim] : [dict create min [dict get $facts min] max [dict get $facts max]]}]
         foreach k {w l} {
             set x [microns [dict get $dev $k] "$where: device '$role' $k"]
-            set lo [dict get $facts min $k]
-            set hi [dict get $facts max $k]
+            set lo [dict get $lim min $k]
+            set hi [dict get $lim max $k]
             if {$x < $lo || $x > $hi} {
                 fail "$where: device '$role' $k '[dict get $dev $k]' is outside the kit's $lo to $hi um"
             }

@@ -7,11 +7,15 @@ namespace eval heamix::netlist {
 }
 
 # Every device of heamix_ilfd4: {name role type d g s b}; the layout reads the same list.
+# type n or p is a transistor; type c is the kit's MIM capacitor, d its top plate (c0,
+# capm under metal4) and g its bottom plate (c1, metal3), s and b empty. The input pins
+# take the bottom plates, so that the plate's own capacitance to the substrate loads the
+# driven pin and not the biased gate.
 proc heamix::netlist::devices {d} {
     set out {}
     # Stages 1 and 3 drive dummy buffers, so that every stage sees the same load.
     set bufout {0 {OUTP OUTN} 1 {D1P D1N} 2 {OUTQP OUTQN} 3 {D3P D3N}}
-    # T1 and T3 get the same coupling device as T0 and T2, to AC ground (VDD).
+    # T1 and T3 get the same coupling capacitor as T0 and T2, to AC ground (VDD).
     set tcouple {0 IN2P 1 VDD 2 IN2N 3 VDD}
     for {set i 0} {$i < 4} {incr i} {
         set x [expr {$i % 2 == 0 ? "X02" : "X13"}]
@@ -31,7 +35,7 @@ proc heamix::netlist::devices {d} {
             [list C2_$i C p OUT${i}P OUT${i}N VDD VDD] \
             [list T_$i T n S$i GT$i $x VSS] \
             [list RT_$i RT n GT$i VDD IBIAS VSS] \
-            [list CT_$i CT n GT$i [dict get $tcouple $i] GT$i VSS] \
+            [list CT_$i CT c GT$i [dict get $tcouple $i] "" ""] \
             [list BFP_$i BF n VDD OUT${i}P $bp VSS] \
             [list BSP_$i BS n $bp IBIAS VSS VSS] \
             [list BFN_$i BF n VDD OUT${i}N $bn VSS] \
@@ -42,8 +46,8 @@ proc heamix::netlist::devices {d} {
         [list I4N I4 n X13 G4N VSS VSS] \
         [list R4P R4 n G4P VDD IBIAS VSS] \
         [list R4N R4 n G4N VDD IBIAS VSS] \
-        [list C4P C4 n G4P IN4P G4P VSS] \
-        [list C4N C4 n G4N IN4N G4N VSS] \
+        [list C4P C4 c G4P IN4P "" ""] \
+        [list C4N C4 c G4N IN4N "" ""] \
         [list TR TR n IBIAS IBIAS XR VSS] \
         [list I4R I4R n XR IBIAS VSS VSS]
     return $out
@@ -60,8 +64,13 @@ proc heamix::netlist::spice {d} {
     foreach dev [devices $d] {
         lassign $dev name role type dn gn sn bn
         set s [dict get $d sizes $role]
-        set model [dict get $kit [expr {$type eq "n" ? "nfet" : "pfet"}]]
         set mult [expr {[dict get $s nf] * [dict get $s m]}]
+        if {$type eq "c"} {
+            lappend lines [format "X%s %s %s %s w=%s l=%s m=%d" $name $dn $gn \
+                [dict get $kit mim model] [dict get $s w] [dict get $s l] $mult]
+            continue
+        }
+        set model [dict get $kit [expr {$type eq "n" ? "nfet" : "pfet"}]]
         lappend lines [format "X%s %s %s %s %s %s w=%s l=%s m=%d" $name $dn $gn $sn $bn $model \
             [dict get $s w] [dict get $s l] $mult]
     }

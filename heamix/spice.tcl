@@ -19,7 +19,9 @@ namespace eval heamix::spice {
 # ------------------------------------------------------------------------------
 
 # Models and temperature of one corner of a kit, for runs outside the sign-off
-# command. The kit's own corner library is read through $PDK_ROOT.
+# command. The kit's process section is written out file by file, as the kit's corner
+# library does, with the corner's res and cap parameters in place of the nominal ones
+# (the sign-off command's headers do the same). The files are read through $PDK_ROOT.
 proc heamix::spice::header {kit corner} {
     global env
     set facts [::heamix::kit $kit]
@@ -30,14 +32,42 @@ proc heamix::spice::header {kit corner} {
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         ::heamix::fail "PDK_ROOT is not set"
     }
+    corner_header $kit $corner [dict get $corners $corner]
+}
+
+# The header of a corner given as {process P temp T res R cap C}: the kit's own corners
+# and the corner-crossing study's (studies/corner_cross.tcl).
+proc heamix::spice::corner_header {kit corner c} {
+    global env
+    set facts [::heamix::kit $kit]
     set lib [file join $env(PDK_ROOT) [dict get $facts models]]
     if {![file readable $lib]} { ::heamix::fail "no model library '$lib'" }
-    set c [dict get $corners $corner]
-    return [join [list \
-        "* heamix header: $kit $corner" \
-        ".lib $lib [dict get $c process]" \
-        ".temp [dict get $c temp]" \
-        ".option seed=1" ""] \n]
+    set dir [file dirname $lib]
+    foreach k {process temp res cap} {
+        if {![dict exists $c $k]} { ::heamix::fail "corner $corner: no '$k'" }
+    }
+    if {[dict get $c res] ni {typical high low} || [dict get $c cap] ni {typical high low}} {
+        ::heamix::fail "corner $corner: res '[dict get $c res]' and cap '[dict get $c cap]' must each be typical, high or low"
+    }
+    set p [dict get $c process]
+    set r [dict get $c res]
+    set k [dict get $c cap]
+    set nom {typical nom high high low low}
+    set lines [list "* heamix header: $kit $corner (process $p, res $r, cap $k)"]
+    foreach v {MC_MM_SWITCH MC_PR_SWITCH} { lappend lines ".param $v=0" }
+    foreach v {corner_factor process_mc_factor mismatch_factor} { lappend lines ".param $v=1" }
+    set files [list continuous/parameters_fet_$p.spice \
+        continuous/parameters_res_[dict get $nom $r].spice continuous/parameters_cap_[dict get $nom $k].spice]
+    foreach m {global fet bjt diodes resistors capacitors} { lappend files continuous/models_$m.spice }
+    lappend files corners/$p.spice corners/$p/specialized_cells.spice \
+        rescap/res_${r}__cap_$k.spice rescap/res_${r}__cap_${k}__lin.spice
+    foreach f $files {
+        set path [file join $dir $f]
+        if {![file readable $path]} { ::heamix::fail "corner $corner: no model file '$path'" }
+        lappend lines ".include $path"
+    }
+    lappend lines ".temp [dict get $c temp]" ".option seed=1" ""
+    join $lines \n
 }
 
 # ------------------------------------------------------------------------------

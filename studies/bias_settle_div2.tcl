@@ -1,24 +1,30 @@
 # ==============================================================================
 # bias_settle_div2.tcl  How fast the divide-by-2 gate bias settles under drive
 # ==============================================================================
-# tclsh studies/bias_settle_div2.tcl NETLIST DIR ?CORNERS?
+# tclsh studies/bias_settle_div2.tcl NETLIST DIR ?CORNERS? ?RATIO?
 # For designs/ilfd4_sky130.dict on NETLIST: the bench's own deck of the point at
-# fin for -ratio 2 (IN2 driven at 2 fo, 0.3 V peak differential, IN4 idle), run
+# fin for -ratio RATIO, 2 by default (IN2 driven at 2 fo, 0.3 V peak differential,
+# IN4 idle; with 4, IN4 driven at 4 fo and IN2 idle), run
 # 600 output periods past start-up, with GT0, GT2 and G4P written out; prints
 # each node's mean over the output period that ends at 5, 20, 50, 100, 150, 200,
-# 300, 400, 500 and 600 ns. CORNERS defaults to 'tt ss_hot'. Sets the divide-by-2
-# settling count of heamix/bench.tcl (bias_settle_cycles).
+# 300, 400, 500 and 600 ns. CORNERS defaults to 'tt ss_hot'. Sets the settling
+# counts of heamix/bench.tcl (bias_settle_cycles).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require heamix
 
-lassign $argv netlist dir corners
+lassign $argv netlist dir corners ratio
 if {$netlist eq "" || $dir eq ""} {
-    puts stderr "usage: tclsh studies/bias_settle_div2.tcl NETLIST DIR ?CORNERS?"
+    puts stderr "usage: tclsh studies/bias_settle_div2.tcl NETLIST DIR ?CORNERS? ?RATIO?"
     exit 1
 }
 if {$corners eq ""} { set corners {tt ss_hot} }
+if {$ratio eq ""} { set ratio 2 }
+if {$ratio ni {2 4}} {
+    puts stderr "bias_settle_div2: ratio '$ratio' is not 2 or 4"
+    exit 1
+}
 set d [heamix::read [file join $root designs ilfd4_sky130.dict]]
 set fo [heamix::bench::design_fo $d]
 set marks {5 20 50 100 150 200 300 400 500 600}
@@ -26,12 +32,12 @@ set marks {5 20 50 100 150 200 300 400 500 600}
 # The bench's deck, with the three gates linearized to 10 ps and written out.
 set folders {}
 foreach c $corners {
-    set ctx [heamix::bench::context $d $c 1.8 2 0.3]
+    set ctx [heamix::bench::context $d $c 1.8 $ratio 0.3]
     set f [file join $dir $c]
     file mkdir $f
     set ctx [heamix::bench::attach $ctx [dict get $d kit] $f $netlist]
     dict set ctx tclsh 1
-    set pt [heamix::bench::point fin [expr {2 * $fo}] 2 settle 600]
+    set pt [heamix::bench::point fin [expr {$ratio * $fo}] $ratio settle 600]
     heamix::bench::prepare $f $ctx $pt
     set deck [heamix::bench::deck $ctx $pt]
     set keep "linearize v(x1.gt0) v(x1.gt2) v(x1.g4p)\nwrdata gates.txt v(x1.gt0) v(x1.gt2) v(x1.g4p)\n"

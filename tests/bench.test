@@ -126,7 +126,12 @@ test bench-2.adler {settle >= 5 tau, window >= 1.5 beats, kp >= 1 beat} -body {
     }
 } -result {51.6 1 1 1 1}
 
-set ctx [heamix::bench::context $design ss_hot 1.8 4 0.3]
+# The deck tests read a bias of their own, so that a new trim or current in the design
+# leaves them as they are.
+set deckdesign $design
+dict set deckdesign bias {ibias 250e-6 vtune {lo 0.0 hi 1.8} trim {tt 0.36 ss_hot 0.35 ff_cold 0.36}
+    input {dc 1.7 idle 1.8}}
+set ctx [heamix::bench::context $deckdesign ss_hot 1.8 4 0.3]
 dict set ctx header /h.spice
 dict set ctx netlist /n.spice
 set deck [heamix::bench::deck $ctx [heamix::bench::point fin 4e9 4]]
@@ -171,7 +176,7 @@ foreach {tag args pattern} {
 
 # The divide-by-2 deck: the drive on IN2 at 2 fo, IN4 idle at the dict's idle level, the
 # ring at the same stored trim, the phase read against IN2, the settled bias at GT0 and GT2.
-set ctx2 [heamix::bench::context $design ss_hot 1.8 2 0.3]
+set ctx2 [heamix::bench::context $deckdesign ss_hot 1.8 2 0.3]
 dict set ctx2 header /h.spice
 dict set ctx2 netlist /n.spice
 set deck2 [heamix::bench::deck $ctx2 [heamix::bench::point fin 2e9 2]]
@@ -196,7 +201,7 @@ foreach {tag pattern} {
 # One trim for both ratios (DR3): the divide-by-2 context keeps the divide-by-4 trim and
 # asymmetry, and its own stored edges; its settled run is 300 periods against 1000.
 test bench-3.div2_context {divide-by-2 context: fo 1 GHz, the stored trim and a of divide-by-4, its own edges} -body {
-    set d $design
+    set d $deckdesign
     dict set d edges {4 {ss_hot {lo 3.8e9 hi 4.2e9 a -0.02}} 2 {ss_hot {lo 1.8e9 hi 2.3e9}}}
     set c2 [heamix::bench::context $d ss_hot 1.8 2 0.3]
     set c4 [heamix::bench::context $d ss_hot 1.8 4 0.3]

@@ -32,13 +32,37 @@ run
 # Header
 # ------------------------------------------------------------------------------
 
-foreach {corner process temp} {tt tt 27 ss_hot ss 125 ff_cold ff -40} {
-    test spice-1.$corner "header of $corner: the kit's library at $process, .temp $temp" -body {
+foreach {corner process temp res cap} {
+    tt tt 27 typical typical ss_hot ss 125 high high ff_cold ff -40 low low
+} {
+    test spice-1.$corner "header of $corner: the kit's $process models, res $res and cap $cap, .temp $temp" -body {
         set h [heamix::spice::header sky130 $corner]
-        list [regexp "\n\\.lib \[^\n\]*/sky130A/libs.tech/combined/sky130.lib.spice $process\n" $h] \
+        set n [expr {$res eq "typical" ? "nom" : $res}]
+        list [regexp "\n\\.include \[^\n\]*/combined/continuous/parameters_fet_$process.spice\n" $h] \
+            [regexp "\n\\.include \[^\n\]*/continuous/parameters_res_$n.spice\n" $h] \
+            [regexp "\n\\.include \[^\n\]*/continuous/parameters_cap_$n.spice\n" $h] \
+            [regexp "\n\\.include \[^\n\]*/rescap/res_${res}__cap_$cap.spice\n" $h] \
+            [regexp "\n\\.include \[^\n\]*/corners/$process.spice\n" $h] \
             [regexp "\n\\.temp $temp\n" $h] [regexp {\n\.option seed=1\n} $h]
-    } -result {1 1 1}
+    } -result {1 1 1 1 1 1 1}
 }
+test spice-1.crossed {a crossed corner: slow transistors with low passives} -body {
+    set h [heamix::spice::corner_header sky130 ss_low {process ss temp -40 res low cap low}]
+    list [regexp {parameters_fet_ss.spice} $h] [regexp {parameters_cap_low.spice} $h] \
+        [regexp {res_low__cap_low.spice} $h] [regexp {\n\.temp -40\n} $h]
+} -result {1 1 1 1}
+test spice-1.rescap {a res or cap word other than typical, high or low fails naming it} -body {
+    list [catch {heamix::spice::corner_header sky130 x {process ss temp 0 res mid cap low}} e] \
+        [error_names $e {mid}]
+} -result {1 ok}
+test spice-1.process {a process with no model file fails naming the file} -body {
+    list [catch {heamix::spice::corner_header sky130 x {process zz temp 0 res low cap low}} e] \
+        [error_names $e {parameters_fet_zz}]
+} -result {1 ok}
+test spice-1.missing {a corner without its temperature fails naming the word} -body {
+    list [catch {heamix::spice::corner_header sky130 x {process ss res low cap low}} e] \
+        [error_names $e {temp}]
+} -result {1 ok}
 test spice-1.corner {an unknown corner fails naming it} -body {
     list [catch {heamix::spice::header sky130 ss_cold} e] [error_names $e {ss_cold}]
 } -result {1 ok}

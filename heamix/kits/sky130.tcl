@@ -2,10 +2,12 @@
 # sky130.tcl  SKY130 devices, corners and layout rules
 # ==============================================================================
 
-# corners: as the specification names them. A MOS-only cell reads the process
-# section alone; the res and cap corners act on its extraction.
+# corners: as the specification names them, with its res and cap corners: the divider's
+# MIM coupling capacitors read the cap corner, as the sign-off command's runs do.
 # min and max: a finger's least width and length (the layout rules' diffusion and poly)
 # and its largest (the kit's model bins end at 100 um in both).
+# mim: the MIM capacitor between metal3 (c1) and the capm plate under metal4 (c0); its
+# plate's least and largest side, as the kit's Magic generator takes them.
 namespace eval heamix::kit::sky130 {
     variable facts {
         name sky130
@@ -15,12 +17,13 @@ namespace eval heamix::kit::sky130 {
         pfet sky130_fd_pr__pfet_01v8
         models sky130A/libs.tech/combined/sky130.lib.spice
         corners {
-            tt      {process tt temp 27}
-            ss_hot  {process ss temp 125}
-            ff_cold {process ff temp -40}
+            tt      {process tt temp 27 res typical cap typical}
+            ss_hot  {process ss temp 125 res high cap high}
+            ff_cold {process ff temp -40 res low cap low}
         }
         min {w 0.42 l 0.15}
         max {w 100 l 100}
+        mim {model sky130_fd_pr__cap_mim_m3_1 min {w 2 l 2} max {w 30 l 30}}
         magicrc sky130A/libs.tech/magic/sky130A.magicrc
         magic_prefix sky130::
         rules {
@@ -33,6 +36,7 @@ namespace eval heamix::kit::sky130 {
             poly_space 0.21
             diff_space 0.27 nwell_space 1.27 nwell_enclose_pdiff 0.18
             tap_distance 15
+            capm_m3_space 1.34
         }
     }
 }

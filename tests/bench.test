@@ -12,6 +12,9 @@ source [file join $root tests helpers.tcl]
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 set cases [file join $root tests cases]
 set design [heamix::read [file join $root designs ilfd4_sky130.dict]]
+# The first design's dict: the stand-in tests read its levels, trims and edges.
+set firstpath [file join $root tests cases design_first_sky130.dict]
+set firstdesign [heamix::read $firstpath]
 
 # ------------------------------------------------------------------------------
 # Bad requests: a one-line error, and no run folder written
@@ -236,29 +239,33 @@ test bench-4.dead_ring {the cell starved of bias reads unlocked by both detector
     file delete -force $dir
 } -output {*unlocked*} -match glob -result {0 0 0 0}
 
-# Finding P1 (lock bench record, section 5): the divide-by-4 gate bias settles with
-# tau of about 200 ns after the drive starts, so a 130 ns run from the DC bias at
-# 3.72 GHz, tt, read locked while a run twice as long lost lock. The point at -fin now
-# settles that bias first (1000 more output periods), and must read unlocked here.
-# Needs the extracted cell, which 'make extract' builds before the tests (make test
-# depends on it); without it the case fails.
-test bench-4.edge_drift {extracted cell at 3.72 GHz, tt, bias settled: unlocked, as in a run twice as long} -constraints ngspice -body {
+# Finding P1 (lock bench record, section 5): the divide-by-4 gate bias settles slowly after
+# the drive starts (tau about 200 ns on the first cell, about 100 ns on the second: the
+# redesign record, section 4), so a 130 ns run from the DC bias can read a point past the
+# edge locked. The point at -fin settles that bias first (1000 more output periods). On the
+# second cell the long form's tt low edge is 3.50 GHz (the redesign record, section 4), and
+# one step beyond it, 3.49 GHz, the settled point must read unlocked. Needs the extracted
+# cell, which 'make extract' builds before the tests (make test depends on it); without it
+# the case fails.
+test bench-4.edge_drift {extracted cell at 3.49 GHz, one step below the tt low edge, tt, bias settled: unlocked} -constraints ngspice -body {
     if {![file readable [file join $root build extracted heamix_ilfd4.spice]]} {
         error "no extraction: run 'make extract'"
     }
     set dir [scratch drift]
-    set out [heamix::bench lock $design -ratio 4 -fin 3.72e9 -dir $dir \
+    set out [heamix::bench lock $design -ratio 4 -fin 3.49e9 -dir $dir \
         -netlist [file join $root build extracted heamix_ilfd4.spice]]
     dict get $out tt locked
 } -cleanup {
     file delete -force $dir
 } -output * -match glob -result 0
 
-# Finding P3 (the lock bench record, section 7): from a bias settled over 600 periods
-# (G4P 1033.46 mV) the band point at 3.82 GHz, ss_hot, read locked, where 1.2 us runs
-# from the DC point read it unlocked and 3.83 GHz locked (the edge study). Settled over
-# 1000 periods (G4P 1035.05 mV, as in the long runs) the band's own run reads them so.
-test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.82 GHz unlocked, 3.83 GHz locked} -constraints ngspice -body {
+# Finding P3 (the lock bench record, section 7): on the first cell a bias settled over 600
+# periods read the ss_hot band point at 3.82 GHz locked where 1.2 us runs read it unlocked;
+# settled over 1000 periods the band's own runs agreed with them. On the second cell the
+# case holds the band's reading at its ss_hot low edge from the settled bias, as the long
+# form read it (the redesign record, section 4): 3.53 GHz unlocked, 3.54 GHz locked. Runs
+# of 1.2 us at these points were not run on the second cell.
+test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.53 GHz unlocked, 3.54 GHz locked} -constraints ngspice -body {
     set net [file join $root build extracted heamix_ilfd4.spice]
     if {![file readable $net]} { error "no extraction: run 'make extract'" }
     set dir [scratch settle]
@@ -269,12 +276,15 @@ test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.82 GH
     set p0 [heamix::bench::settle $ctx 4e9]
     puts [format "settled G4P %.2f mV" [expr {1e3 * [dict get $p0 bias G4P]}]]
     dict set ctx ic [dict get $p0 bias]
-    heamix::bench::locked_at $ctx {3.82e9 3.83e9}
+    heamix::bench::locked_at $ctx {3.53e9 3.54e9}
 } -cleanup {
     file delete -force $dir
 } -output * -match glob -result {0 1}
 
-# Listed miss (the lock bench record, section 7): a 1.2 us run from the DC point locks at
+# Listed miss (the lock bench record, section 7), written against the first cell: on the
+# second cell 3.77 GHz lies inside the tt band (3.50 to 4.43 GHz), so the case as written no
+# longer probes an edge, and the second cell's edges were not run against 1.2 us runs. On the
+# first cell a 1.2 us run from the DC point locked at
 # 3.77 GHz at tt (the edge study), but the band's 130-period run from the bias settled over
 # 1000 periods reads it unlocked (the output at 0.9484 GHz against 0.9425): so near the edge
 # the ring needs longer than the run's 52 periods of start-up and settling to pull in, and
@@ -305,7 +315,7 @@ proc lock4 {dir netlist {unset {}} {extra {}} {bench lock4}} {
         SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_FIN=4000000000.0 SIGNOFF_VINJ=0.3]
     set envs [concat [lsearch -all -inline -not -glob $envs $unset=*] $extra]
     set rc [catch {exec env -u SIGNOFF_DIR {*}$envs tclsh [file join $::root benches $bench.tcl] \
-        [file join $::root designs ilfd4_sky130.dict] 2> [file join $dir stderr]} out]
+        $::firstpath 2> [file join $dir stderr]} out]
     set f [open [file join $dir stderr] r]
     set err [string trim [read $f]]
     close $f
@@ -387,13 +397,13 @@ test bench-5.locked "sign-off mode on stand-in 'locked': fin alone, two false lo
 test bench-6.write_long {-long writes edges, asymmetry and made trims, keeping the comments} -body {
     set dir [scratch long]
     set path [file join $dir d.dict]
-    file copy [file join $root designs ilfd4_sky130.dict] $path
+    file copy $firstpath $path
     set passes {
         tt      {trim {vtune 0.36 how stored} f0 1.01e9 band {empty 0 lo 3.8e9 hi 4.4e9}}
         ss_hot  {trim {vtune 0.41234 how trimmed} f0 1e9 band {empty 0 lo 4e9 hi 4e9}}
         ff_cold {trim {vtune 0.36 how stored} f0 0 band {empty 1}}
     }
-    set d $design
+    set d $firstdesign
     dict set d fin 4G
     heamix::bench::write_long $d $path 4 $passes
     set d [heamix::read $path]
@@ -411,16 +421,16 @@ test bench-6.write_long {-long writes edges, asymmetry and made trims, keeping t
 test bench-6.write_long_div2 {-long -ratio 2 writes lo and hi only, and no trim} -body {
     set dir [scratch long2]
     set path [file join $dir d.dict]
-    file copy [file join $root designs ilfd4_sky130.dict] $path
+    file copy $firstpath $path
     set passes {
         tt      {trim {vtune 0.41 how trimmed} f0 1.01e9 band {empty 0 lo 1.8e9 hi 2.3e9}}
     }
-    heamix::bench::write_long $design $path 2 $passes
+    heamix::bench::write_long $firstdesign $path 2 $passes
     set d [heamix::read $path]
     list [dict get $d bias trim tt] [dict get $d edges 2 tt] [dict get $d edges 4 tt] 
 } -cleanup {
     file delete -force $dir
-} -output {wrote *} -match glob -result [list 0.36 {lo 1.8e+09 hi 2.3e+09} [dict get $design edges 4 tt]]
+} -output {wrote *} -match glob -result [list 0.36 {lo 1.8e+09 hi 2.3e+09} [dict get $firstdesign edges 4 tt]]
 
 # ------------------------------------------------------------------------------
 # Bias means: reading bias.out and the largest drift

@@ -31,7 +31,7 @@ test dict-1.1 {the committed design reads with its written values} -body {
     list [dict get $d format] [dict get $d name] [dict get $d kit] [dict get $d block] \
         [dict get $d ratio] [dict get $d fin] [dict get $d sizes I4] [dict get $d sizes RT] \
         [dict get $d bias ibias] [dict get $d bias trim] [dict get $d edges 4 ss_hot]
-} -result {1 ilfd4_sky130 sky130 ilfd 4 4e9 {w 2    l 0.15 nf 16 m 1} {w 0.42 l 5    nf 1 m 1} 250e-6 {tt 0.36 ss_hot 0.35 ff_cold 0.36} {lo 3.83e+09 hi 4.19e+09 a -0.0030}}
+} -result {1 ilfd4_sky130 sky130 ilfd 4 4e9 {w 2    l 0.15 nf 16 m 1} {w 0.42 l 5    nf 1 m 1} 175e-6 {tt 0.5936 ss_hot 0.6218 ff_cold 0.5880} {lo 3.54e+09 hi 4.37e+09 a 0.0114}}
 
 # A file written here, with comment lines and blank lines between keys, reads as the
 # dict written in the test.
@@ -50,7 +50,7 @@ test dict-1.2 {a small design file reads to exactly the dict it holds} -setup {
     list [dict keys $r] [dict get $r fin] [dict get $r sizes M] [dict get $r bias input]
 } -cleanup {
     file delete -force $dir
-} -result {{format name kit block ratio fin sizes bias} 4e9 {w 2    l 0.15 nf 4 m 1} {dc 1.7 idle 1.8}}
+} -result {{format name kit block ratio fin sizes bias} 4e9 {w 2    l 0.15 nf 4 m 1} {dc 0.9 idle 1.8}}
 
 # check returns the dict it was given when it is good, and fails on one bad value.
 test dict-1.3 {heamix::check passes a good dict through and stops a bad one} -body {

@@ -12,6 +12,9 @@ source [file join $root tests helpers.tcl]
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 set cases [file join $root tests cases]
 set design [heamix::read [file join $root designs ilfd4_sky130.dict]]
+# The first design's dict: the stand-in tests read its current, levels and trims.
+set firstpath [file join $root tests cases design_first_sky130.dict]
+set firstdesign [heamix::read $firstpath]
 
 # A results dict of a ring at full swing (3 V peak-to-peak) whose stage i crosses
 # zero rising at t0 + k T + phase_i / 360 T, k = 0 .. n-1, and falling high3 degrees
@@ -157,7 +160,7 @@ proc freerun_signoff {dir netlist {seed 1} {real 0} {unset {}} {extra {}}} {
     }
     set envs [concat [lsearch -all -inline -not -glob $envs $unset=*] $extra]
     set rc [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_SEED {*}$envs tclsh [file join $::root benches freerun.tcl] \
-        [file join $::root designs ilfd4_sky130.dict] 2> [file join $dir stderr]} out]
+        $::firstpath 2> [file join $dir stderr]} out]
     set f [open [file join $dir stderr] r]
     set err [string trim [read $f]]
     close $f
@@ -206,7 +209,7 @@ test freerun-2.standin_skew {sign-off sample run on stand-in 'skew': phase error
 # own folder under the corner's.
 test freerun-2.command {heamix::bench::freerun on a stand-in: figures by corner, a folder per run} -constraints ngspice -body {
     set dir [scratch freerun-cmd]
-    set out [heamix::bench::freerun $design -netlist [file join $::cases standin_freerun_skew.spice] -dir $dir -jobs 2]
+    set out [heamix::bench::freerun $firstdesign -netlist [file join $::cases standin_freerun_skew.spice] -dir $dir -jobs 2]
     set fig [dict get $out tt]
     list [dict keys $out] [expr {abs([dict get $fig phase_err] - 6) < 0.5}] \
         [format %.2f [dict get $fig startup_gain]] [dict get $fig transients] \
@@ -433,7 +436,7 @@ foreach {tag gout} {negative -1.5e-6 zero 0.0} {
     } -result {1 ok}
 }
 
-set ctx [heamix::freerun::context $design ss_hot 1.8]
+set ctx [heamix::freerun::context $firstdesign ss_hot 1.8]
 dict set ctx header /h.spice
 dict set ctx netlist /n.spice
 set tran [heamix::freerun::deck $ctx 40 ""]

@@ -26,16 +26,16 @@ namespace eval heamix::bench {
     # Peak differential drive when the caller names none: the specification's vinj.
     variable vinj           0.3
     variable cell           heamix_ilfd4
-    # The run at fin settles the slow bias of the driven path first: the
-    # divide-by-4 gate bias settles with tau of about 200 ns after the drive
-    # starts (the project's design review, finding P1). 1000 output periods are
-    # 5 tau at 1 GHz, leaving about 0.1 mV of its 19 mV rise: the 1.6 mV that 600
-    # periods left moved the ss_hot low edge by one step (finding P3); every later
+    # The run at fin settles the slow bias of the driven path first, and every later
     # run of the corner starts from the means this run reads (.ic), and reads them again.
-    # The divide-by-2 gates GT0 and GT2 rise 12 mV with tau of about 50 ns when IN2 is
-    # driven (tt and ss_hot, the divide-by-2 bench record); 300 periods are 6 tau and
-    # leave under 0.1 mV.
-    variable bias_settle_cycles {4 1000 2 300}
+    # On the first cell the divide-by-4 gate bias settled with tau of about 200 ns after
+    # the drive started (the project's design review, finding P1), and 1.6 mV left by 600
+    # periods moved the ss_hot low edge by one step (finding P3), so it took 1000. On the
+    # second cell, with MIM couplings (the redesign record, section 4), the divide-by-4
+    # gates G4P and G4N rise about 15 mV with tau of about 100 ns, and 600 periods leave
+    # under 0.2 mV at tt and ss_hot; the divide-by-2 gates GT0 and GT2 rise about 25 mV
+    # with tau of about 110 ns at ss_hot, where 300 periods left 1.3 mV and 500 leave 0.1 mV.
+    variable bias_settle_cycles {4 600 2 500}
     # The slow bias nodes of each ratio's driven path: the gates that its input's
     # coupling capacitors drive, each biased through a MOS pseudo-resistor.
     variable bias_nodes     {4 {G4P G4N} 2 {GT0 GT2}}

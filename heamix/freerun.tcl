@@ -114,9 +114,12 @@ proc heamix::freerun::corner {ctx seed} {
     set fig [figures [read [file join $tran freerun.out]]]
     set cpu [::heamix::bench::cpu_seconds $tran]
     dict set fig startup_gain ""
+    dict set fig regenerating ""
     if {$seed eq ""} {
         set g [file join $gain gain.out]
-        dict set fig startup_gain [startup_gain [read_gain $g] $g]
+        set stages [read_gain $g]
+        dict set fig startup_gain [startup_gain $stages $g]
+        dict set fig regenerating [regenerating $stages]
         set cpu [expr {$cpu + [::heamix::bench::cpu_seconds $gain]}]
     }
     dict merge $fig [dict create transients 1 cpu $cpu folder $tran]
@@ -432,18 +435,28 @@ proc heamix::freerun::figures {r} {
 }
 
 # The plan's start-up figure (4.2): the least stage gain g_m R at balance. A stage
-# whose output conductance is not positive regenerates on its own, where the g_m R
-# reading does not apply: an error naming the stage, never a pass.
+# whose output conductance is not positive regenerates on its own: it has gain to spare
+# and does not bound the ring's start-up, so the least is taken over the other stages
+# (regenerating lists them). When every stage regenerates no g_m R applies: an error
+# naming the stages, never a pass.
 proc heamix::freerun::startup_gain {g {where "start-up gain"}} {
     set least ""
     dict for {s v} $g {
-        if {[dict get $v g_out] <= 0} {
-            ::heamix::fail [format "%s: stage %s has output conductance %.4g S, not positive: it\
-                regenerates on its own, so its start-up gain g_m R is undecided" $where $s [dict get $v g_out]]
-        }
+        if {[dict get $v g_out] <= 0} continue
         if {$least eq "" || [dict get $v gain] < $least} { set least [dict get $v gain] }
     }
+    if {$least eq ""} {
+        ::heamix::fail [format "%s: every stage (%s) has an output conductance that is not positive: each\
+            regenerates on its own, so the start-up gain g_m R is undecided" $where [join [dict keys $g] {, }]]
+    }
     return $least
+}
+
+# The stages whose output conductance at balance is not positive, in order.
+proc heamix::freerun::regenerating {g} {
+    set out {}
+    dict for {s v} $g { if {[dict get $v g_out] <= 0} { lappend out $s } }
+    return $out
 }
 
 # The figures as 'name = value' lines: a ring that has not grown prints f0_mhz 0 and
@@ -464,6 +477,7 @@ proc heamix::freerun::figure_lines {fig} {
     lappend lines [format "idd_ma = %.4f" [expr {[dict get $fig idd] * 1e3}]]
     if {[dict get $fig startup_gain] ne ""} {
         lappend lines [format "startup_gain = %.3f" [dict get $fig startup_gain]]
+        lappend lines "stages_regenerating = [llength [dict get $fig regenerating]]"
     }
     lappend lines "grown = [dict get $fig grown]"
     lappend lines "transients = [dict get $fig transients]"
@@ -489,7 +503,10 @@ proc heamix::freerun::progress_start {ctx seed planned} {
 # stage gain, or the transient's growth, f0 and phase error.
 proc heamix::freerun::said {f} {
     if {[file tail $f] eq "gain"} {
-        return [format "start-up gain %.3f" [startup_gain [read_gain [file join $f gain.out]]]]
+        set g [read_gain [file join $f gain.out]]
+        set r [regenerating $g]
+        set more [expr {[llength $r] ? ", stage [join $r {, }] regenerating at balance" : ""}]
+        return [format "start-up gain %.3f%s" [startup_gain $g] $more]
     }
     set p [figures [read [file join $f freerun.out]]]
     if {![dict get $p grown]} {

@@ -6,8 +6,9 @@
 # the ring trimmed to fo by VTUNE (the PLL would do so), then the lock bench's shortest
 # pass: the point at fin with its bias settled, and the two stored divide-by-4 edges of
 # the specification's corner with the same process, from the settled bias. Prints per
-# case the trim, f0, idd at fin and the three verdicts; an edge that does not lock is a
-# band narrower than the stored one there. Cases run one after another, each with JOBS
+# case the trim, f0, idd at fin and the three verdicts; where a stored edge does not lock,
+# the band's own search (grid and bisection from the stored edges, as the bench's) gives
+# the band there and its range. Cases run one after another, each with JOBS
 # runs at once (default 6), in DIR/CASE. The table goes into the corner-crossing record,
 # doc/corner-cross.md.
 
@@ -30,7 +31,7 @@ namespace eval cross {
         ff_cold_rchigh {process ff temp -40 res high cap high vdd 1.80 edges ff_cold}
     }
     # VTUNE grids of the trim: coarse, then fine around the crossing of fo.
-    variable coarse {0.30 0.90 0.05}
+    variable coarse {0.00 0.90 0.05}
     variable fine_step 0.005
 }
 
@@ -88,7 +89,7 @@ proc cross::run_case {d name c netlist dir jobs} {
     flush stdout
     if {[catch {trim $ctx} vt]} {
         puts "$name: no trim: $vt"
-        return [dict create case $name trim "" f0 0 fin 0 lo 0 hi 0 idd 0]
+        return [dict create case $name trim "" f0 0 fin 0 lo 0 hi 0 idd 0 range ""]
     }
     dict set ctx trim $vt
     set fin [expr {4 * [dict get $ctx fo]}]
@@ -98,12 +99,23 @@ proc cross::run_case {d name c netlist dir jobs} {
     puts [heamix::bench::summary $name $fin $p [dict get $p folder]]
     set out [dict create case $name trim $vt f0 [dict get $pf fout] fin [dict get $p locked] \
         idd [dict get $p idd] lo 0 hi 0]
+    dict set out range ""
     if {[dict get $p locked]} {
         set ic [dict get $p bias]
         set pts [lmap k {lo hi} { heamix::bench::point $k [dict get $stored $k] 4 ic $ic }]
         foreach k {lo hi} q [heamix::bench::runs $ctx $pts] {
             puts [heamix::bench::summary $name [dict get $stored $k] $q [dict get $q folder]]
             dict set out $k [dict get $q locked]
+        }
+        # A stored edge that does not lock: the band's own search from the stored edges
+        # gives the band there, and its range.
+        if {![dict get $out lo] || ![dict get $out hi]} {
+            dict set ctx ic $ic
+            set band [heamix::band::edges $fin [list heamix::bench::locked_at $ctx] $stored 1]
+            lassign [heamix::band::figures $fin $band] range centre
+            puts [format "%s: band %.4f to %.4f GHz, %.3f %%, centre %.3f %% from fin" $name \
+                [expr {[dict get $band lo] / 1e9}] [expr {[dict get $band hi] / 1e9}] $range $centre]
+            dict set out range $range
         }
     }
     return $out
@@ -126,16 +138,16 @@ proc cross::main {argv} {
     foreach n $names {
         set r [run_case $d $n [dict get $cases $n] $netlist [file normalize $dir] $jobs]
         set c [dict get $cases $n]
-        lappend rows [format "| %-14s | %s | %4d | %-4s %-4s | %.2f | %s | %s | %s | %s | %s |" $n \
+        lappend rows [format "| %-14s | %s | %4d | %-4s %-4s | %.2f | %s | %s | %s | %s | %s | %s |" $n \
             [dict get $c process] [dict get $c temp] [dict get $c res] [dict get $c cap] [dict get $c vdd] \
             [expr {[dict get $r trim] eq "" ? "none" : [format %.4f [dict get $r trim]]}] \
             [format %.4f [expr {[dict get $r f0] / 1e9}]] [format %.3f [expr {[dict get $r idd] * 1e3}]] \
             [join [lmap k {fin lo hi} { expr {[dict get $r $k] ? "locked" : "no"} }] " | "] \
-            [dict get $c edges]]
+            [expr {[dict get $r range] eq "" ? "-" : [format %.2f [dict get $r range]]}] [dict get $c edges]]
         flush stdout
     }
-    puts "| case | process | temp C | res cap | VDD V | VTUNE V | f0 GHz | idd mA at fin | fin | stored low edge | stored high edge | edges of |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    puts "| case | process | temp C | res cap | VDD V | VTUNE V | f0 GHz | idd mA at fin | fin | stored low edge | stored high edge | band % where an edge failed | edges of |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     puts [join $rows \n]
 }
 

@@ -6,7 +6,8 @@
 # netlist edit of a base netlist, with 24 fF on each ring node for the wiring that the
 # schematic lacks: base 'old' is the first cell's netlist (cells/heamix_ilfd4.spice of
 # commit 6634274, read with git), base 'new' the netlist written from
-# designs/ilfd4_sky130.dict. VTUNE is the variant's own number, or 'trim': free-running
+# designs/ilfd4_sky130.dict. The 'old' variants drive their inputs on the first cell's
+# input level, 1.7 V, the 'new' ones on the dict's. VTUNE is the variant's own number, or 'trim': free-running
 # runs from 0.10 to 0.85 V in 0.05 V steps, and the VTUNE where f0 crosses 1 GHz,
 # interpolated. Then, with the lock bench's points and detectors (no bias settling),
 # a grid of drives on IN4 around 4 f0 and on IN2 around 2 f0 (idd is the free-running
@@ -177,6 +178,9 @@ proc probe::main {argv} {
     set d [heamix::read [file join $::root designs ilfd4_sky130.dict]]
     heamix::bench::check_corners [list $corner] [heamix::kit sky130]
     dict set d bias ibias [dict get $v ibias]
+    # The first cell's MOS couplings work only with the pin well above their bias node:
+    # its variants drive at its own input level, 1.7 V (the design review, case SR2).
+    if {[dict get $v base] eq "old"} { dict set d bias input {dc 1.7 idle 1.8} }
     set dir [file normalize [file join $dir $name $corner]]
     file mkdir $dir
     set netlist [file join $dir $name.spice]

@@ -202,7 +202,7 @@ foreach {tag pattern} {
 }
 
 # One trim for both ratios (DR3): the divide-by-2 context keeps the divide-by-4 trim and
-# asymmetry, and its own stored edges; its settled run is 300 periods against 1000.
+# asymmetry, and its own stored edges; its settled run is 500 periods against 600.
 test bench-3.div2_context {divide-by-2 context: fo 1 GHz, the stored trim and a of divide-by-4, its own edges} -body {
     set d $deckdesign
     dict set d edges {4 {ss_hot {lo 3.8e9 hi 4.2e9 a -0.02}} 2 {ss_hot {lo 1.8e9 hi 2.3e9}}}
@@ -210,7 +210,7 @@ test bench-3.div2_context {divide-by-2 context: fo 1 GHz, the stored trim and a 
     set c4 [heamix::bench::context $d ss_hot 1.8 4 0.3]
     list [dict get $c2 fo] [dict get $c2 trim] [dict get $c2 asym] [dict get $c2 stored] \
         [dict get $c4 stored] [heamix::bench::bias_settle $c2] [heamix::bench::bias_settle $c4]
-} -result {1000000000.0 0.35 -0.02 {lo 1.8e9 hi 2.3e9} {lo 3.8e9 hi 4.2e9} 300 1000}
+} -result {1000000000.0 0.35 -0.02 {lo 1.8e9 hi 2.3e9} {lo 3.8e9 hi 4.2e9} 500 600}
 
 # Planned runs with both edges stored at a third steps: by hand, the divide-by-4 pass is 2 +
 # 8 checks + 16 false-lock runs = 26; the divide-by-2 pass runs no false-lock drive, 10.
@@ -242,7 +242,7 @@ test bench-4.dead_ring {the cell starved of bias reads unlocked by both detector
 # Finding P1 (lock bench record, section 5): the divide-by-4 gate bias settles slowly after
 # the drive starts (tau about 200 ns on the first cell, about 100 ns on the second: the
 # redesign record, section 4), so a 130 ns run from the DC bias can read a point past the
-# edge locked. The point at -fin settles that bias first (1000 more output periods). On the
+# edge locked. The point at -fin settles that bias first (600 more output periods). On the
 # second cell the long form's tt low edge is 3.50 GHz (the redesign record, section 4), and
 # one step beyond it, 3.49 GHz, the settled point must read unlocked. Needs the extracted
 # cell, which 'make extract' builds before the tests (make test depends on it); without it

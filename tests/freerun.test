@@ -427,14 +427,31 @@ foreach {tag gains least} {least_first {6.05 7.2 7.3 8.5} 6.05 least_last {7.2 8
     } -result $least
 }
 
-foreach {tag gout} {negative -1.5e-6 zero 0.0} {
-    test freerun-6.regenerates_$tag "a stage with $tag output conductance fails naming it" -body {
+# A stage that regenerates at balance (output conductance not positive) has gain to spare:
+# the least is taken over the others, in both orders of unequal gains, and the stage listed.
+foreach {tag gout regen gains least} {
+    negative -1.5e-6 2 {7.2 6.1 0 8.5} 6.1
+    zero     0.0     2 {7.2 6.1 0 8.5} 6.1
+    first    -2e-6   0 {0 8.5 6.1 7.2} 6.1
+    last     -2e-6   3 {6.1 8.5 7.2 0} 6.1
+} {
+    test freerun-6.regenerates_$tag "stage $regen with $tag output conductance: left out of the least and listed" -body {
         set g {}
-        foreach s {0 1 2 3} { dict set g $s [dict create g_out 2.8e-4 gain 7.2] }
-        dict set g 2 [dict create g_out $gout gain 0]
-        list [catch {heamix::freerun::startup_gain $g gain.out} e] [error_names $e {gain.out {stage 2} regenerates}]
-    } -result {1 ok}
+        foreach s {0 1 2 3} x $gains { dict set g $s [dict create g_out 2.8e-4 gain $x] }
+        dict set g $regen [dict create g_out $gout gain 0]
+        list [heamix::freerun::startup_gain $g gain.out] [heamix::freerun::regenerating $g]
+    } -result [list $least $regen]
 }
+test freerun-6.regenerates_all {every stage regenerating: no start-up gain applies, an error naming them} -body {
+    set g {}
+    foreach s {0 1 2 3} { dict set g $s [dict create g_out -1e-6 gain 0] }
+    list [catch {heamix::freerun::startup_gain $g gain.out} e] [error_names $e {gain.out {every stage} regenerates}]
+} -result {1 ok}
+test freerun-6.figure_regenerating {the corner's figures count the regenerating stages} -body {
+    set fig {grown 1 f0 1e9 swing 2.8 steps {45 45 45 45} phase_err 0.0 idd 1.5e-3 startup_gain 6.1
+        regenerating {1} transients 1 cpu 9.0}
+    regexp -all -inline {(?:startup_gain|stages_regenerating) = \S+} [heamix::freerun::figure_lines $fig]
+} -result {{startup_gain = 6.100} {stages_regenerating = 1}}
 
 set ctx [heamix::freerun::context $firstdesign ss_hot 1.8]
 dict set ctx header /h.spice

@@ -73,10 +73,11 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - IN2 and IN4 idle levels starve or unbalance stages (two owners of the tail bias)
      - high
      - one bias owner, the on-cell reference; both inputs AC-coupled by MOS capacitors
-     - now: ``tests/netlist.test`` (netlist-5.x, netlist-6.x); ``studies/idle_inputs.tcl`` on
-       15ab257 at tt (the divide-by-2 bench record, section 4): the ÷2 band is the same with IN4
-       idle at 0 V and at VDD, but with IN2 idle at 0 V the ÷4 band moves up 4.6 steps at its low
-       edge and 1.9 at its high edge: open, finding B1
+     - now: ``tests/netlist.test`` (netlist-5.x, netlist-6.x, netlist-3.1a: the couplings are
+       MIM capacitors); on the first cell ``studies/idle_inputs.tcl`` (15ab257, tt) moved the ÷4
+       band with IN2 idle at 0 V (finding B1); the second cell's couplings hold their value at
+       any DC level (``tests/cases/mim_cap_cv_sky130.sp``, the redesign record, section 5);
+       IDLE_INPUTS_SECOND
    * - DR7
      - ``load_swap`` voids the run when ring nodes are not labelled in the top cell
      - medium
@@ -160,10 +161,13 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
      - medium
      - g_m R at least 1.6 at ss_hot at the lowest trim; a stated start-up count
      - now: ``freerun`` from balance with a 40 aC kick and a start-up count of 20 periods at each
-       corner's trim; its ``startup_gain`` (least stage g_m R at balance from the operating
-       point) reads 7.22, 6.09 and 8.11 at tt, ss_hot and ff_cold (``signoff sim freerun`` on
-       8840efc, the free-running bench record); ``tests/freerun.test`` (the least of four in
-       each order, a non-positive conductance fails); step 6 (the model's gain check)
+       corner's trim; on the second cell its ``startup_gain`` (least stage g_m R at balance from
+       the operating point) reads 8.357, 6.608 and 8.392 at tt, ss_hot and ff_cold, and at
+       ss_hot 5.055 at the lowest of the three trims (0.588 V), 2.895 at 0.45 V and 2.121 at
+       0.30 V (``heamix::bench freerun`` on the extraction of b0b6802, the redesign record,
+       section 7); ``tests/freerun.test`` (the least of four in each order, a stage that
+       regenerates at balance left out of the least and counted, every stage regenerating
+       fails: finding R2); step 6 (the model's gain check)
 
 Findings of the project's own runs:
 
@@ -186,8 +190,11 @@ Findings of the project's own runs:
        periods (600 at first; finding P3), and every later run starts with ``.ic`` on G4P and G4N at that run's means;
        each run reads them again (``bias_drift_mv``). The cell's slow network stays, for the
        redesign of step 5 to weigh
-     - ``tests/bench.test``, bench-4.edge_drift (the settled point at 3.72 GHz, tt, reads
-       unlocked; runs in CI, since ``make test`` builds the extraction first, finding LB8);
+     - ``tests/bench.test``, bench-4.edge_drift (first cell: the settled point at 3.72 GHz, tt,
+       read unlocked; second cell: the settled point at 3.49 GHz, one step below the long
+       form's tt low edge, reads unlocked; runs in CI, since ``make test`` builds the extraction
+       first, finding LB8); on the second cell the divide-by-4 gates settle with tau of about
+       100 ns and the settled run is 600 periods (finding R3);
        ``bias_drift_mv`` of ``lock4`` in sign-off (0.73 to 0.93 mV at the three corners, sign-off run of 0b2a613, against the 19 mV rise);
        ``tests/cases/bias_drift_ilfd4_sky130_extracted.sp``
 
@@ -216,9 +223,12 @@ Findings of the project's own runs:
        the DC point locks: the tt low edge reads one step narrow. A narrow edge never passes a
        band that misses its row; it stays a listed miss until the counts are sized for the
        pull-in at the edge
-     - ``tests/bench.test``, bench-4.edge_settle (ss_hot, from the settled bias: 3.82 GHz
-       unlocked, 3.83 GHz locked); bench-4.edge_acquire (tt 3.77 GHz locked; a listed miss,
-       off under ``knownMiss``); ``doc/edge-long.md``, written by ``studies/edge_long.tcl``
+     - ``tests/bench.test``, bench-4.edge_settle (first cell: ss_hot 3.82 GHz unlocked, 3.83
+       GHz locked; second cell: ss_hot 3.53 GHz unlocked, 3.54 GHz locked from the settled
+       bias, as its long form read them; 1.2 us runs were not run on the second cell);
+       bench-4.edge_acquire (first cell, tt 3.77 GHz locked; a listed miss, off under
+       ``knownMiss``; on the second cell 3.77 GHz lies inside the band);
+       ``doc/edge-long.md``, written by ``studies/edge_long.tcl``
    * - P4
      - with 1000 periods of settling, the ss_hot pair at exactly 3 f0 was held at drive/3 in
        both runs but its phase moved 12.0 degrees between them (outputs 0.999287 and 0.999578
@@ -253,10 +263,10 @@ Findings of the divide-by-2 and free-running benches:
        on IN2: at 0 V they lose their channel, so stages 0 and 2 no longer match 1 and 3. The
        ÷2 band with IN4 idle at 0 V and at VDD is the same
      - medium: the ÷4 band depends on an unused pin's level
-     - not mended here (this step builds benches, not the cell): the coupling is the
-       redesign's (the plan's step 5, the input DC range); listed in the reason of
-       ``ilfd4_sky130:spec:lock_range_div4`` in ``signoff/pending``
-     - ``studies/idle_inputs.tcl`` on 15ab257 (the divide-by-2 bench record, section 4)
+     - mended in the second cell: the couplings are MIM capacitors, whose value does not follow
+       the DC level (the redesign record, section 5)
+     - ``studies/idle_inputs.tcl`` on 15ab257 (the divide-by-2 bench record, section 4);
+       ``tests/cases/mim_cap_cv_sky130.sp`` (102.245 fF from 0 to 2 V); IDLE_INPUTS_SECOND
    * - B2
      - the ÷2 pass starts each edge point from the gate bias settled at fin, but at the low
        edge GT0's window mean settles 4.5 mV lower (tt, 1.85 GHz; ``bias_drift_mv`` 4.8 at tt
@@ -276,12 +286,11 @@ Findings of the divide-by-2 and free-running benches:
        but this cell gives both the same size (w 1, l 0.15, 3 fingers): the faulted copy equals
        the clean cell, and the phase row cannot catch it
      - medium: a planted fault that cannot fail
-     - the cell is not made weaker to catch it: the fault stays listed as not caught
-       (``ilfd4_sky130:faults:load_swap`` in ``signoff/pending``) until the redesign sizes the
-       two loads apart
+     - mended in the second cell, which sizes the two loads apart (L 4 fingers, C 2) for its
+       tuning and swing; the fault is caught: LOAD_SWAP_CAUGHT
      - ``tests/netlist.test``, netlist-9.1 (with the two sizes apart, stage 1 alone exchanges
-       them) and netlist-9.2 (on this design the netlist is unchanged); ``signoff run`` runs the
-       fault on every landing
+       them) and netlist-9.2 (on the second cell stage 1's four load lines change and no other
+       line); ``signoff run`` runs the fault on every landing
    * - B5
      - the free-running bench took stage 3's falling crossing as lying half a period after its
        rising one when it read the closing step (stage 0 follows the inverse of stage 3); stage
@@ -295,6 +304,54 @@ Findings of the divide-by-2 and free-running benches:
        closing step of 46 and 44) and freerun-1.no_falls3; ``doc/freerun-check.md``, written by
        ``studies/freerun_check.tcl`` (the hand reading of the saved waveform agrees within 0.003
        degree at three corners)
+
+Findings of the redesign (the second cell, the redesign record ``doc/redesign.md`` and the
+corner-crossing record ``doc/corner-cross.md``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it, or the step that brings it
+   * - R1
+     - CROSS_R1_CASE
+     - CROSS_R1_SEV
+     - CROSS_R1_FIX
+     - ``studies/corner_cross.tcl`` (the corner-crossing record)
+   * - R2
+     - with the loads apart, ``load_swap`` gives stage 1 a cross-coupled pair twice its triode
+       load: its output conductance at balance is negative (-0.122 mS, tt), and the
+       free-running bench stopped with an error ("its start-up gain g_m R is undecided") before
+       printing the phase error (28.28 degrees at tt), so the sign-off run read no value and the
+       fault as not caught
+     - high: a planted fault that the cell fails would read not caught
+     - a stage that regenerates at balance has gain to spare and does not bound start-up: the
+       least gain is taken over the other stages and ``stages_regenerating`` counts it; when
+       every stage regenerates the gain is undecided and the bench fails (commit 1176572)
+     - ``tests/freerun.test``, freerun-6.regenerates_* (the regenerating stage first, inside and
+       last, output conductance negative and zero), freerun-6.regenerates_all,
+       freerun-6.figure_regenerating; the fault in sign-off: LOAD_SWAP_CAUGHT
+   * - R3
+     - the MIM couplings change the bias nodes' time constants: the divide-by-4 gates settle
+       with tau of about 100 ns (200 on the first cell), the divide-by-2 gates GT0 and GT2 rise
+       about 25 mV with tau of about 110 ns at ss_hot (50 ns on the first cell), so the
+       divide-by-2 settled run's 300 periods left 1.3 mV at ss_hot
+     - medium: an edge may read a step off (finding P3's size)
+     - settled runs of 600 periods at ratio 4 (under 0.2 mV left) and 500 at ratio 2 (0.1 mV
+       left), commit 1176572; the divide-by-2 long form run again with 500
+     - ``studies/bias_settle_div2.tcl`` with ratio 4 and 2 on b0b6802 (the redesign record,
+       section 4); ``tests/bench.test``, bench-3.div2_context (500 and 600)
+   * - R4
+     - the stretch row ``freerun_drift_mc`` reads sigma/mean 0.0158 on the second cell against
+       at most 0.01 (0.0051 on the first): the lower ring current and the steep tuning at the
+       trim (about -4 GHz/V) spread f0 more under mismatch
+     - low: a stretch row, which gates nothing
+     - not worked on: listed in ``signoff/pending`` (``unbuilt:freerun_drift_mc``) with its figure
+     - ``freerun`` samples in every sign-off run
 
 Findings of the review after the lock bench (a clean clone of 6c616dc, run as a new user
 would and read file by file). Each covering test fails on the code of 6c616dc and passes now,
@@ -458,10 +515,12 @@ ngspice-45) gave about 2 fF with the pin at 0 to 1.0 V, 7.8 fF at 1.5 V, 39.5 fF
 first-look decks drive IN4 on a 1.8 V common mode. The stated input DC range, 1.7 V to VDD,
 comes from the first sizing pass and was not re-measured on the present sizes.
 
-Open, and listed under ``unbuilt:ringvco_sky130``: the VCO's output level must fall in that
-range at every corner, and a bench in which the VCO drives IN4 joins the two cells. The other
-orientation (gate on the internal node) works with the pin at 0 to 0.3 V, with CT1 and CT3
-tied to VSS to keep the stages alike; it was not run in the ring.
+Mended in the second cell (the redesign record, section 5): CT and C4 are the kit's MIM
+capacitor, 7 um x 7 um, drawn by its generator. ``tests/cases/mim_cap_cv_sky130.sp`` reads it at
+102.245 fF at every pin level from 0 to 2 V (the MOS coupling beside it: 1.97 fF at 0 V, 56.6 fF
+at 1.8 V), within 1.1 % of the kit's area and edge values by hand. The stated input DC range is
+0 V to VDD; the benches drive at 0.9 V, mid-supply, since the coupling has no worse end. A bench
+in which the VCO drives IN4 is still to come with the VCO (``unbuilt:ringvco_sky130``).
 
 SR3: a ring that cannot start by itself
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

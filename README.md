@@ -10,14 +10,17 @@ Matsuzawa), section "Proposed ILFD".
 
 Built so far: the SKY130 divider cell `heamix_ilfd4`, generated from its design dict
 `designs/ilfd4_sky130.dict` into a SPICE netlist (`cells/heamix_ilfd4.spice`) and a Magic Tcl
-layout (`build/layout/heamix_ilfd4.tcl`, drawn with the kit's Magic device generator), clean in
+layout (`build/layout/heamix_ilfd4.tcl`, drawn with the kit's Magic device generators), clean in
 DRC and LVS, extracted, and run through the sign-off command on every landing; the ngspice
 runner, both lock detectors, the lock bench on each input (trim, the point at fin, the band's
 edges, and on the divide-by-4 input the false locks at ratio 3 and 5) and the free-running bench
 (f0, swing, phase error, supply current and start-up gain, with 30 mismatch samples), which the
 sign-off command runs on the extracted cell at three corners as benches `lock4`, `lock2` and
-`freerun`. The supply current, lock centre and phase error rows are met; the divide-by-4 band
-misses 15 % at two corners and the divide-by-2 band 40 % at all three (see below).
+`freerun`. The cell is the second design (the redesign record, `doc/redesign.md`): MIM input
+couplings, a lower ring current, the tail and divide-by-4 devices common-centroid. Every binding
+row of its configuration is met at all three corners on the extracted cell (see "Sign-off"
+below); the stretch drift row is missed, and the sizing tool, the other kits' cells and the ring
+VCOs are not built.
 
 ## Set-up
 
@@ -128,23 +131,23 @@ commit; the stored edges in `designs/ilfd4_sky130.dict` came from it. Under the 
 the same code runs as bench `lock4` (`benches/lock4.tcl`), one corner a run.
 
 With no extraction built, the bench runs the schematic netlist written from the dict and says so
-in one warning line: that netlist lacks the 21-26 fF of wiring on each ring node and so
-free-runs near 2.2 GHz at the stored trim, fin does not lock and the band is empty. With the
-stored trim removed (`dict unset d bias trim tt`) the secant steps bring the schematic to 1 GHz:
-on a clean clone of commit 0b2a613 at tt, five steps set VTUNE to 1.1265 V (f0 0.997737 GHz) and
-the band read 3.7700 to 4.2917 GHz, 12.94 %, in 34 transients (the lock bench record, section
-8). For this cell the extraction is the one to run.
+in one warning line: that netlist lacks the 17-18 fF of wiring on each ring node (the redesign
+record, section 6), so at the stored trim it free-runs faster than fo and the band is read
+around the wrong frequency. For this cell the extraction is the one to run. (On the first cell,
+commit 0b2a613, the secant steps with the trim removed brought the schematic to 1 GHz and its
+band read 12.94 %, the lock bench record, section 8.)
 
-The run: drive 300 mV peak differential on IN4 at the dict's input DC level (1.7 V, the lower
-end of the stated input range), IN2 idle at 1.8 V, VTUNE at the dict's trim for the corner,
+The run: drive 300 mV peak differential on IN4 at the dict's input DC level (0.9 V: the MIM
+couplings hold their value at any level from 0 V to VDD, the stated input range), IN2 idle at 1.8 V, VTUNE at the dict's trim for the corner,
 IBIAS from the dict drawn from VDD (so the supply current includes it), 10 fF on each output,
 and an 8 fC kick into OUT0P at the start. Counts, in output periods, sized by Adler from the
 edge resolution of 0.25 % of fin and the least half band the specification allows (7.5 %): 10
 of start-up, 42 of settling (at least 5 tau) and a window of 78 (at least 1.5 beat periods);
-largest time step 10 ps. The run at fin settles 1000 periods more (5 time constants), and the
-later runs start from its divide-by-4 gate bias, which otherwise rises 19 mV with a time
-constant of about 200 ns; 600 periods left 1.6 mV of it, enough to read the ss_hot low edge one
-step wide against 1.2 us runs (the lock bench record, sections 5 and 7). Detector 1 reads the mean period over the window (within
+largest time step 10 ps. The run at fin settles 600 periods more, and the later runs start from
+its divide-by-4 gate bias, which on the second cell rises about 15 mV with a time constant of
+about 100 ns (under 0.2 mV left; the redesign record, section 4). On the first cell the bias
+settled with about 200 ns, the run took 1000 periods, and 600 had left 1.6 mV, enough to read
+the ss_hot low edge one step wide against 1.2 us runs (the lock bench record, sections 5 and 7). Detector 1 reads the mean period over the window (within
 1e-3 of the ratio over the drive frequency) and the total excursion of the output edges' phase
 against the drive (under 30 degrees); detector 2 reads ngspice's `fourier` with fundamental
 fo/52 over the last 52 output periods and `nfreqs` 157, locked when the harmonics of fo hold at
@@ -253,25 +256,28 @@ the faulted copy read the clean cell's phase errors, 1.160 / 1.092 / 1.202 degre
 
 ## Layout
 
-Five device rows (PMOS loads of stages 0 | 1, NMOS of stages 0 | 1, the divide-by-4 injection and
-bias row, NMOS of stages 3 | 2, PMOS loads of stages 3 | 2), so the four stages sit 2 x 2; a
-dummy device at each row end; a tap strip along every row and a substrate guard ring along the
-cell's edge. Wiring: metal1 for device stripes, gate straps and tap strips, metal2 columns from
-each terminal, metal3 tracks in a channel above and below each row, metal4 trunks between
-channels. Every port and the inner nets OUT0P..OUT3N, S0..S3, X02 and X13 are labelled on metal3
-with the schematic's names.
+Six rows from the bottom: the PMOS loads of stages 3 | 2, their NMOS row, the tail row, the NMOS
+row of stages 0 | 1, their PMOS loads, and a row of the six MIM input couplings, drawn by the
+kit's generator with no wiring over or under them; so the four stages sit 2 x 2, each stage a
+mirror image of itself about the axis its two rows share. The tail row holds T_0 and T_2 split in
+halves around I4P (T_0a T_2a I4P T_2b T_0b), and the same for T_1, T_3 and I4N, so that each
+group shares one centroid and X02 and X13 see equal wiring. A dummy device at each row end; a
+tap strip along every row and a substrate guard ring along the cell's edge. Wiring: metal1 for
+device stripes, gate straps and tap strips, metal2 columns from each terminal, metal3 tracks in
+a channel above and below each row, metal4 trunks between channels. Every port and the inner
+nets OUT0P..OUT3N, S0..S3, X02 and X13 are labelled on metal3 with the schematic's names.
+`tclsh studies/ring_caps.tcl` prints each ring node's extracted wiring capacitance and the
+difference between a stage's two nodes (at most 3.6 % on b0b6802, against the first cell's
+up to 18.9 %; the redesign record, section 6).
 
 LVS engine: on SKY130 the sign-off command's own match (Magic extraction and netgen) matched
-the cell; no KLayout LVS deck was needed.
-
-Size, from `signoff run signoff/ilfd4_sky130.toml` on a clean clone of commit 4b93c83
-(`.ci/run`, 2026-12-22; report `build/signoff/ilfd4_sky130/report.json`): width 65.13 um,
-height 63.83 um (rows `width` and `height`: at most 100 um each, met), area 4157 um2, extracted
-wiring 536 fF in all. DRC (Magic full rules and the kit's KLayout deck), LVS, extraction and
-the LEF pass; the planted faults `inj_net_open` (fails LVS) and `poly_spacing_cut` (fails DRC)
-are caught. The verdict is SIGNOFF OPEN: the specification rows that need benches are pending.
+the cell, the split tail halves merged into their devices; no KLayout LVS deck was needed.
 
 ## First look at the circuit
+
+This section is the first cell's (the figures hold for commit 52f7adc): the decks keep the first
+cell's levels (250 uA, VTUNE 0.36 V, IN4 on 1.8 V), and on today's netlist they run the second
+cell at those levels, which is not its operating point.
 
 `tests/cases/first_look_ilfd4_sky130.sp` runs the schematic netlist at tt with 300 mV peak
 differential on IN4 (common mode 1.8 V), VTUNE at the tt trim 0.36 V and a 24 fF stand-in on
@@ -308,27 +314,29 @@ the input DC level is `tests/cases/coupling_cap_cv_sky130.sp`.
 ## Not met yet
 
 `signoff/pending` lists every open item, a row each with its reason; CI prints it. In short:
-the divide-by-4 lock range misses 15 % at tt and ss_hot and the false-lock row counts one at ss_hot; the
-planted fault `inj4_min_width` has no passing row to turn while the range row fails; the
-divide-by-2 lock range and the ring phase error wait for their benches (`lock2`, `freerun`),
-as does the planted fault `load_swap`; the sizing tool, the xschem views, the datasheet, the
-SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are not built. The plan's
-interdigitated common-centroid placement of the tail and divide-by-4 devices is not drawn yet.
-No release can be cut while the list holds a row.
+every binding row of the SKY130 divider is met and its four planted faults are caught; the
+stretch row `freerun_drift_mc` is missed on the second cell (sigma/mean 0.0158 against 0.01) and
+the stretch row `min_injection` has no bench yet; the sizing tool, the xschem views, the
+datasheet, the SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are not
+built. No release can be cut while the list holds a row.
 
 ## Folders
 
     heamix/        the Tcl package: heamix.tcl (dict, values, options, errors),
-                   kits/sky130.tcl, netlist.tcl, layout.tcl, spice.tcl (ngspice runs),
-                   detect.tcl (lock detectors), bench.tcl (lock bench: options,
-                   decks, runs), lockpass.tcl (a corner's pass), band.tcl (trim and
-                   edge searches), falselock.tcl (false-lock drives and rules),
-                   lock_measure.spice (the lock runs' measuring lines), main.tcl (the
-                   Makefile's command line)
-    benches/       sign-off bench entry points (lock4.tcl)
-    studies/       studies of the benches: the cost of a run, the detectors and the edge
-                   search against a uniform sweep, the band's edges and the ss_hot false
-                   lock against 1.2 us runs
+                   kits/sky130.tcl, netlist.tcl, layout.tcl, spice.tcl (ngspice runs
+                   and corner headers), detect.tcl (lock detectors), bench.tcl (lock
+                   bench: options, decks, runs), lockpass.tcl (a corner's pass),
+                   band.tcl (trim and edge searches), falselock.tcl (false-lock drives
+                   and rules), freerun.tcl and freerun_measure.spice (the free-running
+                   bench), lock_measure.spice (the lock runs' measuring lines), main.tcl
+                   (the Makefile's command line)
+    benches/       sign-off bench entry points (lock4.tcl, lock2.tcl, freerun.tcl)
+    studies/       studies of the benches and the cell: the cost of a run, the detectors
+                   and the edge search against a uniform sweep, the band's edges and the
+                   ss_hot false lock against 1.2 us runs, the settling of the gate bias,
+                   the idle inputs, the redesign's screens (redesign_probe.tcl), the
+                   operating point, the trim grid, the ring nodes' wiring and the corner
+                   crossings
     designs/       design dicts, one per design
     cells/         generated SPICE netlists (committed; the sign-off's rebuilt check holds
                    them to the freshly built ones)
@@ -336,7 +344,9 @@ No release can be cut while the list holds a row.
     tests/         tcltest files; tests/cases (own inputs: bad dicts, decks, the detectors'
                    fixtures and their generator, stand-in cells), tests/faults (planted-fault
                    patches)
-    doc/           the design review table (design_review.rst), the hand-sizing record
-                   (first-design.md), the lock bench record (lock-bench.md), and the
-                   studies' generated records (detector-sweep.md, edge-long.md,
-                   falselock-long.md)
+    doc/           the design review table (design_review.rst), the hand-sizing record of
+                   the first cell (first-design.md), the redesign record (redesign.md),
+                   the corner-crossing record (corner-cross.md), the bench records
+                   (lock-bench.md, lock2-bench.md, freerun-bench.md), and the studies'
+                   generated records (detector-sweep.md, edge-long.md, edge-long-div2.md,
+                   falselock-long.md, freerun-check.md)

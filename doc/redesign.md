@@ -104,16 +104,18 @@ that is not kept; the free-running bench of section 5 reads f0 at the stored tri
 
 **Long form.** `heamix::bench lock $d -ratio R -corners C -netlist build/extracted/heamix_ilfd4.spice
 -jobs 2 -long COPY` on the extraction of b0b6802, each corner and ratio a run into its own copy
-of the dict, the edges then copied into `designs/ilfd4_sky130.dict`:
+of the dict, the edges then copied into `designs/ilfd4_sky130.dict`; the divide-by-4 rows with
+the bench of b0b6802 (1000 settled periods), the divide-by-2 rows with the bench of 1176572
+(500 settled periods; with 300 the ss_hot high edge read 2.500 GHz and the others the same):
 
 | ratio | corner | band (GHz) | range % | centre error % | a | false locks | idd mA | transients | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
 | 4 | tt      | 3.500 to 4.430 | 23.455 | 0.875 | 0.0089 | 0 | 1.4985 | 33 | 878.9 |
 | 4 | ss_hot  | 3.540 to 4.370 | 20.986 | 1.125 | 0.0114 | 0 | 1.5080 | 32 | 835.1 |
 | 4 | ff_cold | 3.480 to 4.490 | 25.345 | 0.375 | 0.0036 | 0 | 1.4869 | 34 | 955.0 |
-| 2 | tt      | 1.530 to 2.580 | 51.095 | 2.750 | | | 1.5117 | 24 | 589.3 |
-| 2 | ss_hot  | 1.520 to 2.500 | 48.756 | 0.500 | | | 1.5165 | 24 | 589.4 |
-| 2 | ff_cold | 1.555 to 2.640 | 51.728 | 4.875 | | | 1.5068 | 20 | 564.7 |
+| 2 | tt      | 1.530 to 2.580 | 51.095 | 2.750 | | | 1.5118 | 24 | 553.6 |
+| 2 | ss_hot  | 1.520 to 2.495 | 48.568 | 0.375 | | | 1.5173 | 24 | 537.4 |
+| 2 | ff_cold | 1.555 to 2.640 | 51.728 | 4.875 | | | 1.5068 | 20 | 462.8 |
 
 Every edge came from the grid and bisection, except the divide-by-2 high edge at ff_cold,
 which is the grid's end (32 % above fin): the band reaches past it and 51.7 % is a lower bound.

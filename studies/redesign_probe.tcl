@@ -39,6 +39,7 @@ namespace eval probe {
         mim_250_lc33  {base new ibias 250e-6 vtune trim edits {m L 3 m C 3}}
         mim_175_lc33  {base new ibias 175e-6 vtune trim edits {m L 3 m C 3}}
         mim_175       {base new ibias 175e-6 vtune trim edits {}}
+        mim_150       {base new ibias 150e-6 vtune trim edits {}}
     }
     variable wiring 24e-15
     variable spans {4 {-0.15 -0.12 -0.09 -0.06 -0.03 0.03 0.06 0.09 0.12 0.15 0.20 0.25 0.30}

@@ -77,7 +77,9 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
        MIM capacitors); on the first cell ``studies/idle_inputs.tcl`` (15ab257, tt) moved the ÷4
        band with IN2 idle at 0 V (finding B1); the second cell's couplings hold their value at
        any DC level (``tests/cases/mim_cap_cv_sky130.sp``, the redesign record, section 5);
-       IDLE_INPUTS_SECOND
+       ``studies/idle_inputs.tcl`` on 1176572 (the second cell, tt): each band is the same with the
+       other input idle at 0 V and at 1.8 V, every stored edge held (÷4 3.50 to 4.43 GHz, ÷2 1.53
+       to 2.58 GHz; the redesign record, section 5)
    * - DR7
      - ``load_swap`` voids the run when ring nodes are not labelled in the top cell
      - medium
@@ -266,7 +268,9 @@ Findings of the divide-by-2 and free-running benches:
      - mended in the second cell: the couplings are MIM capacitors, whose value does not follow
        the DC level (the redesign record, section 5)
      - ``studies/idle_inputs.tcl`` on 15ab257 (the divide-by-2 bench record, section 4);
-       ``tests/cases/mim_cap_cv_sky130.sp`` (102.245 fF from 0 to 2 V); IDLE_INPUTS_SECOND
+       ``tests/cases/mim_cap_cv_sky130.sp`` (102.245 fF from 0 to 2 V); ``studies/idle_inputs.tcl`` on 1176572 (the second cell, tt): each band is the same with the
+       other input idle at 0 V and at 1.8 V, every stored edge held (÷4 3.50 to 4.43 GHz, ÷2 1.53
+       to 2.58 GHz; the redesign record, section 5)
    * - B2
      - the ÷2 pass starts each edge point from the gate bias settled at fin, but at the low
        edge GT0's window mean settles 4.5 mV lower (tt, 1.85 GHz; ``bias_drift_mv`` 4.8 at tt
@@ -287,7 +291,8 @@ Findings of the divide-by-2 and free-running benches:
        the clean cell, and the phase row cannot catch it
      - medium: a planted fault that cannot fail
      - mended in the second cell, which sizes the two loads apart (L 4 fingers, C 2) for its
-       tuning and swing; the fault is caught: LOAD_SWAP_CAUGHT
+       tuning and swing; the fault is caught: in the CI run of 429a3f1 the faulted copy read phase errors of
+       28.276 degrees (tt) and 27.233 degrees (ff_cold), and at ss_hot its ring did not grow
      - ``tests/netlist.test``, netlist-9.1 (with the two sizes apart, stage 1 alone exchanges
        them) and netlist-9.2 (on the second cell stage 1's four load lines change and no other
        line); ``signoff run`` runs the fault on every landing
@@ -318,9 +323,15 @@ corner-crossing record ``doc/corner-cross.md``):
      - fix, or the reason for none
      - test or run that covers it, or the step that brings it
    * - R1
-     - CROSS_R1_CASE
-     - CROSS_R1_SEV
-     - CROSS_R1_FIX
+     - at 1.62 V, slow transistors at 125 C with high passives, the divide-by-4 band reads
+       13.912 % (3.6742 to 4.2235 GHz), under the row's 15 %; and at every crossing the ring
+       stops a little above its trim as VTUNE rises (the triode load weakens, the output common
+       mode falls and the tails starve), at 1.62 V slow and cold 0.05 to 0.10 V above the trim
+       (the corner-crossing record)
+     - medium: outside the specification's corners, which are all at 1.8 V
+     - not mended: 150 uA read 19.517 % there but a ratio-5 false lock at ss_hot at 1.8 V (the
+       redesign record, section 3.2); listed with its figure in the corner-crossing record, and
+       no row was added to the configuration
      - ``studies/corner_cross.tcl`` (the corner-crossing record)
    * - R2
      - with the loads apart, ``load_swap`` gives stage 1 a cross-coupled pair twice its triode
@@ -334,7 +345,8 @@ corner-crossing record ``doc/corner-cross.md``):
        every stage regenerates the gain is undecided and the bench fails (commit 1176572)
      - ``tests/freerun.test``, freerun-6.regenerates_* (the regenerating stage first, inside and
        last, output conductance negative and zero), freerun-6.regenerates_all,
-       freerun-6.figure_regenerating; the fault in sign-off: LOAD_SWAP_CAUGHT
+       freerun-6.figure_regenerating; the fault in sign-off (CI run of 429a3f1: 28.276 degrees at tt, with
+       ``stages_regenerating = 1``)
    * - R3
      - the MIM couplings change the bias nodes' time constants: the divide-by-4 gates settle
        with tau of about 100 ns (200 on the first cell), the divide-by-2 gates GT0 and GT2 rise

@@ -43,13 +43,13 @@ SKY130 kit under `$PDK_ROOT` (`sky130A`), and **`signoff`**, the project's sign-
 and the planted faults; its last line is the verdict, and **only a last line `SIGNOFF PASS` is
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make extract`, `make test` and `signoff run` on every
-configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean clone of commit c724fa6 with an empty HOME took
-39 min 47 s wall (584 tests passed, 0 failed, 1 skipped: bench-4.edge_acquire, a listed miss;
-SIGNOFF OPEN), on 2026-12-23; the sign-off's spec check (`lock4`, `lock2` and `freerun` at three
-corners and 30 mismatch samples) took 24.2 min of it, and the faults 8.9 min. Before `lock2` and
-`freerun`, commit cad79eb took 34 min 38 s (spec 20.8 min, faults 6.9 min). The run of e9bce80
-(the records of c724fa6 on top of two refactors and the divide-by-2 long-run study) took
-40 min 54 s (spec 25.3 min, faults 6.9 min) with the same tests and figures.
+configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean
+clone of commit 429a3f1 with an empty HOME took 30 min 21 s wall (627 tests passed, 0 failed, 1
+skipped: bench-4.edge_acquire, a listed miss; SIGNOFF PASS), on 2026-12-23; the sign-off's spec
+check (`lock4`, `lock2` and `freerun` at three corners and 30 mismatch samples) took 22.5 min of
+it, and the faults 3.8 min. The first cell's last CI run, of e9bce80, took 40 min 54 s (spec
+25.3 min, faults 6.9 min); the second cell's settled runs are shorter (600 and 500 periods
+against 1000 and 300) and its tests ran in less time.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
@@ -61,6 +61,34 @@ or doubled scale word stops at the reader: `fin` 0.1 to 40 GHz, `ibias` 1 uA to 
 finger's width and length from the kit's least (0.42 and 0.15 um on SKY130) to 100 um (where
 the kit's model bins end), fingers and copies 1 to 64, and VTUNE, trims and input levels within
 0 V to VDD.
+
+## Sign-off
+
+`signoff run signoff/ilfd4_sky130.toml` from `.ci/run` on a clean clone of commit 429a3f1 (2 cores,
+empty HOME, 2026-12-23), on the extracted second cell, ended with the verdict line
+
+    SIGNOFF PASS ilfd4_sky130: 7 passed; not applicable: lock, goals
+
+(`lock` is not applicable in a clone outside the workplace, where there is no `../shared/lock`
+to compare; `signoff lock` in the project passes). Worst figure and margin per row, over tt,
+ss_hot and ff_cold:
+
+| row | limit | worst | where | margin |
+|---|---|---|---|---|
+| `lock_range_div4` | at least 15 % | 20.986 % | ss_hot | 5.986 points |
+| `lock_centre_div4` | at most 10 % | 1.125 % | ss_hot | 8.875 points |
+| `lock_range_div2` | at least 40 % | 48.568 % | ss_hot | 8.568 points |
+| `false_lock` | 0 | 0 | every corner | met |
+| `supply_current` | at most 3 mA | 1.5078 mA | ss_hot | 1.4922 mA |
+| `width`, `height` | at most 100 um | 65.45 um, 70.52 um | the cell | 34.55 um, 29.48 um |
+| `phase_error` | at most 5 degrees | 1.745 degrees | ff_cold | 3.255 degrees |
+| `freerun_drift_mc` (stretch) | at most 0.01 | 0.015808 | tt, 30 samples | missed by 0.005808 |
+| `min_injection` (stretch) | at most 50 mV | not measured | | no `sens` bench yet |
+
+DRC (Magic and the kit's KLayout deck), LVS, extraction, the LEF and the rebuilt netlist pass,
+and the four planted faults are caught. Corner crossings outside the specification (1.62 V,
+slow-cold, fast-hot, passives against transistors) are in the corner-crossing record,
+`doc/corner-cross.md`; one case, slow and hot at 1.62 V, misses 15 % (13.912 %), listed there with its figure.
 
 ## Commands
 
@@ -173,55 +201,49 @@ cycles, a dead one, two on which the detectors disagree, one in each order, and 
 the two-kick test (locked at ratio 3; free at exactly drive/3).
 
 `lock4` in `signoff run signoff/ilfd4_sky130.toml`, from `.ci/run` on a clean clone of commit
-6aec527 on 2 cores (`taskset -c 0,1`, empty HOME), on the extracted cell (the lock bench
-record, `doc/lock-bench.md`, has the counts, the cost study, the settling bias, the pass, the
-sweep, the long runs and the hand checks):
+429a3f1 on 2 cores (`taskset -c 0,1`, empty HOME), on the extracted second cell (the lock bench
+record, `doc/lock-bench.md`, has the counts, the cost study, the pass, the sweep, the long runs
+and the hand checks, all of the first cell; the redesign record, `doc/redesign.md`, the
+second cell's long form):
 
-| corner | fin_lo GHz | fin_hi GHz | range_pct (at least 15) | centre_err_pct (at most 10) | false_locks (0) | idd_ma (at most 3) | transients | CPU-min | disagreements |
-|---|---|---|---|---|---|---|---|---|---|
-| tt      | 3.7800 | 4.2500 | 11.706 | 0.375 | 0 | 2.0696 | 26 | 10.6 | 0 |
-| ss_hot  | 3.8300 | 4.1900 | 8.978  | 0.250 | 1 | 2.0565 | 26 | 10.6 | 0 |
-| ff_cold | 3.7700 | 4.4200 | 15.873 | 2.375 | 0 | 2.0784 | 26 | 10.5 | 1 |
+| corner | fin_lo GHz | fin_hi GHz | range_pct (at least 15) | centre_err_pct (at most 10) | false_locks (0) | idd_ma (at most 3) | bias_drift_mv | transients | CPU-min | disagreements |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt      | 3.5000 | 4.4300 | 23.455 | 0.875 | 0 | 1.4985 | 0.26 | 26 | 8.5 | 1 |
+| ss_hot  | 3.5400 | 4.3700 | 20.986 | 1.125 | 0 | 1.5078 | 0.26 | 26 | 8.1 | 1 |
+| ff_cold | 3.4800 | 4.4900 | 25.345 | 0.375 | 0 | 1.4869 | 0.31 | 26 | 8.9 | 1 |
 
 CPU-min is ngspice's analysis time summed over the pass (`cpu_s`). Each pass ran the free-running
-run, the settled run at fin (151 to 175 CPU-s), eight edge checks (every stored edge held: the
-grid's two points inside it, the edge, one step beyond) and sixteen false-lock runs; the 25
-runs other than the settled one took 15.4 to 28.1 CPU-s each. Met: `supply_current` and
-`lock_centre_div4`. Missed: `lock_range_div4` at tt and ss_hot; `false_lock` at ss_hot, where
-the ring driven at exactly 3 f0 held drive/3 in both runs of the two-kick pair with phases 12.0
-degrees apart, neither a repeat nor the kick's 30 degrees: undecided, so counted; run 1.21 us
-long, the pair holds drive/3 and its phase repeats within 6.4 degrees (`doc/falselock-long.md`). The edges moved from the run of 0b2a613 (tt low 3.77,
-ss_hot low 3.82 GHz) when the bench's settled run grew from 600 to 1000 periods; against 1.2 us
-runs the bench now reads tt's low edge one step narrow and the other three as they lie (the
-lock bench record, section 7). The planted fault `inj4_min_width` cannot be caught while its row
-fails without it; run alone on the faulted copy of 0b2a613, `lock4` read `range_pct` 0 at every
-corner (the ring stops). The CI run of c724fa6 read the same band, centre, false-lock and
-current figures (CPU 10.1, 9.9 and 11.0 min). The bench's `minutes` is 45: its three corners
-share 2 cores in CI with `lock2` and `freerun`, and the spec check took 24.2 min wall for all of
-them (c724fa6).
+run, the settled run at fin (600 periods more), eight edge checks (every stored edge held: the
+grid's two points inside it, the edge, one step beyond) and sixteen false-lock runs; each
+printed one disagreement between the detectors, read as unlocked. Every row of `lock4` is met.
+The planted fault `inj4_min_width` is caught: on its copy the starved ring does not oscillate
+(f0 0, idd 0.30 to 0.38 mA) and `range_pct` reads 0 at every corner. The first cell read
+11.706 / 8.978 / 15.873 % with one false lock at ss_hot (CI run of c724fa6; the lock bench
+record). The bench's `minutes` is 45: its three corners share 2 cores in CI with `lock2` and
+`freerun`, and the spec check took 22.5 min wall for all of them (429a3f1).
 
 ## Divide-by-2 lock bench
 
 `heamix::bench lock $d -ratio 2` is the same pass with the drive on IN2 around 2 fo (2 GHz for
 the 1 GHz ring of `ilfd4_sky130`), the ring at the corner's stored trim (one trim for both
 inputs), IN4 idle at the dict's idle level (1.8 V), the tail gates GT0 and GT2 as the settled
-bias (300 periods of settling: they settle with a time constant of about 50 ns) and no
-false-lock drives, whose row judges the divide-by-4 input. The stored divide-by-2 edges come from
-its long form. Under the sign-off command it is bench `lock2` (`benches/lock2.tcl`), 10
-transients a corner with both stored edges held. From `.ci/run` on commit c724fa6 (2 cores,
-empty HOME), on the extracted cell:
+bias (500 periods of settling: on the second cell they settle with a time constant of about
+110 ns at ss_hot) and no false-lock drives, whose row judges the divide-by-4 input. The stored
+divide-by-2 edges come from its long form. Under the sign-off command it is bench `lock2`
+(`benches/lock2.tcl`), 10 transients a corner with both stored edges held. From `.ci/run` on
+commit 429a3f1 (2 cores, empty HOME), on the extracted second cell:
 
 | corner | fin_lo GHz | fin_hi GHz | range_pct (at least 40) | centre_err_pct | idd_ma | f0 GHz | bias_drift_mv | transients | CPU-min | disagreements |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 1.8500 | 2.2200 | 18.182 | 1.750 | 2.0472 | 1.000659 | 4.82 | 10 | 4.2 | 1 |
-| ss_hot  | 1.8750 | 2.1550 | 13.896 | 0.750 | 2.0430 | 0.999944 | 3.09 | 10 | 3.8 | 1 |
-| ff_cold | 1.8400 | 2.3500 | 24.344 | 4.750 | 2.0424 | 1.021561 | 4.33 | 10 | 3.8 | 0 |
+| tt      | 1.5300 | 2.5800 | 51.095 | 2.750 | 1.5118 | 1.000100 | 3.82 | 10 | 4.0 | 0 |
+| ss_hot  | 1.5200 | 2.4950 | 48.568 | 0.375 | 1.5173 | 1.000027 | 2.89 | 10 | 3.7 | 0 |
+| ff_cold | 1.5550 | 2.6613 | 52.476 | 5.407 | 1.5068 | 0.999813 | 4.19 | 17 | 5.4 | 1 |
 
-Every stored edge held. `lock_range_div2` misses at every corner: the divide-by-2 injection is
-too weak; against 1.2 us runs three of the four tt and ss_hot edges read a step narrow
-(`doc/edge-long-div2.md`) (the divide-by-2 bench record, `doc/lock2-bench.md`, which
-also has the bands with each idle input at 0 V and at VDD: with IN2 at 0 V the divide-by-4 band
-moves up by 4.6 steps at its low edge).
+At tt and ss_hot every stored edge held. At ff_cold the stored high edge is the long form's grid
+end and the band locked beyond it, so the pass went on outward (grid and bisection) to 2.6613
+GHz, seven runs more. `lock_range_div2` is met at every corner (the first cell read
+18.182 / 13.896 / 24.344 %). With each idle input at 0 V and at VDD the bands do not move
+(`studies/idle_inputs.tcl` on 1176572, the redesign record, section 5).
 
 ## Free-running bench
 
@@ -235,24 +257,29 @@ point of the schematic netlist). A ring that does not reach full swing within th
 `f0_mhz = 0` and `phase_err_deg = 180`. Under the sign-off command it is bench `freerun`
 (`benches/freerun.tcl`): one run a corner, and one a mismatch sample of the stretch row
 `freerun_drift_mc` (30 fixed seeds at tt, the tt trim held, a 20-period window). From `.ci/run`
-on commit c724fa6:
+on commit 429a3f1:
 
 | corner | f0_mhz | swing_mv | phase_err_deg (at most 5) | idd_ma | startup_gain | CPU s |
 |---|---|---|---|---|---|---|
-| tt      | 999.6791  | 3055.4 | 1.160 | 2.0425 | 7.217 | 9.4 |
-| ss_hot  | 999.2460  | 2975.1 | 1.092 | 2.0400 | 6.090 | 8.4 |
-| ff_cold | 1020.4243 | 3055.7 | 1.202 | 2.0434 | 8.109 | 8.9 |
+| tt      | 999.6132  | 2814.3 | 1.644 | 1.4833 | 8.357 | 7.3 |
+| ss_hot  | 1000.5064 | 2743.1 | 1.499 | 1.4927 | 6.608 | 7.1 |
+| ff_cold | 998.9409  | 2858.5 | 1.745 | 1.4766 | 8.392 | 7.7 |
 
-The 30 samples' sigma/mean of f0 read 0.005109 (at most 0.01; stretch), their phase error at
-most 3.13 degrees. `phase_error` is met; the start-up gain is at least 6.09 against the plan's
-1.6 at ss_hot. The free-running bench
+`phase_error` is met; the start-up gain is at least 6.61 against the plan's 1.6 at ss_hot
+(5.06 at ss_hot with VTUNE at the lowest trim of the three; the redesign record, section 7).
+The 30 samples' sigma/mean of f0 read 0.015808 against at most 0.01: the stretch row
+`freerun_drift_mc` is missed on the second cell (the first read 0.005109), and listed in
+`signoff/pending`; their phase error was at most 2.943 degrees. A stage whose output
+conductance at balance is not positive regenerates by itself: the bench leaves it out of the
+least gain and counts it in `stages_regenerating` (0 on this cell). The free-running bench
 record, `doc/freerun-bench.md`, has the counts, the reading, its second opinions
-(`doc/freerun-check.md`) and the samples.
+(`doc/freerun-check.md`) and the samples, of the first cell.
 
 The planted fault `load_swap` (`tests/faults/load_swap.patch`) exchanges stage 1's triode-load
-and cross-coupled sizes in the device list that both views read; on this cell the two are the
-same size, so the fault changes nothing and stays listed as not caught: in the CI run of c724fa6
-the faulted copy read the clean cell's phase errors, 1.160 / 1.092 / 1.202 degrees.
+and cross-coupled sizes in the device list that both views read. The second cell draws them
+apart (L 4 fingers, C 2), and the fault is caught: in the CI run of 429a3f1 the faulted copy
+read phase errors of 28.276 degrees (tt, f0 765.0 MHz) and 27.233 degrees (ff_cold), and at
+ss_hot its ring did not grow (f0 0, phase error 180), with stage 1 regenerating at balance.
 
 ## Layout
 

@@ -4,7 +4,9 @@ The first cell's sign-off read its divide-by-4 band at 11.7 / 9.0 / 15.9 % (tt /
 ff_cold) and its divide-by-2 band at 18.2 / 13.9 / 24.3 %, against at least 15 % and 40 %
 (the lock bench record and the divide-by-2 bench record). This record gives what bound the
 bands, the attempts that found the lever, the second cell's sizes, its input couplings, its
-stored trims and edges, its start-up gain and its layout. Every figure names the run that made
+stored trims and edges, its start-up gain and its layout. The second cell runs at IBIAS
+175 uA; an attempt at 150 uA, to mend a corner crossing at 1.62 V, is recorded in section 3.2
+and was not kept. Every figure names the run that made
 it; the runs were on ngspice-45 and the SKY130 kit under `$PDK_ROOT`. The sign-off figures of
 the second cell are in the README; the corner crossings in the corner-crossing record,
 `doc/corner-cross.md`.
@@ -16,7 +18,7 @@ reference (TR over I4R, both gates at IBIAS) biasing the tails and the divide-by
 through MOS pseudo-resistors. Three things changed, all in `designs/ilfd4_sky130.dict` and the
 device list of `heamix/netlist.tcl`:
 
-| item | first cell (commit 6634274) | second cell (commit b0b6802) |
+| item | first cell (commit 6634274) | second cell |
 |---|---|---|
 | IBIAS, the reference current in | 250 uA | 175 uA |
 | triode load L | w 1, l 0.15, 3 fingers | w 1, l 0.15, 4 fingers |
@@ -33,17 +35,18 @@ the reference and the buffers keep their sizes. The layout was redrawn (section 
 `tclsh studies/op_point.tcl NETLIST IBIAS VTUNE DIR` gives the operating point at balance, tt,
 on the schematic netlist: the first cell's netlist read with `git show
 6634274:cells/heamix_ilfd4.spice` at 250 uA and VTUNE 0.36 V, the second cell's
-`cells/heamix_ilfd4.spice` of b0b6802 at 175 uA and 0.5936 V:
+`cells/heamix_ilfd4.spice` of b0b6802 at 175 uA and 0.5936 V, and the same netlist at the
+attempt's 150 uA and 0.6111 V (section 3.2):
 
-| quantity | first cell | second cell |
-|---|---|---|
-| supply current | 2.059 mA | 1.476 mA |
-| tail current, one stage (T_0) | 416.7 uA | 299.3 uA |
-| tail gm / id | 3.79 mS / 416.7 uA = 9.1 /V | 3.24 mS / 299.3 uA = 10.8 /V |
-| S0 | 0.335 V | 0.398 V |
-| OUT0P (output common mode) | 1.231 V | 1.272 V |
-| X02 | 77.1 mV | 69.5 mV |
-| I4P: vdsat, gm, gds | 170.5 mV, 3.90 mS, 8.94 mS | 151.2 mV, 3.53 mS, 6.93 mS |
+| quantity | first cell | second cell (175 uA) | attempt at 150 uA |
+|---|---|---|---|
+| supply current | 2.059 mA | 1.476 mA | 1.303 mA |
+| tail current, one stage (T_0) | 416.7 uA | 299.3 uA | 264.9 uA |
+| tail gm / id | 3.79 mS / 416.7 uA = 9.1 /V | 3.24 mS / 299.3 uA = 10.8 /V | 3.04 mS / 264.9 uA = 11.5 /V |
+| S0 | 0.335 V | 0.398 V | 0.483 V |
+| OUT0P (output common mode) | 1.231 V | 1.272 V | 1.356 V |
+| X02 | 77.1 mV | 69.5 mV | 68.6 mV |
+| I4P: vdsat, gm, gds | 170.5 mV, 3.90 mS, 8.94 mS | 151.2 mV, 3.53 mS, 6.93 mS | 143.3 mV, 3.44 mS, 6.07 mS |
 
 The divide-by-4 device sits in deep triode in both cells (X02 well below vdsat; gds above gm),
 as the issue's reading said: its 4 fo gate drive changes its conductance, which moves X02 and
@@ -52,11 +55,14 @@ section 4.3) puts each half range at a ring factor times the injection ratio, th
 current at fo over the ring's own current. The screens of section 3 show the ring current as
 the lever that moves both bands most, and the divide-by-4 gate offset that the issue tried as
 one that widens the divide-by-4 band only at the divide-by-2 band's cost: with the tails'
-current lower, each injected current is a larger share of it, S0 rises by 63 mV and the output
-common mode by 41 mV, so the tails keep more drain headroom under the ring's swing, and the
-tails' gm per current rises from 9.1 to 10.8 per volt.
+current lower, each injected current is a larger share of it, S0 rises (by 63 mV at 175 uA,
+148 mV at 150 uA) and so does the output common mode, so the tails keep more drain headroom
+under the ring's swing, and the tails' gm per current rises from 9.1 to 10.8 per volt (11.5 at
+150 uA).
 
 ## 3. The attempts
+
+### 3.1 Screens on the schematic netlist
 
 Each attempt is a variant of `studies/redesign_probe.tcl`: the schematic netlist with 24 fF on
 each ring node for the wiring (the first cell's extracted mean), either at VTUNE 0.36 V (the
@@ -67,7 +73,31 @@ was not run, so a span that ends on the grid's last point is a lower bound. It i
 the circuit, coarser than the bench (3 % and 6 % steps against 0.25 %): the cell's bands are
 the long form's (section 4) and the sign-off run's.
 
-ATTEMPTS_TABLE
+`tclsh studies/redesign_probe.tcl VARIANT CORNER DIR 2`: the `old_` rows on commit 1176572, the
+`mim_` rows on 429a3f1, whose study only adds the variant `mim_150`; "first" is the first cell's netlist, "second" the netlist written from
+today's dict (MIM couplings, L 4 and C 2 fingers unless the row says otherwise). The spans are
+the last locked grid point each side; "grid end" marks a span that reached the grid's last point
+(-15 and +30 % on the divide-by-4 input, -30 and +42 % on the divide-by-2), where the band goes
+on further:
+
+| variant | cell | IBIAS uA | change | corner | VTUNE V | f0 GHz | idd mA | divide-by-4 locked | divide-by-2 locked |
+|---|---|---|---|---|---|---|---|---|---|
+| `old_250` | first | 250 | none | tt | 0.3600 | 1.0143 | 2.010 | -6 to +6 % | -6 to +6 % |
+| `old_ideal090` | first | 250 | divide-by-4 gates from an ideal 0.9 V (the issue's probe) | tt | 0.3600 | 1.1093 | 1.723 | -15 to +30 % (grid end: low and high) | -18 to +24 % |
+| `old_offset080` | first | 250 | replica, divide-by-4 gates 80 mV below the tails' (ideal offset) | tt | 0.3600 | 1.0609 | 2.056 | -12 to +9 % | -6 to +6 % |
+| `old_offset080_caps100` | first | 250 | as above, couplings ideal 100 fF | tt | 0.3600 | 1.0352 | 2.047 | -9 to +9 % | -6 to +12 % |
+| `old_offset080_200` | first | 200 | replica, offset 80 mV | tt | 0.3600 | 1.0222 | 1.795 | -15 to +25 % (grid end: low) | -12 to +18 % |
+| `old_offset120_200` | first | 200 | replica, offset 120 mV | tt | 0.3600 | 1.0192 | 1.832 | -15 to +25 % (grid end: low) | -6 to +12 % |
+| `old_offset080_200_pair16` | first | 200 | offset 80 mV, pair 8 fingers (16 um) | tt | 0.3600 | 0.8057 | 1.808 | -15 to +25 % (grid end: low) | -12 to +18 % |
+| `old_offset080_200_tail32` | first | 200 | offset 80 mV, tails 16 fingers, reference TR 8 | tt | 0.3600 | 1.0838 | 1.832 | -15 to +15 % (grid end: low) | -6 to +12 % |
+| `old_200` | first | 200 | none | tt | 0.3600 | 1.0347 | 1.737 | -12 to +15 % | -12 to +18 % |
+| `old_175` | first | 175 | none | tt | 0.3600 | 1.1690 | 1.571 | -15 to +20 % (grid end: low) | -24 to +30 % |
+| `mim_250_lc33` | second | 250 | loads 3 and 3 fingers | tt | 0.3526 | 0.9994 | 2.013 | -6 to +6 % | -12 to +18 % |
+| `mim_175_lc33` | second | 175 | loads 3 and 3 fingers | tt | 0.3979 | 0.9979 | 1.548 | -15 to +20 % (grid end: low) | -24 to +42 % (grid end: high) |
+| `mim_175` | second | 175 | none (the second cell) | tt | 0.5293 | 0.9823 | 1.537 | -15 to +15 % (grid end: low) | -24 to +36 % |
+| `mim_175` | second | 175 | none (the second cell) | ss_hot | 0.5512 | 0.9985 | 1.543 | -12 to +15 % | -24 to +42 % (grid end: high) |
+| `mim_175` | second | 175 | none (the second cell) | ff_cold | 0.5200 | 0.9903 | 1.539 | -15 to +15 % (grid end: low) | -24 to +36 % |
+| `mim_150` | second | 150 | none (the attempt of section 3.2) | tt | 0.5535 | 0.9947 | 1.350 | -15 to +20 % (grid end: low) | -30 to +42 % (grid end: low and high) |
 
 The three rows the issue's ideal-source probe, the replica with an offset and the ring current
 separate are the three attempts on the binding mechanism:
@@ -77,29 +107,66 @@ separate are the three attempts on the binding mechanism:
   turn down), so its spans mix two levers; and an ideal source is no on-cell reference.
 - **A replica with the divide-by-4 gates 80 or 120 mV below the tails'** (`old_offset*`, the
   offset from an ideal source in the probe only) keeps the ring current, as a real offset
-  reference would. It widens the divide-by-4 span and narrows the divide-by-2 one: the offset
-  turns the divide-by-4 devices toward saturation, the reference then raises the tails' gate
-  to keep the current, and S0 falls. It was not built, since the divide-by-2 band is the one
-  that missed most.
+  reference would. It widens the divide-by-4 span (the offset turns the divide-by-4 devices
+  toward saturation), leaves the divide-by-2 span where it was at 80 mV and narrows it at
+  120 mV. It was not built, since the divide-by-2 band is the one that missed most.
 - **Less ring current** (`old_200`, `old_175`) widens both spans with no new device; the
-  wider pair (`..._pair16`) adds ring-node load and slows the ring with no gain in span, the
-  wider tails (`..._tail32`) load the coupling and narrow the divide-by-2 span.
+  wider pair (`..._pair16`) adds ring-node load and slows the ring (0.81 GHz at the same VTUNE)
+  with no gain in span, and the wider tails (`..._tail32`) narrow both spans.
 
 The MIM couplings (`mim_*`, section 5) then replaced the MOS ones, whose value follows the
 input's DC level; at 250 uA they alone widen the divide-by-2 span but not the divide-by-4
 one. At 175 uA the MIM cell reached the spans in the last rows at all three corners, and the
 loads were drawn apart (L 4 fingers, C 2) so that the planted fault `load_swap` has sizes to
-exchange (section 7), at little cost in span.
+exchange (section 7), at the cost of one grid point on each input at tt (`mim_175_lc33`
+against `mim_175`).
+
+### 3.2 A third attempt: 150 uA
+
+At 175 uA the second cell meets every binding row at the specification's three corners
+(section 4, and the sign-off runs in the README), but at 1.62 V the slow-hot crossing misses
+the divide-by-4 row: 13.106 % in a first run of the crossings (`studies/corner_cross.tcl` of
+1176572 with the lock bench of b0b6802, 1000 settled periods; stopped after six of its nine
+cases), 13.912 % in the corner-crossing record's run with the bench's 600 periods, where
+the fast-cold case at 1.62 V read 14.599 % and 15.967 %. The supply's 180 mV comes out of the
+stages' headroom, where the ring current had proved the lever. So the current was taken to
+150 uA on the same extraction (IBIAS is the bench's, the cell does not change):
+
+- `studies/corner_cross.tcl`'s case ss, 125 C, res and cap high, 1.62 V, with the dict's
+  current set to 150 uA in the working tree of commit 561ecc1 (as for every run of this list), read 3.4852 to 4.2390 GHz, 19.517 %, at
+  VTUNE 0.4702 V, where 175 uA reads under 15 %.
+- `studies/trim_grid.tcl` put f0 at 1 GHz at VTUNE 0.6111 / 0.6483 / 0.5973 V (tt / ss_hot /
+  ff_cold), and the divide-by-4 long form with those trims (`heamix::bench lock -long`, 2 jobs a
+  corner, the bench of 561ecc1) read 3.38 to 4.50 GHz, 28.426 % (tt), 3.42 to 4.43 GHz,
+  25.732 % (ss_hot) and 3.36 to 4.58 GHz, 30.730 % (ff_cold), at 1.317 to 1.323 mA.
+- `heamix::bench freerun` read start-up gains of 7.394 / 5.535 / 7.989, and at ss_hot 4.011 at
+  VTUNE 0.5973 V, 2.470 at 0.45 V and 1.869 at 0.30 V.
+- But at ss_hot the two-kick pair at exactly 5 f0 (drive 5.0006 GHz) read a false lock: both
+  runs held within the detectors' tolerance of drive/5 (outputs 1.000154 and 0.999646 GHz) and
+  the phase moved -7.5 degrees, a repeat under the bench's rule (within 9 degrees modulo 72),
+  where a free ring keeps the kick's 18. The second run's output lies 474 ppm from drive/5,
+  about 13 degrees of drift over the window, so it may be a weak pull and not a lock; the bench
+  counts an undecided pair, and the row `false_lock` would fail at ss_hot.
+
+A binding row failing at a specification corner weighs more than a crossing case, so the cell
+stays at 175 uA and the slow-hot case at 1.62 V is listed with its figure (the corner-crossing
+record; the design review, finding R1). Longer runs of the ss_hot pair at 150 uA, and currents
+between 150 and 175 uA, were not run.
 
 ## 4. Trims, stored edges and the settled bias
 
-**Trims.** On the extraction of b0b6802 (`make extract`), free-running runs of the bench
-(`heamix::bench::freerun_point`, no drive) 5 mV apart put f0 at 1 GHz at VTUNE 0.5936 (tt),
-0.6218 (ss_hot) and 0.5880 V (ff_cold), by linear reading between the two runs around 1 GHz
-(tt: 1.0144 GHz at 0.590 V, 0.9946 GHz at 0.595 V). The tuning is steep there, about -4 GHz per
-volt, and the ring runs from about 2.8 GHz at 0.30 V to 0.70 GHz at 0.75 V; at tt and ff_cold it
-did not oscillate at 0.80 V. These runs were made with the bench's procs from a scratch script
-that is not kept; the free-running bench of section 5 reads f0 at the stored trims again
+**Trims.** On the extraction of b0b6802 (`make extract`), `tclsh studies/trim_grid.tcl
+build/extracted/heamix_ilfd4.spice CORNER LO HI STEP DIR` (the lock bench's free-running run, no
+drive) puts f0 at 1 GHz at VTUNE 0.5936 (tt), 0.6218 (ss_hot) and 0.5880 V (ff_cold), read
+linearly between the two runs around 1 GHz, 5 mV apart (run again on commit 429a3f1):
+
+| corner | VTUNE V: f0 GHz | VTUNE V: f0 GHz | trim V |
+|---|---|---|---|
+| tt      | 0.590: 1.0144 | 0.595: 0.9946 | 0.5936 |
+| ss_hot  | 0.620: 1.0071 | 0.625: 0.9877 | 0.6218 |
+| ff_cold | 0.585: 1.0098 | 0.590: 0.9933 | 0.5880 |
+
+The tuning is steep there, about -4 GHz per volt. The free-running bench of section 7 reads f0 at the stored trims again
 (999.61, 1000.51 and 998.94 MHz).
 
 **Long form.** `heamix::bench lock $d -ratio R -corners C -netlist build/extracted/heamix_ilfd4.spice
@@ -127,7 +194,12 @@ runs): the first cell's one false lock is gone.
 means: G4P rises 15.2 mV at tt (0.9337 to 0.9489 V) and 15.7 mV at ss_hot, with about 63 % of
 the rise by 100 ns, against about 200 ns on the first cell (the MIM coupling is 102 fF against
 the first cell's MOS coupling of 128 um^2). At 300 ns 0.4 mV (tt) and 1.2 mV (ss_hot) of the
-rise are left, at 600 ns none to 0.1 mV. The bench keeps its 1000 periods of settling.
+rise are left, at 600 ns none to 0.1 mV. With ratio 2 (the same study, b0b6802) GT0 rises
+25.0 mV at tt (0.9308 to 0.9558 V) and 24.7 mV at ss_hot (0.9515 to 0.9762 V), with 1.3 mV of it
+left at 300 ns at ss_hot, 0.5 mV at 400 ns and 0.1 mV at 500 ns, against a rise of about 12 mV
+and a time constant of about 50 ns on the first cell (its MOS coupling of CT was 4 um^2). From
+commit 1176572 the bench settles 600 periods at ratio 4 (1000 before) and 500 at ratio 2 (300
+before); finding R3 of the design review.
 
 ## 5. Input couplings and the input DC range
 
@@ -141,8 +213,12 @@ MIM values (2 fF/um^2 and 0.19 fF/um of edge) give 2 x 49 + 0.19 x 28 = 103.3 fF
 drive the inputs at 0.9 V. The bottom plate (metal3) is on the pin and the top plate on the
 biased gate, so the plate's own capacitance to the substrate loads the driven pin.
 
-The bands with each idle input at 0 V and at VDD (finding B1 of the first cell,
-`studies/idle_inputs.tcl`) were not run on the second cell.
+`tclsh studies/idle_inputs.tcl build/extracted/heamix_ilfd4.spice DIR 1` on commit 1176572
+(tt, the lock bench's pass of each ratio with the other input idle at 0 V and at 1.8 V): the
+divide-by-4 band reads 3.5000 to 4.4300 GHz (23.455 %, 26 transients) and the divide-by-2 band
+1.5300 to 2.5800 GHz (51.095 %, 10 transients) at both idle levels, every stored edge held:
+the first cell's finding B1 (with IN2 idle at 0 V its divide-by-4 band moved up 4.6 steps)
+does not show on the second.
 
 ## 6. Layout
 
@@ -185,16 +261,15 @@ At ss_hot with VTUNE at the lowest of the three trims, 0.588 V, the start-up gai
 lower still it is 2.895 at 0.45 V (f0 1.88 GHz) and 2.121 at 0.30 V (f0 2.47 GHz), each from
 the same bench with the ss_hot trim set to that VTUNE: at least 1.6 (DR18) down to 0.30 V.
 
-With the loads apart, the planted fault `load_swap` (stage 1's L and C exchange sizes) reads a
-phase error of 18.75 degrees on the schematic netlist with 24 fF per ring node at tt and VTUNE
-0.529 V (stage steps 63.8, 37.6, 37.4 and 41.2 degrees), against 0.13 degrees unfaulted; this
-was a screen from a scratch script, not kept; the sign-off run judges the fault on the extraction.
+With the loads apart, the planted fault `load_swap` (stage 1's L and C exchange sizes) is
+caught: in the CI run of 429a3f1 the faulted copy read phase errors of 28.276 degrees at tt (f0 765.0
+MHz) and 27.233 degrees at ff_cold, and at ss_hot its ring did not grow (f0 0, phase error 180). On that copy stage 1's cross-coupled pair outweighs its triode load
+at balance (output conductance -0.122 mS at tt), and the bench first stopped there with an
+error before printing the phase error (finding R2 of the design review, mended in 1176572).
 
 ## 8. Not run or not met
 
 - The probe's spans are screens on the schematic netlist with a wiring stand-in, at 3 % and
   6 % steps; only the long form and the sign-off run judge the cell.
 - The second cell's edges were not run against 1.2 us runs (the edge studies of the first
-  cell), and the idle-input bands (B1) were not run.
-- The trim grid's runs and the `load_swap` screen came from scratch scripts; their figures are
-  stated here as seen and are not reproduced by a committed deck.
+  cell).

@@ -52,6 +52,20 @@ test dict-1.2 {a small design file reads to exactly the dict it holds} -setup {
     file delete -force $dir
 } -result {{format name kit block ratio fin sizes bias} 4e9 {w 2    l 0.15 nf 4 m 1} {dc 0.9 idle 1.8}}
 
+# The input couplings are MIM plates: their sides lie within the kit's 2 to 30 um, not a
+# finger's 0.42 to 100 um; a case at each bound and just past it.
+foreach {tag role k v ok} {
+    ct_w_min   CT w 2     1   ct_w_under CT w 1.99  0   c4_l_max   C4 l 30    1
+    c4_l_over  C4 l 30.01 0   c4_w_finger C4 w 0.42 0
+} {
+    test dict-1.mim_$tag "MIM plate $role $k $v: [expr {$ok ? {read} : {refused, naming it}}]" -body {
+        set d [heamix::read $design]
+        dict set d sizes $role $k $v
+        set r [catch {heamix::check $d} e]
+        list $r [expr {$r ? [error_names $e [list $role '$v' {2 to 30}]] : "ok"}]
+    } -result [list [expr {!$ok}] ok]
+}
+
 # check returns the dict it was given when it is good, and fails on one bad value.
 test dict-1.3 {heamix::check passes a good dict through and stops a bad one} -body {
     set d [heamix::read $design]

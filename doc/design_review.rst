@@ -324,10 +324,10 @@ corner-crossing record ``doc/corner-cross.md``):
      - test or run that covers it, or the step that brings it
    * - R1
      - at 1.62 V, slow transistors at 125 C with high passives, the divide-by-4 band reads
-       13.912 % (3.6742 to 4.2235 GHz), under the row's 15 %; and at every crossing the ring
-       stops a little above its trim as VTUNE rises (the triode load weakens, the output common
-       mode falls and the tails starve), at 1.62 V slow and cold 0.05 to 0.10 V above the trim
-       (the corner-crossing record)
+       13.912 % (3.6742 to 4.2235 GHz), under the row's 15 %; and at seven of the nine
+       crossings the ring stops as VTUNE rises 0.07 to 0.28 V above its trim (the triode load
+       weakens, the output common mode falls and the tails starve), 0.07 V at ss, -40 C, 1.62 V
+       (the corner-crossing record, section 3)
      - medium: outside the specification's corners, which are all at 1.8 V
      - not mended: 150 uA read 19.517 % there but a ratio-5 false lock at ss_hot at 1.8 V (the
        redesign record, section 3.2); listed with its figure in the corner-crossing record, and

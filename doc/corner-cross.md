@@ -27,8 +27,50 @@ does not search beyond it.
 
 ## 2. Results
 
-CROSS_TABLE
+`tclsh studies/corner_cross.tcl build/extracted/heamix_ilfd4.spice DIR 6` on commit 429a3f1
+(the extraction of b0b6802's cell, IBIAS 175 uA, the bench's 600 settled periods), as the study
+printed it; "no" is a stored edge that did not lock, and the band column then gives the band's
+range from the bench's own search:
+
+| case | process | temp C | res cap | VDD V | VTUNE V | f0 GHz | idd mA at fin | fin | stored low edge | stored high edge | band % where an edge failed | edges of |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v80   | ss |  -40 | typical typical | 1.80 | 0.4122 | 1.0000 | 1.473 | locked | locked | no | 18.87 | ss_hot |
+| ss_cold_1v62   | ss |  -40 | typical typical | 1.62 | 0.232 | 0.9996 | 1.343 | locked | locked | locked | - | ss_hot |
+| ff_hot_1v80    | ff |  125 | typical typical | 1.80 | 0.818 | 0.9998 | 1.562 | locked | no | locked | 25.88 | ff_cold |
+| ff_hot_1v62    | ff |  125 | typical typical | 1.62 | 0.6426 | 0.9998 | 1.491 | locked | no | no | 18.76 | ff_cold |
+| ss_hot_1v62    | ss |  125 | high high | 1.62 | 0.443 | 0.9998 | 1.433 | locked | no | no | 13.91 | ss_hot |
+| ff_cold_1v62   | ff |  -40 | low  low  | 1.62 | 0.4066 | 1.0000 | 1.436 | locked | no | no | 15.97 | ff_cold |
+| tt_1v62        | tt |   27 | typical typical | 1.62 | 0.4138 | 0.9998 | 1.432 | locked | no | no | 16.04 | tt |
+| ss_hot_rclow   | ss |  125 | low  low  | 1.80 | 0.621 | 0.9999 | 1.506 | locked | no | no | 18.95 | ss_hot |
+| ff_cold_rchigh | ff |  -40 | high high | 1.80 | 0.5886 | 0.9999 | 1.490 | locked | locked | locked | - | ff_cold |
+
+The bands where an edge failed, in GHz: ss -40 C 1.80 V 3.4762 to 4.2004 (centre 4.042 % from
+fin); ff 125 C 1.80 V 3.4908 to 4.5287 (0.245 %); ff 125 C 1.62 V 3.6100 to 4.3573 (0.409 %);
+ss 125 C high passives 1.62 V 3.6742 to 4.2235 (1.279 %); ff -40 C low passives 1.62 V 3.6913 to
+4.3318 (0.288 %); tt 1.62 V 3.6198 to 4.2508 (1.617 %); ss 125 C low passives 1.80 V 3.5879 to
+4.3392 (0.911 %).
 
 ## 3. Reading
 
-CROSS_READING
+- The cell works at every case: the ring trims to 1 GHz and locks at fin, with 1.34 to 1.56
+  mA. Every centre lies within 4.1 % of fin (the row's 10 %).
+- One case misses the divide-by-4 row: slow transistors at 125 C with high passives at 1.62 V,
+  13.912 % against at least 15 %. Two more at 1.62 V are close to it: ff -40 C with low
+  passives, 15.967 %, and tt, 16.035 %. At 1.8 V every case reads at least 18.867 %.
+- Not mended. The ring current is the lever (the redesign record, section 2): the same case at
+  150 uA read 19.517 %, but at 150 uA the specification's ss_hot corner counted a ratio-5 false
+  lock (the redesign record, section 3.2), a binding row. The case is listed here with its
+  figure and in the design review (finding R1); no row was added to the configuration.
+- The ring stops as VTUNE rises past its trim: of the free-running runs of the trim grid, the
+  ring did not grow at every VTUNE from 0.30 V up at ss -40 C 1.62 V (trim 0.232 V, 0.07 V
+  below), from 0.50 V at ff -40 C 1.62 V (trim 0.4066 V; 0.65 V alone grew again), from 0.55 V
+  at tt 1.62 V (trim 0.4138 V; 0.80 V alone grew) and at ss -40 C 1.80 V (trim 0.4122 V), from
+  0.65 V at ss 125 C 1.62 V (trim 0.443 V), from 0.80 V at ff -40 C high passives (trim
+  0.5886 V) and at 0.90 V at ss 125 C low passives (trim 0.621 V); in the ff 125 C cases it
+  grew up to 0.90 V, the grid's end, and did not grow at 0 V at 1.80 V. The triode load weakens
+  as VTUNE rises, the output common mode falls and the tails starve. A loop that drives VTUNE
+  more than about 0.07 V above the trim at the slow-cold, low-supply corner would stop the ring;
+  the datasheet must state the VTUNE range, and the VCO bench that joins the two cells
+  (`unbuilt:ringvco_sky130`) must hold it.
+- Not run: the divide-by-2 input and the false-lock drives at the crossings, and mismatch
+  samples there.

@@ -268,7 +268,8 @@ Findings of the divide-by-2 and free-running benches:
      - mended in the second cell: the couplings are MIM capacitors, whose value does not follow
        the DC level (the redesign record, section 5)
      - ``studies/idle_inputs.tcl`` on 15ab257 (the divide-by-2 bench record, section 4);
-       ``tests/cases/mim_cap_cv_sky130.sp`` (102.245 fF from 0 to 2 V); ``studies/idle_inputs.tcl`` on 1176572 (the second cell, tt): each band is the same with the
+       ``tests/cases/mim_cap_cv_sky130.sp`` (102.245 fF from 0 to 2 V);
+       ``studies/idle_inputs.tcl`` on 1176572 (the second cell, tt): each band is the same with the
        other input idle at 0 V and at 1.8 V, every stored edge held (÷4 3.50 to 4.43 GHz, ÷2 1.53
        to 2.58 GHz; the redesign record, section 5)
    * - B2

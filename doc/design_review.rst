@@ -34,12 +34,14 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
    * - DR2
      - a ring free-running at drive/3 counts as a false lock at the trim centre
      - high
-     - false-lock drives away from the trim centre; a lock needs held phase and the output
-       moved off f0
-     - now: ``tests/falselock.test``: falselock-3.two_kick_free (fixtures of a ring free at
-       exactly drive/3, read locked by both detectors, not counted), falselock-1.judged_*
-       (a drive aiming within 0.2 % of f0 is left to the two-kick runs),
-       falselock-2.verdict_both_free and falselock-2.moved_*; ``lock4`` in sign-off
+     - at first: false-lock drives away from the trim centre, a lock needing held phase and
+       the output moved off f0. Since the fourth review (R4-4): at the chased drive D a ring
+       with no lock runs at D/R by construction, so D decides nothing; a lock needs the output
+       to follow the drive a step to a side, where a free ring misses drive/R by about the step
+     - now: ``tests/bench.test``, bench-5.locked (a stand-in that holds 1 GHz whatever the
+       drive: the chase ends at exactly 3 and 5 GHz, and the sides miss drive/R by 250 ppm: no
+       false lock); ``tests/falselock.test``, falselock-4.judge_free and judge_free_pulled;
+       ``lock4`` in sign-off
    * - DR3
      - the ÷2 bench trims the ring to fin/2 (2 GHz on a 1 GHz ring): empty ÷2 band
      - high
@@ -146,11 +148,11 @@ or a false fail); **medium**, a figure is biased, a fault run is voided or a bud
    * - DR16
      - a ratio-3 or -5 lock narrower than ±2 % around f0 falls between the drives
      - high
-     - drives at exactly 3 f0 and 5 f0, twice, the second kick a quarter period later
-     - now: ``tests/falselock.test``, falselock-3.two_kick_locked and two_kick_free (fixtures
-       locked at ratio 3 and free at exactly drive/3), falselock-3.held_* and
-       falselock-4.shift_* (the fold at ratio 3 and 5, just inside and past 9 degrees); the
-       ``lock4`` two-kick runs in sign-off
+     - at first: drives at exactly 3 f0 and 5 f0, twice, the second kick a quarter period
+       later. Replaced after the fourth review (R4-1): the drive moves the ring, so the pass
+       chases the drive where the output under it meets drive/R and judges a lock there
+     - now: the chase and its judgement (rows R4-1, R4-4 and R4-5 below); the two-kick pair,
+       its fixtures and tests were removed with it
    * - DR17
      - bisection to 1 % reports the last locked point: a 15.9 % band reads 14.9 %
      - medium
@@ -239,12 +241,12 @@ Findings of the project's own runs:
        and 4 degrees over 300 periods. A free ring keeps the kick's shift (30 degrees at
        ratio 3, 18 at ratio 5); 12 degrees is neither that nor a repeat
      - high: a real false lock would pass
-     - a pair held in both runs counts unless its shift lies within 9 degrees of the kick's
-       own; a shift that neither repeats nor keeps the kick is undecided, and counted
-     - ``tests/falselock.test``, falselock-4.keeps_* (each bound just inside and past, either
-       sign, ratio 3 and 5), falselock-3.undecided_forward and undecided_backward;
-       ``doc/falselock-long.md``, written by ``studies/falselock_long.tcl``: the same pair run
-       1.21 us long holds drive/3 in both runs and repeats its phase within 6.4 degrees
+     - at the time: a shift that neither repeats nor keeps the kick was undecided, and
+       counted. The pair itself was too short to decide a narrow lock (R4-5) and is gone
+       since the fourth review; the chase judges by the output following the drive
+     - then ``tests/falselock.test``, falselock-4.keeps_* and falselock-3.undecided_* (removed
+       with the pair); the first cell's 1.21 us runs of that pair are in the history of
+       ``doc/falselock-long.md`` (commit d5f6c38), which now holds the chase against long runs
 
 Findings of the divide-by-2 and free-running benches:
 
@@ -443,8 +445,12 @@ except where the row says otherwise:
      - ``falselock::two_kick`` read a pair held in both runs with no phase reading as "no
        ring", no false lock: an undecided result passed
      - high
-     - counted as a false lock, naming the run with no phase
-     - ``tests/falselock.test``, falselock-3.no_phase_first and no_phase_second
+     - counted as a false lock, naming the run with no phase. The two-kick pair is gone since
+       the fourth review (R4-1); the rule holds on: a chase that cannot end, and a settled run
+       at D that is off drive/R after a second round, count as false locks, naming why
+     - then ``tests/falselock.test``, falselock-3.no_phase_first and no_phase_second (removed
+       with the pair); now falselock-2.chase_end_* and falselock-4.judge_mid_* (undecided
+       states), and the bench's line "undecided, counted"
    * - LB8
      - the trim's pick of the closest run had no case in both orders; flipping its comparison
        passed every test
@@ -464,8 +470,8 @@ except where the row says otherwise:
      - the dead-ring rule was written twice (``detect.tcl`` and ``falselock.tcl``)
      - low
      - one proc, ``heamix::detect::dead``, read by both
-     - ``tests/detect.test``, detect-5.dead_* (each limit just inside and past; the phase
-       reading agrees)
+     - ``tests/detect.test``, detect-5.dead_* (each limit just inside and past; the
+       false-lock output frequency reads 0 for a dead ring)
    * - LB11
      - tests that could not fail: dict-1.3 compared a value with itself; dict-1.1, dict-1.2
        and spice-2.cores accepted what the code returned; layout-1.1 re-checked the size rows
@@ -511,13 +517,17 @@ SR1: false locks near the free-running frequency
 Holds for the plan: drives only at the band's edges and quarter points never reach a ratio-3
 or ratio-5 lock confined to a few percent around f0, and ``false_locks`` would read 0.
 
-Built: ``lock4`` also drives IN4 at 3 and 5 times f0 x (1 - 0.02) and f0 x (1 + 0.02), keeping
-the test that the output moved off f0 toward drive/3 or drive/5 (``heamix/falselock.tcl``;
-``tests/falselock.test``, falselock-1.drives by hand). In the sign-off run of 0b2a613 the four drives near f0 read no false lock at any corner;
-the one false lock counted, at ss_hot, came from the two-kick runs at exactly 3 f0 (the lock
-bench record, section 8). A ratio-5 drive raised and a ratio-3 drive lowered the ring's own
-frequency by up to 1.2 % and 0.7 % at tt, unlocked, so "moved off f0" is read against the
-drive's target, not against any shift.
+Built at first: ``lock4`` also drove IN4 at 3 and 5 times f0 x (1 - 0.02) and f0 x (1 + 0.02),
+keeping the test that the output moved off f0 toward drive/3 or drive/5. In the sign-off run of
+0b2a613 the four drives near f0 read no false lock at any corner. A ratio-5 drive raised and a
+ratio-3 drive lowered the ring's own frequency by up to 1.2 % and 0.7 % at tt, unlocked.
+
+Replaced after the fourth review (R4-1): on the second cell a drive near 3 f0 moves the ring
+4 % down and one near 5 f0 0.5 % up, and the cell locks at ratio 3 and 5 where drive/R meets
+the ring's frequency under that drive, which no fixed drive hit. ``lock4`` now chases that
+drive by secant steps on short runs and judges a lock there (the plan, section 5.3 step 4;
+``heamix/falselock.tcl``); the fixed drives are gone, once a grid showed one lock interval
+around the chased point (row R4-6).
 
 SR2: the input DC level sets the MOS coupling capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -582,9 +592,11 @@ order: ``am`` (edges held, amplitude modulated: detector 1 locked, detector 2 un
 ``tests/bench.test`` (bench-5.am, bench-5.late) runs both through ``lock4`` in sign-off
 mode, where the point at fin is taken as unlocked and ``disagreements`` counts it.
 
-Built: at a false-lock drive, either detector's lock counts when the output moved off f0
-toward drive/3 or drive/5; a disagreement there runs once more with twice the window and
-fourier periods (156 and 104), and counts when either detector still reads a lock
-(``heamix::falselock::verdict``; ``tests/falselock.test``, falselock-2.verdict_*: each
-detector alone, first and on the rerun, and a rerun that clears). At the two-kick drives a
-run is held when either detector reads a lock, and a pair held in one run only counts.
+Built at first: at a false-lock drive, either detector's lock counted when the output moved off
+f0 toward drive/3 or drive/5, and a disagreement ran once more with twice the window. Since the
+fourth review (R4-4) the detectors do not judge a chased drive: with a 1e-3 period tolerance
+and a 78-period window they read a free ring 0.055 % off drive/R as locked. The judged runs
+read the output frequency against drive/R within 100 ppm instead, and an undecided chase or
+judgement still counts as a false lock (``tests/falselock.test``, falselock-2.chase_end_* and
+falselock-4.judge_mid_*). At the band's points the detectors' disagreement is still read as
+unlocked and counted, as above.

@@ -13,6 +13,15 @@ namespace eval heamix::bench {
     variable half_band_min  0.075
     variable startup_cycles 10   ;# the kick grows to full swing (lock bench record, section 4)
     variable settle_cycles  42   ;# at least 5 tau
+    # Above fin on the divide-by-4 input the ring acquires the lock slowly near the band's
+    # edge: on the second cell at tt, from the bias settled at fin, 4.45 GHz (the last
+    # point that 1 us runs lock) slipped 2.5 cycles and locked only after about 130 ns, and
+    # read unlocked with 42 and 100 periods of settling, locked with 200; at ss_hot and
+    # ff_cold 200 periods read the upper edge where 1000 do (the lock bench record, section
+    # 10). Below fin the edge is abrupt: 42 and 400 periods agree. Points above fin settle
+    # this many periods at each ratio (the divide-by-2 edges were not run against long runs
+    # on the second cell, and keep 42).
+    variable high_settle_cycles {4 200 2 42}
     variable window_cycles  78   ;# at least 1.5 beat periods, for detector 1
     variable fourier_cycles 52   ;# kp: at least one beat period, for detector 2
     # Largest time step: 10 ps decides as 5 ps does at half the cost (lock bench record,
@@ -21,6 +30,9 @@ namespace eval heamix::bench {
     # Start-up kick, a charge into OUT0P: 20 uA for 0.4 ns, about 8 fC. The
     # free-running bench proves start-up from balance; a lock run may start faster.
     variable kick           {20e-6 0.4e-9}
+    # Short runs a false-lock chase is planned to take (falselock.tcl): a step to the
+    # ring's frequency under the first drive, then secant steps.
+    variable chase_planned  3
     # Each output port's load, the datasheet's.
     variable cload          10e-15
     # Peak differential drive when the caller names none: the specification's vinj.
@@ -126,6 +138,7 @@ proc heamix::bench::lock {d args} {
         set dir [file join $::heamix::root build bench [dict get $d name] lock$ratio $source]
     }
     # Everything is checked before the first file is written.
+    ::heamix::spice::need
     set ctxs {}
     foreach c $corners {
         ::heamix::spice::header [dict get $d kit] $c
@@ -210,7 +223,7 @@ proc heamix::bench::choose_netlist {d given} {
 proc heamix::bench::place_netlist {d dir netlist source} {
     variable cell
     if {$source eq "schematic"} { warn_schematic }
-    file mkdir $dir
+    ::heamix::make_dir $dir -dir
     if {$netlist eq ""} {
         set netlist [file join $dir $cell.spice]
         ::heamix::write_file $netlist [::heamix::netlist::spice $d]
@@ -358,22 +371,29 @@ proc heamix::bench::verdict_words {p} {
 }
 
 # Runs a corner's pass plans: {count words}. With the stored trim and edges the
-# count is exact unless a stored edge fails or a false-lock drive is run again.
+# count is exact for the band; the false-lock chase of the divide-by-4 pass takes as
+# many short runs as it needs (planned: chase_planned a ratio), and a ratio whose
+# settled run at D is off takes a second round of judged runs.
 proc heamix::bench::planned_runs {ctx use_stored} {
+    variable chase_planned
     set fin [expr {[dict get $ctx ratio] * [dict get $ctx fo]}]
     set stored [expr {$use_stored ? [dict get $ctx stored] : {}}]
     lassign [::heamix::band::check_runs $fin $stored] checks sides
     # a side searched from fin: about 2 grid runs and 4 halvings; the false-lock
-    # runs (12 drives and two pairs of kicks) of the divide-by-4 pass
-    set fl [expr {[dict get $ctx ratio] == 4 ? 16 : 0}]
+    # runs of the divide-by-4 pass: each ratio's chase and three judged runs
+    set nr [llength $::heamix::falselock::ratios]
+    set fl [expr {[dict get $ctx ratio] == 4 ? $nr * ($chase_planned + 3) : 0}]
     set n [expr {2 + $checks + 6 * (2 - $sides) + $fl}]
     set exact [expr {[dict get $ctx trim] ne "" && $sides == 2}]
     if {[dict get $ctx trim] eq ""} {
         incr n [expr {$::heamix::band::trim_steps - 1}]
     }
     if {$exact} {
-        set more [expr {$fl ? " or a false-lock drive is run again" : ""}]
-        return [list $n "$n runs planned (more if a stored edge fails$more)"]
+        if {$fl} {
+            return [list $n "$n runs planned (more if a stored edge fails; the false-lock chase and its\
+                settled runs take as many as they need)"]
+        }
+        return [list $n "$n runs planned (more if a stored edge fails)"]
     }
     list $n "about $n runs planned (the trim and a search from fin take as many as they need)"
 }
@@ -521,7 +541,7 @@ proc heamix::bench::point_result {f} {
     dict set b idd [dict get $r idd]
     dict set b fout [dict get $b d1 fout]
     dict set b cpu [cpu_seconds $f]
-    dict set b phase [::heamix::falselock::phase $r]
+    dict set b fit [::heamix::falselock::output_frequency $r]
     dict set b bias [read_bias [file join $f bias.out]]
     return $b
 }

@@ -1,162 +1,247 @@
 # ==============================================================================
-# falselock.tcl  False locks at ratio 3 and 5: the drives and the rules
+# falselock.tcl  False locks at ratio 3 and 5: the chase under drive and the judgement
 # ==============================================================================
-# The plan, section 5.3 step 4, and the design review, DR2, DR16, SR1 and SR5.
+# The plan, section 5.3 step 4, and the project's design review, R4-1, R4-4 to R4-6.
+# A drive near 3 f0 or 5 f0 moves the ring itself (on the second cell -4 % and +0.5 %
+# at tt), so a ratio-R lock lies where drive/R meets the ring's frequency under that
+# drive. The chase finds that drive by secant steps on short runs, to within what short
+# runs can tell: near a narrow lock the ring is still pulling in over their window, and
+# their readings there scatter by up to 0.2 %. Settled runs then step on to a drive D
+# where the output follows the drive (within follow_tol of D/R), and run a step each
+# side of it. At D a ring with no lock runs at D/R by construction (DR2,
+# everywhere), so D alone decides nothing; a free ring's frequency hardly moves with
+# the drive, so a step to either side leaves it about the step off drive/R, where a
+# locked ring stays on it.
 
 namespace eval heamix::falselock {
-    # Drives near the free-running frequency f0, as shares of f0 (SR1).
-    variable near_f0 0.02
-    # A drive's output target fdrive/ratio closer to f0 than this share cannot
-    # tell a pull from a free-running ring (DR2); the two-kick test covers it.
-    variable target_min 2e-3
-    # Two-kick test: the second run's kick comes a quarter output period later,
-    # so a free-running ring's phase moves 90 degrees: 30 from the nearest
-    # multiple of 120 at ratio 3, 18 from one of 72 at ratio 5. A lock returns
-    # to a multiple, within repeat_tol; a free ring keeps the kick's shift, within
-    # repeat_tol; any other shift is undecided.
-    variable repeat_tol 9.0
+    variable ratios {3 5}
+    # The narrowest false lock the row resolves, as a share of the drive: 0.1 %, the
+    # width that the fourth design review's long runs found on the second cell (R4-1:
+    # three drives 0.05 % apart, each holding the ring).
+    variable narrowest 1e-3
+    # The sides lie a quarter of that width from D: a lock at least that wide that holds
+    # D holds a side too, at least a quarter of its width inside each edge.
+    variable side_step 2.5e-4
+    # The output follows the drive where its frequency lies within follow_tol of
+    # drive/R. A free ring that follows at D misses by at least the side step less
+    # follow_tol at a side, 150 ppm, while its frequency moves with the drive by less
+    # than a fifth of drive/R's own move (R4-4).
+    variable follow_tol 1e-4
+    # Chase: short runs, at most chase_steps, until the output lies within chase_tol of
+    # drive/R, every drive within chase_span of R f0.
+    variable chase_tol   1e-3
+    variable chase_steps 6
+    variable chase_span  0.1
+    # Settled runs: at most settled_steps at the centre, stepped as the chase steps,
+    # before the centre is undecided.
+    variable settled_steps 4
+    # Settled runs, sized by Adler from the narrowest lock: at its centre it settles with
+    # tau = 1 / (2 pi R narrowest/2) output periods (106 at ratio 3, 64 at ratio 5), a
+    # quarter of its width from its edge with 1.15 tau. Settling settle_tau times tau
+    # (478 and 287 periods), then a window of judged_window periods.
+    variable settle_tau    4.5
+    variable judged_window 200
 }
 
 # ------------------------------------------------------------------------------
-# Drives
+# Frequency
 # ------------------------------------------------------------------------------
 
-# The false-lock drives of a divide-by-4 band: {name ratio fdrive fo_target ...}
-# at output frequencies fin_lo/4, the quarter points, fin_hi/4 and f0 (1 -/+ 0.02),
-# each driven at 3 and 5 times.
-proc heamix::falselock::drives {fin_lo fin_hi f0} {
-    variable near_f0
-    set span [expr {$fin_hi - $fin_lo}]
-    set outs [list lo [expr {$fin_lo / 4}] \
-        q1 [expr {($fin_lo + $span / 4) / 4}] \
-        q3 [expr {($fin_lo + 3 * $span / 4) / 4}] \
-        hi [expr {$fin_hi / 4}] \
-        f0m [expr {$f0 * (1 - $near_f0)}] \
-        f0p [expr {$f0 * (1 + $near_f0)}]]
-    set out {}
-    foreach {name fo} $outs {
-        foreach r {3 5} { lappend out ${name}_x$r $r [expr {$r * $fo}] $fo }
+# The output frequency from its rising edges in a window, by a least-squares line
+# through edge time against edge count: a ring pulled but not locked carries a phase
+# ripple at the beat, which a first-to-last reading keeps and the line averages.
+# Returns 0 with fewer than three edges.
+proc heamix::falselock::frequency {edges} {
+    set n [llength $edges]
+    if {$n < 3} { return 0 }
+    set t0 [lindex $edges 0]
+    set km [expr {($n - 1) / 2.0}]
+    set tm 0.0
+    foreach t $edges { set tm [expr {$tm + ($t - $t0)}] }
+    set tm [expr {$tm / $n}]
+    set sxy 0.0
+    set sxx 0.0
+    set k 0
+    foreach t $edges {
+        set sxy [expr {$sxy + ($k - $km) * ($t - $t0 - $tm)}]
+        set sxx [expr {$sxx + ($k - $km) ** 2}]
+        incr k
     }
-    return $out
+    if {$sxy <= 0} { return 0 }
+    expr {$sxx / $sxy}
 }
 
-# Whether a drive can be judged: its target lies at least target_min from f0.
-proc heamix::falselock::judged {f0 target} {
-    variable target_min
-    expr {abs($target / $f0 - 1) >= $target_min}
+# The output frequency of a run's results (detect::read), by the line above; 0 for
+# a ring that detector 1 reads as dead.
+proc heamix::falselock::output_frequency {r} {
+    if {[::heamix::detect::dead $r]} { return 0 }
+    frequency [dict get $r edge]
+}
+
+# The output's miss of drive/ratio, as a share: positive when the ring runs fast.
+# A dead ring (fout 0) misses by -1.
+proc heamix::falselock::miss {drive fout ratio} {
+    expr {$fout * $ratio / $drive - 1}
 }
 
 # ------------------------------------------------------------------------------
-# Rules
+# Chase
 # ------------------------------------------------------------------------------
 
-# The output moved off f0 toward the drive's target: closer to the target than to f0.
-proc heamix::falselock::moved {fout f0 target} {
-    expr {$fout > 0 && abs($fout - $target) < abs($fout - $f0)}
+# A chase's first state: the drive at ratio times the idle f0.
+proc heamix::falselock::chase_start {ratio f0} {
+    dict create ratio $ratio f0 $f0 next [expr {$ratio * $f0}] runs {} done 0 how "" drive ""
 }
 
-# The verdict on one drive from its point result p (d1, d2, fout as the bench
-# gives them) and, when the detectors disagreed, the rerun's with twice the
-# window (SR5). Returns {false 0|1 rerun 0|1 disagreements N}. Either detector's
-# lock counts when the output moved; a disagreement needs the rerun, and the
-# rerun's reading stands, its disagreement counted as a false lock when moved.
-proc heamix::falselock::verdict {p f0 target {p2 {}}} {
-    set a [dict get $p d1 locked]
-    set b [dict get $p d2 locked]
-    if {$a == $b} {
-        return [list false [expr {$a && [moved [dict get $p fout] $f0 $target]}] rerun 0 disagreements 0]
+# The drive a chase runs next, or "" when it has ended.
+proc heamix::falselock::chase_next {s} {
+    expr {[dict get $s done] ? "" : [dict get $s next]}
+}
+
+# A chase's state after the run at its next drive read fout. It ends converged
+# (within chase_tol); or when the steps run out, at the closest run's drive, with a
+# line; or with a line and no drive: the ring stopped, or the drive left chase_span of
+# ratio f0.
+proc heamix::falselock::chase_advance {s drive fout} {
+    variable chase_tol
+    variable chase_steps
+    variable chase_span
+    set r [dict get $s ratio]
+    dict lappend s runs [list $drive $fout]
+    set n [llength [dict get $s runs]]
+    if {$fout <= 0} {
+        return [dict replace $s done 1 how [format "the ring stopped under the drive at %.6f GHz" [expr {$drive / 1e9}]]]
     }
-    if {$p2 eq ""} { return {false 0 rerun 1 disagreements 1} }
-    set a2 [dict get $p2 d1 locked]
-    set b2 [dict get $p2 d2 locked]
-    set lock [expr {($a2 || $b2) && [moved [dict get $p2 fout] $f0 $target]}]
-    list false $lock rerun 1 disagreements [expr {1 + ($a2 != $b2)}]
+    set e [miss $drive $fout $r]
+    if {abs($e) <= $chase_tol} {
+        return [dict replace $s done 1 drive $drive how [format "converged in %d short run%s" $n [expr {$n == 1 ? "" : "s"}]]]
+    }
+    if {$n >= $chase_steps} {
+        # The settled runs go on from the closest short run.
+        set best [lindex [lsort -real -index 0 [lmap run [dict get $s runs] { lassign $run dd ff
+            list [expr {abs([miss $dd $ff $r])}] $dd }]] 0 1]
+        return [dict replace $s done 1 drive $best how [format "not within %g of drive/%d after %d short runs (last\
+            %+.0f ppm); the settled runs go on from the closest, %.6f GHz" $chase_tol $r $n [expr {1e6 * $e}] \
+            [expr {$best / 1e9}]]]
+    }
+    set next [next_drive [dict get $s runs] $r]
+    set home [expr {$r * [dict get $s f0]}]
+    if {abs($next / $home - 1) > $chase_span} {
+        return [dict replace $s done 1 how [format "the next drive, %.6f GHz, leaves %g %% of %d f0: the ring\
+            follows another ratio or none near there" [expr {$next / 1e9}] [expr {100 * $chase_span}] $r]]
+    }
+    dict replace $s next $next
+}
+
+# The next drive from the runs so far, {drive fout} each, in the order run. After
+# the first run: ratio times the ring's frequency under that drive. Then the secant
+# through the last two runs; where runs lie on both sides of drive/ratio (a bracket:
+# the highest drive where the ring runs fast, the lowest where it runs slow), a
+# secant point outside the bracket gives way to its midpoint, as at a jump where
+# another ratio captures the ring.
+proc heamix::falselock::next_drive {runs r} {
+    lassign [lindex $runs end] d2 f2
+    if {[llength $runs] < 2} { return [expr {$r * $f2}] }
+    lassign [lindex $runs end-1] d1 f1
+    set e1 [miss $d1 $f1 $r]
+    set e2 [miss $d2 $f2 $r]
+    set x [expr {$e1 == $e2 ? $r * $f2 : $d2 - $e2 * ($d2 - $d1) / ($e2 - $e1)}]
+    lassign [bracket $runs $r] dl dh
+    if {$dl eq "" || $dh eq ""} { return $x }
+    if {$x > min($dl, $dh) && $x < max($dl, $dh)} { return $x }
+    expr {($dl + $dh) / 2}
+}
+
+# The bracket of the crossing in the runs: {highest drive where the ring runs fast,
+# lowest drive where it runs slow}; "" for a side with no run.
+proc heamix::falselock::bracket {runs r} {
+    set lo ""
+    set hi ""
+    foreach run $runs {
+        lassign $run d f
+        set e [miss $d $f $r]
+        if {$e > 0 && ($lo eq "" || $d > $lo)} { set lo $d }
+        if {$e < 0 && ($hi eq "" || $d < $hi)} { set hi $d }
+    }
+    list $lo $hi
 }
 
 # ------------------------------------------------------------------------------
-# Two-kick test at exactly 3 f0 and 5 f0 (DR16)
+# Judgement: settled runs at the chased drive
 # ------------------------------------------------------------------------------
 
-# The output's phase against the drive, in output degrees (0 to 360), as the
-# circular mean over the window's edges: each edge at 360 frac((t - tin) fdrive / ratio).
-# Returns "" for a dead ring, as detector 1 reads one.
-proc heamix::falselock::phase {r} {
-    if {[::heamix::detect::dead $r]} { return "" }
-    set t [dict get $r edge]
-    set fo [expr {[dict get $r fin] / [dict get $r ratio]}]
-    set tin [dict get $r tin]
-    set c 0.0
-    set s 0.0
-    foreach tk $t {
-        set x [expr {2 * acos(-1) * ($tk - $tin) * $fo}]
-        set c [expr {$c + cos($x)}]
-        set s [expr {$s + sin($x)}]
-    }
-    set deg [expr {atan2($s, $c) * 180 / acos(-1)}]
-    expr {$deg < 0 ? $deg + 360 : $deg}
+# Settling of a judged run at a ratio, in output periods (see settle_tau).
+proc heamix::falselock::settle {ratio} {
+    variable settle_tau
+    variable narrowest
+    expr {int(ceil($settle_tau / (2 * acos(-1) * $ratio * $narrowest / 2)))}
 }
 
-# The two runs' phase difference, folded to within half of 360/ratio of a
-# multiple of 360/ratio; "" when either ring had no phase.
-proc heamix::falselock::shift {phase1 phase2 ratio} {
-    if {$phase1 eq "" || $phase2 eq ""} { return "" }
-    set m [expr {360.0 / $ratio}]
-    set d [expr {fmod($phase2 - $phase1, $m)}]
-    if {$d < 0} { set d [expr {$d + $m}] }
-    if {$d > $m / 2} { set d [expr {$d - $m}] }
-    return $d
+# The output follows the drive: within follow_tol of drive/ratio.
+proc heamix::falselock::follows {drive fout ratio} {
+    variable follow_tol
+    expr {$fout > 0 && abs([miss $drive $fout $ratio]) <= $follow_tol}
 }
 
-# The phase returned within repeat_tol of a multiple of 360/ratio though the
-# kick moved a quarter period.
-proc heamix::falselock::repeats {phase1 phase2 ratio} {
-    variable repeat_tol
-    set d [shift $phase1 $phase2 $ratio]
-    expr {$d ne "" && abs($d) < $repeat_tol}
+# A judgement's first state, at the chase's drive; home is ratio f0, the centre of
+# chase_span.
+proc heamix::falselock::judge_start {ratio drive home} {
+    dict create ratio $ratio home $home next [list $drive] phase centre runs {} centre "" \
+        done 0 false 0 why ""
 }
 
-# The phase kept the kick's quarter period, as a free ring's does: within
-# repeat_tol of 90 degrees folded to the ratio (30 at ratio 3, 18 at ratio 5).
-# A shift that neither repeats nor keeps the kick is undecided (a ring still
-# pulling in over the window), and the caller counts it.
-proc heamix::falselock::keeps_kick {phase1 phase2 ratio} {
-    variable repeat_tol
-    set d [shift $phase1 $phase2 $ratio]
-    if {$d eq ""} { return 0 }
-    set free [expr {abs([shift 0 90 $ratio])}]
-    expr {abs(abs($d) - $free) < $repeat_tol}
+# The drives a judgement runs next (one at the centre, or the two sides); {} when done.
+proc heamix::falselock::judge_next {s} {
+    expr {[dict get $s done] ? {} : [dict get $s next]}
 }
 
-# The verdict on a pair of runs at exactly ratio times f0, from their point
-# results: {false 0|1 why text}. A phase against the drive exists only where the
-# output holds drive/ratio, so a run counts as held when either detector reads a
-# lock. Held in both: a lock when the phase repeats, else a ring running free at
-# drive/ratio (DR2), but only when the shift is the kick's own; any other shift
-# is undecided and counted. Held in one run only: counted, since a ring free at
-# drive/ratio would read alike in both. Held in neither: the output is not at
-# drive/ratio (the drive moves f0 too), and no phase is read. Held in both with
-# no phase read in a run: undecided, so counted, naming the run.
-proc heamix::falselock::two_kick {p1 p2 ratio} {
-    set held [lmap p [list $p1 $p2] { expr {[dict get $p d1 locked] || [dict get $p d2 locked]} }]
-    switch -- [join $held ""] {
-        00 { return {false 0 why "output not held at drive/ratio in either run"} }
-        01 - 10 { return {false 1 why "held at drive/ratio in one run of the two"} }
-    }
-    foreach p [list $p1 $p2] k {1 2} {
-        if {[dict get $p phase] eq ""} {
-            set run [expr {[dict exists $p folder] ? "run [dict get $p folder]" : "run $k of the two"}]
-            return [list false 1 why "held at drive/ratio, but $run gave no phase: undecided, counted"]
+# A judgement's state after its next drives' settled runs, {drive fout} each. At the
+# centre: where the output follows, the sides are next; else the next drive as the
+# chase takes it (next_drive: after one run the drive whose drive/R is its output
+# frequency, then secant steps), at most settled_steps in all, within chase_span of home.
+# At the sides: a false lock where either follows. Undecided ends (a stopped ring, no
+# centre found) are false locks too, since an undecided result is never a pass.
+proc heamix::falselock::judge_advance {s results} {
+    variable settled_steps
+    variable chase_span
+    variable side_step
+    set r [dict get $s ratio]
+    foreach run $results { dict lappend s runs $run }
+    if {[dict get $s phase] eq "centre"} {
+        lassign [lindex $results 0] d f
+        if {[follows $d $f $r]} {
+            return [dict replace $s centre $d phase sides \
+                next [list [expr {$d * (1 - $side_step)}] [expr {$d * (1 + $side_step)}]]]
         }
+        if {$f <= 0} {
+            return [undecided $s [format "the ring stopped under the settled drive at %.6f GHz" [expr {$d / 1e9}]]]
+        }
+        set n [llength [dict get $s runs]]
+        set next [next_drive [dict get $s runs] $r]
+        if {$n >= $settled_steps} {
+            return [undecided $s [format "no settled run within %g of drive/%d in %d steps" \
+                $::heamix::falselock::follow_tol $r $n]]
+        }
+        if {abs($next / [dict get $s home] - 1) > $chase_span} {
+            return [undecided $s [format "the next settled drive, %.6f GHz, leaves %g %% of %d f0" \
+                [expr {$next / 1e9}] [expr {100 * $chase_span}] $r]]
+        }
+        return [dict replace $s next [list $next]]
     }
-    set m [expr {360.0 / $ratio}]
-    lassign [list [dict get $p1 phase] [dict get $p2 phase]] a b
-    set d [shift $a $b $ratio]
-    if {[repeats $a $b $ratio]} {
-        return [list false 1 why [format "phase repeats: moved %.1f deg modulo %g deg" $d $m]]
+    set at [lmap run $results w {"D - step" "D + step"} { lassign $run d f; expr {[follows $d $f $r] ? $w : [continue]} }]
+    if {[llength $at]} {
+        return [dict replace $s done 1 false 1 why "the output follows the drive at D and at [join $at { and }]"]
     }
-    if {[keeps_kick $a $b $ratio]} {
-        return [list false 0 why [format "free at drive/ratio: phase moved %.1f deg modulo %g deg, as the kick" $d $m]]
-    }
-    list false 1 why [format "undecided, counted: phase moved %.1f deg modulo %g deg, neither repeating nor\
-        keeping the kick's %.0f deg" $d $m [expr {abs([shift 0 90 $ratio])}]]
+    dict replace $s done 1 false 0 why "the output follows the drive at D but at neither side"
+}
+
+proc heamix::falselock::undecided {s why} {
+    dict replace $s done 1 false 1 why "undecided, counted: $why"
+}
+
+# A judgement's settled runs in words: each drive and its output's miss of drive/R.
+proc heamix::falselock::runs_words {s} {
+    set r [dict get $s ratio]
+    join [lmap run [lsort -real -index 0 [dict get $s runs]] { lassign $run d f
+        format "%.6f GHz %s" [expr {$d / 1e9}] [expr {$f > 0 ? [format "%+.0f ppm" [expr {1e6 * [miss $d $f $r]}]] : "dead"}] }] {, }
 }

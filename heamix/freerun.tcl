@@ -58,6 +58,7 @@ proc heamix::bench::freerun {d args} {
         set dir [file join $::heamix::root build bench [dict get $d name] freerun $source]
     }
     # Everything is checked before the first file is written.
+    ::heamix::spice::need
     set ctxs {}
     foreach c $corners {
         ::heamix::spice::header [dict get $d kit] $c
@@ -532,12 +533,18 @@ proc heamix::freerun::signoff {d} {
     foreach k {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![file readable $env($k)]} { ::heamix::fail "no file '$env($k)' ($k)" }
     }
-    set seed [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
-    if {$seed ne "" && (![string is integer -strict $seed] || $seed < 1)} {
-        ::heamix::fail "SIGNOFF_SEED '$seed' is not a sample number"
+    # The word as given: expr would turn 0x10 into 16 before the check saw it.
+    set seed ""
+    if {[info exists env(SIGNOFF_SEED)]} { set seed $env(SIGNOFF_SEED) }
+    if {$seed ne ""} {
+        if {![regexp {^[1-9][0-9]*$} $seed]} {
+            ::heamix::fail "SIGNOFF_SEED '$seed' is not a sample number"
+        }
+        set seed [scan $seed %d]
     }
     set facts [::heamix::kit [dict get $d kit]]
     ::heamix::bench::check_corners [list $env(SIGNOFF_CORNER)] $facts
+    ::heamix::spice::need
     set ctx [context $d $env(SIGNOFF_CORNER) [::heamix::positive $env(SIGNOFF_VDD) SIGNOFF_VDD V]]
     dict set ctx header [file normalize $env(SIGNOFF_HEADER)]
     dict set ctx netlist [file normalize $env(SIGNOFF_NETLIST)]

@@ -73,6 +73,17 @@ proc heamix::positive {word {what value} {unit ""}} {
     return $x
 }
 
+# A count (fingers, copies): decimal digits with no leading zero, so that neither 0x10
+# (hex to Tcl) nor 010 (octal to Tcl's expr, which the layout's arithmetic uses) is
+# taken for another number.
+proc heamix::whole {word what} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $word]} {
+        fail "$what '$word' is not a whole number in decimal digits (no leading zero)"
+    }
+    scan $word %d n
+    return $n
+}
+
 # Device sizes are plain numbers in um: a scale word would be read a million times too small.
 proc heamix::microns {word {what size}} {
     variable number
@@ -189,12 +200,10 @@ proc heamix::check_sizes {sizes where facts} {
         }
         # fingers and copies are counts
         foreach k {nf m} {
-            set n [dict get $dev $k]
-            if {![string is integer -strict $n]} {
-                fail "$where: device '$role' $k '$n' is not a whole number"
-            }
+            set word [dict get $dev $k]
+            set n [whole $word "$where: device '$role' $k"]
             if {$n < 1 || $n > $count_max} {
-                fail "$where: device '$role' $k '$n' is outside 1 to $count_max"
+                fail "$where: device '$role' $k '$word' is outside 1 to $count_max"
             }
         }
     }
@@ -279,6 +288,14 @@ proc heamix::read {path} {
     if {[string trim $body] eq ""} { fail "design file '$path' is empty: it holds no dict" }
     if {[catch {dict size $body}]} { fail "$path: garbled, not a Tcl dict" }
     check $body $path
+}
+
+# A run folder from an option (-dir): made here, or one line naming it and why not.
+proc heamix::make_dir {dir what} {
+    if {[catch {file mkdir $dir} err]} {
+        regexp {: ([^:]+)$} $err -> err
+        fail "$what '$dir' cannot be made: $err"
+    }
 }
 
 # A temporary file beside the target, then a rename: a reader never sees half a file.

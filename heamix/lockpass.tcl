@@ -3,13 +3,6 @@
 # ==============================================================================
 # The plan, section 5.3, bench 'lock' steps 1 to 4.
 
-namespace eval heamix::bench {
-    # Free-running runs (trim and f0) carry no drive and use the lock run's counts.
-    # A disagreement at a false-lock drive is rerun once with this many times the
-    # window and fourier periods (SR5).
-    variable rerun_scale 2
-}
-
 # ------------------------------------------------------------------------------
 # The pass
 # ------------------------------------------------------------------------------
@@ -66,11 +59,18 @@ proc heamix::bench::pass {ctx use_stored} {
 }
 
 # The band search's point function: locked at each input frequency, all run at
-# once from the settled bias. A disagreement reads unlocked, and is counted.
+# once from the settled bias, those above fin with the longer settling that the
+# ring's slow acquisition there needs (high_settle_cycles). A disagreement reads
+# unlocked, and is counted.
 proc heamix::bench::locked_at {ctx fins} {
     variable tally
-    set pts [lmap f $fins { point [format "fin%.4f" [expr {$f / 1e9}]] $f [dict get $ctx ratio] \
-        ic [dict get $ctx ic] }]
+    variable settle_cycles
+    variable high_settle_cycles
+    set ratio [dict get $ctx ratio]
+    set fin [expr {$ratio * [dict get $ctx fo]}]
+    set high [dict get $high_settle_cycles $ratio]
+    set pts [lmap f $fins { point [format "fin%.4f" [expr {$f / 1e9}]] $f $ratio \
+        ic [dict get $ctx ic] settle [expr {$f > $fin ? $high : $settle_cycles}] }]
     set out {}
     foreach f $fins p [runs $ctx $pts] {
         puts [summary [dict get $ctx corner] $f $p [dict get $p folder]]
@@ -113,71 +113,98 @@ proc heamix::bench::trim_ring {ctx} {
 # False locks
 # ------------------------------------------------------------------------------
 
-# Drives at 3 and 5 times the output frequency over the band and near f0, and
-# the two-kick runs at exactly 3 f0 and 5 f0. Returns the count of false locks.
+# False locks at ratio 3 and 5 (falselock.tcl): each ratio's chase by short runs from
+# R f0, then its settled runs, both ratios a round at a time. Returns the count: the
+# ratios whose output follows the drive at D and at a side with D/R inside the band's
+# output range, and the ratios left undecided.
 proc heamix::bench::false_locks {ctx fin_lo fin_hi f0} {
-    variable rerun_scale
-    variable tally
     set c [dict get $ctx corner]
-    set ic [dict get $ctx ic]
-    set drives {}
-    set pts {}
-    foreach {tag r fd target} [::heamix::falselock::drives $fin_lo $fin_hi $f0] {
-        if {![::heamix::falselock::judged $f0 $target]} {
-            puts [format "false-lock %s %s: target %.6f GHz is at f0; the two-kick runs judge it" \
-                $c $tag [expr {$target / 1e9}]]
+    set ratio [dict get $ctx ratio]
+    set chases {}
+    foreach r $::heamix::falselock::ratios { dict set chases $r [::heamix::falselock::chase_start $r $f0] }
+    set chases [chase $ctx $chases]
+    set count 0
+    set judged {}
+    dict for {r s} $chases {
+        if {[dict get $s drive] eq ""} {
+            puts [format "false-lock %s ratio %d: undecided, counted: the chase ended: %s" $c $r [dict get $s how]]
+            incr count
             continue
         }
-        lappend drives [list $tag $r $fd $target]
-        lappend pts [point $tag $fd $r ic $ic]
+        puts [format "false-lock %s ratio %d: chased drive %.6f GHz (%s)" $c $r \
+            [expr {[dict get $s drive] / 1e9}] [dict get $s how]]
+        dict set judged $r [::heamix::falselock::judge_start $r [dict get $s drive] [expr {$r * $f0}]]
     }
-    # The two-kick runs: the second kick a quarter output period later (DR16).
-    foreach r {3 5} {
-        foreach k {1 2} delay [list 0 [expr {0.25 / $f0}]] {
-            lappend pts [point exact_x${r}_kick$k [expr {$r * $f0}] $r ic $ic kick_delay $delay]
+    dict for {r s} [judge $ctx $judged] {
+        set inband [expr {[dict get $s centre] eq "" || ([dict get $s centre] / $r >= $fin_lo / $ratio
+            && [dict get $s centre] / $r <= $fin_hi / $ratio)}]
+        set words [::heamix::falselock::runs_words $s]
+        if {[dict get $s false] && !$inband} {
+            puts [format "false-lock %s ratio %d: locked (%s), but at an output of %.6f GHz, outside the band's\
+                output range: not counted; settled runs: %s" $c $r [dict get $s why] \
+                [expr {[dict get $s centre] / $r / 1e9}] $words]
+            continue
         }
-    }
-    set res [runs $ctx $pts]
-    set count 0
-    set again {}
-    foreach d $drives p [lrange $res 0 [expr {[llength $drives] - 1}]] {
-        lassign $d tag r fd target
-        set v [::heamix::falselock::verdict $p $f0 $target]
-        dict incr tally disagreements [dict get $v disagreements]
-        if {[dict get $v rerun]} { lappend again $d $p; continue }
-        incr count [dict get $v false]
-        puts [false_line $c $tag $fd $p $v]
-    }
-    # A disagreement is rerun once with twice the window (SR5).
-    if {[llength $again]} {
-        set pts2 [lmap {d p} $again { lassign $d tag r fd target
-            point ${tag}_long $fd $r ic $ic window [expr {$rerun_scale * $::heamix::bench::window_cycles}] \
-                kp [expr {$rerun_scale * $::heamix::bench::fourier_cycles}] }]
-        foreach {d p} $again p2 [runs $ctx $pts2] {
-            lassign $d tag r fd target
-            set v [::heamix::falselock::verdict $p $f0 $target $p2]
-            dict incr tally disagreements [expr {[dict get $v disagreements] - 1}]
-            incr count [dict get $v false]
-            puts [false_line $c "$tag, rerun with twice the window" $fd $p2 $v]
-        }
-    }
-    set kicks [lrange $res [llength $drives] end]
-    foreach r {3 5} {p1 p2} $kicks {
-        foreach p [list $p1 $p2] { if {![dict get $p agree]} { dict incr tally disagreements } }
-        set v [::heamix::falselock::two_kick $p1 $p2 $r]
-        incr count [dict get $v false]
-        puts [format "false-lock %s exactly %d f0, drive %.4f GHz, two kicks: %s (%s; fout %.6f and %.6f GHz)" \
-            $c $r [expr {$r * $f0 / 1e9}] [expr {[dict get $v false] ? "false lock" : "no false lock"}] \
-            [dict get $v why] [expr {[dict get $p1 fout] / 1e9}] [expr {[dict get $p2 fout] / 1e9}]]
+        incr count [dict get $s false]
+        puts [format "false-lock %s ratio %d: %s: %s; settled runs: %s" $c $r \
+            [expr {[dict get $s false] ? "false lock" : "no lock"}] [dict get $s why] $words]
     }
     return $count
 }
 
-proc heamix::bench::false_line {c tag fd p v} {
-    format "false-lock %s %s, drive %.4f GHz: %s (period and phase %s, fourier %s, fout %.6f GHz)" \
-        $c $tag [expr {$fd / 1e9}] [expr {[dict get $v false] ? "false lock" : "no false lock"}] \
-        [expr {[dict get $p d1 locked] ? "locked" : "unlocked"}] \
-        [expr {[dict get $p d2 locked] ? "locked" : "unlocked"}] [expr {[dict get $p fout] / 1e9}]
+# Runs the chases' short runs, a round of both ratios at a time, from the bias settled
+# at fin; returns the ended chases.
+proc heamix::bench::chase {ctx chases} {
+    while 1 {
+        set pts {}
+        set owners {}
+        dict for {r s} $chases {
+            set d [::heamix::falselock::chase_next $s]
+            if {$d eq ""} continue
+            lappend pts [point [format "x%d_chase%.6f" $r [expr {$d / 1e9}]] $d $r ic [dict get $ctx ic]]
+            lappend owners $r
+        }
+        if {![llength $pts]} { return $chases }
+        foreach r $owners pt $pts p [runs $ctx $pts] {
+            set d [dict get $pt fin]
+            set f [dict get $p fit]
+            puts [format "false-lock %s ratio %d chase: drive %.6f GHz, output %.6f GHz, %+.0f ppm from drive/%d, run %s" \
+                [dict get $ctx corner] $r [expr {$d / 1e9}] [expr {$f / 1e9}] \
+                [expr {1e6 * [::heamix::falselock::miss $d $f $r]}] $r [dict get $p folder]]
+            dict set chases $r [::heamix::falselock::chase_advance [dict get $chases $r] $d $f]
+        }
+    }
+}
+
+# Runs the judgements' settled runs ({ratio state ...}), a round of every ratio's next
+# drives at a time, each from the bias settled at fin and settling at its own drive;
+# returns the ended judgements.
+proc heamix::bench::judge {ctx judged} {
+    while 1 {
+        set pts {}
+        set owners {}
+        dict for {r s} $judged {
+            foreach d [::heamix::falselock::judge_next $s] {
+                lappend pts [point [format "x%d_settled%.6f" $r [expr {$d / 1e9}]] $d $r ic [dict get $ctx ic] \
+                    settle [::heamix::falselock::settle $r] window $::heamix::falselock::judged_window]
+                lappend owners $r
+            }
+        }
+        if {![llength $pts]} { return $judged }
+        set got {}
+        foreach r $owners pt $pts p [runs $ctx $pts] {
+            set d [dict get $pt fin]
+            set f [dict get $p fit]
+            puts [format "false-lock %s ratio %d settled: drive %.6f GHz, output %.6f GHz, %+.0f ppm from drive/%d, bias moved %.2f mV, run %s" \
+                [dict get $ctx corner] $r [expr {$d / 1e9}] [expr {$f / 1e9}] \
+                [expr {1e6 * [::heamix::falselock::miss $d $f $r]}] $r \
+                [drift_mv [dict get $ctx ic] [dict get $p bias]] [dict get $p folder]]
+            dict lappend got $r [list $d $f]
+        }
+        dict for {r results} $got {
+            dict set judged $r [::heamix::falselock::judge_advance [dict get $judged $r] $results]
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -225,6 +252,7 @@ proc heamix::bench::signoff {d ratio} {
     foreach k {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![file readable $env($k)]} { ::heamix::fail "no file '$env($k)' ($k)" }
     }
+    ::heamix::spice::need
     set fin [::heamix::positive $env(SIGNOFF_FIN) SIGNOFF_FIN Hz]
     set ctx [context $d $env(SIGNOFF_CORNER) \
         [::heamix::positive $env(SIGNOFF_VDD) SIGNOFF_VDD V] $ratio \

@@ -83,10 +83,18 @@ proc heamix::spice::cores {} {
 # The job count: the core count when none is given, else a positive whole number.
 proc heamix::spice::jobs {jobs} {
     if {$jobs eq ""} { return [cores] }
-    if {![string is integer -strict $jobs] || $jobs < 1} {
+    if {![regexp {^[1-9][0-9]*$} $jobs]} {
         ::heamix::fail "jobs '$jobs' is not a positive whole number"
     }
-    return $jobs
+    scan $jobs %d
+}
+
+# ngspice on PATH, checked before a bench writes its first folder (as PDK_ROOT is):
+# without it every run would fail with no log, naming none of this.
+proc heamix::spice::need {} {
+    if {[auto_execok ngspice] eq ""} {
+        ::heamix::fail "ngspice is not on PATH: the benches run it (ngspice-45 comes with the chip machine image)"
+    }
 }
 
 # Runs deck.sp in each folder, one ngspice process each and at most $jobs at once;
@@ -98,6 +106,7 @@ proc heamix::spice::jobs {jobs} {
 proc heamix::spice::run {folders {jobs ""} {ended ""}} {
     variable pool
     set jobs [jobs $jobs]
+    need
     foreach f $folders {
         if {![file readable [file join $f deck.sp]]} { ::heamix::fail "$f: no deck.sp" }
     }

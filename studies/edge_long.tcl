@@ -1,10 +1,10 @@
 # ==============================================================================
 # edge_long.tcl  The bench's signed-off band edges against long transients
 # ==============================================================================
-# tclsh studies/edge_long.tcl NETLIST DIR OUT ?JOBS? ?RATIO?
-# For designs/ilfd4_sky130.dict on NETLIST, at tt and ss_hot: the lock point one
-# edge step (0.25 % of fin) inside each of the dict's stored edges of RATIO (4, or 2
-# for the divide-by-2 input; default 4), at
+# tclsh studies/edge_long.tcl NETLIST DIR OUT ?JOBS? ?RATIO? ?CORNERS?
+# For designs/ilfd4_sky130.dict on NETLIST, at each of CORNERS (default tt ss_hot
+# ff_cold): the lock point one edge step (0.25 % of fin) inside each of the dict's
+# stored edges of RATIO (4, or 2 for the divide-by-2 input; default 4), at
 # the edge and one step beyond it, with the bench's deck and detectors, but started
 # from the DC point (no .ic) and settled 900 output periods after start-up, judged
 # on the last 300 (fourier over the last 52, as the bench). Each run in a folder
@@ -15,23 +15,25 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require heamix
 
-lassign $argv netlist dir out jobs ratio
+lassign $argv netlist dir out jobs ratio corners
 if {$netlist eq "" || $dir eq "" || $out eq ""} {
-    puts stderr "usage: tclsh studies/edge_long.tcl NETLIST DIR OUT ?JOBS? ?RATIO?"
+    puts stderr "usage: tclsh studies/edge_long.tcl NETLIST DIR OUT ?JOBS? ?RATIO? ?CORNERS?"
     exit 1
 }
 if {$ratio eq ""} { set ratio 4 }
 if {$ratio ni {4 2}} { heamix::fail "edge_long: ratio '$ratio' is not 4 or 2" }
+if {$corners eq ""} { set corners {tt ss_hot ff_cold} }
+heamix::bench::check_corners $corners [heamix::kit sky130]
+heamix::spice::need
 
 set d [heamix::read [file join $root designs ilfd4_sky130.dict]]
 # The figures under test: the dict's stored edges, written by the bench's long form
 # and checked by every sign-off pass (locked at the edge, unlocked one step beyond).
 set signoff_run "stored edges of \`designs/ilfd4_sky130.dict\` (the bench's long form; every sign-off pass checks them)"
 set edges [dict create]
-foreach c {tt ss_hot} { dict set edges $c [dict filter [dict get $d edges $ratio $c] key lo hi] }
-# Steps run beyond each edge. A 1.2 us review run locked at ss_hot 4.20 GHz, one
-# step past the bench's divide-by-4 high edge, so that edge gets a second step.
-set beyond [expr {$ratio == 4 ? {tt {lo 1 hi 1} ss_hot {lo 1 hi 2}} : {tt {lo 1 hi 1} ss_hot {lo 1 hi 1}}}]
+foreach c $corners { dict set edges $c [dict filter [dict get $d edges $ratio $c] key lo hi] }
+# Steps run beyond each edge: one, where the bench reads unlocked.
+set beyond {lo 1 hi 1}
 # The window mean of the driven path's first slow bias node, as the bench reads it.
 set node [lindex [dict get $heamix::bench::bias_nodes $ratio] 0]
 set settle 900
@@ -101,7 +103,7 @@ dict for {corner e} $edges {
     dict set ctx tclsh 1
     dict set ctx jobs [heamix::spice::jobs $jobs]
     dict set ctx dir [file join $dir $corner]
-    set pts [edge_points $e [dict get $beyond $corner] $step]
+    set pts [edge_points $e $beyond $step]
     set res [heamix::bench::runs $ctx [lmap pt $pts { heamix::bench::point \
         [format fin%.4f [expr {[lindex $pt 2] / 1e9}]] [lindex $pt 2] $ratio settle $settle window $window }]]
     dict set results $corner [dict create trim [dict get $ctx trim] pts $pts res $res]
@@ -121,15 +123,14 @@ set lines [list \
     "with the bench's deck and detectors but longer counts: start-up $heamix::bench::startup_cycles,\
         settling $settle and window $window output periods, fourier over the last\
         $heamix::bench::fourier_cycles, largest step [format %.0f [expr {$heamix::bench::tmax * 1e12}]] ps;" \
-    [format "each run started from the DC point (no .ic), VDD 1.8 V, drive 0.3 V, VTUNE at the stored trim\
-        (tt %.2f V, ss_hot %.2f V)." [dict get $results tt trim] [dict get $results ss_hot trim]] \
-    "Run: \`tclsh studies/edge_long.tcl [heamix::project_path $netlist] DIR [heamix::project_path $out][expr {$ratio == 4 ? "" : " $jobs $ratio"}]\`\
+    "each run started from the DC point (no .ic), VDD 1.8 V, drive 0.3 V, VTUNE at the stored trim\
+        ([join [lmap c $corners { format "%s %.4f V" $c [dict get $results $c trim] }] {, }])." \
+    "Run: \`tclsh studies/edge_long.tcl [heamix::project_path $netlist] DIR [heamix::project_path $out] JOBS $ratio [list $corners]\`\
         on commit $commit[expr {$changed eq "" ? "" : ", with changes to its code"}][expr {$tracked ne ""
         ? "" : ", the study not yet committed"}]." \
-    "The bench's figures under test: tt edges\
-        [format "%.4f and %.4f" [expr {[dict get $edges tt lo] / 1e9}] [expr {[dict get $edges tt hi] / 1e9}]]\
-        GHz, ss_hot [format "%.4f and %.4f" [expr {[dict get $edges ss_hot lo] / 1e9}] [expr {[dict get $edges ss_hot hi] / 1e9}]]\
-        GHz; the bench column is its verdict there (each edge locked, one step beyond unlocked)." \
+    "The bench's figures under test: [join [lmap c $corners { format "%s edges %.4f and %.4f GHz" $c \
+        [expr {[dict get $edges $c lo] / 1e9}] [expr {[dict get $edges $c hi] / 1e9}] }] {, }];\
+        the bench column is its verdict there (each edge locked, one step beyond unlocked)." \
     "Detector 1 reads the mean period and the phase excursion against the drive over the window;" \
     "detector 2 the share of the output's power in the harmonics of fo. Both is locked only when" \
     "both detectors read locked; $node is the window mean of the divide-by-$ratio path's gate bias;" \

@@ -45,6 +45,8 @@ foreach {tag edit opts words} {
     no_input    {dict unset d bias input}          {-ratio 4 -fin 4e9}                {input}
     no_trim     {dict unset d bias trim ff_cold}   {-ratio 4 -fin 4e9 -corners all}   {ff_cold trim}
     jobs        {}                                 {-ratio 4 -fin 4e9 -jobs 0}        {'0'}
+    jobs_hex    {}                                 {-ratio 4 -fin 4e9 -jobs 0x10}     {'0x10'}
+    jobs_octal  {}                                 {-ratio 4 -fin 4e9 -jobs 010}      {'010'}
     vinj_zero   {}                                 {-ratio 4 -fin 4e9 -vinj 0}        {-vinj '0'}
     vinj_abc    {}                                 {-ratio 4 -fin 4e9 -vinj 0.3x}     {-vinj '0.3x'}
     nokit       {dict set d kit nokit}             {-ratio 4 -fin 4e9}                {nokit}
@@ -61,6 +63,52 @@ foreach {tag edit opts words} {
         file delete -force $dir
     } -result {1 ok 0}
 }
+
+# A -dir that cannot be made (a plain file stands where its parent should be): one
+# line in heamix's form naming it, not Tcl's "can't create directory".
+test bench-1.dir_unmakeable {a -dir under a plain file fails in one heamix line naming it} -body {
+    set top [scratch dir-bad]
+    close [open [file join $top plain] w]
+    set dir [file join $top plain sub]
+    set r [catch {heamix::bench lock $design -ratio 4 -fin 4e9 -dir $dir -netlist [file join $::cases standin_locked.spice]} e]
+    list $r [error_names $e [list -dir $dir {cannot be made}]]
+} -cleanup {
+    file delete -force $top
+} -result {1 ok}
+
+# Without ngspice on PATH the bench stops before its first folder, naming ngspice (it
+# used to fail later with "no ngspice.log"). auto_execok keeps what it found, so its
+# cache is emptied around the case.
+proc without_ngspice {script} {
+    set path $::env(PATH)
+    set ::env(PATH) [file join $::root build tests]
+    unset -nocomplain ::auto_execs
+    set r [catch {uplevel 1 $script} e]
+    set ::env(PATH) $path
+    unset -nocomplain ::auto_execs
+    list $r $e
+}
+foreach kind {lock freerun} opts {{-ratio 4 -fin 4e9} {}} {
+    test bench-1.no_ngspice_$kind "bench $kind with no ngspice on PATH fails naming it; writes nothing" -body {
+        set dir [file join $root build tests nongspice-$kind-[pid]]
+        lassign [without_ngspice { heamix::bench $kind $design -dir $dir {*}$opts }] r e
+        list $r [error_names $e {ngspice PATH}] [file exists $dir]
+    } -result {1 ok 0}
+}
+
+test bench-1.no_ngspice_signoff {sign-off mode with no ngspice on PATH exits 1 naming it, no run folder} -body {
+    set dir [scratch lock4-nongspice]
+    set tclsh [info nameofexecutable]
+    set hdr [file join $dir header.spice]
+    close [open $hdr w]
+    set rc [catch {exec env PATH=[file join $dir nothing] SIGNOFF_DIR=$dir SIGNOFF_HEADER=$hdr \
+        SIGNOFF_NETLIST=[file join $::cases standin_locked.spice] SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 \
+        SIGNOFF_FIN=4e9 SIGNOFF_VINJ=0.3 $tclsh [file join $root benches lock4.tcl] $::firstpath} out]
+    list $rc [error_names [lindex [split [string trim $out] \n] 0] {ngspice PATH}] \
+        [llength [glob -nocomplain -directory $dir -type d *]]
+} -cleanup {
+    file delete -force $dir
+} -result {1 ok 0}
 
 test bench-1.what {an unknown bench fails naming it} -body {
     list [catch {heamix::bench lok $design} e] [error_names $e {lok}]
@@ -166,9 +214,10 @@ foreach {tag args pattern} {
     settled   {fin 4e9 4 settle 1000}                  {\nset window_start = "1.01\d*e-06"\nset window_end = "1.088\d*e-06"\n}
     ic        {e 3.9e9 4 ic {G4P 1.004 G4N 1.0041}}    {\n\.ic v\(x1.g4p\)=1.004000 v\(x1.g4n\)=1.004100\n}
     no_ic     {fin 4e9 4}                              {^(?!.*\n\.ic ).*$}
-    ratio3    {lo_x3 3e9 3}                            {\nlet fin = 3e9\nlet ratio = 3\n.*\nset window_end = "1.3\d*e-07"\n}
-    kick_late {exact_x3_kick2 3e9 3 kick_delay 2.5e-10} {\nIKICK\s+0\s+x1.out0p\s+pulse\(0 20e-6 2.5e-10 10p 10p 0.4e-9 1\)\n}
-    rerun     {lo_x3_long 3e9 3 window 156 kp 104}     {\nset window_end = "2.08\d*e-07"\n.*\nset nfreqs = 313\n}
+    ratio3    {x3_chase3.000000 3e9 3}                 {\nlet fin = 3e9\nlet ratio = 3\n.*\nset window_end = "1.3\d*e-07"\n}
+    kick_late {x3_kick 3e9 3 kick_delay 2.5e-10}       {\nIKICK\s+0\s+x1.out0p\s+pulse\(0 20e-6 2.5e-10 10p 10p 0.4e-9 1\)\n}
+    judged    {x3_judged_at3.000000 3e9 3 settle 478 window 200} {\nset window_start = "4.88\d*e-07"\nset window_end = "6.88\d*e-07"\n}
+    kp        {x3_kp 3e9 3 window 156 kp 104}          {\nset window_end = "2.08\d*e-07"\n.*\nset nfreqs = 313\n}
     free_ref  {f0 4e9 4 vinj 0 vtune 0.5}              {\nVTUNE\s+VTUNE\s+0\s+0.5\n.*\nV4P\s+IN4P\s+0\s+sin\(1.7 0 4e9 0 0 0\)\n.*\nlet vdrive = sin\(2 \* 3.14159\d* \* 4e9 \* time\)\n}
     bias_read {fin 4e9 4}                              {\nmeas tran bias_g4p avg v\(x1.g4p\) from=\$window_start to=\$window_end\nprint bias_g4p >> bias.out\n}
 } {
@@ -213,12 +262,13 @@ test bench-3.div2_context {divide-by-2 context: fo 1 GHz, the stored trim and a 
 } -result {1000000000.0 0.35 -0.02 {lo 1.8e9 hi 2.3e9} {lo 3.8e9 hi 4.2e9} 500 600}
 
 # Planned runs with both edges stored at a third steps: by hand, the divide-by-4 pass is 2 +
-# 8 checks + 16 false-lock runs = 26; the divide-by-2 pass runs no false-lock drive, 10.
-test bench-3.div2_planned {runs planned: 26 for divide-by-4, 10 for divide-by-2, both edges stored} -body {
+# 8 checks + 2 ratios x (3 chase runs + 3 judged runs) = 22; the divide-by-2 pass runs no
+# false-lock drive, 10.
+test bench-3.div2_planned {runs planned: 22 for divide-by-4, 10 for divide-by-2, both edges stored} -body {
     set d $design
     dict set d edges {4 {tt {lo 3.8e9 hi 4.2e9}} 2 {tt {lo 1.8e9 hi 2.2e9}}}
     lmap r {4 2} { lindex [heamix::bench::planned_runs [heamix::bench::context $d tt 1.8 $r 0.3] 1] 0 }
-} -result {26 10}
+} -result {22 10}
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -281,8 +331,29 @@ test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.53 GH
     file delete -force $dir
 } -output * -match glob -result {0 1}
 
+# Finding R4-2 (the fourth design review): near the band's upper edge the ring acquires the
+# lock slowly. At tt on the second cell, from the bias settled at fin, 4.45 GHz slipped 2.5
+# cycles and locked after about 130 ns, and a run of 1000 settled periods locks there and
+# not at 4.46 GHz (the lock bench record, section 10). With 42 periods of settling the band
+# read 4.45 GHz unlocked; points above fin now settle 200 periods, and read both as the
+# long runs do.
+test bench-4.edge_high {extracted cell, tt, from the settled bias: 4.45 GHz locked, 4.46 GHz unlocked} -constraints ngspice -body {
+    set net [file join $root build extracted heamix_ilfd4.spice]
+    if {![file readable $net]} { error "no extraction: run 'make extract'" }
+    set dir [scratch high]
+    set ctx [heamix::bench::attach [heamix::bench::context $design tt 1.8 4 0.3] sky130 $dir $net]
+    dict set ctx tclsh 1
+    dict set ctx jobs [heamix::spice::cores]
+    dict set ctx dir [file join $dir tt]
+    set p0 [heamix::bench::settle $ctx 4e9]
+    dict set ctx ic [dict get $p0 bias]
+    heamix::bench::locked_at $ctx {4.45e9 4.46e9}
+} -cleanup {
+    file delete -force $dir
+} -output * -match glob -result {1 0}
+
 # Listed miss (the lock bench record, section 7), written against the first cell: on the
-# second cell 3.77 GHz lies inside the tt band (3.50 to 4.43 GHz), so the case as written no
+# second cell 3.77 GHz lies inside the tt band (3.50 to 4.45 GHz), so the case as written no
 # longer probes an edge, and the second cell's edges were not run against 1.2 us runs. On the
 # first cell a 1.2 us run from the DC point locked at
 # 3.77 GHz at tt (the edge study), but the band's 130-period run from the bias settled over
@@ -375,21 +446,77 @@ test bench-5.lock2_fin "sign-off mode lock2: SIGNOFF_FIN at 2 GHz is not the des
 # unlocked, so the side halves between fin and it to 0.25 % of fin: 3 low, 4 high. The
 # last high point, 4.0052 GHz, is 0.13 % off: 24 degrees of phase over detector 2's
 # 52 periods, which keeps more than 0.98 of the power at fo, so detector 2 reads a
-# lock there and detector 1 does not: one disagreement. f0 reads 1 GHz, so the
-# false-lock drives over the band aim at f0 and are not judged, the four near f0
-# read no lock, and both two-kick pairs repeat their phase (a kick moves nothing):
-# two false locks. Transients: 2 + 2 x 4 + 3 + 4 + 4 + 4 = 25.
-test bench-5.locked "sign-off mode on stand-in 'locked': fin alone, two false locks at exactly 3 f0 and 5 f0" -constraints ngspice -body {
+# lock there and detector 1 does not: one disagreement. The chase at ratio 3 and 5
+# starts at R f0, where the ring already runs at drive/R: one run each; the settled run
+# there follows the drive. A ring free at exactly drive/R (the project's design review,
+# DR2) does not follow the drive a step to either side, where it misses drive/R by the
+# step, 250 ppm: no false lock. Transients: 2 + 2 x 4 + 3 + 4 + 2 + 2 x 3 = 25.
+test bench-5.locked "sign-off mode on stand-in 'locked': fin alone, a ring free at exactly drive/R, no false lock" -constraints ngspice -body {
     set dir [scratch lock4-locked]
     lassign [lock4 $dir [file join $::cases standin_locked.spice]] rc out err
     set fig [figures $out]
     list $rc [dict get $fig locked_at_fin] [dict get $fig fin_lo_ghz] [dict get $fig fin_hi_ghz] \
         [dict get $fig range_pct] [dict get $fig centre_err_pct] [dict get $fig false_locks] \
         [dict get $fig transients] [dict get $fig disagreements] [expr {abs([dict get $fig f0_ghz] - 1) < 1e-5}] \
-        [expr {abs([dict get $fig idd_ma] - 2.25) < 0.01}]
+        [expr {abs([dict get $fig idd_ma] - 2.25) < 0.01}] \
+        [regexp -line {^false-lock tt ratio 3: no lock: the output follows the drive at D but at neither side} $out]
 } -cleanup {
     file delete -force $dir
-} -result {0 1 4.0000 4.0000 0.000 0.000 2 25 1 1 1}
+} -result {0 1 4.0000 4.0000 0.000 0.000 0 25 1 1 1 1}
+
+# The fourth design review's stand-ins (R4-1, R4-4): a ring that any drive on IN4 moves
+# about 4 % (to 0.9596 GHz under 3 GHz: 2.5 % of its own and 1.5 % of pulling by its
+# divide-by-4 coupling), locked at ratio 4 around 3.9 GHz. Without a ratio-3 coupling it
+# must read no false lock; with one 0.1 % of the drive wide, one (ratio 3). Each chase
+# must end converged, and ratio 5 reads no lock in both.
+foreach {name want} {pulled 0 pulled_lock3 1} {
+    test bench-5.$name "sign-off mode on stand-in '$name', moved 4 % under drive: false_locks $want" -constraints ngspice -body {
+        set dir [scratch lock4-$name]
+        lassign [lock4 $dir [file join $::cases standin_$name.spice]] rc out err
+        set fig [figures $out]
+        list $rc [dict get $fig false_locks] \
+            [llength [regexp -all -inline -line {^false-lock tt ratio [35]: chased drive \S+ GHz \(converged} $out]] \
+            [regexp -line {^false-lock tt ratio 5: no lock} $out] \
+            [regexp -line "^false-lock tt ratio 3: [expr {$want ? {false lock: the output follows} : {no lock}}]" $out]
+    } -cleanup {
+        file delete -force $dir
+    } -result [list 0 $want 2 1 1]
+}
+
+# The narrowest lock from several start phases (R4-5): the ratio-3 stand-in with its
+# output phase started 0, a quarter, a half and three quarters of a period on, so that
+# the drive meets the ring at four phases a quarter turn apart at ratio 3 (3 x 90
+# degrees each, modulo 360); the judged runs at the chase's drive, settled from each
+# start, read a lock every time. The stand-in's lock is centred where its ring under drive runs
+# at drive/3; the chase finds that drive first.
+test bench-5.lock3_phases {the 0.1 % lock from four start phases: each reads a false lock} -constraints ngspice -body {
+    set dir [scratch lock4-phases]
+    set net [file join $::cases standin_pulled_lock3.spice]
+    set ctx [heamix::bench::attach [heamix::bench::context $::firstdesign tt 1.8 4 0.3] sky130 $dir $net]
+    dict set ctx tclsh 1
+    dict set ctx jobs [heamix::spice::cores]
+    dict set ctx dir [file join $dir chase]
+    dict set ctx ic {}
+    heamix::bench::reset_tally
+    set s [heamix::bench::chase $ctx [dict create 3 [heamix::falselock::chase_start 3 1e9]]]
+    set d [dict get $s 3 drive]
+    set f [open $net r]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach q {0 1 2 3} {
+        set copy [file join $dir phase$q.spice]
+        set f [open $copy w]
+        puts -nonewline $f [string map [list "time + v(PH))" "time + v(PH) + [expr {$q * acos(-1) / 2}])"] $text]
+        close $f
+        set c [dict replace [heamix::bench::attach $ctx sky130 $dir $copy] dir [file join $dir judged$q]]
+        set j [heamix::bench::judge $c [dict create 3 [heamix::falselock::judge_start 3 $d 3e9]]]
+        lappend out [dict get $j 3 false]
+    }
+    set out
+} -cleanup {
+    file delete -force $dir
+} -output * -match glob -result {1 1 1 1}
 
 # The long form's file (the design's fin written 4G): by hand, f0 1.01 GHz and a band 3.8 to 4.4 GHz (centre 4.1)
 # give a = 1.01 x 4 / 4.1 - 1 = -0.0146; a stored trim stays as written, a trimmed
@@ -497,9 +624,9 @@ test bench-5.progress {sign-off mode prints a first line and a line as each run 
     lassign [lock4 $dir [file join $::cases standin_am.spice]] rc out err
     set lines [split $out \n]
     set ended [lsearch -all -inline -regexp $lines {^  run \S+ ended: }]
-    list $rc [regexp {^lock tt: netlist \S+standin_am.spice, runs in \S+, 26 runs planned} [lindex $lines 0]] \
-        [llength $ended] [regexp {\(2 of 26\)$} [lindex $ended end]] \
-        [regexp {^  run 0[12]_\S+ ended: (locked|unlocked|detectors disagree), fout [0-9.]+ GHz \(1 of 26\)$} [lindex $ended 0]]
+    list $rc [regexp {^lock tt: netlist \S+standin_am.spice, runs in \S+, 22 runs planned} [lindex $lines 0]] \
+        [llength $ended] [regexp {\(2 of 22\)$} [lindex $ended end]] \
+        [regexp {^  run 0[12]_\S+ ended: (locked|unlocked|detectors disagree), fout [0-9.]+ GHz \(1 of 22\)$} [lindex $ended 0]]
 } -cleanup {
     file delete -force $dir
 } -result {0 1 2 1 1}

@@ -187,12 +187,12 @@ test detect-5.no_edges {no edges at all: unlocked with fout 0, no error} -body {
     list [dict get $p locked] [dict get $p fout]
 } -result {0 0}
 
-# The dead rule, one copy for detector 1 and the false-lock phase: under 0.1 V
+# The dead rule, one copy for detector 1 and the false-lock output frequency: under 0.1 V
 # peak-to-peak or fewer than three edges, each just inside and just past.
 foreach {tag pp n want} {swing_in 0.1001 77 0 swing_out 0.0999 77 1 edges_in 0.5 3 0 edges_out 0.5 2 1} {
-    test detect-5.dead_$tag "pp $pp V and $n edges: dead $want, and no phase when dead" -body {
+    test detect-5.dead_$tag "pp $pp V and $n edges: dead $want, and no false-lock frequency when dead" -body {
         set r [synth pp $pp n $n]
-        list [heamix::detect::dead $r] [expr {[heamix::falselock::phase $r] eq ""}]
+        list [heamix::detect::dead $r] [expr {[heamix::falselock::output_frequency $r] == 0}]
     } -result [list $want $want]
 }
 

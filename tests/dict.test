@@ -31,7 +31,7 @@ test dict-1.1 {the committed design reads with its written values} -body {
     list [dict get $d format] [dict get $d name] [dict get $d kit] [dict get $d block] \
         [dict get $d ratio] [dict get $d fin] [dict get $d sizes I4] [dict get $d sizes RT] \
         [dict get $d bias ibias] [dict get $d bias trim] [dict get $d edges 4 ss_hot]
-} -result {1 ilfd4_sky130 sky130 ilfd 4 4e9 {w 2    l 0.15 nf 16 m 1} {w 0.42 l 5    nf 1 m 1} 175e-6 {tt 0.5936 ss_hot 0.6218 ff_cold 0.5880} {lo 3.54e+09 hi 4.37e+09 a 0.0114}}
+} -result {1 ilfd4_sky130 sky130 ilfd 4 4e9 {w 2    l 0.15 nf 16 m 1} {w 0.42 l 5    nf 1 m 1} 175e-6 {tt 0.5936 ss_hot 0.6218 ff_cold 0.5880} {lo 3.54e+09 hi 4.38e+09 a 0.0101}}
 
 # A file written here, with comment lines and blank lines between keys, reads as the
 # dict written in the test.
@@ -157,6 +157,16 @@ test dict-5.5 {a fraction of a device (m 1.5) is refused by check, in heamix's f
         catch {heamix::netlist::spice [heamix::read [file join $cases dict_I4_m_fraction.dict]]} msg
     }
     error_names $msg {1.5}
+} -result ok
+
+# Counts are decimal digits with no leading zero (the fourth review's repairs, item 4):
+# Tcl reads 0x10 as 16, and its expr reads 065 as octal 53, inside the 64-finger bound.
+test dict-5.6 {a hex count (m 0x10) is refused, naming it} -body {
+    case_error dict_I4_m_hex.dict {'I4' '0x10' decimal}
+} -result ok
+
+test dict-5.7 {a count with a leading zero (nf 065) is refused, naming it} -body {
+    case_error dict_I4_nf_octal.dict {'I4' '065' {leading zero}}
 } -result ok
 
 test dict-6.1 {reading bad files writes nothing beside them} -setup {

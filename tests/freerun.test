@@ -402,6 +402,8 @@ foreach {tag unset extra words} {
     no_netlist  {}              {SIGNOFF_NETLIST=/nonexistent/cell.spice} {/nonexistent/cell.spice SIGNOFF_NETLIST}
     bad_corner  {}              {SIGNOFF_CORNER=ss}    {'ss'}
     bad_seed    {}              {SIGNOFF_SEED=x}       {SIGNOFF_SEED 'x'}
+    hex_seed    {}              {SIGNOFF_SEED=0x10}    {SIGNOFF_SEED '0x10'}
+    octal_seed  {}              {SIGNOFF_SEED=010}     {SIGNOFF_SEED '010'}
     bad_vdd     {}              {SIGNOFF_VDD=1.8q}     {SIGNOFF_VDD '1.8q'}
 } {
     test freerun-5.signoff_$tag "sign-off mode, $tag: exit 1 naming [join $words {, }]" -body {

@@ -150,7 +150,7 @@ test spice-2.no_deck {a folder with no deck.sp fails naming it, before any run} 
     file delete -force $dir
 } -result {1 ok}
 
-foreach jobs {0 two -1} {
+foreach jobs {0 two -1 0x10 010} {
     test spice-2.jobs_$jobs "jobs '$jobs' fails naming it" -body {
         list [catch {heamix::spice::run {} $jobs} e] [error_names $e [list '$jobs']]
     } -result {1 ok}

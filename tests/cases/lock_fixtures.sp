@@ -7,10 +7,6 @@
 * The drive is fin = 4 GHz; fo = fin/4 = 1 GHz. The window is that of the lock
 * bench: 52 output periods of start-up and settling, then 78 periods to 130 ns,
 * with fourier over the last 52 (fundamental fo/52, nfreqs 157 > 3 x 52).
-* The two-kick pairs (design review, DR16) have a 3 GHz drive judged at ratio 3,
-* fo = 1 GHz, and the same window: a ring locked at ratio 3 whose second run
-* settles one drive period (120 output degrees) away, and a ring running free at
-* exactly drive/3 whose second run is a quarter output period later.
 
 .param pi = 3.141592653589793
 .param w = {2*pi*1e9}
@@ -18,8 +14,6 @@
 * drive, 300 mV peak differential, and a supply that draws 1.8 mA
 V4P    IN4P   0      sin(1.8 0.15 4e9 0 0 0)
 V4N    IN4N   0      sin(1.8 0.15 4e9 0 0 180)
-V3P    IN3P   0      sin(1.8 0.15 3e9 0 0 0)
-V3N    IN3N   0      sin(1.8 0.15 3e9 0 0 180)
 VDD    VDD    0      1.8
 RDD    VDD    0      1k
 
@@ -35,11 +29,6 @@ BDEAD  DEAD   0 v = 0.4*exp(-time/3n)*sin(2*pi*0.9e9*time) + 0.004*sin(2*pi*4e9*
 BAM    AM     0 v = 0.6*(1 + 0.5*sin(2*pi*time/7.3n))*sin(w*time)
 * disagreement, late lock: one slip between 55 and 70 ns, then locked
 BLATE  LATE   0 v = 0.6*sin(w*time - 2*pi*(3*pow(min(max((time-55n)/15n,0),1),2) - 2*pow(min(max((time-55n)/15n,0),1),3)))
-* two-kick pairs at ratio 3: locked, the second run one drive period away; free, a quarter period later
-BL3A   LOCK3A 0 v = 0.6*sin(w*time + 0.7 + pi/2*exp(-time/8n))
-BL3B   LOCK3B 0 v = 0.6*sin(w*time + 0.7 - 2*pi/3 + pi/2*exp(-time/8n))
-BF3A   FREE3A 0 v = 0.6*sin(w*time + 0.7)
-BF3B   FREE3B 0 v = 0.6*sin(w*(time - 0.25n) + 0.7)
 
 .tran 10p 130n 0 10p
 
@@ -57,15 +46,6 @@ set fourier_f = "19230769.23076923"
 set nfreqs = 157
 set fourgridsize = 1664
 foreach name locked beat slip dead am late
-  let outd = v($name)
-  set resfile = fixture_{$name}.out
-  set results_by = "tests/cases/lock_fixtures.sp, fixture $name; make fixtures writes it again"
-  .include ../../heamix/lock_measure.spice
-end
-let vdrive = v(in3p) - v(in3n)
-let fin = 3e9
-let ratio = 3
-foreach name lock3a lock3b free3a free3b
   let outd = v($name)
   set resfile = fixture_{$name}.out
   set results_by = "tests/cases/lock_fixtures.sp, fixture $name; make fixtures writes it again"

@@ -2,8 +2,8 @@ Design review of heamix
 =======================
 
 The findings of the plan's design review ("Design review of the plan": the first round, DR1 to
-DR13, and the third review, DR14 to DR18) and the cases of its second review (SR1 to SR5),
-each with what the project holds for it today. A step named below is a step of the plan's order
+DR13, the third review, DR14 to DR18, and the fourth review, R4-1 to R4-8) and the cases of its
+second review (SR1 to SR5), each with what the project holds for it today. A step named below is a step of the plan's order
 of work ("heamix — architecture", section 9); a row says what exists now and claims nothing for a
 part that is not built.
 
@@ -229,7 +229,7 @@ Findings of the project's own runs:
        pull-in at the edge
      - ``tests/bench.test``, bench-4.edge_settle (first cell: ss_hot 3.82 GHz unlocked, 3.83
        GHz locked; second cell: ss_hot 3.53 GHz unlocked, 3.54 GHz locked from the settled
-       bias, as its long form read them; 1.2 us runs were not run on the second cell);
+       bias, as its long form read them and as 1.21 us runs read them, ``doc/edge-long.md``);
        bench-4.edge_acquire (first cell, tt 3.77 GHz locked; a listed miss, off under
        ``knownMiss``; on the second cell 3.77 GHz lies inside the band);
        ``doc/edge-long.md``, written by ``studies/edge_long.tcl``
@@ -367,6 +367,108 @@ corner-crossing record ``doc/corner-cross.md``):
      - low: a stretch row, which gates nothing
      - not worked on: listed in ``signoff/pending`` (``unbuilt:freerun_drift_mc``) with its figure
      - ``freerun`` samples in every sign-off run
+
+Findings of the plan's fourth review (a second simulation of the second cell, commit 00330dc),
+answered by the repairs that followed it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it, or the step that brings it
+   * - R4-1
+     - the false-lock pass drove at 3 and 5 times the idle f0 and at fixed output
+       frequencies, but a drive near 3 f0 moves the ring about 4 % down and one near 5 f0
+       0.5 % up; where drive/R meets the ring's frequency under that drive the cell locks at
+       tt and ss_hot, and ``false_lock`` read 0
+     - high: a binding row passed that is not met
+     - ``lock4`` chases, for ratio 3 and 5, the drive where the output under it meets drive/R
+       (short runs: the first at R f0, then the drive at R times the output under the last,
+       then secant steps, a bracket's midpoint where a secant leaves it; at most 6 runs,
+       within 0.1 %, drives within 10 % of R f0), then settled runs step on to a drive D
+       where the output follows and run a step each side (``heamix/falselock.tcl``). The
+       row goes back on ``signoff/pending`` with its figure: 2 at every corner
+     - ``tests/falselock.test``, falselock-2.chase_* (a ring moved either way, one that
+       follows the drive a little, a lock interval, a ring captured at ratio 4, a dead ring,
+       steps and span run out) and falselock-3.*; ``tests/bench.test``, bench-5.pulled and
+       bench-5.pulled_lock3 (stand-ins moved 4 % under drive); ``lock4`` on the extraction at
+       three corners (the lock bench record, section 10); the long runs of
+       ``doc/falselock-long.md``
+   * - R4-2
+     - every stored upper edge read one 0.25 % step narrow against 1.2 us runs
+     - medium: the band reads narrow
+     - the cause is the ring's slow acquisition near the upper edge: from the bias settled at
+       fin, tt's 4.45 GHz reads unlocked with 42 and 100 periods of settling and locked with
+       200; below fin the edge is abrupt and 42 periods read as 1000 do. Points above fin now
+       settle 200 periods; the long form stored 4.45, 4.38 and 4.51 GHz (tt, ss_hot,
+       ff_cold), two, one and two steps past the old edges
+     - ``tests/bench.test``, bench-4.edge_high (4.45 GHz locked, 4.46 GHz unlocked at tt);
+       ``doc/edge-settle.md`` (``studies/edge_settle.tcl``: verdicts by settling at each
+       corner) and ``doc/edge-long.md`` (``studies/edge_long.tcl``: 1.21 us runs at each
+       stored edge and a step each side, three corners)
+   * - R4-3
+     - the corner-crossing miss (13.912 % at ss, 125 C, high passives, 1.62 V) stood in a
+       record, not on the list that CI prints
+     - low
+     - a row ``crossing:ilfd4_sky130:ss_hot_1v62`` in ``signoff/pending`` with its figure and
+       run
+     - ``signoff lock`` (the row lies under the locked ``crossing:*``); ``.ci/run`` prints it
+   * - R4-4
+     - at the chased drive a free ring runs at drive/R by construction, and the detectors
+       (period within 1e-3, 78 periods) read a step of 0.05 % as locked; the "moved off f0"
+       test is met by the drive's own move
+     - high: every design would count false locks
+     - the detectors do not judge a chased drive: a run follows where its output frequency
+       (a least-squares line through its window's edges) lies within 100 ppm of drive/R; a
+       lock needs the output to follow at D and at a side 0.025 % away, where a free ring
+       misses by about 250 ppm; no idle-f0 test
+     - ``tests/falselock.test``, falselock-4.judge_* (each side alone, both, the tolerance just
+       inside and past in both senses, a dead side); ``tests/bench.test``, bench-5.pulled (no
+       lock read), bench-5.pulled_lock3 (one), bench-5.locked (a ring free at exactly
+       drive/R: none)
+   * - R4-5
+     - a lock 0.1 % wide settles with tau of about 110 output periods at tt; the two-kick
+       pair ended at 1.2 tau and could not decide it
+     - high: a narrow lock read either way
+     - the narrowest lock resolved is 0.1 % of the drive; settled runs settle 4.5 tau of its
+       centre (478 periods at ratio 3, 287 at ratio 5) and read a window of 200; the sides
+       lie a quarter of that width from D, so that a lock of that width holding D holds a
+       side at least a quarter of its width inside each edge (tau there at most 1.15 times
+       the centre's)
+     - ``tests/falselock.test``, falselock-4.settle; ``tests/bench.test``, bench-5.lock3_phases
+       (the 0.1 % stand-in lock from four start phases reads a lock each time); the long
+       runs of ``doc/falselock-long.md`` at the chased points
+   * - R4-6
+     - the budget: long judged runs added to the sixteen false-lock runs reach about 42
+       minutes a kit
+     - medium: CI past 45 minutes
+     - the twelve fixed drives and the two-kick pairs are gone; the chase uses the bench's
+       short runs; only the settled runs are long. ``lock4`` runs 21 or 22 transients a
+       corner (was 26) at 14 to 16 CPU-min (was 8.1 to 8.9). The claim that a lock region
+       is one interval around the chased point rests on a grid at tt: the output under drive
+       moves smoothly with the drive and meets drive/R once
+     - the README's table of transients and CPU time per corner and the 2-core CI time;
+       ``doc/falselock-long.md`` (the grid at tt); ``falselock`` itself (a full search, out
+       of sign-off) is not built: ``unbuilt:heamix_bench``
+   * - R4-7
+     - a coupling whose value follows the input's DC level makes a false lock wider at the
+       strong end of the input range than at the bench's level
+     - medium
+     - holds for the second cell: its couplings are MIM capacitors, 102.245 fF at every level
+       from 0 to 2 V, so the chase at the bench's 0.9 V is at no weaker end. A cell with MOS
+       couplings must chase at the strong end of its stated range
+     - ``tests/cases/mim_cap_cv_sky130.sp`` (the C-V deck; not run in CI); the SG13G2
+       cell's coupling choice (plan step 8)
+   * - R4-8
+     - ``falselock`` stepping outward by 0.05 % of drive reports a 0.1 % lock as 0.05 %
+     - medium
+     - brackets bisected to 0.01 % of drive, scaled by amplitude, in ``heamix::bench
+       falselock``
+     - not built: ``heamix::bench falselock`` is ``unbuilt:heamix_bench`` (issue 24)
 
 Findings of the review after the lock bench (a clean clone of 6c616dc, run as a new user
 would and read file by file). Each covering test fails on the code of 6c616dc and passes now,

@@ -14,14 +14,17 @@ namespace eval heamix::bench {
     variable startup_cycles 10   ;# the kick grows to full swing (lock bench record, section 4)
     variable settle_cycles  42   ;# at least 5 tau
     # Above fin on the divide-by-4 input the ring acquires the lock slowly near the band's
-    # edge: on the second cell at tt, from the bias settled at fin, 4.45 GHz (the last
-    # point that 1 us runs lock) slipped 2.5 cycles and locked only after about 130 ns, and
-    # read unlocked with 42 and 100 periods of settling, locked with 200; at ss_hot and
-    # ff_cold 200 periods read the upper edge where 1000 do (the lock bench record, section
-    # 10). Below fin the edge is abrupt: 42 and 400 periods agree. Points above fin settle
-    # this many periods at each ratio (the divide-by-2 edges were not run against long runs
-    # on the second cell, and keep 42).
+    # edge, slipping a few cycles before it holds: on the second cell, from the bias settled
+    # at fin, tt's 4.45 GHz read unlocked with 42 and 100 periods of settling and locked with
+    # 200, and at every corner 200 periods read the upper edge where 1000 do; below fin the
+    # edge is abrupt (the lock bench record, section 10, and doc/edge-settle.md). Points above
+    # fin near the high edge settle this many periods at each ratio (the divide-by-2 edges
+    # were not run against long runs on the second cell, and keep 42)...
     variable high_settle_cycles {4 200 2 42}
+    # ... from this share of the way from fin to a stored high edge: the stored-edge
+    # check's inner points, at a third and two thirds, lie deep in the band and settle as
+    # below fin (on the second cell they read locked with 42 periods at every corner).
+    variable high_settle_from 0.75
     variable window_cycles  78   ;# at least 1.5 beat periods, for detector 1
     variable fourier_cycles 52   ;# kp: at least one beat period, for detector 2
     # Largest time step: 10 ps decides as 5 ps does at half the cost (lock bench record,

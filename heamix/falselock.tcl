@@ -185,54 +185,73 @@ proc heamix::falselock::follows {drive fout ratio} {
 
 # A judgement's first state, at the chase's drive; home is ratio f0, the centre of
 # chase_span.
-proc heamix::falselock::judge_start {ratio drive home} {
+proc heamix::falselock::judge_start {ratio drive home {lean 1}} {
     dict create ratio $ratio home $home next [list $drive] phase centre runs {} centre "" \
-        done 0 false 0 why ""
+        lean [expr {$lean < 0 ? -1 : 1}] done 0 false 0 why ""
 }
 
-# The drives a judgement runs next (one at the centre, or the two sides); {} when done.
+# The drives a judgement runs next (one at the centre, or a side); {} when done.
 proc heamix::falselock::judge_next {s} {
     expr {[dict get $s done] ? {} : [dict get $s next]}
 }
 
+# A side of the centre d: sense +1 is D + step, -1 is D - step.
+proc heamix::falselock::side {d sense} {
+    variable side_step
+    expr {$d * (1 + $sense * $side_step)}
+}
+
+proc heamix::falselock::side_words {sense} { expr {$sense > 0 ? "D + step" : "D - step"} }
+
 # A judgement's state after its next drives' settled runs, {drive fout} each. At the
-# centre: where the output follows, the sides are next; else the next drive as the
-# chase takes it (next_drive: after one run the drive whose drive/R is its output
-# frequency, then secant steps), at most settled_steps in all, within chase_span of home.
-# At the sides: a false lock where either follows. Undecided ends (a stopped ring, no
-# centre found) are false locks too, since an undecided result is never a pass.
+# centre: where the output follows, a side is next; else the next drive as the chase
+# takes it (next_drive: after one run the drive whose drive/R is its output frequency,
+# then secant steps), at most settled_steps in all, within chase_span of home. The
+# sides run one at a time, first the one the state leans to (judge_start's lean: the
+# sense in which the chase's last short run placed drive/R's crossing, where a lock
+# that holds D most likely reaches); a false lock as soon as one follows, no lock when
+# neither does. Undecided ends (a stopped ring, no centre found) are false locks too,
+# since an undecided result is never a pass.
 proc heamix::falselock::judge_advance {s results} {
     variable settled_steps
     variable chase_span
-    variable side_step
     set r [dict get $s ratio]
     foreach run $results { dict lappend s runs $run }
-    if {[dict get $s phase] eq "centre"} {
-        lassign [lindex $results 0] d f
-        if {[follows $d $f $r]} {
-            return [dict replace $s centre $d phase sides \
-                next [list [expr {$d * (1 - $side_step)}] [expr {$d * (1 + $side_step)}]]]
+    lassign [lindex $results 0] d f
+    set lean [dict get $s lean]
+    switch -- [dict get $s phase] {
+        centre {
+            if {[follows $d $f $r]} {
+                return [dict replace $s centre $d phase first next [list [side $d $lean]]]
+            }
+            if {$f <= 0} {
+                return [undecided $s [format "the ring stopped under the settled drive at %.6f GHz" [expr {$d / 1e9}]]]
+            }
+            set n [llength [dict get $s runs]]
+            set next [next_drive [dict get $s runs] $r]
+            if {$n >= $settled_steps} {
+                return [undecided $s [format "no settled run within %g of drive/%d in %d steps" \
+                    $::heamix::falselock::follow_tol $r $n]]
+            }
+            if {abs($next / [dict get $s home] - 1) > $chase_span} {
+                return [undecided $s [format "the next settled drive, %.6f GHz, leaves %g %% of %d f0" \
+                    [expr {$next / 1e9}] [expr {100 * $chase_span}] $r]]
+            }
+            return [dict replace $s next [list $next]]
         }
-        if {$f <= 0} {
-            return [undecided $s [format "the ring stopped under the settled drive at %.6f GHz" [expr {$d / 1e9}]]]
+        first {
+            if {[follows $d $f $r]} {
+                return [dict replace $s done 1 false 1 why "the output follows the drive at D and at [side_words $lean]"]
+            }
+            return [dict replace $s phase second next [list [side [dict get $s centre] [expr {-$lean}]]]]
         }
-        set n [llength [dict get $s runs]]
-        set next [next_drive [dict get $s runs] $r]
-        if {$n >= $settled_steps} {
-            return [undecided $s [format "no settled run within %g of drive/%d in %d steps" \
-                $::heamix::falselock::follow_tol $r $n]]
+        second {
+            if {[follows $d $f $r]} {
+                return [dict replace $s done 1 false 1 why "the output follows the drive at D and at [side_words [expr {-$lean}]]"]
+            }
+            return [dict replace $s done 1 false 0 why "the output follows the drive at D but at neither side"]
         }
-        if {abs($next / [dict get $s home] - 1) > $chase_span} {
-            return [undecided $s [format "the next settled drive, %.6f GHz, leaves %g %% of %d f0" \
-                [expr {$next / 1e9}] [expr {100 * $chase_span}] $r]]
-        }
-        return [dict replace $s next [list $next]]
     }
-    set at [lmap run $results w {"D - step" "D + step"} { lassign $run d f; expr {[follows $d $f $r] ? $w : [continue]} }]
-    if {[llength $at]} {
-        return [dict replace $s done 1 false 1 why "the output follows the drive at D and at [join $at { and }]"]
-    }
-    dict replace $s done 1 false 0 why "the output follows the drive at D but at neither side"
 }
 
 proc heamix::falselock::undecided {s why} {

@@ -59,18 +59,13 @@ proc heamix::bench::pass {ctx use_stored} {
 }
 
 # The band search's point function: locked at each input frequency, all run at
-# once from the settled bias, those above fin with the longer settling that the
-# ring's slow acquisition there needs (high_settle_cycles). A disagreement reads
-# unlocked, and is counted.
+# once from the settled bias, those above fin near the high edge with the longer
+# settling that the ring's slow acquisition there needs (band_settle). A
+# disagreement reads unlocked, and is counted.
 proc heamix::bench::locked_at {ctx fins} {
     variable tally
-    variable settle_cycles
-    variable high_settle_cycles
-    set ratio [dict get $ctx ratio]
-    set fin [expr {$ratio * [dict get $ctx fo]}]
-    set high [dict get $high_settle_cycles $ratio]
-    set pts [lmap f $fins { point [format "fin%.4f" [expr {$f / 1e9}]] $f $ratio \
-        ic [dict get $ctx ic] settle [expr {$f > $fin ? $high : $settle_cycles}] }]
+    set pts [lmap f $fins { point [format "fin%.4f" [expr {$f / 1e9}]] $f [dict get $ctx ratio] \
+        ic [dict get $ctx ic] settle [band_settle $ctx $f] }]
     set out {}
     foreach f $fins p [runs $ctx $pts] {
         puts [summary [dict get $ctx corner] $f $p [dict get $p folder]]
@@ -78,6 +73,23 @@ proc heamix::bench::locked_at {ctx fins} {
         lappend out [dict get $p locked]
     }
     return $out
+}
+
+# The settling of a band point at input frequency f: high_settle_cycles above fin, past
+# high_settle_from of the way to the stored high edge (the stored-edge check's inner
+# points, at a third and two thirds, lie deep in the band), or anywhere above fin with
+# no stored edge; settle_cycles elsewhere.
+proc heamix::bench::band_settle {ctx f} {
+    variable settle_cycles
+    variable high_settle_cycles
+    variable high_settle_from
+    set ratio [dict get $ctx ratio]
+    set fin [expr {$ratio * [dict get $ctx fo]}]
+    set from $fin
+    if {[dict exists $ctx stored hi]} {
+        set from [expr {$fin + $high_settle_from * ([dict get $ctx stored hi] - $fin)}]
+    }
+    expr {$f > $from ? [dict get $high_settle_cycles $ratio] : $settle_cycles}
 }
 
 # ------------------------------------------------------------------------------
@@ -133,7 +145,9 @@ proc heamix::bench::false_locks {ctx fin_lo fin_hi f0} {
         }
         puts [format "false-lock %s ratio %d: chased drive %.6f GHz (%s)" $c $r \
             [expr {[dict get $s drive] / 1e9}] [dict get $s how]]
-        dict set judged $r [::heamix::falselock::judge_start $r [dict get $s drive] [expr {$r * $f0}]]
+        lassign [lindex [dict get $s runs] end] dl fl
+        dict set judged $r [::heamix::falselock::judge_start $r [dict get $s drive] [expr {$r * $f0}] \
+            [expr {$fl > 0 && [::heamix::falselock::miss $dl $fl $r] < 0 ? -1 : 1}]]
     }
     dict for {r s} [judge $ctx $judged] {
         set inband [expr {[dict get $s centre] eq "" || ([dict get $s centre] / $r >= $fin_lo / $ratio

@@ -149,10 +149,10 @@ dict for {c r} $results {
                 [expr {100 * ($hi - $lo) / [dict get $ch drive]}] $open]
         }
         set j [expr {$n / 2}]
-        set trio [lrange [dict get $ch long] [expr {$j - 1}] [expr {$j + 1}]]
-        set v [heamix::falselock::judge $ratio [lmap t $trio { lrange $t 0 1 }] 1]
+        set v [expr {[lindex $follow $j] && ([lindex $follow [expr {$j - 1}]] || [lindex $follow [expr {$j + 1}]])
+            ? "a false lock (the output follows at D and at a side)" : "no false lock"}]
         lappend lines "" "Ratio $ratio at $c: $words. The bench's rule on the long runs at D and a step each side:\
-            [dict get $v why]." ""
+            $v." ""
     }
 }
 file mkdir [file dirname $out]

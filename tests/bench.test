@@ -313,8 +313,8 @@ test bench-4.edge_drift {extracted cell at 3.49 GHz, one step below the tt low e
 # periods read the ss_hot band point at 3.82 GHz locked where 1.2 us runs read it unlocked;
 # settled over 1000 periods the band's own runs agreed with them. On the second cell the
 # case holds the band's reading at its ss_hot low edge from the settled bias, as the long
-# form read it (the redesign record, section 4): 3.53 GHz unlocked, 3.54 GHz locked. Runs
-# of 1.2 us at these points were not run on the second cell.
+# form read it (the redesign record, section 4): 3.53 GHz unlocked, 3.54 GHz locked, as
+# 1.21 us runs from the DC point read them too (doc/edge-long.md).
 test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.53 GHz unlocked, 3.54 GHz locked} -constraints ngspice -body {
     set net [file join $root build extracted heamix_ilfd4.spice]
     if {![file readable $net]} { error "no extraction: run 'make extract'" }
@@ -331,12 +331,33 @@ test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.53 GH
     file delete -force $dir
 } -output * -match glob -result {0 1}
 
+# The band points' settling (finding R4-2): 200 periods above fin past three quarters of
+# the way to the stored high edge, 42 elsewhere. By hand, with fin 4 GHz and a stored high
+# edge of 4.4 GHz the bound is 4.3 GHz; with no stored edge every point above fin settles
+# 200; the divide-by-2 input keeps 42 above fin.
+foreach {tag ratio stored f want} {
+    below_fin   4 {lo 3.6e9 hi 4.4e9} 3.9e9   42
+    inner       4 {lo 3.6e9 hi 4.4e9} 4.2933e9 42
+    at_bound    4 {lo 3.6e9 hi 4.4e9} 4.3e9   42
+    past_bound  4 {lo 3.6e9 hi 4.4e9} 4.301e9 200
+    beyond_edge 4 {lo 3.6e9 hi 4.4e9} 4.41e9  200
+    no_stored   4 {}                  4.01e9  200
+    no_stored_lo 4 {}                 3.99e9  42
+    div2        2 {lo 1.6e9 hi 2.4e9} 2.39e9  42
+} {
+    test bench-4.settle_$tag "a band point at $f Hz, ratio $ratio, stored {$stored}: $want periods" -body {
+        set c [dict replace [heamix::bench::context $design tt 1.8 $ratio 0.3] stored $stored]
+        heamix::bench::band_settle $c $f
+    } -result $want
+}
+
 # Finding R4-2 (the fourth design review): near the band's upper edge the ring acquires the
-# lock slowly. At tt on the second cell, from the bias settled at fin, 4.45 GHz slipped 2.5
-# cycles and locked after about 130 ns, and a run of 1000 settled periods locks there and
-# not at 4.46 GHz (the lock bench record, section 10). With 42 periods of settling the band
-# read 4.45 GHz unlocked; points above fin now settle 200 periods, and read both as the
-# long runs do.
+# lock slowly. At tt on the second cell, from the bias settled at fin, runs with 1000
+# settled periods lock at 4.45 GHz and not at 4.46 GHz, and with 42 periods the band read
+# 4.45 GHz unlocked (doc/edge-settle.md; the lock bench record, section 10). Points above
+# fin now settle 200 periods, and read both as the long runs do. The case starts from the
+# divide-by-4 gate bias that the tt settled run at fin left in the sign-off run of 8d439d9
+# (G4P 948.92 mV, G4N 948.88 mV), written here to spare the test that 90 CPU-s run.
 test bench-4.edge_high {extracted cell, tt, from the settled bias: 4.45 GHz locked, 4.46 GHz unlocked} -constraints ngspice -body {
     set net [file join $root build extracted heamix_ilfd4.spice]
     if {![file readable $net]} { error "no extraction: run 'make extract'" }
@@ -345,8 +366,8 @@ test bench-4.edge_high {extracted cell, tt, from the settled bias: 4.45 GHz lock
     dict set ctx tclsh 1
     dict set ctx jobs [heamix::spice::cores]
     dict set ctx dir [file join $dir tt]
-    set p0 [heamix::bench::settle $ctx 4e9]
-    dict set ctx ic [dict get $p0 bias]
+    dict set ctx ic {G4P 0.94892 G4N 0.94888}
+    heamix::bench::reset_tally
     heamix::bench::locked_at $ctx {4.45e9 4.46e9}
 } -cleanup {
     file delete -force $dir
@@ -354,8 +375,9 @@ test bench-4.edge_high {extracted cell, tt, from the settled bias: 4.45 GHz lock
 
 # Listed miss (the lock bench record, section 7), written against the first cell: on the
 # second cell 3.77 GHz lies inside the tt band (3.50 to 4.45 GHz), so the case as written no
-# longer probes an edge, and the second cell's edges were not run against 1.2 us runs. On the
-# first cell a 1.2 us run from the DC point locked at
+# longer probes an edge; the second cell's stored edges agree with 1.21 us runs at every corner
+# (doc/edge-long.md), its upper edges since points above fin settle 200 periods
+# (bench-4.edge_high). On the first cell a 1.2 us run from the DC point locked at
 # 3.77 GHz at tt (the edge study), but the band's 130-period run from the bias settled over
 # 1000 periods reads it unlocked (the output at 0.9484 GHz against 0.9425): so near the edge
 # the ring needs longer than the run's 52 periods of start-up and settling to pull in, and

@@ -164,8 +164,8 @@ test falselock-3.next_secant {a secant inside the bracket stands} -body {
 
 # Runs a judgement to its end on a stub from drive d, ratio 3, home 3 GHz; returns the
 # ended state.
-proc judge_stub {d stub {ratio 3}} {
-    set s [heamix::falselock::judge_start $ratio $d [expr {$ratio * 1e9}]]
+proc judge_stub {d stub {ratio 3} {lean 1}} {
+    set s [heamix::falselock::judge_start $ratio $d [expr {$ratio * 1e9}] $lean]
     for {set k 0} {$k < 10} {incr k} {
         set ds [heamix::falselock::judge_next $s]
         if {![llength $ds]} { return $s }
@@ -195,18 +195,29 @@ test falselock-4.judge_free {a free ring: one fixed-point step, the sides miss b
     list [dict get $s false] [format %.6f [expr {[dict get $s centre] / 1e9}]] [llength [dict get $s runs]] [dict get $s why]
 } -result {0 2.880000 4 {the output follows the drive at D but at neither side}}
 
-# A lock from 2.8795 to 2.8815 GHz (0.07 %) around the free ring. From 2.8797 GHz the
-# centre follows at once; its lower side, 2.87898 GHz, lies below the lock and its upper,
-# 2.88042 GHz, inside: a false lock. From 2.8812 GHz the upper side (2.88192) lies
-# beyond and the lower (2.88048) inside; from 2.8803 GHz both (2.87958 and 2.88102);
-# from 2.8790 GHz, below the lock, the free ring's step lands on 2.88 GHz, inside, whose
-# upper side (2.88072) lies inside and lower (2.87928) below.
-foreach {tag d at} {upper 2.8797e9 {D + step} lower 2.8812e9 {D - step} both 2.8803e9 {D - step and D + step}
-                    outside 2.8790e9 {D + step}} {
-    test falselock-4.judge_lock_$tag "a lock 2.8795 to 2.8815 GHz, from $d Hz: a false lock at $at" -body {
+# A lock from 2.8795 to 2.8815 GHz (0.07 %) around the free ring; the upper side runs
+# first (lean +1), the lower only when the upper does not follow. From 2.8797 GHz the
+# centre follows at once and its upper side, 2.88042 GHz, lies inside: a false lock in two
+# runs. From 2.8812 GHz the upper side (2.88192) lies beyond and the lower (2.88048)
+# inside: three runs. From 2.8803 GHz both lie inside (2.87958 and 2.88102): the upper
+# decides, two runs. From 2.8790 GHz, below the lock, the free ring's step lands on 2.88
+# GHz, inside, whose upper side (2.88072) lies inside: three runs.
+foreach {tag d at n} {upper 2.8797e9 {D + step} 2 lower 2.8812e9 {D - step} 3 both 2.8803e9 {D + step} 2
+                      outside 2.8790e9 {D + step} 3} {
+    test falselock-4.judge_lock_$tag "a lock 2.8795 to 2.8815 GHz, from $d Hz: a false lock at $at in $n runs" -body {
         set s [judge_stub $d {ring_lock 2.8795e9 2.8815e9 0.96e9}]
-        list [dict get $s false] [dict get $s why]
-    } -result [list 1 "the output follows the drive at D and at $at"]
+        list [dict get $s false] [dict get $s why] [llength [dict get $s runs]]
+    } -result [list 1 "the output follows the drive at D and at $at" $n]
+}
+
+# The lean in the other order: the lower side first. From 2.8812 GHz the lower side
+# (2.88048) lies inside: two runs; from 2.8797 GHz the lower (2.87898) lies below the lock
+# and the upper (2.88042) inside: three runs.
+foreach {tag d at n} {lower 2.8812e9 {D - step} 2 upper 2.8797e9 {D + step} 3} {
+    test falselock-4.judge_lean_down_$tag "leaning down, from $d Hz: a false lock at $at in $n runs" -body {
+        set s [judge_stub $d {ring_lock 2.8795e9 2.8815e9 0.96e9} 3 -1]
+        list [dict get $s false] [dict get $s why] [llength [dict get $s runs]]
+    } -result [list 1 "the output follows the drive at D and at $at" $n]
 }
 
 # The follow tolerance, 100 ppm, just inside and just past at each side, both senses;
@@ -228,10 +239,10 @@ foreach {tag table want} {
     } -result [list $want 3.0]
 }
 
-test falselock-4.judge_mid_in {a centre 99 ppm off follows: the sides are next} -body {
+test falselock-4.judge_mid_in {a centre 99 ppm off follows: the upper side is next} -body {
     set s [heamix::falselock::judge_advance [heamix::falselock::judge_start 3 3e9 3e9] [list [list 3e9 [expr {1e9 * (1 + 99e-6)}]]]]
-    list [dict get $s phase] [llength [dict get $s next]]
-} -result {sides 2}
+    list [dict get $s phase] [format %.1f [lindex [dict get $s next] 0]]
+} -result {first 3000750000.0}
 
 test falselock-4.judge_mid_past {a centre 101 ppm off does not: the next centre is 3 x its output} -body {
     set s [heamix::falselock::judge_advance [heamix::falselock::judge_start 3 3e9 3e9] [list [list 3e9 [expr {1e9 * (1 + 101e-6)}]]]]
@@ -252,9 +263,10 @@ foreach {tag stub d pattern} {
     } -result {1 1}
 }
 
+# The lower side after the upper, so that the words read upward in drive, not in the order run.
 test falselock-4.runs_words {the settled runs in words, upward in drive, with each miss} -body {
-    set s [judge_stub 3e9 {ring_at {3e9 20 2.99925e9 240 3.00075e9 -5}}]
+    set s [judge_stub 3e9 {ring_at {3e9 20 2.99925e9 40 3.00075e9 -240}}]
     heamix::falselock::runs_words $s
-} -result {2.999250 GHz +240 ppm, 3.000000 GHz +20 ppm, 3.000750 GHz -5 ppm}
+} -result {2.999250 GHz +40 ppm, 3.000000 GHz +20 ppm, 3.000750 GHz -240 ppm}
 
 cleanupTests

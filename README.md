@@ -18,9 +18,11 @@ edges, and on the divide-by-4 input the false locks at ratio 3 and 5) and the fr
 sign-off command runs on the extracted cell at three corners as benches `lock4`, `lock2` and
 `freerun`. The cell is the second design (the redesign record, `doc/redesign.md`): MIM input
 couplings, a lower ring current, the tail and divide-by-4 devices common-centroid. Every binding
-row of its configuration is met at all three corners on the extracted cell (see "Sign-off"
-below); the stretch drift row is missed, and the sizing tool, the other kits' cells and the ring
-VCOs are not built.
+row of its configuration is met at all three corners on the extracted cell but one: the
+false-lock pass, mended after the plan's fourth review to chase the ring's frequency under
+drive, finds locks at ratio 3 and 5 at every corner, so `false_lock` stands in
+`signoff/pending` (see "Sign-off" below); the stretch drift row is missed, and the sizing tool,
+the other kits' cells and the ring VCOs are not built.
 
 ## Set-up
 
@@ -181,24 +183,32 @@ against the drive (under 30 degrees); detector 2 reads ngspice's `fourier` with 
 fo/52 over the last 52 output periods and `nfreqs` 157, locked when the harmonics of fo hold at
 least 0.98 of the output's power up to 3 fo. Both treat less than 0.1 V peak-to-peak (0.05 V
 at fo) as a dead ring. A band point is locked only when both say so; a disagreement is taken as
-unlocked and counted. A false-lock drive counts when either detector reads a lock at ratio 3
-or 5 and the output moved toward drive/3 or drive/5; a disagreement there runs again with
-twice the window. The drives at exactly 3 f0 and 5 f0 run twice, the second kick a quarter
-period later; a run is held when either detector reads the output at drive/3 or drive/5. The
-pair counts as a false lock when it is held in both runs and the phase against the drive
-repeats (within 9 degrees modulo 120 or 72); it reads as a free ring only when held in both and
-the phase keeps the kick's own shift (within 9 degrees of 30 at ratio 3, 18 at ratio 5). Every
-other pair held in a run counts, since an undecided pair is never a pass: held in one run of the
-two only (a ring free at drive/ratio would read alike in both), held in both with a shift that
-is neither, or held in both with no phase reading in a run (the run named). No oscillation and
-no lock are results; only an ngspice error, a missing or garbled results file or CPU-time line,
+unlocked and counted. Points above fin settle 200 periods instead of 42:
+near the band's upper edge the ring acquires the lock slowly (the lock bench record, section
+10).
+
+False locks at ratio 3 and 5 (the plan, section 5.3 step 4; the lock bench record, sections 6
+and 10): a drive near 3 f0 or 5 f0 moves the ring itself (at tt 4 % down and 0.4 % up), so for
+each ratio the pass chases the drive where the output under that drive meets drive/R, by short
+runs (the first at R f0, then R times the output under the last drive, then secant steps; at
+most 6, done within 0.1 %, within 10 % of R f0). Settled runs, sized by Adler for the narrowest
+lock the row resolves (0.1 % of the drive: 478 periods of settling at ratio 3, 287 at ratio 5,
+a window of 200), then step on to a drive D where the output follows the drive (its frequency,
+a least-squares line through the window's edges, within 100 ppm of drive/R), and run D (1 -/+
+2.5e-4). At D a ring with no lock runs at D/R by construction; a free ring misses drive/R by
+about the step at a side, a locked one stays on it. A false lock counts where a side follows
+too and D/R lies inside the band's output range; a chase that stops, leaves its span or finds
+no such D is undecided and counts. The detectors do not judge these runs: at a 1e-3 period
+tolerance they read a free ring a step off drive/R as locked. No oscillation and no lock are
+results; only an ngspice error, a missing or garbled results file or CPU-time line,
 or a run that stops early makes the bench fail, with one line naming the run folder or log.
 
 The detectors' fixtures (`tests/cases/fixture_*.out`) are written by ngspice from plain
 sources through the bench's own measuring lines (`make fixtures`, from
 `tests/cases/lock_fixtures.sp`): a locked output, a beating one, one slipping once per 30
-cycles, a dead one, two on which the detectors disagree, one in each order, and two pairs for
-the two-kick test (locked at ratio 3; free at exactly drive/3).
+cycles, a dead one, and two on which the detectors disagree, one in each order. The stand-ins
+`tests/cases/standin_pulled.spice` and `standin_pulled_lock3.spice` are rings in the phase
+domain that any drive moves about 4 %, without and with a ratio-3 lock about 0.1 % wide.
 
 `lock4` in `signoff run signoff/ilfd4_sky130.toml`, from `.ci/run` on a clean clone of commit
 429a3f1 on 2 cores (`taskset -c 0,1`, empty HOME), on the extracted second cell (the lock bench
@@ -353,15 +363,17 @@ built. No release can be cut while the list holds a row.
                    kits/sky130.tcl, netlist.tcl, layout.tcl, spice.tcl (ngspice runs
                    and corner headers), detect.tcl (lock detectors), bench.tcl (lock
                    bench: options, decks, runs), lockpass.tcl (a corner's pass),
-                   band.tcl (trim and edge searches), falselock.tcl (false-lock drives
-                   and rules), freerun.tcl and freerun_measure.spice (the free-running
-                   bench), lock_measure.spice (the lock runs' measuring lines), main.tcl
-                   (the Makefile's command line)
+                   band.tcl (trim and edge searches), falselock.tcl (the false-lock
+                   chase under drive and its judgement), freerun.tcl and
+                   freerun_measure.spice (the free-running bench), lock_measure.spice
+                   (the lock runs' measuring lines), main.tcl (the Makefile's command
+                   line)
     benches/       sign-off bench entry points (lock4.tcl, lock2.tcl, freerun.tcl)
     studies/       studies of the benches and the cell: the cost of a run, the detectors
-                   and the edge search against a uniform sweep, the band's edges and the
-                   ss_hot false lock against 1.2 us runs, the settling of the gate bias,
-                   the idle inputs, the redesign's screens (redesign_probe.tcl), the
+                   and the edge search against a uniform sweep, the band's edges against
+                   1.2 us runs, the settling of the edge points, the false-lock chase
+                   against a grid and 1.2 us runs, the settling of the gate bias, the
+                   idle inputs, the redesign's screens (redesign_probe.tcl), the
                    operating point, the trim grid, the ring nodes' wiring and the corner
                    crossings
     designs/       design dicts, one per design
@@ -376,4 +388,4 @@ built. No release can be cut while the list holds a row.
                    the corner-crossing record (corner-cross.md), the bench records
                    (lock-bench.md, lock2-bench.md, freerun-bench.md), and the studies'
                    generated records (detector-sweep.md, edge-long.md, edge-long-div2.md,
-                   falselock-long.md, freerun-check.md)
+                   edge-settle.md, falselock-long.md, freerun-check.md)

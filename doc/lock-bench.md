@@ -195,24 +195,21 @@ One pass a corner (`heamix/lockpass.tcl`), the same from tclsh (`heamix::bench l
    of its points, is missed either way. A side locked at every grid point prints "grid end":
    the band reaches past 32 %. Both sides' next points run together. A disagreement reads
    unlocked and is counted.
-4. **False locks** (`heamix/falselock.tcl`). IN4 driven at 3 and 5 times six output
-   frequencies: fin_lo/4, the two quarter points, fin_hi/4, and f0 (1 -/+ 0.02) (design
-   review, SR1). A drive counts when either detector reads a lock at ratio 3 or 5 and the
-   output moved off f0 toward drive/3 or drive/5 (closer to that than to f0); a drive whose
-   target lies within 0.2 % of f0 is not judged this way (DR2), and a disagreement is run again
-   with twice the window and then counted when either detector still reads a lock (SR5). Then
-   IN4 at exactly 3 f0 and 5 f0, twice each, the second kick a quarter output period later
-   (DR16): a run is held when either detector reads the output at drive/3 or drive/5; held in
-   both, the pair counts when the phase against the drive repeats within 9 degrees modulo 120
-   or 72, and reads as a free ring only when it keeps the kick's 90 degrees (30 from a
-   multiple of 120, 18 from one of 72) within 9 degrees; any other shift is undecided and
-   counts (finding P4: the ss_hot pair moved 12 degrees while still pulling in). Held in one
-   run only, it counts too, since a ring free at drive/ratio reads alike in both; held in both
-   with no phase read in a run, it counts, naming the run; held in neither, the output is not
-   at drive/ratio and nothing is read. The drive
-   itself moves f0: at tt on the extracted cell a ratio-5 drive raises the output to about
-   1.0067 to 1.0118 GHz and a ratio-3 drive lowers it to 0.9935 to 0.9961 GHz, unlocked
-   (sign-off run of section 8), so a ring is not free at exactly drive/ratio even at exactly 3 f0.
+4. **False locks** (`heamix/falselock.tcl`; since the fourth review's repairs, section 10).
+   For ratio 3 and 5 the pass chases the drive where the ring's output under that drive meets
+   drive/R: short runs (the band's counts) from the bias settled at fin, the first at R f0, the
+   next at R times the output under the last drive, then secant steps (a bracket's midpoint
+   where a secant leaves it), at most 6 runs, done within 0.1 % of drive/R, every drive within
+   10 % of R f0. Settled runs (478 periods of settling at ratio 3, 287 at ratio 5, a window of
+   200) then step on to a drive D where the output follows the drive, within 100 ppm of
+   drive/R (at most 4 steps), and run D (1 -/+ 2.5e-4). A false lock counts where a side
+   follows too and D/R lies inside the band's output range; a chase that stops, leaves its
+   span or finds no such D is undecided and counts. Both ratios run a round at a time. The
+   output frequency of these runs is a least-squares line through the window's rising
+   edges. Until the fourth review the pass drove IN4 at 3 and 5 times six fixed output
+   frequencies and ran two-kick pairs at exactly 3 f0 and 5 f0; that pass is described in
+   the history of this record (commit 00330dc) and could not see locks that the drive's own
+   move of the ring places elsewhere.
 5. **Figures:** `fin_lo_ghz`, `fin_hi_ghz`, `range_pct`, `centre_err_pct`, `false_locks`,
    `idd_ma`, `transients`, `disagreements`, and for the record `locked_at_fin`, `trim_v`,
    `f0_ghz`, `bias_drift_mv` and `cpu_s` (ngspice's analysis time summed over the runs).
@@ -225,9 +222,10 @@ to the grid.
 
 The searches are tested on stubbed circuits in `tests/band.test` (edges asymmetric either way,
 at +/-30 %, between grid points, a hole, the grid's end, stored edges holding and failing on
-each side, the trim reaching its target or a rail) and the rules in `tests/falselock.test`
-(the detectors disagreeing in both orders, the moved test either side of f0, the two-kick
-fixtures, the fold just inside and past 9 degrees at ratio 3 and 5).
+each side, the trim reaching its target or a rail) and the false-lock chase and judgement in
+`tests/falselock.test` (stubbed rings moved either way, following the drive a little, with a
+lock interval, captured at ratio 4, dead; each side alone, the follow tolerance just inside
+and past in both senses).
 
 ## 7. Second opinions
 
@@ -357,13 +355,87 @@ From tclsh on the schematic netlist (a clean clone of 0b2a613, tt, `heamix::benc
 - The schematic netlist has no wiring capacitance, so its figures are not the cell's.
 - The sweep of section 7 and the cost study ran at tt only; the bias drift was measured at tt
   in its own deck, and at all three corners only through `bias_drift_mv`.
-- The two-kick tolerance (9 degrees), the kick's band around 30 and 18 degrees and the moved
-  rule were tried on fixtures, stubbed readings and the present cell only.
-- The long runs of section 7 ran at tt and ss_hot only, not at ff_cold. The tt low edge reads
-  one step narrow against them (bench-4.edge_acquire, a listed miss): near the edge the ring
-  needs longer than the run's 52 periods of start-up and settling to pull in. The counts are
-  not yet sized for that pull-in.
-- The review's own 1.2 us runs, quoted in section 7, are not kept in the project; how they were
-  started is not recorded.
-- The divide-by-2 bench is not built: `-ratio 2` is refused in one line naming the row
-  `unbuilt:heamix_bench`.
+- The tt low edge of the first cell read one step narrow against long runs (bench-4.edge_acquire,
+  a listed miss written against the first cell; on the second cell its point lies inside the
+  band). On the second cell the low edges agree with long runs at the step, and the upper
+  edges do with 200 periods of settling above fin (section 10).
+- The review's own 1.2 us runs, quoted in sections 7 and 10, are not kept in the project; how
+  they were started is not recorded beyond the review's words.
+- The divide-by-2 edges of the second cell were not run against long runs; they keep 42 periods
+  of settling above fin.
+
+## 10. The second cell: upper edges and false locks after the fourth review
+
+The fourth review ran the sign-off extraction of commit 00330dc for 1.2 us at the bench's
+points. It confirmed every stored low edge at the step, found every stored upper edge a step or
+more narrow (4.44, 4.38 and 4.50 GHz locked, past 4.43, 4.37 and 4.49), and found locks at
+ratio 3 and 5 at tt and ss_hot where drive/R meets the ring's frequency under that drive (tt
+2.8922 to 2.8951 and 5.0237 to 5.0288 GHz; ss_hot 2.9020 to 2.9049 and 4.9859 to 4.9908 GHz),
+which the pass of section 6 never drove.
+
+### 10.1 Upper edges
+
+From the bias settled at fin, the lock point above fin acquires the lock slowly near the edge:
+the output slips a few cycles before it holds. `studies/edge_settle.tcl` runs the points at
+and around each stored edge with 42, 100, 200 and 1000 periods of settling before the bench's
+78-period window, and the points at the low edge and one step beyond with 42 and 1000
+(`doc/edge-settle.md`, its run and commit in its text): see there how the upper points read
+with each settling, against the low edge, which is abrupt.
+
+So points above fin now settle 200 periods (`high_settle_cycles` in `heamix/bench.tcl`; the
+divide-by-4 input only, since the divide-by-2 edges were not run long on this cell). The long
+form, run with it at each corner (the band search of commit 8d439d9), stored 3.50 to 4.45 GHz
+(tt), 3.54 to 4.38 GHz (ss_hot) and 3.48 to 4.51 GHz (ff_cold). `studies/edge_long.tcl`
+runs each stored edge, one step inside and one beyond, 1.21 us from the DC point at all three
+corners (`doc/edge-long.md`). `tests/bench.test`, bench-4.edge_high holds the tt case: from
+the settled bias 4.45 GHz locked and 4.46 GHz unlocked. Cost: the four points above fin take
+about 36 CPU-s each instead of 17.
+
+### 10.2 The false-lock chase
+
+The drive moves the ring: on the extraction at tt a 3.0003 GHz drive (3 f0) holds the output at
+0.959639 GHz unlocked, 4 % below f0, and a 5.0005 GHz drive at 1.003695 GHz, 0.4 % above (the
+chase's first short runs below). Near a narrow lock the short runs cannot settle: tt's ratio-3
+chase read +857 ppm at 2.891108 GHz where the settled run at the same drive reads +2 ppm: the
+ring is still pulling in over the short window, and a first form of the chase that asked for
+25 ppm from short runs ran out of steps at every corner (its runs were not kept). So the chase
+stops at 0.1 %, and settled runs, sized for the narrowest lock the row resolves (0.1 % of the
+drive, tau of about 106 output periods at its centre at ratio 3), decide.
+
+`heamix::bench lock $d -ratio 4 -corners C -jobs 2` on the extraction, code of commit 8d439d9,
+each corner a run with the stored trims and edges (every stored edge held):
+
+| corner | ratio | chase (short runs) | settled runs: drive GHz and miss of drive/R | verdict |
+|---|---|---|---|---|
+| tt | 3 | 3.000300, 2.878917, 2.891108 | 2.890385 +0, 2.891108 +2, 2.891830 +1 ppm | false lock |
+| tt | 5 | 5.000499, 5.018473 | 5.018473 +935, 5.021911 +45, 5.023167 +15, 5.024423 +21 ppm | false lock |
+| ss_hot | 3 | 3.000081, 2.896482, 2.902595 | 2.901869 +2, 2.902595 +1, 2.903321 -1 ppm | false lock |
+| ss_hot | 5 | 5.000134, 4.988502 | 4.987255 -3, 4.988502 -5, 4.989749 -4 ppm | false lock |
+| ff_cold | 3 | 2.999439, 2.874241, 2.887782 | 2.887060 +0, 2.887782 +0, 2.888504 +0 ppm | false lock |
+| ff_cold | 5 | 4.999066, 5.064469, 5.057204 | 5.055940 +16, 5.057204 +1, 5.058468 +2 ppm | false lock |
+
+At tt ratio 5 the first settled run, 935 ppm off, took a step to 5.023167 GHz, where the output
+followed. Every output lies inside the band's output range (0.870 to 1.1275 GHz at the
+narrowest corner), so `false_locks` reads 2 at every corner, and the row stays in
+`signoff/pending`. The settled runs start from the divide-by-4 gate bias settled at fin and
+moved it by at most 0.36 mV over their own settling (each run's line prints it): the bias at
+fin stands for the bias at the chased drive within that. The ss_hot and tt points lie inside
+or beside the review's ranges (tt ratio 3 locks here from 2.8904 GHz, below the review's
+lowest run, 2.8922).
+
+Cost, from the same runs: the pass took 21 or 22 transients and 858 to 947 CPU-s a corner
+(tt 947.1, ss_hot 858.4, ff_cold 932.7), of which the chase's 5 or 6 short runs 80 to 103 s
+and the 6 or 7 settled runs 459 to 531 s; the fin run, the free-running run and the eight
+edge checks took 321 to 342 s. The pass of section 8 on the second cell (CI of 429a3f1) took
+26 transients, 486 to 534 CPU-s, of which its sixteen false-lock runs about 270 s.
+
+The long runs of `studies/falselock_long.tcl` (`doc/falselock-long.md`, its run and commit in
+its text) check the chased points with 1.21 us runs at D (1 + k 2.5e-4), k = -4 to 4, at three
+corners, and at tt a grid of short runs from 0.94 to 1.06 times R f0: the claim that a lock
+region is one interval around the chased point rests on that grid.
+
+The stand-ins `tests/cases/standin_pulled.spice` and `standin_pulled_lock3.spice` (a ring in
+the phase domain moved 4 % by any drive, without and with a ratio-3 lock about 0.1 % wide)
+run through `lock4` in sign-off mode and read `false_locks` 0 and 1 (`tests/bench.test`,
+bench-5.pulled and bench-5.pulled_lock3); the 0.1 % lock reads as a lock from four start
+phases (bench-5.lock3_phases).

@@ -438,8 +438,9 @@ answered by the repairs that followed it:
        centre (478 periods at ratio 3, 287 at ratio 5) and read a window of 200; the sides
        lie a quarter of that width from D, so that a lock of that width holding D holds a
        side at least a quarter of its width inside each edge (tau there at most 1.15 times
-       the centre's)
-     - ``tests/falselock.test``, falselock-4.settle; ``tests/bench.test``, bench-5.lock3_phases
+       the centre's). The sides run one at a time, first the one in whose sense the chase's
+       last short run placed drive/R's crossing; a lock ends the judgement there
+     - ``tests/falselock.test``, falselock-4.settle and the judge cases of each lean; ``tests/bench.test``, bench-5.lock3_phases
        (the 0.1 % stand-in lock from four start phases reads a lock each time); the long
        runs of ``doc/falselock-long.md`` at the chased points
    * - R4-6
@@ -447,12 +448,19 @@ answered by the repairs that followed it:
        minutes a kit
      - medium: CI past 45 minutes
      - the twelve fixed drives and the two-kick pairs are gone; the chase uses the bench's
-       short runs; only the settled runs are long. ``lock4`` runs 21 or 22 transients a
-       corner (was 26) at 14 to 16 CPU-min (was 8.1 to 8.9). The claim that a lock region
-       is one interval around the chased point rests on a grid at tt: the output under drive
-       moves smoothly with the drive and meets drive/R once
+       short runs; only the settled runs are long, and a judgement's second side runs only
+       where the first does not follow. ``lock4`` runs 19 or 20 transients a corner (was
+       26) at 10.3 to 12.4 CPU-min (was 8.1 to 8.9) in a clean-clone CI of ef665f2 on 2
+       cores that took 37 min 17 s; a second, with a study on the machine's other cores,
+       took 40 min 29 s (12.1 to 14.1 CPU-min). The claim that a lock region is one
+       interval around the chased point rests on a grid at tt (the output's miss of
+       drive/R falls steadily with the drive and crosses zero once at each ratio) and on
+       1.21 us runs at nine drives around each chased point at every corner (the following
+       drives form one interval; at tt ratio 5 it lies beside the short chase's point,
+       where the bench's settled step reached it)
      - the README's table of transients and CPU time per corner and the 2-core CI time;
-       ``doc/falselock-long.md`` (the grid at tt); ``falselock`` itself (a full search, out
+       ``doc/falselock-long.md`` (the grid at tt and the long runs, on ef665f2; the lock
+       bench record, section 10.2); ``falselock`` itself (a full search, out
        of sign-off) is not built: ``unbuilt:heamix_bench``
    * - R4-7
      - a coupling whose value follows the input's DC level makes a false lock wider at the
@@ -628,8 +636,9 @@ Replaced after the fourth review (R4-1): on the second cell a drive near 3 f0 mo
 4 % down and one near 5 f0 0.5 % up, and the cell locks at ratio 3 and 5 where drive/R meets
 the ring's frequency under that drive, which no fixed drive hit. ``lock4`` now chases that
 drive by secant steps on short runs and judges a lock there (the plan, section 5.3 step 4;
-``heamix/falselock.tcl``); the fixed drives are gone, once a grid showed one lock interval
-around the chased point (row R4-6).
+``heamix/falselock.tcl``); the fixed drives are gone. A grid at tt showed one crossing of
+drive/R at each ratio, and long runs around each chased point showed one lock interval
+(row R4-6).
 
 SR2: the input DC level sets the MOS coupling capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

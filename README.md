@@ -46,12 +46,13 @@ and the planted faults; its last line is the verdict, and **only a last line `SI
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make extract`, `make test` and `signoff run` on every
 configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean
-clone of commit 429a3f1 with an empty HOME took 30 min 21 s wall (627 tests passed, 0 failed, 1
-skipped: bench-4.edge_acquire, a listed miss; SIGNOFF PASS), on 2026-12-23; the sign-off's spec
-check (`lock4`, `lock2` and `freerun` at three corners and 30 mismatch samples) took 22.5 min of
-it, and the faults 3.8 min. The first cell's last CI run, of e9bce80, took 40 min 54 s (spec
-25.3 min, faults 6.9 min); the second cell's settled runs are shorter (600 and 500 periods
-against 1000 and 300) and its tests ran in less time.
+clone of commit ef665f2 with an empty HOME took 40 min 29 s wall (634 tests passed, 0 failed, 1
+skipped: bench-4.edge_acquire, a listed miss; SIGNOFF OPEN, with `false_lock` open), on
+2026-12-23, while a study ran on the machine's other six cores; the sign-off's spec check
+(`lock4`, `lock2` and `freerun` at three corners and 30 mismatch samples) took 29.3 min of it,
+and the faults 4.8 min. An earlier run of the same commit on the same day, with nothing else
+running, took 37 min 17 s (spec 25.2 min, faults 5.0 min). Before the fourth review's repairs,
+CI of 429a3f1 took 30 min 21 s (spec 22.5 min); the mended false-lock pass costs the rest.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
@@ -66,21 +67,23 @@ the kit's model bins end), fingers and copies 1 to 64, and VTUNE, trims and inpu
 
 ## Sign-off
 
-`signoff run signoff/ilfd4_sky130.toml` from `.ci/run` on a clean clone of commit 429a3f1 (2 cores,
+`signoff run signoff/ilfd4_sky130.toml` from `.ci/run` on a clean clone of commit ef665f2 (2 cores,
 empty HOME, 2026-12-23), on the extracted second cell, ended with the verdict line
 
-    SIGNOFF PASS ilfd4_sky130: 7 passed; not applicable: lock, goals
+    SIGNOFF OPEN ilfd4_sky130 (not signed off): 6 passed; open: spec; not applicable: lock, goals
 
+`SIGNOFF OPEN`: the row `false_lock` fails and stands in `signoff/pending`; the cell is not
+signed off.
 (`lock` is not applicable in a clone outside the workplace, where there is no `../shared/lock`
 to compare; `signoff lock` in the project passes). Worst figure and margin per row, over tt,
 ss_hot and ff_cold:
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| `lock_range_div4` | at least 15 % | 20.986 % | ss_hot | 5.986 points |
-| `lock_centre_div4` | at most 10 % | 1.125 % | ss_hot | 8.875 points |
+| `lock_range_div4` | at least 15 % | 21.212 % | ss_hot | 6.212 points |
+| `lock_centre_div4` | at most 10 % | 1.000 % | ss_hot | 9.000 points |
 | `lock_range_div2` | at least 40 % | 48.568 % | ss_hot | 8.568 points |
-| `false_lock` | 0 | 0 | every corner | met |
+| `false_lock` | 0 | 2 | every corner | not met (in `signoff/pending`) |
 | `supply_current` | at most 3 mA | 1.5078 mA | ss_hot | 1.4922 mA |
 | `width`, `height` | at most 100 um | 65.45 um, 70.52 um | the cell | 34.55 um, 29.48 um |
 | `phase_error` | at most 5 degrees | 1.745 degrees | ff_cold | 3.255 degrees |
@@ -90,7 +93,8 @@ ss_hot and ff_cold:
 DRC (Magic and the kit's KLayout deck), LVS, extraction, the LEF and the rebuilt netlist pass,
 and the four planted faults are caught. Corner crossings outside the specification (1.62 V,
 slow-cold, fast-hot, passives against transistors) are in the corner-crossing record,
-`doc/corner-cross.md`; one case, slow and hot at 1.62 V, misses 15 % (13.912 %), listed there with its figure.
+`doc/corner-cross.md`; one case, slow and hot at 1.62 V, misses 15 % (13.912 %), listed there
+with its figure and in `signoff/pending` as `crossing:ilfd4_sky130:ss_hot_1v62`.
 
 ## Commands
 
@@ -194,10 +198,11 @@ runs (the first at R f0, then R times the output under the last drive, then seca
 most 6, done within 0.1 %, within 10 % of R f0). Settled runs, sized by Adler for the narrowest
 lock the row resolves (0.1 % of the drive: 478 periods of settling at ratio 3, 287 at ratio 5,
 a window of 200), then step on to a drive D where the output follows the drive (its frequency,
-a least-squares line through the window's edges, within 100 ppm of drive/R), and run D (1 -/+
-2.5e-4). At D a ring with no lock runs at D/R by construction; a free ring misses drive/R by
-about the step at a side, a locked one stays on it. A false lock counts where a side follows
-too and D/R lies inside the band's output range; a chase that stops, leaves its span or finds
+a least-squares line through the window's edges, within 100 ppm of drive/R), and run the sides
+D (1 -/+ 2.5e-4) one at a time, first the one in whose sense the chase's last short run placed
+drive/R's crossing. At D a ring with no lock runs at D/R by construction; a free ring misses
+drive/R by about the step at a side, a locked one stays on it. A false lock counts where a side
+follows too (the other side is then not run) and D/R lies inside the band's output range; a chase that stops, leaves its span or finds
 no such D is undecided and counts. The detectors do not judge these runs: at a 1e-3 period
 tolerance they read a free ring a step off drive/R as locked. No oscillation and no lock are
 results; only an ngspice error, a missing or garbled results file or CPU-time line,
@@ -211,26 +216,34 @@ cycles, a dead one, and two on which the detectors disagree, one in each order. 
 domain that any drive moves about 4 %, without and with a ratio-3 lock about 0.1 % wide.
 
 `lock4` in `signoff run signoff/ilfd4_sky130.toml`, from `.ci/run` on a clean clone of commit
-429a3f1 on 2 cores (`taskset -c 0,1`, empty HOME), on the extracted second cell (the lock bench
-record, `doc/lock-bench.md`, has the counts, the cost study, the pass, the sweep, the long runs
-and the hand checks, all of the first cell; the redesign record, `doc/redesign.md`, the
-second cell's long form):
+ef665f2 on 2 cores (`taskset -c 0,1`, empty HOME, 2026-12-23), on the extracted second cell (the
+lock bench record, `doc/lock-bench.md`, has the counts, the cost study, the pass, the sweep, the
+long runs and the hand checks of the first cell, and in section 10 the second cell's upper edges
+and false-lock chase; the redesign record, `doc/redesign.md`, the second cell's long form):
 
 | corner | fin_lo GHz | fin_hi GHz | range_pct (at least 15) | centre_err_pct (at most 10) | false_locks (0) | idd_ma (at most 3) | bias_drift_mv | transients | CPU-min | disagreements |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 3.5000 | 4.4300 | 23.455 | 0.875 | 0 | 1.4985 | 0.26 | 26 | 8.5 | 1 |
-| ss_hot  | 3.5400 | 4.3700 | 20.986 | 1.125 | 0 | 1.5078 | 0.26 | 26 | 8.1 | 1 |
-| ff_cold | 3.4800 | 4.4900 | 25.345 | 0.375 | 0 | 1.4869 | 0.31 | 26 | 8.9 | 1 |
+| tt      | 3.5000 | 4.4500 | 23.899 | 0.625 | 2 | 1.4985 | 0.29 | 20 | 14.1 | 0 |
+| ss_hot  | 3.5400 | 4.3800 | 21.212 | 1.000 | 2 | 1.5078 | 0.27 | 19 | 12.1 | 0 |
+| ff_cold | 3.4800 | 4.5100 | 25.782 | 0.125 | 2 | 1.4869 | 0.36 | 20 | 13.5 | 0 |
 
 CPU-min is ngspice's analysis time summed over the pass (`cpu_s`). Each pass ran the free-running
 run, the settled run at fin (600 periods more), eight edge checks (every stored edge held: the
-grid's two points inside it, the edge, one step beyond) and sixteen false-lock runs; each
-printed one disagreement between the detectors, read as unlocked. Every row of `lock4` is met.
-The planted fault `inj4_min_width` is caught: on its copy the starved ring does not oscillate
-(f0 0, idd 0.30 to 0.38 mA) and `range_pct` reads 0 at every corner. The first cell read
-11.706 / 8.978 / 15.873 % with one false lock at ss_hot (CI run of c724fa6; the lock bench
-record). The bench's `minutes` is 45: its three corners share 2 cores in CI with `lock2` and
-`freerun`, and the spec check took 22.5 min wall for all of them (429a3f1).
+grid's two points inside it, the edge, one step beyond), and for each of ratio 3 and 5 the chase's
+two or three short runs and two or three settled runs (at tt ratio 5 the first settled run
+missed drive/R by 935 ppm and the chase stepped on). At every corner the output followed the
+drive at D and at the side first run, at both ratios, inside the band's output range:
+`false_locks` reads 2 at every corner, the row `false_lock` is not met and stands in
+`signoff/pending` (the chased points are in the lock bench record, section 10.2). Against the
+pass before the fourth review's repairs (CI of 429a3f1: 26 transients, 8.1 to 8.9 CPU-min a
+corner, of which sixteen false-lock runs at fixed drives about 4.5 CPU-min, which missed these
+locks), the mended pass runs 19 or 20 transients and 12.1 to 14.1 CPU-min a corner in this run
+(10.3 to 12.4 in the quiet run of the same commit). The planted fault `inj4_min_width` is
+caught: on its copy the starved ring does not oscillate (f0 0, idd 0.30 to 0.38 mA) and
+`range_pct` reads 0 at every corner. The first cell read 11.706 / 8.978 / 15.873 % with one
+false lock at ss_hot (CI run of c724fa6; the lock bench record). The bench's `minutes` is 45:
+its three corners share 2 cores in CI with `lock2` and `freerun`, and the spec check took
+29.3 min wall for all of them (ef665f2, in the run of the table).
 
 ## Divide-by-2 lock bench
 
@@ -241,17 +254,19 @@ bias (500 periods of settling: on the second cell they settle with a time consta
 110 ns at ss_hot) and no false-lock drives, whose row judges the divide-by-4 input. The stored
 divide-by-2 edges come from its long form. Under the sign-off command it is bench `lock2`
 (`benches/lock2.tcl`), 10 transients a corner with both stored edges held. From `.ci/run` on
-commit 429a3f1 (2 cores, empty HOME), on the extracted second cell:
+commit ef665f2 (2 cores, empty HOME, the run of the `lock4` table), on the extracted second cell:
 
 | corner | fin_lo GHz | fin_hi GHz | range_pct (at least 40) | centre_err_pct | idd_ma | f0 GHz | bias_drift_mv | transients | CPU-min | disagreements |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 1.5300 | 2.5800 | 51.095 | 2.750 | 1.5118 | 1.000100 | 3.82 | 10 | 4.0 | 0 |
-| ss_hot  | 1.5200 | 2.4950 | 48.568 | 0.375 | 1.5173 | 1.000027 | 2.89 | 10 | 3.7 | 0 |
-| ff_cold | 1.5550 | 2.6613 | 52.476 | 5.407 | 1.5068 | 0.999813 | 4.19 | 17 | 5.4 | 1 |
+| tt      | 1.5300 | 2.5800 | 51.095 | 2.750 | 1.5118 | 1.000100 | 3.82 | 10 | 4.4 | 0 |
+| ss_hot  | 1.5200 | 2.4950 | 48.568 | 0.375 | 1.5173 | 1.000027 | 2.89 | 10 | 4.0 | 0 |
+| ff_cold | 1.5550 | 2.6612 | 52.474 | 5.405 | 1.5068 | 0.999813 | 4.19 | 10 | 4.6 | 1 |
 
-At tt and ss_hot every stored edge held. At ff_cold the stored high edge is the long form's grid
-end and the band locked beyond it, so the pass went on outward (grid and bisection) to 2.6613
-GHz, seven runs more. `lock_range_div2` is met at every corner (the first cell read
+Every stored edge held. At ff_cold the stored high edge, 2.6612 GHz, is where the pass of
+429a3f1 found the band's end by bisection past the long form's grid end (stored in ef665f2); the
+point one step beyond it, 2.6662 GHz, is the one disagreement: detector 1 reads the output 1.08 %
+off fo, unlocked, while detector 2, whose 52-period window cannot resolve so small an offset,
+reads it locked; it is taken as unlocked. `lock_range_div2` is met at every corner (the first cell read
 18.182 / 13.896 / 24.344 %). With each idle input at 0 V and at VDD the bands do not move
 (`studies/idle_inputs.tcl` on 1176572, the redesign record, section 5).
 
@@ -267,13 +282,13 @@ point of the schematic netlist). A ring that does not reach full swing within th
 `f0_mhz = 0` and `phase_err_deg = 180`. Under the sign-off command it is bench `freerun`
 (`benches/freerun.tcl`): one run a corner, and one a mismatch sample of the stretch row
 `freerun_drift_mc` (30 fixed seeds at tt, the tt trim held, a 20-period window). From `.ci/run`
-on commit 429a3f1:
+on commit ef665f2 (the run of the `lock4` table):
 
 | corner | f0_mhz | swing_mv | phase_err_deg (at most 5) | idd_ma | startup_gain | CPU s |
 |---|---|---|---|---|---|---|
-| tt      | 999.6132  | 2814.3 | 1.644 | 1.4833 | 8.357 | 7.3 |
-| ss_hot  | 1000.5064 | 2743.1 | 1.499 | 1.4927 | 6.608 | 7.1 |
-| ff_cold | 998.9409  | 2858.5 | 1.745 | 1.4766 | 8.392 | 7.7 |
+| tt      | 999.6132  | 2814.3 | 1.644 | 1.4833 | 8.357 | 9.1 |
+| ss_hot  | 1000.5064 | 2743.1 | 1.499 | 1.4927 | 6.608 | 11.9 |
+| ff_cold | 998.9409  | 2858.5 | 1.745 | 1.4766 | 8.392 | 9.8 |
 
 `phase_error` is met; the start-up gain is at least 6.61 against the plan's 1.6 at ss_hot
 (5.06 at ss_hot with VTUNE at the lowest trim of the three; the redesign record, section 7).
@@ -287,7 +302,7 @@ record, `doc/freerun-bench.md`, has the counts, the reading, its second opinions
 
 The planted fault `load_swap` (`tests/faults/load_swap.patch`) exchanges stage 1's triode-load
 and cross-coupled sizes in the device list that both views read. The second cell draws them
-apart (L 4 fingers, C 2), and the fault is caught: in the CI run of 429a3f1 the faulted copy
+apart (L 4 fingers, C 2), and the fault is caught: in the CI run of ef665f2 the faulted copy
 read phase errors of 28.276 degrees (tt, f0 765.0 MHz) and 27.233 degrees (ff_cold), and at
 ss_hot its ring did not grow (f0 0, phase error 180), with stage 1 regenerating at balance.
 
@@ -351,9 +366,12 @@ the input DC level is `tests/cases/coupling_cap_cv_sky130.sp`.
 ## Not met yet
 
 `signoff/pending` lists every open item, a row each with its reason; CI prints it. In short:
-every binding row of the SKY130 divider is met and its four planted faults are caught; the
-stretch row `freerun_drift_mc` is missed on the second cell (sigma/mean 0.0158 against 0.01) and
-the stretch row `min_injection` has no bench yet; the sizing tool, the xschem views, the
+every binding row of the SKY130 divider is met but `false_lock`, which the mended pass reads 2
+at every corner (locks at ratio 3 and 5; the next design step must remove them), and its four
+planted faults are caught; the corner crossing at slow transistors, 125 C, high passives and
+1.62 V misses the divide-by-4 range (13.912 %) and is listed under `crossing:`; the stretch
+row `freerun_drift_mc` is missed on the second cell (sigma/mean 0.0158 against 0.01) and the
+stretch row `min_injection` has no bench yet; the sizing tool, the xschem views, the
 datasheet, the SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are not
 built. No release can be cut while the list holds a row.
 

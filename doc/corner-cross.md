@@ -60,7 +60,12 @@ ss 125 C high passives 1.62 V 3.6742 to 4.2235 (1.279 %); ff -40 C low passives 
 - Not mended. The ring current is the lever (the redesign record, section 2): the same case at
   150 uA read 19.517 %, but at 150 uA the specification's ss_hot corner counted a ratio-5 false
   lock (the redesign record, section 3.2), a binding row. The case is listed here with its
-  figure and in the design review (finding R1); no row was added to the configuration.
+  figure, in the design review (finding R1) and in `signoff/pending` as
+  `crossing:ilfd4_sky130:ss_hot_1v62`, so no release is cut while it stands; no row was added
+  to the configuration. These figures were run on the bench of 429a3f1, before the upper edges
+  settled 200 periods above fin (the lock bench record, section 10.1), and were not run again
+  with it: at the specification's corners that settling moved every stored upper edge up by
+  one or two steps, so the upper edges here may read low.
 - The ring stops as VTUNE rises past its trim: of the free-running runs of the trim grid, the
   ring did not grow at every VTUNE from 0.30 V up at ss -40 C 1.62 V (trim 0.232 V, 0.07 V
   below), from 0.50 V at ff -40 C 1.62 V (trim 0.4066 V; 0.65 V alone grew again), from 0.55 V

@@ -313,7 +313,8 @@ misses at tt (11.71 %) and ss_hot (8.98 %). `false_lock` misses at ss_hot: drive
 GHz), and their phases against the drive moved 12.0 degrees between them, neither a repeat
 (within 9 degrees of a multiple of 120) nor the kick's own 30 degrees, so the pair is undecided
 and counted (finding P4). The same pair run 1.21 us long from the DC point
-(`studies/falselock_long.tcl`, written to `doc/falselock-long.md` on commit d5f6c38) holds
+(`studies/falselock_long.tcl` of that time, written to `doc/falselock-long.md` on commit
+d5f6c38; the file now holds the second cell's chase, and this text is in its history) holds
 drive/3 in both runs (mean period within 1.3e-4 of drive/3, phase within 15.5 degrees over 300
 periods) and its phase repeats within 6.4 degrees modulo 120: the two-kick rule reads a false
 lock there too, so the count stands for a ring held by the drive at ratio 3. All
@@ -388,8 +389,12 @@ form, run with it at each corner (the band search of commit 8d439d9), stored 3.5
 (tt), 3.54 to 4.38 GHz (ss_hot) and 3.48 to 4.51 GHz (ff_cold). `studies/edge_long.tcl`
 runs each stored edge, one step inside and one beyond, 1.21 us from the DC point at all three
 corners (`doc/edge-long.md`). `tests/bench.test`, bench-4.edge_high holds the tt case: from
-the settled bias 4.45 GHz locked and 4.46 GHz unlocked. Cost: the four points above fin take
-about 36 CPU-s each instead of 17.
+the settled bias 4.45 GHz locked and 4.46 GHz unlocked. Since ef665f2 only the points from three
+quarters of the way from fin to the stored high edge on settle 200 periods (`high_settle_from`):
+in the stored-edge check the edge and the point one step beyond, 37 to 43 CPU-s each in the CI
+run of ef665f2 below, against 17 to 24 s for the check's other points. The inner points above
+fin, at a third and two thirds of the way, read locked with 42 periods at every corner
+(`doc/edge-settle.md`).
 
 ### 10.2 The false-lock chase
 
@@ -402,37 +407,63 @@ ring is still pulling in over the short window, and a first form of the chase th
 stops at 0.1 %, and settled runs, sized for the narrowest lock the row resolves (0.1 % of the
 drive, tau of about 106 output periods at its centre at ratio 3), decide.
 
-`heamix::bench lock $d -ratio 4 -corners C -jobs 2` on the extraction, code of commit 8d439d9,
-each corner a run with the stored trims and edges (every stored edge held):
+The settled runs judge D and then one side, D (1 + 2.5e-4) or D (1 - 2.5e-4), the one in
+whose sense the chase's last short run placed drive/R's crossing (its output above drive/R
+leans up); the other side runs only where the first does not follow. `lock4` in the clean-clone
+CI of ef665f2 (2 cores, empty HOME, 2026-12-23; the README's table), each corner with the stored
+trims and edges (every stored edge held):
 
-| corner | ratio | chase (short runs) | settled runs: drive GHz and miss of drive/R | verdict |
+| corner | ratio | chase (short runs), GHz | settled runs: drive GHz and miss of drive/R | verdict |
 |---|---|---|---|---|
-| tt | 3 | 3.000300, 2.878917, 2.891108 | 2.890385 +0, 2.891108 +2, 2.891830 +1 ppm | false lock |
-| tt | 5 | 5.000499, 5.018473 | 5.018473 +935, 5.021911 +45, 5.023167 +15, 5.024423 +21 ppm | false lock |
-| ss_hot | 3 | 3.000081, 2.896482, 2.902595 | 2.901869 +2, 2.902595 +1, 2.903321 -1 ppm | false lock |
-| ss_hot | 5 | 5.000134, 4.988502 | 4.987255 -3, 4.988502 -5, 4.989749 -4 ppm | false lock |
-| ff_cold | 3 | 2.999439, 2.874241, 2.887782 | 2.887060 +0, 2.887782 +0, 2.888504 +0 ppm | false lock |
-| ff_cold | 5 | 4.999066, 5.064469, 5.057204 | 5.055940 +16, 5.057204 +1, 5.058468 +2 ppm | false lock |
+| tt | 3 | 3.000300, 2.878917, 2.891108 | 2.891108 +2, 2.891830 +1 ppm (D + step) | false lock |
+| tt | 5 | 5.000499, 5.018473 | 5.018473 +935, 5.023167 +15, 5.024423 +21 ppm (D + step) | false lock |
+| ss_hot | 3 | 3.000081, 2.896482, 2.902595 | 2.902595 +1, 2.903321 -1 ppm (D + step) | false lock |
+| ss_hot | 5 | 5.000134, 4.988502 | 4.988502 -5, 4.987255 -3 ppm (D - step) | false lock |
+| ff_cold | 3 | 2.999439, 2.874241, 2.887782 | 2.887782 +0, 2.888504 +0 ppm (D + step) | false lock |
+| ff_cold | 5 | 4.999066, 5.064469, 5.057204 | 5.057204 +1, 5.058468 +2 ppm (D + step) | false lock |
 
 At tt ratio 5 the first settled run, 935 ppm off, took a step to 5.023167 GHz, where the output
-followed. Every output lies inside the band's output range (0.870 to 1.1275 GHz at the
-narrowest corner), so `false_locks` reads 2 at every corner, and the row stays in
+followed. Every output lies inside the band's output range (0.885 to 1.095 GHz at the
+narrowest corner, ss_hot), so `false_locks` reads 2 at every corner, and the row stays in
 `signoff/pending`. The settled runs start from the divide-by-4 gate bias settled at fin and
-moved it by at most 0.36 mV over their own settling (each run's line prints it): the bias at
-fin stands for the bias at the chased drive within that. The ss_hot and tt points lie inside
-or beside the review's ranges (tt ratio 3 locks here from 2.8904 GHz, below the review's
-lowest run, 2.8922).
+moved it by at most 0.35 mV over their own settling (each run's line prints it). The ss_hot and
+tt points lie inside or beside the review's ranges. The pass of commit 8d439d9, which ran both
+sides at every D (`heamix::bench lock` with `-jobs 2`), read the same verdicts at the same
+chased drives, with one settled run more for each ratio.
 
-Cost, from the same runs: the pass took 21 or 22 transients and 858 to 947 CPU-s a corner
-(tt 947.1, ss_hot 858.4, ff_cold 932.7), of which the chase's 5 or 6 short runs 80 to 103 s
-and the 6 or 7 settled runs 459 to 531 s; the fin run, the free-running run and the eight
-edge checks took 321 to 342 s. The pass of section 8 on the second cell (CI of 429a3f1) took
-26 transients, 486 to 534 CPU-s, of which its sixteen false-lock runs about 270 s.
+Cost in that CI run, ngspice's analysis time (the machine's other six cores ran a study at the
+same time; a quiet run of the same commit earlier that day read 619 to 744 CPU-s a corner): 19
+or 20 transients and 728 to 848 CPU-s a corner (tt 848.2, ss_hot 727.7, ff_cold 812.0), of which
+the chase's 5 or 6 short runs 90 to 122 s and the 4 or 5 settled runs 332 to 427 s; the
+free-running run, the fin run and the eight edge checks took 306 to 345 s. The pass of section
+8 on the second cell (CI of 429a3f1) took 26 transients, 486 to 534 CPU-s, of which its sixteen
+false-lock runs about 270 s.
 
-The long runs of `studies/falselock_long.tcl` (`doc/falselock-long.md`, its run and commit in
-its text) check the chased points with 1.21 us runs at D (1 + k 2.5e-4), k = -4 to 4, at three
-corners, and at tt a grid of short runs from 0.94 to 1.06 times R f0: the claim that a lock
-region is one interval around the chased point rests on that grid.
+The long runs of `studies/falselock_long.tcl` (`doc/falselock-long.md`, run on ef665f2) check
+the chased points with 1.21 us runs (900 periods of settling, a window of 300) at D (1 + k
+2.5e-4), k = -4 to 4, at each corner, and at tt a grid of short runs at R f0 (1 + 0.01 k), k = -6
+to 6:
+
+- The grid: the output's miss of drive/R falls steadily with the drive at both ratios (ratio 3
+  from +26458 ppm at 0.94 x 3 f0 to -103555 ppm at 1.06 x 3 f0, ratio 5 from +83082 to -58604
+  ppm), crossing zero once, between the grid points at 0.96 and 0.97 (ratio 3) and at 1.00 and
+  1.01 (ratio 5) times R f0. The chased drives, 2.891108 and 5.018473 GHz, lie in those gaps.
+  The grid's step, 1 % of the drive, is wider than the locks, so the grid cannot show a lock
+  itself; it shows the one crossing the chase must find.
+- The long runs: around each chased point the following drives form one interval, with no gap.
+  At ratio 3 they reach the last run on one side or both (tt 2.888939 to 2.893999 GHz, ss_hot
+  2.901144 to 2.905498, ff_cold all nine runs, 2.884894 to 2.890670): the locks are at least
+  0.15 to 0.20 % of the drive wide, wider than the 0.1 % the row resolves. At ratio 5 at
+  ss_hot (4.986008 to 4.993491) and ff_cold (5.054675 to 5.062261) the same. At tt ratio 5 the
+  long run at the short chase's D, 5.018473 GHz, misses drive/5 by 773 ppm, as the bench's
+  settled run there did (935 ppm); the long runs follow from 5.019727 GHz to the last, 5.023491
+  GHz, which holds the bench's settled D, 5.023167 GHz: the lock lies beside the short chase's
+  point, and the bench's settled step reached it. The study applies the bench's rule only at
+  the short chase's D, so at tt ratio 5 it reads no false lock where the bench, stepping on,
+  reads one.
+- The bias: these runs start from the bias settled at fin and settle 900 periods at their own
+  drive, against the bench's 478 and 287; at every chased point the long runs at D and at the
+  side the bench ran agree with the bench's settled runs (follow, or at tt ratio 5 D, miss).
 
 The stand-ins `tests/cases/standin_pulled.spice` and `standin_pulled_lock3.spice` (a ring in
 the phase domain moved 4 % by any drive, without and with a ratio-3 lock about 0.1 % wide)

@@ -51,7 +51,11 @@ skipped: bench-4.edge_acquire, a listed miss; SIGNOFF OPEN, with `false_lock` op
 2026-12-23, while a study ran on the machine's other six cores; the sign-off's spec check
 (`lock4`, `lock2` and `freerun` at three corners and 30 mismatch samples) took 29.3 min of it,
 and the faults 4.8 min. An earlier run of the same commit on the same day, with nothing else
-running, took 37 min 17 s (spec 25.2 min, faults 5.0 min). Before the fourth review's repairs,
+running, took 37 min 17 s (spec 25.2 min, faults 5.0 min), and the clean clone of bdde312 (the
+same code and benches, records only changed), with nothing else running on a slower machine
+(`lock4` 756 to 889 CPU-s a corner against 619 to 744), took 43 min 36 s (spec 30.6 min, faults
+4.9 min), the same figures and verdict: within the 45 minutes by 1.4 min. Before the fourth
+review's repairs,
 CI of 429a3f1 took 30 min 21 s (spec 22.5 min); the mended false-lock pass costs the rest.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 

@@ -5,7 +5,7 @@ The divide-by-4 lock point of `designs/ilfd4_sky130.dict` on `build/extracted/he
 at each of the stored edges of `designs/ilfd4_sky130.dict` (the bench's long form; every sign-off pass checks them), one step of 0.25 % of fin (10 MHz) inside it and one beyond it,
 with the bench's deck and detectors but longer counts: start-up 10, settling 900 and window 300 output periods, fourier over the last 52, largest step 10 ps;
 each run started from the DC point (no .ic), VDD 1.8 V, drive 0.3 V, VTUNE at the stored trim (tt 0.5936 V, ss_hot 0.6218 V, ff_cold 0.5880 V).
-Run: `tclsh studies/edge_long.tcl build/extracted/heamix_ilfd4.spice DIR doc/edge-long.md JOBS 4 {tt ss_hot ff_cold}` on commit 8d439d9, with changes to its code.
+Run: `tclsh studies/edge_long.tcl build/extracted/heamix_ilfd4.spice DIR doc/edge-long.md JOBS 4 {tt ss_hot ff_cold}` on commit 950f9af.
 The bench's figures under test: tt edges 3.5000 and 4.4500 GHz, ss_hot edges 3.5400 and 4.3800 GHz, ff_cold edges 3.4800 and 4.5100 GHz; the bench column is its verdict there (each edge locked, one step beyond unlocked).
 Detector 1 reads the mean period and the phase excursion against the drive over the window;
 detector 2 the share of the output's power in the harmonics of fo. Both is locked only when
@@ -14,24 +14,24 @@ CPU s is ngspice's analysis time of the run.
 
 | corner | fin GHz | bench (sign-off) | detector 1 | detector 2 | both | fout GHz | period error | excursion deg | share | G4P mV | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.4900 | unlocked | unlocked | unlocked | unlocked | 0.881991 | -1.08e-02 | 1173.8 | 0.2069 | 948.90 | 160.5 |
-| tt | 3.5000 | locked | locked | locked | locked | 0.875001 | -8.36e-07 | 0.3 | 1.0000 | 948.97 | 161.6 |
-| tt | 3.5100 | inside its band | locked | locked | locked | 0.877499 | 7.61e-07 | 0.3 | 1.0000 | 948.99 | 161.4 |
-| tt | 4.4400 | inside its band | locked | locked | locked | 1.109999 | 1.23e-06 | 0.4 | 1.0000 | 948.60 | 145.1 |
-| tt | 4.4500 | locked | locked | locked | locked | 1.112501 | -5.39e-07 | 0.4 | 1.0000 | 948.58 | 143.5 |
-| tt | 4.4600 | unlocked | unlocked | unlocked | unlocked | 1.097264 | 1.62e-02 | 1710.8 | 0.0238 | 948.60 | 142.7 |
-| ss_hot | 3.5300 | unlocked | unlocked | unlocked | unlocked | 0.895772 | -1.48e-02 | 1621.5 | 0.0460 | 970.30 | 164.2 |
-| ss_hot | 3.5400 | locked | locked | locked | locked | 0.885000 | -3.18e-07 | 0.3 | 1.0000 | 970.36 | 161.8 |
-| ss_hot | 3.5500 | inside its band | locked | locked | locked | 0.887501 | -1.21e-06 | 0.3 | 1.0000 | 970.39 | 165.0 |
-| ss_hot | 4.3700 | inside its band | locked | locked | locked | 1.092499 | 1.06e-06 | 0.4 | 1.0000 | 970.02 | 138.8 |
-| ss_hot | 4.3800 | locked | locked | locked | locked | 1.094999 | 8.76e-07 | 0.4 | 1.0000 | 970.01 | 141.4 |
-| ss_hot | 4.3900 | unlocked | unlocked | unlocked | unlocked | 1.073376 | 2.25e-02 | 2362.6 | 0.0212 | 970.04 | 138.9 |
-| ff_cold | 3.4700 | unlocked | unlocked | unlocked | unlocked | 0.887049 | -2.20e-02 | 2427.7 | 0.0118 | 923.30 | 189.6 |
-| ff_cold | 3.4800 | locked | locked | locked | locked | 0.870000 | -4.68e-07 | 0.3 | 1.0000 | 923.36 | 184.1 |
-| ff_cold | 3.4900 | inside its band | locked | locked | locked | 0.872498 | 1.72e-06 | 0.3 | 1.0000 | 923.40 | 179.6 |
-| ff_cold | 4.5000 | inside its band | locked | locked | locked | 1.125000 | 8.36e-08 | 0.4 | 1.0000 | 922.98 | 157.9 |
-| ff_cold | 4.5100 | locked | locked | locked | locked | 1.127500 | -2.64e-07 | 0.4 | 1.0000 | 922.98 | 154.9 |
-| ff_cold | 4.5200 | unlocked | unlocked | unlocked | unlocked | 1.097800 | 2.93e-02 | 3062.2 | 0.0359 | 923.03 | 163.3 |
+| tt | 3.4900 | unlocked | unlocked | unlocked | unlocked | 0.881991 | -1.08e-02 | 1173.8 | 0.2069 | 948.90 | 248.6 |
+| tt | 3.5000 | locked | locked | locked | locked | 0.875001 | -8.36e-07 | 0.3 | 1.0000 | 948.97 | 247.0 |
+| tt | 3.5100 | inside its band | locked | locked | locked | 0.877499 | 7.61e-07 | 0.3 | 1.0000 | 948.99 | 240.6 |
+| tt | 4.4400 | inside its band | locked | locked | locked | 1.109999 | 1.23e-06 | 0.4 | 1.0000 | 948.60 | 181.6 |
+| tt | 4.4500 | locked | locked | locked | locked | 1.112501 | -5.39e-07 | 0.4 | 1.0000 | 948.58 | 189.6 |
+| tt | 4.4600 | unlocked | unlocked | unlocked | unlocked | 1.097264 | 1.62e-02 | 1710.8 | 0.0238 | 948.60 | 188.5 |
+| ss_hot | 3.5300 | unlocked | unlocked | unlocked | unlocked | 0.895772 | -1.48e-02 | 1621.5 | 0.0460 | 970.30 | 238.3 |
+| ss_hot | 3.5400 | locked | locked | locked | locked | 0.885000 | -3.18e-07 | 0.3 | 1.0000 | 970.36 | 229.4 |
+| ss_hot | 3.5500 | inside its band | locked | locked | locked | 0.887501 | -1.21e-06 | 0.3 | 1.0000 | 970.39 | 241.7 |
+| ss_hot | 4.3700 | inside its band | locked | locked | locked | 1.092499 | 1.06e-06 | 0.4 | 1.0000 | 970.02 | 185.2 |
+| ss_hot | 4.3800 | locked | locked | locked | locked | 1.094999 | 8.76e-07 | 0.4 | 1.0000 | 970.01 | 175.2 |
+| ss_hot | 4.3900 | unlocked | unlocked | unlocked | unlocked | 1.073376 | 2.25e-02 | 2362.6 | 0.0212 | 970.04 | 169.6 |
+| ff_cold | 3.4700 | unlocked | unlocked | unlocked | unlocked | 0.887049 | -2.20e-02 | 2427.7 | 0.0118 | 923.30 | 218.1 |
+| ff_cold | 3.4800 | locked | locked | locked | locked | 0.870000 | -4.68e-07 | 0.3 | 1.0000 | 923.36 | 210.1 |
+| ff_cold | 3.4900 | inside its band | locked | locked | locked | 0.872498 | 1.72e-06 | 0.3 | 1.0000 | 923.40 | 222.2 |
+| ff_cold | 4.5000 | inside its band | locked | locked | locked | 1.125000 | 8.36e-08 | 0.4 | 1.0000 | 922.98 | 176.2 |
+| ff_cold | 4.5100 | locked | locked | locked | locked | 1.127500 | -2.64e-07 | 0.4 | 1.0000 | 922.98 | 177.3 |
+| ff_cold | 4.5200 | unlocked | unlocked | unlocked | unlocked | 1.097800 | 2.93e-02 | 3062.2 | 0.0359 | 923.03 | 165.6 |
 
 Disagreements between the detectors: 0.
 

@@ -18,13 +18,11 @@ namespace eval heamix::bench {
     # at fin, tt's 4.45 GHz read unlocked with 42 and 100 periods of settling and locked with
     # 200, and at every corner 200 periods read the upper edge where 1000 do; below fin the
     # edge is abrupt (the lock bench record, section 10, and doc/edge-settle.md). Points above
-    # fin near the high edge settle this many periods at each ratio (the divide-by-2 edges
-    # were not run against long runs on the second cell, and keep 42)...
+    # fin settle this many periods at each ratio (the divide-by-2 edges were not run
+    # against long runs on the second cell, and keep 42), all but the stored-edge check's
+    # inner points, which lie deep in the band and settle as below fin (on the second cell
+    # they read locked with 42 periods at every corner; heamix::bench::band_settle).
     variable high_settle_cycles {4 200 2 42}
-    # ... from this share of the way from fin to a stored high edge: the stored-edge
-    # check's inner points, at a third and two thirds, lie deep in the band and settle as
-    # below fin (on the second cell they read locked with 42 periods at every corner).
-    variable high_settle_from 0.75
     variable window_cycles  78   ;# at least 1.5 beat periods, for detector 1
     variable fourier_cycles 52   ;# kp: at least one beat period, for detector 2
     # Largest time step: 10 ps decides as 5 ps does at half the cost (lock bench record,
@@ -380,8 +378,7 @@ proc heamix::bench::verdict_words {p} {
 proc heamix::bench::planned_runs {ctx use_stored} {
     variable chase_planned
     set fin [expr {[dict get $ctx ratio] * [dict get $ctx fo]}]
-    set stored [expr {$use_stored ? [dict get $ctx stored] : {}}]
-    lassign [::heamix::band::check_runs $fin $stored] checks sides
+    lassign [::heamix::band::check_runs $fin [stored_in_use $ctx $use_stored]] checks sides
     # a side searched from fin: about 2 grid runs and 4 halvings; the false-lock
     # runs of the divide-by-4 pass: each ratio's chase and three judged runs
     set nr [llength $::heamix::falselock::ratios]

@@ -183,6 +183,16 @@ proc heamix::falselock::follows {drive fout ratio} {
     expr {$fout > 0 && abs([miss $drive $fout $ratio]) <= $follow_tol}
 }
 
+# The side a judgement runs first, from the chase's short runs ({drive fout} each, in
+# the order run): the sense in which the last run placed drive/R's crossing, since the
+# output under drive falls less steeply than drive/R rises. Output above drive/R: the
+# crossing lies at a higher drive, +1; below, -1; a stopped ring or no run, +1.
+proc heamix::falselock::lean {runs ratio} {
+    if {![llength $runs]} { return 1 }
+    lassign [lindex $runs end] d f
+    expr {$f > 0 && [miss $d $f $ratio] < 0 ? -1 : 1}
+}
+
 # A judgement's first state, at the chase's drive; home is ratio f0, the centre of
 # chase_span.
 proc heamix::falselock::judge_start {ratio drive home {lean 1}} {

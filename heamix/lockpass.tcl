@@ -42,8 +42,9 @@ proc heamix::bench::pass {ctx use_stored} {
             [dict filter $tally key transients disagreements cpu drift]]
     }
     dict set ctx ic [dict get $p bias]
-    set stored [expr {$use_stored ? [dict get $ctx stored] : {}}]
-    set band [::heamix::band::edges $fin [list [namespace current]::locked_at $ctx] $stored 1]
+    # The band search and its points' settling (band_settle) read the edges in use.
+    dict set ctx stored [stored_in_use $ctx $use_stored]
+    set band [::heamix::band::edges $fin [list [namespace current]::locked_at $ctx] [dict get $ctx stored] 1]
     lassign [::heamix::band::figures $fin $band] range centre
     dict set out band $band
     dict set out range_pct $range
@@ -75,19 +76,26 @@ proc heamix::bench::locked_at {ctx fins} {
     return $out
 }
 
-# The settling of a band point at input frequency f: high_settle_cycles above fin, past
-# high_settle_from of the way to the stored high edge (the stored-edge check's inner
-# points, at a third and two thirds, lie deep in the band), or anywhere above fin with
-# no stored edge; settle_cycles elsewhere.
+# The stored edges a pass uses: the design's, or none in the long form (use_stored 0).
+proc heamix::bench::stored_in_use {ctx use_stored} {
+    expr {$use_stored ? [dict get $ctx stored] : {}}
+}
+
+# The settling of a band point at input frequency f: settle_cycles at or below fin and
+# up to the stored high edge's inner check points (the grid's points inside the edge,
+# deep in the band; heamix::band::check_points), high_settle_cycles at every other point
+# above fin: the edge, the point beyond, and any point of a grid or bisection, which
+# may lie at the band's true edge.
 proc heamix::bench::band_settle {ctx f} {
     variable settle_cycles
     variable high_settle_cycles
-    variable high_settle_from
     set ratio [dict get $ctx ratio]
     set fin [expr {$ratio * [dict get $ctx fo]}]
     set from $fin
-    if {[dict exists $ctx stored hi]} {
-        set from [expr {$fin + $high_settle_from * ([dict get $ctx stored hi] - $fin)}]
+    set s [dict get [::heamix::band::start $fin [dict get $ctx stored]] hi]
+    if {[dict get $s state] eq "check"} {
+        set inner [lrange [::heamix::band::check_points $fin $s] 0 end-2]
+        if {[llength $inner]} { set from [expr {[lindex $inner end] * (1 + 1e-9)}] }
     }
     expr {$f > $from ? [dict get $high_settle_cycles $ratio] : $settle_cycles}
 }
@@ -145,9 +153,8 @@ proc heamix::bench::false_locks {ctx fin_lo fin_hi f0} {
         }
         puts [format "false-lock %s ratio %d: chased drive %.6f GHz (%s)" $c $r \
             [expr {[dict get $s drive] / 1e9}] [dict get $s how]]
-        lassign [lindex [dict get $s runs] end] dl fl
         dict set judged $r [::heamix::falselock::judge_start $r [dict get $s drive] [expr {$r * $f0}] \
-            [expr {$fl > 0 && [::heamix::falselock::miss $dl $fl $r] < 0 ? -1 : 1}]]
+            [::heamix::falselock::lean [dict get $s runs] $r]]
     }
     dict for {r s} [judge $ctx $judged] {
         set inband [expr {[dict get $s centre] eq "" || ([dict get $s centre] / $r >= $fin_lo / $ratio

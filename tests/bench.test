@@ -331,23 +331,40 @@ test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.53 GH
     file delete -force $dir
 } -output * -match glob -result {0 1}
 
-# The band points' settling (finding R4-2): 200 periods above fin past three quarters of
-# the way to the stored high edge, 42 elsewhere. By hand, with fin 4 GHz and a stored high
-# edge of 4.4 GHz the bound is 4.3 GHz; with no stored edge every point above fin settles
-# 200; the divide-by-2 input keeps 42 above fin.
+# The band points' settling (finding R4-2): 42 periods at or below fin and up to the stored
+# high edge's inner check points, 200 at every other point above fin. By hand, with fin 4 GHz
+# and a stored high edge of 4.4 GHz the check's grid step is a third of 10 %, so its inner
+# points are 4.13333 and 4.26667 GHz: 4.2666 GHz settles 42, 4.2668 GHz 200, and so does
+# 4.3 GHz, a point that a bisection after a failed check may ask for. A stored edge 0.5 %
+# above fin has no inner points (the step is at least 1 %), and one below fin is not
+# looked at: every point above fin settles 200, as with no stored edge. The divide-by-2
+# input keeps 42 above fin.
 foreach {tag ratio stored f want} {
-    below_fin   4 {lo 3.6e9 hi 4.4e9} 3.9e9   42
-    inner       4 {lo 3.6e9 hi 4.4e9} 4.2933e9 42
-    at_bound    4 {lo 3.6e9 hi 4.4e9} 4.3e9   42
-    past_bound  4 {lo 3.6e9 hi 4.4e9} 4.301e9 200
-    beyond_edge 4 {lo 3.6e9 hi 4.4e9} 4.41e9  200
-    no_stored   4 {}                  4.01e9  200
-    no_stored_lo 4 {}                 3.99e9  42
-    div2        2 {lo 1.6e9 hi 2.4e9} 2.39e9  42
+    below_fin    4 {lo 3.6e9 hi 4.4e9}  3.9e9     42
+    first_inner  4 {lo 3.6e9 hi 4.4e9}  4.13333e9 42
+    last_inner   4 {lo 3.6e9 hi 4.4e9}  4.2666e9  42
+    past_inner   4 {lo 3.6e9 hi 4.4e9}  4.2668e9  200
+    bisection    4 {lo 3.6e9 hi 4.4e9}  4.3e9     200
+    beyond_edge  4 {lo 3.6e9 hi 4.4e9}  4.41e9    200
+    near_edge    4 {lo 3.6e9 hi 4.02e9} 4.01e9    200
+    wrong_side   4 {lo 3.6e9 hi 3.9e9}  4.01e9    200
+    no_stored    4 {}                   4.01e9    200
+    no_stored_lo 4 {}                   3.99e9    42
+    div2         2 {lo 1.6e9 hi 2.4e9}  2.39e9    42
 } {
     test bench-4.settle_$tag "a band point at $f Hz, ratio $ratio, stored {$stored}: $want periods" -body {
         set c [dict replace [heamix::bench::context $design tt 1.8 $ratio 0.3] stored $stored]
         heamix::bench::band_settle $c $f
+    } -result $want
+}
+
+# The long form looks at no stored edge, in its search and in its points' settling: 4.2 GHz,
+# between the inner check points of the stored edge in sign-off, settles 200 in the long form.
+foreach {tag use want} {signoff 1 42 long 0 200} {
+    test bench-4.settle_form_$tag "band settling with use_stored $use: $want periods at 4.2 GHz" -body {
+        set c [dict replace [heamix::bench::context $design tt 1.8 4 0.3] stored {lo 3.6e9 hi 4.4e9}]
+        dict set c stored [heamix::bench::stored_in_use $c $use]
+        heamix::bench::band_settle $c 4.2e9
     } -result $want
 }
 

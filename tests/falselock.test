@@ -162,6 +162,28 @@ test falselock-3.next_secant {a secant inside the bracket stands} -body {
 # Judgement by settled runs, on stubbed rings: the settled output against the drive
 # ------------------------------------------------------------------------------
 
+# The side run first, from the chase's last short run: output above drive/R leans up, below
+# leans down, in both orders of the runs before it; a stopped ring or no run leans up; by
+# hand, 2.9 GHz / 3 = 0.966667 GHz, so 0.967 GHz lies above it and 0.966 GHz below.
+foreach {tag runs ratio want} {
+    above       {{3e9 0.96e9} {2.9e9 0.967e9}}  3 1
+    below       {{3e9 0.96e9} {2.9e9 0.966e9}}  3 -1
+    above_after {{2.8e9 0.97e9} {2.9e9 0.967e9}} 3 1
+    below_after {{2.8e9 0.97e9} {2.9e9 0.966e9}} 3 -1
+    ratio5_up   {{5e9 1.0037e9}}                5 1
+    ratio5_down {{5e9 0.9977e9}}                5 -1
+    stopped     {{3e9 0.96e9} {2.9e9 0}}        3 1
+    none        {}                              3 1
+} {
+    test falselock-4.lean_$tag "the first side after short runs {$runs} at ratio $ratio: $want" -body {
+        heamix::falselock::lean $runs $ratio
+    } -result $want
+}
+
+test falselock-4.lean_garbled {a short run whose output is not a number fails} -body {
+    heamix::falselock::lean {{3e9 abc}} 3
+} -returnCodes error -match glob -result *
+
 # Runs a judgement to its end on a stub from drive d, ratio 3, home 3 GHz; returns the
 # ended state.
 proc judge_stub {d stub {ratio 3} {lean 1}} {

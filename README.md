@@ -191,9 +191,9 @@ against the drive (under 30 degrees); detector 2 reads ngspice's `fourier` with 
 fo/52 over the last 52 output periods and `nfreqs` 157, locked when the harmonics of fo hold at
 least 0.98 of the output's power up to 3 fo. Both treat less than 0.1 V peak-to-peak (0.05 V
 at fo) as a dead ring. A band point is locked only when both say so; a disagreement is taken as
-unlocked and counted. Points above fin settle 200 periods instead of 42:
-near the band's upper edge the ring acquires the lock slowly (the lock bench record, section
-10).
+unlocked and counted. Points above fin settle 200 periods instead of 42, but for the inner
+points of a stored high edge's check, deep in the band: near the band's upper edge the ring
+acquires the lock slowly (the lock bench record, section 10.1).
 
 False locks at ratio 3 and 5 (the plan, section 5.3 step 4; the lock bench record, sections 6
 and 10): a drive near 3 f0 or 5 f0 moves the ring itself (at tt 4 % down and 0.4 % up), so for

@@ -389,12 +389,16 @@ form, run with it at each corner (the band search of commit 8d439d9), stored 3.5
 (tt), 3.54 to 4.38 GHz (ss_hot) and 3.48 to 4.51 GHz (ff_cold). `studies/edge_long.tcl`
 runs each stored edge, one step inside and one beyond, 1.21 us from the DC point at all three
 corners (`doc/edge-long.md`). `tests/bench.test`, bench-4.edge_high holds the tt case: from
-the settled bias 4.45 GHz locked and 4.46 GHz unlocked. Since ef665f2 only the points from three
-quarters of the way from fin to the stored high edge on settle 200 periods (`high_settle_from`):
-in the stored-edge check the edge and the point one step beyond, 37 to 43 CPU-s each in the CI
-run of ef665f2 below, against 17 to 24 s for the check's other points. The inner points above
-fin, at a third and two thirds of the way, read locked with 42 periods at every corner
-(`doc/edge-settle.md`).
+the settled bias 4.45 GHz locked and 4.46 GHz unlocked. Since ef665f2 the stored-edge check's
+inner points above fin, at a third and two thirds of the way to the stored high edge, settle 42
+periods, as they read locked with 42 at every corner (`doc/edge-settle.md`); the edge and the
+point one step beyond settle 200, 37 to 43 CPU-s each in the CI run of ef665f2 below, against
+17 to 24 s for the check's other points. In ef665f2 the bound was three quarters of the way to
+the stored edge, and the long form read it from the design's stored edges too; since the
+review of that change (`heamix::bench::band_settle`, `stored_in_use`) every point above fin
+but those inner points settles 200, so a bisection after a failed check and the long form's
+own search settle 200 at every point above fin. The sign-off pass runs the same points with
+the same settling as before.
 
 ### 10.2 The false-lock chase
 

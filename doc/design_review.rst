@@ -453,8 +453,8 @@ answered by the repairs that followed it:
        26) at 10.3 to 12.4 CPU-min (was 8.1 to 8.9) in a clean-clone CI of ef665f2 on 2
        cores that took 37 min 17 s; a second, with a study on the machine's other cores,
        took 40 min 29 s (12.1 to 14.1 CPU-min), and a clean clone of bdde312 (records
-       only changed) on a slower machine 43 min 36 s (12.6 to 14.8 CPU-min): within 45
-       minutes, by 1.4 min there. The claim that a lock region is one
+       only changed) on a slower machine 43 min 36 s (12.6 to 14.8 CPU-min), and one of
+       c351650 there 42 min 7 s: within 45 minutes. The claim that a lock region is one
        interval around the chased point rests on a grid at tt (the output's miss of
        drive/R falls steadily with the drive and crosses zero once at each ratio) and on
        1.21 us runs at nine drives around each chased point at every corner (the following

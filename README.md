@@ -46,17 +46,16 @@ and the planted faults; its last line is the verdict, and **only a last line `SI
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make extract`, `make test` and `signoff run` on every
 configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean
-clone of commit ef665f2 with an empty HOME took 40 min 29 s wall (634 tests passed, 0 failed, 1
-skipped: bench-4.edge_acquire, a listed miss; SIGNOFF OPEN, with `false_lock` open), on
-2026-12-23, while a study ran on the machine's other six cores; the sign-off's spec check
-(`lock4`, `lock2` and `freerun` at three corners and 30 mismatch samples) took 29.3 min of it,
-and the faults 4.8 min. An earlier run of the same commit on the same day, with nothing else
-running, took 37 min 17 s (spec 25.2 min, faults 5.0 min), and the clean clone of bdde312 (the
-same code and benches, records only changed), with nothing else running on a slower machine
-(`lock4` 756 to 889 CPU-s a corner against 619 to 744), took 43 min 36 s (spec 30.6 min, faults
-4.9 min), the same figures and verdict: within the 45 minutes by 1.4 min. Before the fourth
-review's repairs,
-CI of 429a3f1 took 30 min 21 s (spec 22.5 min); the mended false-lock pass costs the rest.
+clone of commit c351650 with an empty HOME, nothing else running, took 42 min 7 s wall (648
+tests passed, 0 failed, 1 skipped: bench-4.edge_acquire, a listed miss; SIGNOFF OPEN, with
+`false_lock` open; spec 30.2 min, faults 5.4 min), on 2026-12-23. Its sign-off figures are
+those of the tables below but for CPU time (`lock4` 764.6 to 846.0 CPU-s a corner). The tables
+come from a clean clone of ef665f2, which took 40 min 29 s while a study ran on the machine's
+other six cores (spec 29.3 min, faults 4.8 min). Other runs that day: ef665f2 with nothing else
+running, 37 min 17 s (spec 25.2 min); bdde312 (records only changed) on the slower machine of
+c351650's run, 43 min 36 s (spec 30.6 min, `lock4` 756 to 889 CPU-s a corner). Before the
+fourth review's repairs, CI of 429a3f1 took 30 min 21 s (spec 22.5 min); the mended false-lock
+pass costs the rest.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:

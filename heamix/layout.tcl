@@ -19,6 +19,9 @@ namespace eval heamix::layout {
     # long trunk beside a ring node's (VTUNE's runs the cell's height) would load one
     # node of a stage and not the other.
     variable ring_keep 1.50
+    # Nets whose trunk runs the cell's height beside the ring nodes' trunks of both halves:
+    # drawn on the centre line (trunks).
+    variable centre_nets {VTUNE}
     # From a device's outer stripe, or its gate column, to the edge of its place in the
     # row: side by side, a stripe and the next gate column, two stripes or two gate
     # columns sit 0.63 um apart (two diffusions then 0.34 um apart, the kit's least 0.27).
@@ -567,6 +570,24 @@ proc heamix::layout::trunks {chans order width pairs} {
     }]
     set placed {}
     set out {}
+    foreach {net x} [ring_trunks $nets $slots $multi $pairs] {
+        lappend placed [list $x {*}[dict get $nets run $net] $net]
+        dict set out $net $x
+    }
+    # A net whose trunk runs beside both halves' ring trunks stands on the centre line,
+    # as near as it is free, so that it loads each stage as it loads the stage two on.
+    variable centre_nets
+    set xc [lindex [lsearch -inline -index 0 $pairs S0] 2]
+    foreach net $centre_nets {
+        if {$net ni $multi || $xc eq ""} continue
+        foreach c [lsort -real -index 0 [lmap x $slots { list [expr {abs($x - $xc)}] $x }]] {
+            if {[trunk_free $placed $nets $net [lindex $c 1]]} {
+                lappend placed [list [lindex $c 1] {*}[dict get $nets run $net] $net]
+                dict set out $net [lindex $c 1]
+                break
+            }
+        }
+    }
     foreach pr $pairs {
         lassign $pr a b ax
         if {$a ni $multi || $b ni $multi || [dict exists $out $a] || [dict exists $out $b]} continue
@@ -589,6 +610,59 @@ proc heamix::layout::trunks {chans order width pairs} {
         if {$best eq ""} { heamix::fail "layout: no free trunk slot for net '$net'" }
         lappend placed [list $best {*}[dict get $nets run $net] $net]
         dict set out $net $best
+    }
+    return $out
+}
+
+# The ring nodes' trunks, {net x ...}: a stage and the one two on in the ring (0 and 2,
+# 1 and 3) have their pairs the same distance from their stages' axes, each node on its
+# own columns' side. Stages 0 and 3 share the left axis and 1 and 2 the right, mirror
+# images across the centre line, so stage 2's trunks are stage 0's turned about the
+# cell's centre, and 3's are 1's: the two stages then carry the same wiring, and a drive
+# at 3 or 5 times the ring's frequency finds neither slower than its partner to lock
+# through (the redesign record, section 9). Each distance is the least total track
+# length at which the four trunks are free; a partner pair with no free distance is
+# left to the pairs' own placement.
+proc heamix::layout::ring_trunks {nets slots multi pairs} {
+    variable ring_nodes
+    set stages {}
+    foreach pr $pairs {
+        lassign $pr a b ax
+        if {$a ni $ring_nodes || $a ni $multi || $b ni $multi} continue
+        regexp {^OUT(\d)} $a -> k
+        dict set stages $k [list $a $b $ax [expr {[mean [dict get $nets cols $a]] < $ax ? -1 : 1}]]
+    }
+    set ext [dict get $nets ext]
+    set placed {}
+    set out {}
+    foreach partners {{0 2} {1 3}} {
+        if {![dict exists $stages [lindex $partners 0]] || ![dict exists $stages [lindex $partners 1]]} continue
+        set best {}
+        set bestc ""
+        for {set k 2} {$k < 60} {incr k} {
+            set dx [expr {0.35 + 0.05 * $k}]
+            set try $placed
+            set got {}
+            set cost 0.0
+            set ok 1
+            foreach i $partners {
+                lassign [dict get $stages $i] a b ax side
+                set xa [snap [expr {$ax + $side * $dx}]]
+                set xb [snap [expr {$ax - $side * $dx}]]
+                if {min($xa, $xb) < [lindex $slots 0] || max($xa, $xb) > [lindex $slots end]
+                    || ![trunk_free $try $nets $a $xa] || ![trunk_free $try $nets $b $xb]} { set ok 0; break }
+                lappend try [list $xa {*}[dict get $nets run $a] $a] [list $xb {*}[dict get $nets run $b] $b]
+                lappend got $a $xa $b $xb
+                set ca [track_length $ext $a $xa]
+                set cb [track_length $ext $b $xb]
+                set cost [expr {$cost + $ca + $cb + 4 * abs($ca - $cb)}]
+            }
+            if {$ok && ($bestc eq "" || $cost < $bestc)} { set best [list $try $got]; set bestc $cost }
+        }
+        if {[llength $best]} {
+            set placed [lindex $best 0]
+            lappend out {*}[lindex $best 1]
+        }
     }
     return $out
 }

@@ -49,6 +49,11 @@ namespace eval heamix::layout {
     # Largest difference between the two ring nodes of a stage, as a fraction of the
     # smaller: the stage's two halves must switch alike.
     variable ring_balance 0.10
+    # Free tracks between a channel's ring-node tracks and its other nets' tracks: the
+    # other nets' tracks run beside a ring node's over lengths that differ from stage to
+    # stage, and a stage whose node has more of them is slower than the stage two on
+    # (the redesign record, section 9).
+    variable ring_gap 1
 }
 
 # ------------------------------------------------------------------------------
@@ -467,15 +472,22 @@ proc heamix::layout::mim_terminals {iv cx space ring} {
 # Intervals {net x0 x1} packed onto tracks, 0.5 um apart on a track; the nets in first
 # take the tracks nearest the row before the others. Returns {net track ...} and the
 # count of tracks.
-proc heamix::layout::left_edge {intervals {first {}}} {
+proc heamix::layout::left_edge {intervals {first {}} {gap 0}} {
     set lead [lsort -real -index 1 [lmap iv $intervals { if {[lindex $iv 0] ni $first} continue; set iv }]]
     set rest [lsort -real -index 1 [lmap iv $intervals { if {[lindex $iv 0] in $first} continue; set iv }]]
     set tracks {}
     set assign {}
+    set least 0
     foreach iv [concat $lead $rest] {
         lassign $iv net x0 x1
+        # The first net after the leading ones starts gap tracks past theirs.
+        if {$net ni $first && $least == 0 && [llength $tracks]} {
+            set least [expr {[llength $tracks] + $gap}]
+            while {[llength $tracks] < $least} { lappend tracks {} }
+        }
         set t 0
         foreach tr $tracks {
+            if {$t < $least && $net ni $first} { incr t; continue }
             set free 1
             foreach used $tr {
                 if {$x0 < [lindex $used 1] + 0.5 && [lindex $used 0] < $x1 + 0.5} { set free 0; break }
@@ -807,6 +819,7 @@ proc heamix::layout::row_terminals {p} {
 # the tracks nearest the row, and a stage's two are evened out where they cross.
 proc heamix::layout::channel_tracks {p chans tx} {
     variable ring_nodes
+    variable ring_gap
     set tracks {}
     dict for {ch nets} $chans {
         set ivs {}
@@ -816,7 +829,7 @@ proc heamix::layout::channel_tracks {p chans tx} {
             set x1 [snap [expr {max([tcl::mathfunc::max {*}$xs] + 0.3, $x0 + 0.7)}]]
             lappend ivs [list $net $x0 $x1]
         }
-        lassign [left_edge $ivs $ring_nodes] assign n
+        lassign [left_edge $ivs $ring_nodes $ring_gap] assign n
         dict set tracks $ch [dict create assign $assign n $n ivs $ivs]
     }
     even_tracks $tracks $chans [lmap pr [mirror_pairs $p] {

@@ -18,7 +18,7 @@ namespace eval heamix::layout {
     # Least distance from another net's trunk to a ring node's, where both runs meet: a
     # long trunk beside a ring node's (VTUNE's runs the cell's height) would load one
     # node of a stage and not the other.
-    variable ring_keep 1.50
+    variable ring_keep 3.00
     # Nets whose trunk runs the cell's height beside the ring nodes' trunks of both halves:
     # drawn on the centre line (trunks).
     variable centre_nets {VTUNE}
@@ -478,16 +478,17 @@ proc heamix::layout::left_edge {intervals {first {}} {gap 0}} {
     set tracks {}
     set assign {}
     set least 0
+    set n_lead [llength $lead]
     foreach iv [concat $lead $rest] {
         lassign $iv net x0 x1
-        # The first net after the leading ones starts gap tracks past theirs.
-        if {$net ni $first && $least == 0 && [llength $tracks]} {
+        # The nets after the leading ones start gap tracks past the leading ones' tracks.
+        if {[incr n_lead -1] == -1 && [llength $tracks]} {
             set least [expr {[llength $tracks] + $gap}]
             while {[llength $tracks] < $least} { lappend tracks {} }
         }
         set t 0
         foreach tr $tracks {
-            if {$t < $least && $net ni $first} { incr t; continue }
+            if {$t < $least} { incr t; continue }
             set free 1
             foreach used $tr {
                 if {$x0 < [lindex $used 1] + 0.5 && [lindex $used 0] < $x1 + 0.5} { set free 0; break }

@@ -481,8 +481,9 @@ proc heamix::layout::left_edge {intervals {first {}} {gap 0}} {
     set n_lead [llength $lead]
     foreach iv [concat $lead $rest] {
         lassign $iv net x0 x1
-        # The nets after the leading ones start gap tracks past the leading ones' tracks.
-        if {[incr n_lead -1] == -1 && [llength $tracks]} {
+        # With a gap, the nets after the leading ones start gap tracks past the leading
+        # ones' tracks; with none they take any free track.
+        if {[incr n_lead -1] == -1 && [llength $tracks] && $gap > 0} {
             set least [expr {[llength $tracks] + $gap}]
             while {[llength $tracks] < $least} { lappend tracks {} }
         }

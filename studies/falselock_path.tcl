@@ -2,6 +2,11 @@
 # falselock_path.tcl  What carries a false lock at ratio 3 or 5: probe copies
 # ==============================================================================
 # tclsh studies/falselock_path.tcl VARIANT CORNER RATIO VINJ DIR ?JOBS? ?EXTRACTED?
+# tclsh studies/falselock_path.tcl caps EXTRACTED ?COUNT?
+# The second form runs nothing: it lists the COUNT (default 12) capacitors of EXTRACTED on
+# a ring node or a buffer's output that exceed their image under R2 (below) the most,
+# each with its image's value, and the root of the sum of squares of every capacitor's
+# difference from its image over the orbits of R2 (path::asymmetry).
 # A probe copy of the divider's schematic netlist (written from
 # designs/ilfd4_sky130.dict) carries the extraction's wiring as stand-in capacitors:
 #   ext   every capacitor of EXTRACTED (default build/extracted/heamix_ilfd4.spice)
@@ -324,8 +329,56 @@ proc path::fourier {file} {
     return $mags
 }
 
+# The R2 differences of the capacitors on a ring node or a buffer's output, over every
+# orbit of R2 that holds one of them (an absent capacitor counts 0): prints the count
+# largest where a capacitor exceeds its image, and returns the root of the sum of
+# squares of every capacitor's difference from its image (F).
+proc path::asymmetry {extracted count} {
+    variable ring_nodes
+    set r2 [map R2]
+    set sum {}
+    foreach {a b v} [caps $extracted] {
+        set key [lsort [list $a $b]]
+        dict set sum $key [expr {([dict exists $sum $key] ? [dict get $sum $key] : 0.0) + $v}]
+    }
+    set keys {}
+    foreach key [dict keys $sum] {
+        lassign $key a b
+        if {$a ni $ring_nodes && $b ni $ring_nodes} continue
+        for {set i 0} {$i < 4} {incr i} {
+            dict set keys $key 1
+            set key [lsort [list [image $r2 [lindex $key 0]] [image $r2 [lindex $key 1]]]]
+        }
+    }
+    set rows {}
+    set sq 0.0
+    foreach key [dict keys $keys] {
+        set img [lsort [list [image $r2 [lindex $key 0]] [image $r2 [lindex $key 1]]]]
+        set v [expr {[dict exists $sum $key] ? [dict get $sum $key] : 0.0}]
+        set w [expr {[dict exists $sum $img] ? [dict get $sum $img] : 0.0}]
+        set sq [expr {$sq + ($v - $w) ** 2}]
+        if {$v > $w} { lappend rows [list [expr {$v - $w}] {*}$key $v {*}$img $w] }
+    }
+    puts "capacitor (fF)            its image under R2 (fF)     difference"
+    foreach r [lrange [lsort -real -decreasing -index 0 $rows] 0 [expr {$count - 1}]] {
+        lassign $r diff a b v c e w
+        puts [format "%-7s %-7s %6.2f     %-7s %-7s %6.2f     %5.2f" $a $b [expr {1e15 * $v}] $c $e [expr {1e15 * $w}] [expr {1e15 * $diff}]]
+    }
+    set rms [expr {sqrt($sq)}]
+    puts [format "root of the sum of squares of the differences: %.2f fF" [expr {1e15 * $rms}]]
+    return $rms
+}
+
 proc path::main {argv} {
     variable base_step
+    if {[lindex $argv 0] eq "caps"} {
+        lassign $argv - extracted count
+        if {$extracted eq ""} { heamix::fail "usage: tclsh studies/falselock_path.tcl caps EXTRACTED ?COUNT?" }
+        if {$count eq ""} { set count 12 }
+        if {![string is integer -strict $count] || $count < 1} { heamix::fail "falselock_path: count '$count' is not a whole number above 0" }
+        asymmetry $extracted $count
+        return
+    }
     lassign $argv variant corner ratio vinj dir jobs extracted
     if {$dir eq "" || $ratio ni $::heamix::falselock::ratios} {
         heamix::fail "usage: tclsh studies/falselock_path.tcl VARIANT CORNER RATIO(3|5) VINJ DIR ?JOBS? ?EXTRACTED?"

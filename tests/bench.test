@@ -293,16 +293,17 @@ test bench-4.dead_ring {the cell starved of bias reads unlocked by both detector
 # the drive starts (tau about 200 ns on the first cell, about 100 ns on the second: the
 # redesign record, section 4), so a 130 ns run from the DC bias can read a point past the
 # edge locked. The point at -fin settles that bias first (600 more output periods). On the
-# second cell the long form's tt low edge is 3.50 GHz (the redesign record, section 4), and
-# one step beyond it, 3.49 GHz, the settled point must read unlocked. Needs the extracted
+# cell of the third false-lock attempt the long form's tt low edge is 3.52 GHz (the redesign
+# record, section 9.5), and one step beyond it, 3.51 GHz, the settled point must read
+# unlocked. Needs the extracted
 # cell, which 'make extract' builds before the tests (make test depends on it); without it
 # the case fails.
-test bench-4.edge_drift {extracted cell at 3.49 GHz, one step below the tt low edge, tt, bias settled: unlocked} -constraints ngspice -body {
+test bench-4.edge_drift {extracted cell at 3.51 GHz, one step below the tt low edge, tt, bias settled: unlocked} -constraints ngspice -body {
     if {![file readable [file join $root build extracted heamix_ilfd4.spice]]} {
         error "no extraction: run 'make extract'"
     }
     set dir [scratch drift]
-    set out [heamix::bench lock $design -ratio 4 -fin 3.49e9 -dir $dir \
+    set out [heamix::bench lock $design -ratio 4 -fin 3.51e9 -dir $dir \
         -netlist [file join $root build extracted heamix_ilfd4.spice]]
     dict get $out tt locked
 } -cleanup {
@@ -311,11 +312,11 @@ test bench-4.edge_drift {extracted cell at 3.49 GHz, one step below the tt low e
 
 # Finding P3 (the lock bench record, section 7): on the first cell a bias settled over 600
 # periods read the ss_hot band point at 3.82 GHz locked where 1.2 us runs read it unlocked;
-# settled over 1000 periods the band's own runs agreed with them. On the second cell the
-# case holds the band's reading at its ss_hot low edge from the settled bias, as the long
-# form read it (the redesign record, section 4): 3.53 GHz unlocked, 3.54 GHz locked, as
-# 1.21 us runs from the DC point read them too (doc/edge-long.md).
-test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.53 GHz unlocked, 3.54 GHz locked} -constraints ngspice -body {
+# settled over 1000 periods the band's own runs agreed with them. The case holds the band's
+# reading at its ss_hot low edge from the settled bias, as the long form read it on the cell
+# of the third false-lock attempt (the redesign record, section 9.5): 3.56 GHz unlocked,
+# 3.57 GHz locked.
+test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.56 GHz unlocked, 3.57 GHz locked} -constraints ngspice -body {
     set net [file join $root build extracted heamix_ilfd4.spice]
     if {![file readable $net]} { error "no extraction: run 'make extract'" }
     set dir [scratch settle]
@@ -326,7 +327,7 @@ test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.53 GH
     set p0 [heamix::bench::settle $ctx 4e9]
     puts [format "settled G4P %.2f mV" [expr {1e3 * [dict get $p0 bias G4P]}]]
     dict set ctx ic [dict get $p0 bias]
-    heamix::bench::locked_at $ctx {3.53e9 3.54e9}
+    heamix::bench::locked_at $ctx {3.56e9 3.57e9}
 } -cleanup {
     file delete -force $dir
 } -output * -match glob -result {0 1}
@@ -372,10 +373,12 @@ foreach {tag use want} {signoff 1 42 long 0 200} {
 # lock slowly. At tt on the second cell, from the bias settled at fin, runs with 1000
 # settled periods lock at 4.45 GHz and not at 4.46 GHz, and with 42 periods the band read
 # 4.45 GHz unlocked (doc/edge-settle.md; the lock bench record, section 10). Points above
-# fin now settle 200 periods, and read both as the long runs do. The case starts from the
-# divide-by-4 gate bias that the tt settled run at fin left in the sign-off run of 8d439d9
-# (G4P 948.92 mV, G4N 948.88 mV), written here to spare the test that 90 CPU-s run.
-test bench-4.edge_high {extracted cell, tt, from the settled bias: 4.45 GHz locked, 4.46 GHz unlocked} -constraints ngspice -body {
+# fin now settle 200 periods, and read both as the long runs do. On the cell of the third
+# false-lock attempt the long form's tt high edge is 4.43 GHz (the redesign record, section
+# 9.5): the case reads it and one step beyond, from the divide-by-4 gate bias that the tt
+# settled run at fin of that long form left (G4P 948.88 mV, G4N 948.53 mV), written here to
+# spare the test that 90 CPU-s run.
+test bench-4.edge_high {extracted cell, tt, from the settled bias: 4.43 GHz locked, 4.44 GHz unlocked} -constraints ngspice -body {
     set net [file join $root build extracted heamix_ilfd4.spice]
     if {![file readable $net]} { error "no extraction: run 'make extract'" }
     set dir [scratch high]
@@ -383,15 +386,15 @@ test bench-4.edge_high {extracted cell, tt, from the settled bias: 4.45 GHz lock
     dict set ctx tclsh 1
     dict set ctx jobs [heamix::spice::cores]
     dict set ctx dir [file join $dir tt]
-    dict set ctx ic {G4P 0.94892 G4N 0.94888}
+    dict set ctx ic {G4P 0.94888 G4N 0.94853}
     heamix::bench::reset_tally
-    heamix::bench::locked_at $ctx {4.45e9 4.46e9}
+    heamix::bench::locked_at $ctx {4.43e9 4.44e9}
 } -cleanup {
     file delete -force $dir
 } -output * -match glob -result {1 0}
 
 # Listed miss (the lock bench record, section 7), written against the first cell: on the
-# second cell 3.77 GHz lies inside the tt band (3.50 to 4.45 GHz), so the case as written no
+# present cell 3.77 GHz lies inside the tt band (3.52 to 4.43 GHz), so the case as written no
 # longer probes an edge; the second cell's stored edges agree with 1.21 us runs at every corner
 # (doc/edge-long.md), its upper edges since points above fin settle 200 periods
 # (bench-4.edge_high). On the first cell a 1.2 us run from the DC point locked at

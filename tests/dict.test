@@ -31,7 +31,7 @@ test dict-1.1 {the committed design reads with its written values} -body {
     list [dict get $d format] [dict get $d name] [dict get $d kit] [dict get $d block] \
         [dict get $d ratio] [dict get $d fin] [dict get $d sizes I4] [dict get $d sizes RT] \
         [dict get $d bias ibias] [dict get $d bias trim] [dict get $d edges 4 ss_hot]
-} -result {1 ilfd4_sky130 sky130 ilfd 4 4e9 {w 2    l 0.15 nf 16 m 1} {w 0.42 l 5    nf 1 m 1} 175e-6 {tt 0.5936 ss_hot 0.6218 ff_cold 0.5880} {lo 3.54e+09 hi 4.38e+09 a 0.0101}}
+} -result {1 ilfd4_sky130 sky130 ilfd 4 4e9 {w 2    l 0.15 nf 16 m 1} {w 0.42 l 5    nf 1 m 1} 175e-6 {tt 0.6023 ss_hot 0.6306 ff_cold 0.5977} {lo 3.57e+09 hi 4.36e+09 a 0.0089}}
 
 # A file written here, with comment lines and blank lines between keys, reads as the
 # dict written in the test.

@@ -1,0 +1,63 @@
+# ==============================================================================
+# falselock_path.test  Tests of the false-lock path study's maps and capacitor listing
+# ==============================================================================
+# studies/falselock_path.tcl: the R2 map of the ring, the averaging over its group, and
+# the 'caps' form's differences on made-up extractions whose answers are known.
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require heamix
+source [file join $root tests helpers.tcl]
+source [file join $root studies falselock_path.tcl]
+
+test flpath-1.1 {R2 takes each stage two on, and stage 2 and 3 back to 0 and 1 with P and N exchanged} -body {
+    set m [path::map R2]
+    lmap n {OUT0P OUT1P OUT2P OUT3P OUT0N S0 S3 GT1 X02 G4P OUTP OUTQP D1N} { path::image $m $n }
+} -result {OUT2P OUT3P OUT0N OUT1N OUT2N S2 S1 GT3 X02 G4P OUTQP OUTN D3N}
+test flpath-1.2 {R2 four times over is the identity on the ring} -body {
+    set m [path::map R2]
+    set m4 [path::compose $m [path::compose $m [path::compose $m $m]]]
+    lmap n {OUT0P OUT1N OUT2P OUT3N S2 GT3} { path::image $m4 $n }
+} -result {OUT0P OUT1N OUT2P OUT3N S2 GT3}
+test flpath-1.3 {averaged over the four images, 3 and 2 fF to VSS become 1.25 fF on each of the orbit's four nodes} -body {
+    set avg [path::average {OUT0N VSS 3e-15 OUT2N VSS 2e-15} [path::group sym4]]
+    set out {}
+    foreach {a b v} $avg { lappend out [lindex [lsort [list $a $b]] 0] [format %.3g [expr {1e15 * $v}]] }
+    lsort -stride 2 $out
+} -result {OUT0N 1.25 OUT0P 1.25 OUT2N 1.25 OUT2P 1.25}
+
+set small [file join $root tests cases r2_caps_small.sp]
+set listing {*OUT2N   VSS       2.00     OUT0P   VSS       0.00      2.00
+OUT0N   VSS       3.00     OUT2N   VSS       2.00      1.00
+OUT1P   S3        0.50     OUT3P   S1        0.00      0.50
+root of the sum of squares of the differences: 3.81 fF*}
+test flpath-2.1 {caps: the largest excess first, over whole orbits with absent capacitors as 0} -body {
+    format %.4f [expr {1e15 * [path::asymmetry $small 12]}]
+} -output $listing -match glob -result [format %.4f [expr {sqrt(14.5)}]]
+test flpath-2.2 {caps: the same listing with the file's lines in the other order} -body {
+    set f [makeFile [join [lreverse [split [string trim [viewFile $small]] \n]] \n] r2_caps_reversed.sp]
+    format %.4f [expr {1e15 * [path::asymmetry $f 12]}]
+} -cleanup {
+    removeFile r2_caps_reversed.sp
+} -output $listing -match glob -result [format %.4f [expr {sqrt(14.5)}]]
+test flpath-2.3 {caps: equal capacitors over an orbit (the VDD ones) are not listed; count 1 lists one} -body {
+    path::asymmetry $small 1
+} -output {capacitor*
+OUT2N   VSS       2.00     OUT0P   VSS       0.00      2.00
+root*} -match glob -result *
+test flpath-2.4 {caps: a missing file fails in one line} -body {
+    path::asymmetry [file join $root tests cases no_such_extraction.sp] 3
+} -returnCodes error -result {heamix: falselock_path: cannot read '*no_such_extraction.sp'} -match glob
+test flpath-2.5 {caps: a garbled value fails, naming the word} -body {
+    path::asymmetry [file join $root tests cases r2_caps_garbled.sp] 3
+} -returnCodes error -match glob -result {*3e-1x5*}
+test flpath-2.6 {caps: a count that is not a whole number above 0 fails, naming the word} -body {
+    path::main [list caps $small 0x]
+} -returnCodes error -result {heamix: falselock_path: count '0x' is not a whole number above 0}
+test flpath-2.7 {caps: no extraction named fails with the usage line} -body {
+    path::main caps
+} -returnCodes error -match glob -result {heamix: usage: tclsh studies/falselock_path.tcl caps EXTRACTED*}
+
+cleanupTests

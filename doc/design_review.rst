@@ -617,6 +617,87 @@ except where the row says otherwise:
      - ``tests/dict.test``, dict-11.path_*; ``doc/detector-sweep.md`` and
        ``doc/edge-long.md``, each written by its study
 
+Findings of the false-lock study on the second cell (the redesign record, section 9: probe
+copies of the schematic netlist with the extraction's wiring as stand-ins, three attempts at
+the layout, each with the long form at the three corners):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - FL1
+     - the cell locks at ratio 3 and 5 at every corner: the drive comes in through I4P, I4N
+       and the tails; at ratio 3 it mixes with the 2 fo that the tails of stages 0 and 2 (1
+       and 3) leave at X02 (X13) where the two stages' wiring differs, at ratio 5 it is mostly
+       the difference between each stage's P and N wiring; not a stray coupling of the drive
+       into the ring (with those couplings moved to VSS the lock widens)
+     - high
+     - none that removes it: three layout attempts narrowed the tt ratio-3 lock from 0.3437 %
+       to 0.1375 % of the drive; ``false_lock`` stays in ``signoff/pending`` with its best
+       figure (the redesign record, section 9.7)
+     - ``studies/falselock_path.tcl`` (ext, sym4, pn, sym4_tail, cut_drive, the amplitude
+       runs); the sign-off pass, ``lock4``, in every CI run
+   * - FL2
+     - the floorplan cannot be drawn with the ring's two-stage symmetry: a ring with an odd count
+       of inversions has an odd count of crossing links, the symmetry pairs the links, a
+       crossing link's two wires are not mirror images, and the tail row puts T_0 outside T_2
+     - high
+     - not mended: it needs a new floorplan (every link drawn alike, T_0 and T_2 in equal
+       places), not attempted; the reason of the ``false_lock`` row says so
+     - the redesign record, section 9.4 (reasoning, with the drawn run lengths of attempt 3)
+   * - FL3
+     - VTUNE's trunk ran between stage 3's ring trunks and not stage 1's (2.46 against 0.39 fF);
+       stage 1's two trunks lay 1.1 um apart against stage 3's 3.0 um
+     - medium
+     - ``heamix::layout::ring_trunks``: stages two apart at the same distances from their
+       axes; VTUNE on the centre line (attempt 1, 27893e5)
+     - ``tests/layout.test``, layout-7.8
+   * - FL4
+     - OUT0N ran 14 um beside a VSS track, its image OUT2N beside none (4.27 against 2.86 fF)
+     - medium
+     - a free track between a channel's ring-node tracks and the rest (attempt 2, 33c10ff)
+     - ``tests/layout.test``, layout-4.gap.*
+   * - FL5
+     - the tail sources' trunks S2 and S3 ran 2.6 um beside OUT3P and OUT1P, with no image on
+       stages 1 and 3
+     - low
+     - other trunks kept 3 um from a ring trunk where their runs meet (attempt 3, 1da095e)
+     - ``tests/layout.test``, layout-7.9
+   * - FL6
+     - attempt 2's code put the free track into channels with no ring node too (2.8 um of
+       height), and with no gap asked for it still kept the other nets off the ring nodes'
+       tracks (found by layout-4.nogap.*, written with the mend)
+     - low
+     - the gap only after leading nets and only when asked (1da095e, a7ff996)
+     - ``tests/layout.test``, layout-4.gap_none_lead and layout-4.nogap.*
+   * - FL7
+     - the kept cell (attempt 3) gives up margin for its narrower locks: divide-by-4 range at
+       ss_hot 19.924 % against 20.986 %, divide-by-2 45.885 % against 48.568 %, 8 % more area;
+       at 1.62 V two corner crossings now miss the divide-by-4 row (slow, 125 C, high passives
+       12.955 %; fast, -40 C, low passives 14.542 %) and tt reads 15.000 %
+     - medium
+     - not mended: every binding row but ``false_lock`` holds at the three corners; stored
+       trims and edges renewed by the long form on that cell; both crossings listed under
+       ``crossing:`` in ``signoff/pending``
+     - the long form (the redesign record, section 9.6); ``lock4`` and ``lock2`` in every CI
+       run; ``studies/corner_cross.tcl`` (the corner-crossing record, section 2.1)
+   * - FL8
+     - on the kept cell the divide-by-2 bench reads its ss_hot high edge one step wide:
+       1.21 us runs from the DC point lock at 2.460 GHz and not at 2.465 GHz (output 0.17 %
+       off, slipping), where the bench, from the settled bias, reads 2.465 GHz locked; by the
+       long runs the range is 45.69 %, still over 40 %. At tt and ff_cold the long runs lock
+       one step past the stored high edge (narrow, the safe side)
+     - medium
+     - not mended here: the divide-by-2 input keeps 42 settled periods above fin (finding
+       R4-2 lengthened only the divide-by-4 input's); the case stays in as a listed miss
+     - ``tests/bench.test``, bench-4.div2_edge_slip (knownMiss: the bench reads 2.465 GHz
+       locked); ``doc/edge-long-div2.md`` on a7ff996
+
 2. Cases of the second review
 -----------------------------
 

@@ -393,6 +393,28 @@ test bench-4.edge_high {extracted cell, tt, from the settled bias: 4.43 GHz lock
     file delete -force $dir
 } -output * -match glob -result {1 0}
 
+# Listed miss (the redesign record, section 9.6; finding FL8 of the design review): on the
+# cell of the third false-lock attempt, 1.21 us runs from the DC point (doc/edge-long-div2.md)
+# lock the divide-by-2 input at ss_hot at 2.460 GHz and not at 2.465 GHz (the output 0.17 %
+# off, slipping), where the long form, from the settled bias, read 2.465 GHz locked and stored
+# it as the high edge: the bench reads that edge one step wide. The case asks the bench for
+# the long runs' reading from the GT0 and GT2 bias that the long form's settled run at fin
+# left (976.10 and 974.19 mV); it stays in, off, until the divide-by-2 counts are sized for it.
+test bench-4.div2_edge_slip {extracted cell, ss_hot, divide-by-2 from the settled bias: 2.460 GHz locked, 2.465 GHz unlocked, as in 1.21 us runs} -constraints {ngspice knownMiss} -body {
+    set net [file join $root build extracted heamix_ilfd4.spice]
+    if {![file readable $net]} { error "no extraction: run 'make extract'" }
+    set dir [scratch div2slip]
+    set ctx [heamix::bench::attach [heamix::bench::context $design ss_hot 1.8 2 0.3] sky130 $dir $net]
+    dict set ctx tclsh 1
+    dict set ctx jobs [heamix::spice::cores]
+    dict set ctx dir [file join $dir ss_hot]
+    dict set ctx ic {GT0 0.97610 GT2 0.97419}
+    heamix::bench::reset_tally
+    heamix::bench::locked_at $ctx {2.46e9 2.465e9}
+} -cleanup {
+    file delete -force $dir
+} -output * -match glob -result {1 0}
+
 # Listed miss (the lock bench record, section 7), written against the first cell: on the
 # present cell 3.77 GHz lies inside the tt band (3.52 to 4.43 GHz), so the case as written no
 # longer probes an edge; the second cell's stored edges agree with 1.21 us runs at every corner

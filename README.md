@@ -20,9 +20,11 @@ sign-off command runs on the extracted cell at three corners as benches `lock4`,
 couplings, a lower ring current, the tail and divide-by-4 devices common-centroid. Every binding
 row of its configuration is met at all three corners on the extracted cell but one: the
 false-lock pass, mended after the plan's fourth review to chase the ring's frequency under
-drive, finds locks at ratio 3 and 5 at every corner, so `false_lock` stands in
-`signoff/pending` (see "Sign-off" below); the stretch drift row is missed, and the sizing tool,
-the other kits' cells and the ring VCOs are not built.
+drive, finds locks at ratio 3 and 5 at every corner. Their path is the difference between
+stages two apart in the ring, which this floorplan cannot draw away; three layout attempts
+narrowed the locks without removing them (the redesign record, section 9), so `false_lock`
+stands in `signoff/pending` with its best figure (see "Sign-off" below); the stretch drift
+row is missed, and the sizing tool, the other kits' cells and the ring VCOs are not built.
 
 ## Set-up
 
@@ -46,16 +48,13 @@ and the planted faults; its last line is the verdict, and **only a last line `SI
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
 installs what is missing, runs `make all`, `make extract`, `make test` and `signoff run` on every
 configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean
-clone of commit c351650 with an empty HOME, nothing else running, took 42 min 7 s wall (648
-tests passed, 0 failed, 1 skipped: bench-4.edge_acquire, a listed miss; SIGNOFF OPEN, with
-`false_lock` open; spec 30.2 min, faults 5.4 min), on 2026-12-23. Its sign-off figures are
-those of the tables below but for CPU time (`lock4` 764.6 to 846.0 CPU-s a corner). The tables
-come from a clean clone of ef665f2, which took 40 min 29 s while a study ran on the machine's
-other six cores (spec 29.3 min, faults 4.8 min). Other runs that day: ef665f2 with nothing else
-running, 37 min 17 s (spec 25.2 min); bdde312 (records only changed) on the slower machine of
-c351650's run, 43 min 36 s (spec 30.6 min, `lock4` 756 to 889 CPU-s a corner). Before the
-fourth review's repairs, CI of 429a3f1 took 30 min 21 s (spec 22.5 min); the mended false-lock
-pass costs the rest.
+clone of commit a7ff996 with an empty HOME took 42 min 48 s wall (665 tests passed, 0 failed, 1
+skipped: bench-4.edge_acquire, a listed miss; SIGNOFF OPEN, with `false_lock` open; spec 33.0
+min, faults 4.1 min), on 2026-12-24, while studies ran on the machine's other six cores. Its
+sign-off figures are those of the tables below. Earlier runs: c351650 (the cell before the
+false-lock attempts), 42 min 7 s with nothing else running (spec 30.2 min); ef665f2, 37 min 17 s
+with nothing else running and 40 min 29 s beside a study. Before the fourth review's repairs,
+CI of 429a3f1 took 30 min 21 s (spec 22.5 min); the mended false-lock pass costs the rest.
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
@@ -70,8 +69,9 @@ the kit's model bins end), fingers and copies 1 to 64, and VTUNE, trims and inpu
 
 ## Sign-off
 
-`signoff run signoff/ilfd4_sky130.toml` from `.ci/run` on a clean clone of commit ef665f2 (2 cores,
-empty HOME, 2026-12-23), on the extracted second cell, ended with the verdict line
+`signoff run signoff/ilfd4_sky130.toml` from `.ci/run` on a clean clone of commit a7ff996 (2 cores,
+empty HOME, 2026-12-24), on the extracted cell of the third false-lock attempt (the redesign
+record, section 9), ended with the verdict line
 
     SIGNOFF OPEN ilfd4_sky130 (not signed off): 6 passed; open: spec; not applicable: lock, goals
 
@@ -83,21 +83,27 @@ ss_hot and ff_cold:
 
 | row | limit | worst | where | margin |
 |---|---|---|---|---|
-| `lock_range_div4` | at least 15 % | 21.212 % | ss_hot | 6.212 points |
-| `lock_centre_div4` | at most 10 % | 1.000 % | ss_hot | 9.000 points |
-| `lock_range_div2` | at least 40 % | 48.568 % | ss_hot | 8.568 points |
+| `lock_range_div4` | at least 15 % | 19.924 % | ss_hot | 4.924 points |
+| `lock_centre_div4` | at most 10 % | 0.875 % | ss_hot | 9.125 points |
+| `lock_range_div2` | at least 40 % | 45.885 % | ss_hot | 5.885 points |
 | `false_lock` | 0 | 2 | every corner | not met (in `signoff/pending`) |
-| `supply_current` | at most 3 mA | 1.5078 mA | ss_hot | 1.4922 mA |
-| `width`, `height` | at most 100 um | 65.45 um, 70.52 um | the cell | 34.55 um, 29.48 um |
-| `phase_error` | at most 5 degrees | 1.745 degrees | ff_cold | 3.255 degrees |
-| `freerun_drift_mc` (stretch) | at most 0.01 | 0.015808 | tt, 30 samples | missed by 0.005808 |
+| `supply_current` | at most 3 mA | 1.4988 mA | ss_hot | 1.5012 mA |
+| `width`, `height` | at most 100 um | 65.45 um, 76.82 um | the cell | 34.55 um, 23.18 um |
+| `phase_error` | at most 5 degrees | 0.989 degrees | ff_cold | 4.011 degrees |
+| `freerun_drift_mc` (stretch) | at most 0.01 | 0.017356 | tt, 30 samples | missed by 0.007356 |
 | `min_injection` (stretch) | at most 50 mV | not measured | | no `sens` bench yet |
+
+Against the cell before the attempts (CI of c351650) the divide-by-4 range at ss_hot fell from
+21.212 % to 19.924 %, the divide-by-2 range from 48.568 % to 45.885 %, and the height grew from
+70.52 to 76.82 um: what the narrower false locks cost (the redesign record, section 9.5).
 
 DRC (Magic and the kit's KLayout deck), LVS, extraction, the LEF and the rebuilt netlist pass,
 and the four planted faults are caught. Corner crossings outside the specification (1.62 V,
 slow-cold, fast-hot, passives against transistors) are in the corner-crossing record,
-`doc/corner-cross.md`; one case, slow and hot at 1.62 V, misses 15 % (13.912 %), listed there
-with its figure and in `signoff/pending` as `crossing:ilfd4_sky130:ss_hot_1v62`.
+`doc/corner-cross.md`; on this cell two cases at 1.62 V miss 15 %, slow and hot with high
+passives (12.955 %) and fast and cold with low passives (14.542 %), and tt at 1.62 V reads
+15.000 %; the two are listed there with their figures and in `signoff/pending` as
+`crossing:ilfd4_sky130:ss_hot_1v62` and `crossing:ilfd4_sky130:ff_cold_1v62`.
 
 ## Commands
 
@@ -168,8 +174,8 @@ commit; the stored edges in `designs/ilfd4_sky130.dict` came from it. Under the 
 the same code runs as bench `lock4` (`benches/lock4.tcl`), one corner a run.
 
 With no extraction built, the bench runs the schematic netlist written from the dict and says so
-in one warning line: that netlist lacks the 17-18 fF of wiring on each ring node (the redesign
-record, section 6), so at the stored trim it free-runs faster than fo and the band is read
+in one warning line: that netlist lacks the 16-17 fF of wiring on each ring node (the redesign
+record, sections 6 and 9.5), so at the stored trim it free-runs faster than fo and the band is read
 around the wrong frequency. For this cell the extraction is the one to run. (On the first cell,
 commit 0b2a613, the secant steps with the trim removed brought the schematic to 1 GHz and its
 band read 12.94 %, the lock bench record, section 8.)
@@ -219,34 +225,37 @@ cycles, a dead one, and two on which the detectors disagree, one in each order. 
 domain that any drive moves about 4 %, without and with a ratio-3 lock about 0.1 % wide.
 
 `lock4` in `signoff run signoff/ilfd4_sky130.toml`, from `.ci/run` on a clean clone of commit
-ef665f2 on 2 cores (`taskset -c 0,1`, empty HOME, 2026-12-23), on the extracted second cell (the
+a7ff996 on 2 cores (`taskset -c 0,1`, empty HOME, 2026-12-24), on the extracted cell of the third
+false-lock attempt (the
 lock bench record, `doc/lock-bench.md`, has the counts, the cost study, the pass, the sweep, the
 long runs and the hand checks of the first cell, and in section 10 the second cell's upper edges
-and false-lock chase; the redesign record, `doc/redesign.md`, the second cell's long form):
+and false-lock chase; the redesign record, `doc/redesign.md`, the long form, in section 9 on
+this cell):
 
 | corner | fin_lo GHz | fin_hi GHz | range_pct (at least 15) | centre_err_pct (at most 10) | false_locks (0) | idd_ma (at most 3) | bias_drift_mv | transients | CPU-min | disagreements |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 3.5000 | 4.4500 | 23.899 | 0.625 | 2 | 1.4985 | 0.29 | 20 | 14.1 | 0 |
-| ss_hot  | 3.5400 | 4.3800 | 21.212 | 1.000 | 2 | 1.5078 | 0.27 | 19 | 12.1 | 0 |
-| ff_cold | 3.4800 | 4.5100 | 25.782 | 0.125 | 2 | 1.4869 | 0.36 | 20 | 13.5 | 0 |
+| tt      | 3.5200 | 4.4300 | 22.893 | 0.625 | 2 | 1.4892 | 0.31 | 22 | 17.1 | 0 |
+| ss_hot  | 3.5700 | 4.3600 | 19.924 | 0.875 | 2 | 1.4988 | 0.28 | 22 | 17.3 | 0 |
+| ff_cold | 3.5000 | 4.4800 | 24.561 | 0.250 | 2 | 1.4769 | 0.43 | 20 | 12.8 | 0 |
 
 CPU-min is ngspice's analysis time summed over the pass (`cpu_s`). Each pass ran the free-running
 run, the settled run at fin (600 periods more), eight edge checks (every stored edge held: the
 grid's two points inside it, the edge, one step beyond), and for each of ratio 3 and 5 the chase's
-two or three short runs and two or three settled runs (at tt ratio 5 the first settled run
-missed drive/R by 935 ppm and the chase stepped on). At every corner the output followed the
-drive at D and at the side first run, at both ratios, inside the band's output range:
-`false_locks` reads 2 at every corner, the row `false_lock` is not met and stands in
-`signoff/pending` (the chased points are in the lock bench record, section 10.2). Against the
-pass before the fourth review's repairs (CI of 429a3f1: 26 transients, 8.1 to 8.9 CPU-min a
-corner, of which sixteen false-lock runs at fixed drives about 4.5 CPU-min, which missed these
-locks), the mended pass runs 19 or 20 transients and 12.1 to 14.1 CPU-min a corner in this run
-(10.3 to 12.4 in the quiet run of the same commit). The planted fault `inj4_min_width` is
-caught: on its copy the starved ring does not oscillate (f0 0, idd 0.30 to 0.38 mA) and
-`range_pct` reads 0 at every corner. The first cell read 11.706 / 8.978 / 15.873 % with one
-false lock at ss_hot (CI run of c724fa6; the lock bench record). The bench's `minutes` is 45:
-its three corners share 2 cores in CI with `lock2` and `freerun`, and the spec check took
-29.3 min wall for all of them (ef665f2, in the run of the table).
+two or three short runs and two to five settled runs (at tt, both ratios, and at ss_hot ratio 3
+the first settled run missed drive/R by 1021 to 1455 ppm and the chase stepped on). At every
+corner the output followed the drive at D and at a step to one side, at both ratios, inside the
+band's output range: `false_locks` reads 2 at every corner, the row `false_lock` is not met and
+stands in `signoff/pending` (the chased points are in the redesign record, section 9.5; those
+of the cell before the attempts in the lock bench record, section 10.2). The pass runs 20 to 22
+transients and 12.8 to 17.3 CPU-min a corner in this run, which shared the machine with
+studies on its other six cores (the cell before the attempts: 19 or 20 transients, 12.1 to 14.1
+CPU-min, CI of ef665f2; before the fourth review's repairs, CI of 429a3f1: 26 transients, 8.1 to
+8.9 CPU-min, whose sixteen false-lock runs at fixed drives missed these locks). The planted
+fault `inj4_min_width` is caught: on its copy the starved ring does not oscillate (f0 0, idd
+0.30 to 0.38 mA) and `range_pct` reads 0 at every corner. The first cell read 11.706 / 8.978 /
+15.873 % with one false lock at ss_hot (CI run of c724fa6; the lock bench record). The bench's
+`minutes` is 45: its three corners share 2 cores in CI with `lock2` and `freerun`, and the spec
+check took 33.0 min wall for all of them (a7ff996, in the run of the table).
 
 ## Divide-by-2 lock bench
 
@@ -257,20 +266,25 @@ bias (500 periods of settling: on the second cell they settle with a time consta
 110 ns at ss_hot) and no false-lock drives, whose row judges the divide-by-4 input. The stored
 divide-by-2 edges come from its long form. Under the sign-off command it is bench `lock2`
 (`benches/lock2.tcl`), 10 transients a corner with both stored edges held. From `.ci/run` on
-commit ef665f2 (2 cores, empty HOME, the run of the `lock4` table), on the extracted second cell:
+commit a7ff996 (2 cores, empty HOME, the run of the `lock4` table), on the extracted cell of the
+third false-lock attempt:
 
 | corner | fin_lo GHz | fin_hi GHz | range_pct (at least 40) | centre_err_pct | idd_ma | f0 GHz | bias_drift_mv | transients | CPU-min | disagreements |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 1.5300 | 2.5800 | 51.095 | 2.750 | 1.5118 | 1.000100 | 3.82 | 10 | 4.4 | 0 |
-| ss_hot  | 1.5200 | 2.4950 | 48.568 | 0.375 | 1.5173 | 1.000027 | 2.89 | 10 | 4.0 | 0 |
-| ff_cold | 1.5550 | 2.6612 | 52.474 | 5.405 | 1.5068 | 0.999813 | 4.19 | 10 | 4.6 | 1 |
+| tt      | 1.5500 | 2.5450 | 48.596 | 2.375 | 1.5000 | 0.999978 | 3.81 | 10 | 4.4 | 1 |
+| ss_hot  | 1.5450 | 2.4650 | 45.885 | 0.250 | 1.5060 | 1.000034 | 2.90 | 10 | 4.0 | 0 |
+| ff_cold | 1.5700 | 2.6300 | 50.476 | 5.000 | 1.4925 | 0.999771 | 4.12 | 10 | 4.3 | 1 |
 
-Every stored edge held. At ff_cold the stored high edge, 2.6612 GHz, is where the pass of
-429a3f1 found the band's end by bisection past the long form's grid end (stored in ef665f2); the
-point one step beyond it, 2.6662 GHz, is the one disagreement: detector 1 reads the output 1.08 %
-off fo, unlocked, while detector 2, whose 52-period window cannot resolve so small an offset,
-reads it locked; it is taken as unlocked. `lock_range_div2` is met at every corner (the first cell read
-18.182 / 13.896 / 24.344 %). With each idle input at 0 V and at VDD the bands do not move
+Every stored edge held. The two disagreements are the points one step beyond the stored high
+edges, 2.5500 GHz at tt and 2.6350 GHz at ff_cold: detector 1 reads the output 0.63 % and
+0.61 % off fo, unlocked, while detector 2, whose 52-period window cannot resolve so small an
+offset, reads it locked; each is taken as unlocked. Against 1.21 us runs from the DC point
+(`doc/edge-long-div2.md`, a7ff996) the ss_hot high edge reads one step wide: the long run at
+2.465 GHz slips (0.17 % off) and 2.460 GHz locks, 45.69 % by the long runs, a listed miss
+(bench-4.div2_edge_slip); the tt and ff_cold high edges lock one step beyond in the long runs
+too. `lock_range_div2` is met at every corner (the
+cell before the false-lock attempts read 51.095 / 48.568 / 52.474 %, the first cell 18.182 /
+13.896 / 24.344 %). With each idle input at 0 V and at VDD the bands do not move
 (`studies/idle_inputs.tcl` on 1176572, the redesign record, section 5).
 
 ## Free-running bench
@@ -285,19 +299,20 @@ point of the schematic netlist). A ring that does not reach full swing within th
 `f0_mhz = 0` and `phase_err_deg = 180`. Under the sign-off command it is bench `freerun`
 (`benches/freerun.tcl`): one run a corner, and one a mismatch sample of the stretch row
 `freerun_drift_mc` (30 fixed seeds at tt, the tt trim held, a 20-period window). From `.ci/run`
-on commit ef665f2 (the run of the `lock4` table):
+on commit a7ff996 (the run of the `lock4` table):
 
 | corner | f0_mhz | swing_mv | phase_err_deg (at most 5) | idd_ma | startup_gain | CPU s |
 |---|---|---|---|---|---|---|
-| tt      | 999.6132  | 2814.3 | 1.644 | 1.4833 | 8.357 | 9.1 |
-| ss_hot  | 1000.5064 | 2743.1 | 1.499 | 1.4927 | 6.608 | 11.9 |
-| ff_cold | 998.9409  | 2858.5 | 1.745 | 1.4766 | 8.392 | 9.8 |
+| tt      | 999.3878  | 2883.3 | 0.924 | 1.4748 | 8.712 | 8.7 |
+| ss_hot  | 1000.5062 | 2813.1 | 0.801 | 1.4841 | 7.215 | 8.7 |
+| ff_cold | 999.0041  | 2926.1 | 0.989 | 1.4666 | 8.544 | 9.7 |
 
-`phase_error` is met; the start-up gain is at least 6.61 against the plan's 1.6 at ss_hot
-(5.06 at ss_hot with VTUNE at the lowest trim of the three; the redesign record, section 7).
-The 30 samples' sigma/mean of f0 read 0.015808 against at most 0.01: the stretch row
-`freerun_drift_mc` is missed on the second cell (the first read 0.005109), and listed in
-`signoff/pending`; their phase error was at most 2.943 degrees. A stage whose output
+`phase_error` is met (the cell before the false-lock attempts read at most 1.745 degrees); the
+start-up gain is at least 7.22 against the plan's 1.6 at ss_hot (the redesign record, section
+7, has the gain at the lowest trim, on the cell before the attempts; not run again). The 30
+samples' sigma/mean of f0 read 0.017356 against at most 0.01 (f0 969.4 to 1039.1 MHz): the
+stretch row `freerun_drift_mc` is missed (0.015808 on the cell before the attempts, 0.005109 on
+the first cell), and listed in `signoff/pending`; their phase error was at most 2.192 degrees. A stage whose output
 conductance at balance is not positive regenerates by itself: the bench leaves it out of the
 least gain and counts it in `stages_regenerating` (0 on this cell). The free-running bench
 record, `doc/freerun-bench.md`, has the counts, the reading, its second opinions
@@ -305,9 +320,10 @@ record, `doc/freerun-bench.md`, has the counts, the reading, its second opinions
 
 The planted fault `load_swap` (`tests/faults/load_swap.patch`) exchanges stage 1's triode-load
 and cross-coupled sizes in the device list that both views read. The second cell draws them
-apart (L 4 fingers, C 2), and the fault is caught: in the CI run of ef665f2 the faulted copy
-read phase errors of 28.276 degrees (tt, f0 765.0 MHz) and 27.233 degrees (ff_cold), and at
-ss_hot its ring did not grow (f0 0, phase error 180), with stage 1 regenerating at balance.
+apart (L 4 fingers, C 2), and the fault is caught: in the CI run of a7ff996 the faulted copy
+read phase errors of 25.932 degrees (ss_hot, f0 770.9 MHz) and 25.503 degrees (ff_cold, f0
+800.4 MHz), and at tt its ring did not grow (f0 0, phase error 180), with stage 1 regenerating
+at balance.
 
 ## Layout
 
@@ -319,11 +335,17 @@ halves around I4P (T_0a T_2a I4P T_2b T_0b), and the same for T_1, T_3 and I4N, 
 group shares one centroid and X02 and X13 see equal wiring. A dummy device at each row end; a
 tap strip along every row and a substrate guard ring along the cell's edge. Wiring: metal1 for
 device stripes, gate straps and tap strips, metal2 columns from each terminal, metal3 tracks in
-a channel above and below each row, metal4 trunks between channels. Every port and the inner
+a channel above and below each row, metal4 trunks between channels. Since the false-lock
+attempts (the redesign record, section 9): the ring trunks of stages two apart lie at the same
+distances from their stages' axes, VTUNE's trunk on the centre line; a free track separates a
+channel's ring-node tracks from its other tracks; other trunks keep 3 um from a ring trunk.
+65.20 x 76.57 um. Every port and the inner
 nets OUT0P..OUT3N, S0..S3, X02 and X13 are labelled on metal3 with the schematic's names.
 `tclsh studies/ring_caps.tcl` prints each ring node's extracted wiring capacitance and the
 difference between a stage's two nodes (at most 3.6 % on b0b6802, against the first cell's
-up to 18.9 %; the redesign record, section 6).
+up to 18.9 %; the redesign record, section 6; at most 2.7 % on 1da095e, section 9.5), and
+`tclsh studies/falselock_path.tcl caps EXTRACTION` the capacitors that differ most from their
+image two stages on (2.47 fF in all on 1da095e, 6.13 fF before the attempts).
 
 LVS engine: on SKY130 the sign-off command's own match (Magic extraction and netgen) matched
 the cell, the split tail halves merged into their devices; no KLayout LVS deck was needed.
@@ -370,10 +392,13 @@ the input DC level is `tests/cases/coupling_cap_cv_sky130.sp`.
 
 `signoff/pending` lists every open item, a row each with its reason; CI prints it. In short:
 every binding row of the SKY130 divider is met but `false_lock`, which the mended pass reads 2
-at every corner (locks at ratio 3 and 5; the next design step must remove them), and its four
-planted faults are caught; the corner crossing at slow transistors, 125 C, high passives and
-1.62 V misses the divide-by-4 range (13.912 %) and is listed under `crossing:`; the stretch
-row `freerun_drift_mc` is missed on the second cell (sigma/mean 0.0158 against 0.01) and the
+at every corner (locks at ratio 3 and 5, at most 0.2 % of the drive wide; three layout attempts
+narrowed them and the floorplan cannot remove them: the redesign record, section 9), and its
+four planted faults are caught; two corner crossings at 1.62 V miss the divide-by-4 range
+(slow, 125 C, high passives, 12.955 %; fast, -40 C, low passives, 14.542 %) and are listed under
+`crossing:`; the divide-by-2 bench reads its ss_hot high edge one step wide against 1.21 us runs
+(a listed miss, the row still met); the stretch
+row `freerun_drift_mc` is missed (sigma/mean 0.0174 against 0.01) and the
 stretch row `min_injection` has no bench yet; the sizing tool, the xschem views, the
 datasheet, the SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are not
 built. No release can be cut while the list holds a row.
@@ -395,8 +420,9 @@ built. No release can be cut while the list holds a row.
                    1.2 us runs, the settling of the edge points, the false-lock chase
                    against a grid and 1.2 us runs, the settling of the gate bias, the
                    idle inputs, the redesign's screens (redesign_probe.tcl), the
-                   operating point, the trim grid, the ring nodes' wiring and the corner
-                   crossings
+                   operating point, the trim grid, the ring nodes' wiring, the corner
+                   crossings, and the false-lock path's probe copies and the ring's
+                   capacitors against their images two stages on (falselock_path.tcl)
     designs/       design dicts, one per design
     cells/         generated SPICE netlists (committed; the sign-off's rebuilt check holds
                    them to the freshly built ones)

@@ -27,6 +27,45 @@ does not search beyond it.
 
 ## 2. Results
 
+### 2.1 The kept cell of the false-lock attempts
+
+`tclsh studies/corner_cross.tcl EXTRACTION DIR 4` on commit a7ff996, with EXTRACTION the
+extraction of the cell of the third false-lock attempt (its layout of 1da095e, the same as
+`build/extracted/heamix_ilfd4.spice` of a7ff996) and the stored edges and trims of a7ff996
+(the redesign record, section 9.6); the bench of 4a11189 (points above fin settle 200 periods),
+2026-12-24, while other studies shared the machine. As the study printed it:
+
+| case | process | temp C | res cap | VDD V | VTUNE V | f0 GHz | idd mA at fin | fin | stored low edge | stored high edge | band % where an edge failed | edges of |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v80   | ss |  -40 | typical typical | 1.80 | 0.4185 | 1.0000 | 1.462 | locked | locked | no | 17.6 | ss_hot |
+| ss_cold_1v62   | ss |  -40 | typical typical | 1.62 | 0.2371 | 0.9999 | 1.334 | locked | locked | locked | - | ss_hot |
+| ff_hot_1v80    | ff |  125 | typical typical | 1.80 | 0.8301 | 1.0000 | 1.553 | locked | no | locked | 24.9 | ff_cold |
+| ff_hot_1v62    | ff |  125 | typical typical | 1.62 | 0.654 | 0.9999 | 1.477 | locked | no | no | 17.53 | ff_cold |
+| ss_hot_1v62    | ss |  125 | high high | 1.62 | 0.4512 | 0.9999 | 1.420 | locked | no | no | 12.95 | ss_hot |
+| ff_cold_1v62   | ff |  -40 | low  low  | 1.62 | 0.4145 | 0.9999 | 1.421 | locked | no | no | 14.54 | ff_cold |
+| tt_1v62        | tt |   27 | typical typical | 1.62 | 0.421 | 1.0000 | 1.420 | locked | no | no | 15.0 | tt |
+| ss_hot_rclow   | ss |  125 | low  low  | 1.80 | 0.6298 | 1.0001 | 1.498 | locked | no | no | 18.0 | ss_hot |
+| ff_cold_rchigh | ff |  -40 | high high | 1.80 | 0.5982 | 1.0000 | 1.480 | locked | locked | locked | - | ff_cold |
+
+The bands where an edge failed, in GHz (range, centre's distance from fin): ss -40 C 1.80 V
+3.5100 to 4.1875 (17.603 %, 3.781 %); ff 125 C 1.80 V 3.5104 to 4.5088 (24.899 %, 0.240 %); ff
+125 C 1.62 V 3.6406 to 4.3400 (17.527 %, 0.242 %); ss 125 C high passives 1.62 V 3.7044 to 4.2175
+(12.955 %, 0.977 %); ff -40 C low passives 1.62 V 3.7344 to 4.3200 (14.542 %, 0.680 %); tt 1.62 V
+3.6500 to 4.2419 (15.000 %, 1.352 %); ss 125 C low passives 1.80 V 3.6148 to 4.3300 (18.004 %,
+0.690 %).
+
+Reading: two cases miss the divide-by-4 row, both at 1.62 V: slow transistors at 125 C with
+high passives, 12.955 % (13.912 % before the attempts), and fast transistors at -40 C with low
+passives, 14.542 % (15.967 % before). tt at 1.62 V reads 15.000 %, at the limit (15.967 %
+before). At 1.8 V every case reads at least 17.603 %. Every case trims to 1 GHz and locks at
+fin, with 1.33 to 1.55 mA. The kept cell's lower wiring capacitance puts its trims 5 to 12 mV
+higher than before (the ring runs faster at a given VTUNE), and its bands are narrower at
+every low-supply case whose band was searched. Both misses are listed in `signoff/pending` under `crossing:` with their
+figures and in the design review (finding R1, row FL7). The ring-stop VTUNEs of section 3 were
+not read again from this run.
+
+### 2.2 The second cell before the false-lock attempts
+
 `tclsh studies/corner_cross.tcl build/extracted/heamix_ilfd4.spice DIR 6` on commit 429a3f1
 (the extraction of b0b6802's cell, IBIAS 175 uA, the bench's 600 settled periods), as the study
 printed it; "no" is a stored edge that did not lock, and the band column then gives the band's
@@ -54,7 +93,7 @@ ss 125 C high passives 1.62 V 3.6742 to 4.2235 (1.279 %); ff -40 C low passives 
 
 - The cell works at every case: the ring trims to 1 GHz and locks at fin, with 1.34 to 1.56
   mA. Every centre lies within 4.1 % of fin (the row's 10 %).
-- One case misses the divide-by-4 row: slow transistors at 125 C with high passives at 1.62 V,
+- (Section 2.2's cell.) One case misses the divide-by-4 row: slow transistors at 125 C with high passives at 1.62 V,
   13.912 % against at least 15 %. Two more at 1.62 V are close to it: ff -40 C with low
   passives, 15.967 %, and tt, 16.035 %. At 1.8 V every case reads at least 18.867 %.
 - Not mended. The ring current is the lever (the redesign record, section 2): the same case at

@@ -4,9 +4,9 @@
 The divide-by-2 lock point of `designs/ilfd4_sky130.dict` on `build/extracted/heamix_ilfd4.spice`,
 at each of the stored edges of `designs/ilfd4_sky130.dict` (the bench's long form; every sign-off pass checks them), one step of 0.25 % of fin (5 MHz) inside it and one beyond it,
 with the bench's deck and detectors but longer counts: start-up 10, settling 900 and window 300 output periods, fourier over the last 52, largest step 10 ps;
-each run started from the DC point (no .ic), VDD 1.8 V, drive 0.3 V, VTUNE at the stored trim (tt 0.36 V, ss_hot 0.35 V).
-Run: `tclsh studies/edge_long.tcl build/extracted/heamix_ilfd4.spice DIR doc/edge-long-div2.md JOBS 2` on commit 25560cf.
-The bench's figures under test: tt edges 1.8500 and 2.2200 GHz, ss_hot 1.8750 and 2.1550 GHz; the bench column is its verdict there (each edge locked, one step beyond unlocked).
+each run started from the DC point (no .ic), VDD 1.8 V, drive 0.3 V, VTUNE at the stored trim (tt 0.6023 V, ss_hot 0.6306 V, ff_cold 0.5977 V).
+Run: `tclsh studies/edge_long.tcl build/extracted/heamix_ilfd4.spice DIR doc/edge-long-div2.md JOBS 2 {tt ss_hot ff_cold}` on commit a7ff996.
+The bench's figures under test: tt edges 1.5500 and 2.5450 GHz, ss_hot edges 1.5450 and 2.4650 GHz, ff_cold edges 1.5700 and 2.6300 GHz; the bench column is its verdict there (each edge locked, one step beyond unlocked).
 Detector 1 reads the mean period and the phase excursion against the drive over the window;
 detector 2 the share of the output's power in the harmonics of fo. Both is locked only when
 both detectors read locked; GT0 is the window mean of the divide-by-2 path's gate bias;
@@ -14,24 +14,32 @@ CPU s is ngspice's analysis time of the run.
 
 | corner | fin GHz | bench (sign-off) | detector 1 | detector 2 | both | fout GHz | period error | excursion deg | share | GT0 mV | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8450 | unlocked | locked | locked | locked | 0.922501 | -1.05e-06 | 0.3 | 1.0000 | 987.21 | 188.3 |
-| tt | 1.8500 | locked | locked | locked | locked | 0.925000 | 1.76e-07 | 0.3 | 1.0000 | 987.51 | 184.3 |
-| tt | 1.8550 | inside its band | locked | locked | locked | 0.927501 | -6.24e-07 | 0.3 | 1.0000 | 987.77 | 183.9 |
-| tt | 2.2150 | inside its band | locked | locked | locked | 1.107498 | 1.38e-06 | 0.4 | 1.0000 | 990.55 | 166.7 |
-| tt | 2.2200 | locked | locked | locked | locked | 1.109999 | 8.56e-07 | 0.4 | 1.0000 | 990.37 | 156.3 |
-| tt | 2.2250 | unlocked | locked | locked | locked | 1.112501 | -5.39e-07 | 0.4 | 1.0000 | 990.03 | 155.9 |
-| ss_hot | 1.8700 | unlocked | locked | locked | locked | 0.934999 | 1.26e-06 | 0.3 | 1.0000 | 1020.53 | 197.0 |
-| ss_hot | 1.8750 | locked | locked | locked | locked | 0.937498 | 1.78e-06 | 0.2 | 1.0000 | 1020.92 | 178.7 |
-| ss_hot | 1.8800 | inside its band | locked | locked | locked | 0.939999 | 6.09e-07 | 0.3 | 1.0000 | 1021.21 | 178.6 |
-| ss_hot | 2.1500 | inside its band | locked | locked | locked | 1.075000 | -1.25e-07 | 0.4 | 1.0000 | 1022.99 | 187.1 |
-| ss_hot | 2.1550 | locked | locked | locked | locked | 1.077499 | 7.22e-07 | 0.4 | 1.0000 | 1022.64 | 173.0 |
-| ss_hot | 2.1600 | unlocked | unlocked | unlocked | unlocked | 1.065611 | 1.35e-02 | 1434.1 | 0.2277 | 1022.26 | 163.8 |
+| tt | 1.5450 | unlocked | unlocked | unlocked | unlocked | 0.795340 | -2.87e-02 | 3184.1 | 0.0775 | 952.20 | 383.9 |
+| tt | 1.5500 | locked | locked | locked | locked | 0.774999 | 1.42e-06 | 0.3 | 1.0000 | 952.21 | 387.6 |
+| tt | 1.5550 | inside its band | locked | locked | locked | 0.777500 | 2.17e-07 | 0.3 | 1.0000 | 952.39 | 373.1 |
+| tt | 2.5400 | inside its band | locked | locked | locked | 1.270000 | 1.24e-07 | 0.1 | 1.0000 | 954.53 | 274.7 |
+| tt | 2.5450 | locked | locked | locked | locked | 1.272500 | -1.30e-07 | 0.1 | 1.0000 | 954.44 | 281.9 |
+| tt | 2.5500 | unlocked | locked | locked | locked | 1.275000 | -1.67e-08 | 0.1 | 1.0000 | 954.35 | 268.5 |
+| ss_hot | 1.5400 | unlocked | unlocked | unlocked | unlocked | 0.794365 | -3.07e-02 | 3412.0 | 0.0151 | 973.44 | 354.9 |
+| ss_hot | 1.5450 | locked | locked | locked | locked | 0.772500 | -4.18e-08 | 0.3 | 1.0000 | 973.44 | 351.9 |
+| ss_hot | 1.5500 | inside its band | locked | locked | locked | 0.775001 | -1.17e-06 | 0.3 | 1.0000 | 973.58 | 351.9 |
+| ss_hot | 2.4600 | inside its band | locked | locked | locked | 1.230000 | 2.84e-07 | 0.1 | 1.0000 | 975.54 | 234.0 |
+| ss_hot | 2.4650 | locked | unlocked | unlocked | unlocked | 1.230454 | 1.66e-03 | 178.4 | 0.3798 | 975.79 | 228.3 |
+| ss_hot | 2.4700 | unlocked | unlocked | unlocked | unlocked | 1.186860 | 4.06e-02 | 4190.7 | 0.0018 | 975.72 | 229.6 |
+| ff_cold | 1.5650 | unlocked | unlocked | unlocked | unlocked | 0.800798 | -2.28e-02 | 2517.1 | 0.0121 | 926.37 | 363.5 |
+| ff_cold | 1.5700 | locked | locked | locked | locked | 0.784999 | 7.36e-07 | 0.3 | 1.0000 | 926.47 | 362.8 |
+| ff_cold | 1.5750 | inside its band | locked | locked | locked | 0.787501 | -1.42e-06 | 0.3 | 1.0000 | 926.67 | 364.2 |
+| ff_cold | 2.6250 | inside its band | locked | locked | locked | 1.312500 | -1.05e-07 | 0.1 | 1.0000 | 928.77 | 166.9 |
+| ff_cold | 2.6300 | locked | locked | locked | locked | 1.315000 | -1.14e-07 | 0.1 | 1.0000 | 928.73 | 151.9 |
+| ff_cold | 2.6350 | unlocked | locked | locked | locked | 1.317499 | 5.66e-07 | 0.1 | 1.0000 | 928.57 | 153.5 |
 
 Disagreements between the detectors: 0.
 
 ## Edges
 
-- tt low edge 1.8500 GHz: the long runs lock at every point run, out to 1.8450 GHz: the bench's edge is at least 1 step narrow; nothing beyond was run.
-- tt high edge 2.2200 GHz: the long runs lock at every point run, out to 2.2250 GHz: the bench's edge is at least 1 step narrow; nothing beyond was run.
-- ss_hot low edge 1.8750 GHz: the long runs lock at every point run, out to 1.8700 GHz: the bench's edge is at least 1 step narrow; nothing beyond was run.
-- ss_hot high edge 2.1550 GHz: agrees: the long runs lock at 2.1550 GHz and not at 2.1600 GHz, one step beyond.
+- tt low edge 1.5500 GHz: agrees: the long runs lock at 1.5500 GHz and not at 1.5450 GHz, one step beyond.
+- tt high edge 2.5450 GHz: the long runs lock at every point run, out to 2.5500 GHz: the bench's edge is at least 1 step narrow; nothing beyond was run.
+- ss_hot low edge 1.5450 GHz: agrees: the long runs lock at 1.5450 GHz and not at 1.5400 GHz, one step beyond.
+- ss_hot high edge 2.4650 GHz: the long runs lock at 2.4600 GHz and not at 2.4650 GHz: the bench's edge is 1 step (5 MHz) wide.
+- ff_cold low edge 1.5700 GHz: agrees: the long runs lock at 1.5700 GHz and not at 1.5650 GHz, one step beyond.
+- ff_cold high edge 2.6300 GHz: the long runs lock at every point run, out to 2.6350 GHz: the bench's edge is at least 1 step narrow; nothing beyond was run.

@@ -4,9 +4,9 @@
 The divide-by-4 lock point of `designs/ilfd4_sky130.dict` on `build/extracted/heamix_ilfd4.spice`,
 at each of the stored edges of `designs/ilfd4_sky130.dict` (the bench's long form; every sign-off pass checks them), one step of 0.25 % of fin (10 MHz) inside it and one beyond it,
 with the bench's deck and detectors but longer counts: start-up 10, settling 900 and window 300 output periods, fourier over the last 52, largest step 10 ps;
-each run started from the DC point (no .ic), VDD 1.8 V, drive 0.3 V, VTUNE at the stored trim (tt 0.5936 V, ss_hot 0.6218 V, ff_cold 0.5880 V).
-Run: `tclsh studies/edge_long.tcl build/extracted/heamix_ilfd4.spice DIR doc/edge-long.md JOBS 4 {tt ss_hot ff_cold}` on commit 950f9af.
-The bench's figures under test: tt edges 3.5000 and 4.4500 GHz, ss_hot edges 3.5400 and 4.3800 GHz, ff_cold edges 3.4800 and 4.5100 GHz; the bench column is its verdict there (each edge locked, one step beyond unlocked).
+each run started from the DC point (no .ic), VDD 1.8 V, drive 0.3 V, VTUNE at the stored trim (tt 0.6023 V, ss_hot 0.6306 V, ff_cold 0.5977 V).
+Run: `tclsh studies/edge_long.tcl build/extracted/heamix_ilfd4.spice DIR doc/edge-long.md JOBS 4 {tt ss_hot ff_cold}` on commit a7ff996.
+The bench's figures under test: tt edges 3.5200 and 4.4300 GHz, ss_hot edges 3.5700 and 4.3600 GHz, ff_cold edges 3.5000 and 4.4800 GHz; the bench column is its verdict there (each edge locked, one step beyond unlocked).
 Detector 1 reads the mean period and the phase excursion against the drive over the window;
 detector 2 the share of the output's power in the harmonics of fo. Both is locked only when
 both detectors read locked; G4P is the window mean of the divide-by-4 path's gate bias;
@@ -14,32 +14,32 @@ CPU s is ngspice's analysis time of the run.
 
 | corner | fin GHz | bench (sign-off) | detector 1 | detector 2 | both | fout GHz | period error | excursion deg | share | G4P mV | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.4900 | unlocked | unlocked | unlocked | unlocked | 0.881991 | -1.08e-02 | 1173.8 | 0.2069 | 948.90 | 248.6 |
-| tt | 3.5000 | locked | locked | locked | locked | 0.875001 | -8.36e-07 | 0.3 | 1.0000 | 948.97 | 247.0 |
-| tt | 3.5100 | inside its band | locked | locked | locked | 0.877499 | 7.61e-07 | 0.3 | 1.0000 | 948.99 | 240.6 |
-| tt | 4.4400 | inside its band | locked | locked | locked | 1.109999 | 1.23e-06 | 0.4 | 1.0000 | 948.60 | 181.6 |
-| tt | 4.4500 | locked | locked | locked | locked | 1.112501 | -5.39e-07 | 0.4 | 1.0000 | 948.58 | 189.6 |
-| tt | 4.4600 | unlocked | unlocked | unlocked | unlocked | 1.097264 | 1.62e-02 | 1710.8 | 0.0238 | 948.60 | 188.5 |
-| ss_hot | 3.5300 | unlocked | unlocked | unlocked | unlocked | 0.895772 | -1.48e-02 | 1621.5 | 0.0460 | 970.30 | 238.3 |
-| ss_hot | 3.5400 | locked | locked | locked | locked | 0.885000 | -3.18e-07 | 0.3 | 1.0000 | 970.36 | 229.4 |
-| ss_hot | 3.5500 | inside its band | locked | locked | locked | 0.887501 | -1.21e-06 | 0.3 | 1.0000 | 970.39 | 241.7 |
-| ss_hot | 4.3700 | inside its band | locked | locked | locked | 1.092499 | 1.06e-06 | 0.4 | 1.0000 | 970.02 | 185.2 |
-| ss_hot | 4.3800 | locked | locked | locked | locked | 1.094999 | 8.76e-07 | 0.4 | 1.0000 | 970.01 | 175.2 |
-| ss_hot | 4.3900 | unlocked | unlocked | unlocked | unlocked | 1.073376 | 2.25e-02 | 2362.6 | 0.0212 | 970.04 | 169.6 |
-| ff_cold | 3.4700 | unlocked | unlocked | unlocked | unlocked | 0.887049 | -2.20e-02 | 2427.7 | 0.0118 | 923.30 | 218.1 |
-| ff_cold | 3.4800 | locked | locked | locked | locked | 0.870000 | -4.68e-07 | 0.3 | 1.0000 | 923.36 | 210.1 |
-| ff_cold | 3.4900 | inside its band | locked | locked | locked | 0.872498 | 1.72e-06 | 0.3 | 1.0000 | 923.40 | 222.2 |
-| ff_cold | 4.5000 | inside its band | locked | locked | locked | 1.125000 | 8.36e-08 | 0.4 | 1.0000 | 922.98 | 176.2 |
-| ff_cold | 4.5100 | locked | locked | locked | locked | 1.127500 | -2.64e-07 | 0.4 | 1.0000 | 922.98 | 177.3 |
-| ff_cold | 4.5200 | unlocked | unlocked | unlocked | unlocked | 1.097800 | 2.93e-02 | 3062.2 | 0.0359 | 923.03 | 165.6 |
+| tt | 3.5100 | unlocked | unlocked | unlocked | unlocked | 0.896643 | -2.13e-02 | 2351.9 | 0.0171 | 948.83 | 343.9 |
+| tt | 3.5200 | locked | locked | locked | locked | 0.879999 | 8.03e-07 | 0.3 | 1.0000 | 948.89 | 344.9 |
+| tt | 3.5300 | inside its band | locked | locked | locked | 0.882501 | -5.85e-07 | 0.3 | 1.0000 | 948.93 | 342.0 |
+| tt | 4.4200 | inside its band | locked | locked | locked | 1.104999 | 6.09e-07 | 0.4 | 1.0000 | 948.52 | 291.2 |
+| tt | 4.4300 | locked | locked | locked | locked | 1.107501 | -1.21e-06 | 0.4 | 1.0000 | 948.50 | 300.3 |
+| tt | 4.4400 | unlocked | unlocked | unlocked | unlocked | 1.093303 | 1.53e-02 | 1621.9 | 0.0418 | 948.51 | 284.5 |
+| ss_hot | 3.5600 | unlocked | unlocked | unlocked | unlocked | 0.898970 | -9.98e-03 | 1084.8 | 0.2720 | 970.26 | 317.9 |
+| ss_hot | 3.5700 | locked | locked | locked | locked | 0.892500 | -1.67e-08 | 0.3 | 1.0000 | 970.32 | 322.5 |
+| ss_hot | 3.5800 | inside its band | locked | locked | locked | 0.895001 | -6.35e-07 | 0.3 | 1.0000 | 970.35 | 320.2 |
+| ss_hot | 4.3500 | inside its band | locked | locked | locked | 1.087501 | -4.68e-07 | 0.4 | 1.0000 | 969.96 | 255.4 |
+| ss_hot | 4.3600 | locked | locked | locked | locked | 1.089999 | 1.36e-06 | 0.4 | 1.0000 | 969.95 | 262.5 |
+| ss_hot | 4.3700 | unlocked | unlocked | unlocked | unlocked | 1.074202 | 1.70e-02 | 1802.9 | 0.0097 | 969.96 | 262.1 |
+| ff_cold | 3.4900 | unlocked | unlocked | unlocked | unlocked | 0.894177 | -2.42e-02 | 2670.6 | 0.0392 | 923.24 | 327.9 |
+| ff_cold | 3.5000 | locked | locked | locked | locked | 0.875001 | -8.36e-07 | 0.3 | 1.0000 | 923.29 | 312.6 |
+| ff_cold | 3.5100 | inside its band | locked | locked | locked | 0.877499 | 7.61e-07 | 0.3 | 1.0000 | 923.34 | 314.3 |
+| ff_cold | 4.4700 | inside its band | locked | locked | locked | 1.117498 | 1.79e-06 | 0.4 | 1.0000 | 922.90 | 247.4 |
+| ff_cold | 4.4800 | locked | locked | locked | locked | 1.119999 | 1.18e-06 | 0.3 | 1.0000 | 922.89 | 241.9 |
+| ff_cold | 4.4900 | unlocked | unlocked | unlocked | unlocked | 1.111192 | 1.02e-02 | 1084.4 | 0.3654 | 922.90 | 240.6 |
 
 Disagreements between the detectors: 0.
 
 ## Edges
 
-- tt low edge 3.5000 GHz: agrees: the long runs lock at 3.5000 GHz and not at 3.4900 GHz, one step beyond.
-- tt high edge 4.4500 GHz: agrees: the long runs lock at 4.4500 GHz and not at 4.4600 GHz, one step beyond.
-- ss_hot low edge 3.5400 GHz: agrees: the long runs lock at 3.5400 GHz and not at 3.5300 GHz, one step beyond.
-- ss_hot high edge 4.3800 GHz: agrees: the long runs lock at 4.3800 GHz and not at 4.3900 GHz, one step beyond.
-- ff_cold low edge 3.4800 GHz: agrees: the long runs lock at 3.4800 GHz and not at 3.4700 GHz, one step beyond.
-- ff_cold high edge 4.5100 GHz: agrees: the long runs lock at 4.5100 GHz and not at 4.5200 GHz, one step beyond.
+- tt low edge 3.5200 GHz: agrees: the long runs lock at 3.5200 GHz and not at 3.5100 GHz, one step beyond.
+- tt high edge 4.4300 GHz: agrees: the long runs lock at 4.4300 GHz and not at 4.4400 GHz, one step beyond.
+- ss_hot low edge 3.5700 GHz: agrees: the long runs lock at 3.5700 GHz and not at 3.5600 GHz, one step beyond.
+- ss_hot high edge 4.3600 GHz: agrees: the long runs lock at 4.3600 GHz and not at 4.3700 GHz, one step beyond.
+- ff_cold low edge 3.5000 GHz: agrees: the long runs lock at 3.5000 GHz and not at 3.4900 GHz, one step beyond.
+- ff_cold high edge 4.4800 GHz: agrees: the long runs lock at 4.4800 GHz and not at 4.4900 GHz, one step beyond.

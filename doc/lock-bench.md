@@ -402,6 +402,10 @@ the same settling as before.
 
 ### 10.2 The false-lock chase
 
+This section is the cell as it stood before the false-lock attempts (commit 4a11189 and
+earlier); the path of these locks, the three attempts and the chased points of the cell that
+was kept are in the redesign record, section 9.
+
 The drive moves the ring: on the extraction at tt a 3.0003 GHz drive (3 f0) holds the output at
 0.959639 GHz unlocked, 4 % below f0, and a 5.0005 GHz drive at 1.003695 GHz, 0.4 % above (the
 chase's first short runs below). Near a narrow lock the short runs cannot settle: tt's ratio-3

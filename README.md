@@ -51,7 +51,11 @@ configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/ru
 clone of commit a7ff996 with an empty HOME took 42 min 48 s wall (665 tests passed, 0 failed, 1
 skipped: bench-4.edge_acquire, a listed miss; SIGNOFF OPEN, with `false_lock` open; spec 33.0
 min, faults 4.1 min), on 2026-12-24, while studies ran on the machine's other six cores. Its
-sign-off figures are those of the tables below. Earlier runs: c351650 (the cell before the
+sign-off figures are those of the tables below. A clean clone of 45e8e2b (records and a comment
+of the design dict changed since a7ff996), the same way with nothing else running, took 40 min
+10 s (665 passed, 0 failed, 2 skipped: bench-4.edge_acquire and bench-4.div2_edge_slip, listed
+misses; SIGNOFF OPEN, with `false_lock` open; spec 30.1 min, faults 4.4 min) and read the same
+figures but for CPU time (`lock4` 730.6 to 912.9 CPU-s a corner). Earlier runs: c351650 (the cell before the
 false-lock attempts), 42 min 7 s with nothing else running (spec 30.2 min); ef665f2, 37 min 17 s
 with nothing else running and 40 min 29 s beside a study. Before the fourth review's repairs,
 CI of 429a3f1 took 30 min 21 s (spec 22.5 min); the mended false-lock pass costs the rest.

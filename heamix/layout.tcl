@@ -1152,22 +1152,10 @@ proc heamix::layout::write {d path} {
 # summed over every capacitor with the node on one side, to VSS and to other nets.
 proc heamix::layout::ring_caps {path} {
     variable ring_nodes
-    if {[catch {open $path r} f]} { heamix::fail "ring_caps: cannot read '$path'" }
-    set text [read $f]
-    close $f
     set caps {}
     foreach n $ring_nodes { dict set caps $n {vss 0.0 other 0.0 total 0.0} }
     set seen {}
-    set lineno 0
-    foreach line [split [string map {"\n+" " "} $text] \n] {
-        incr lineno
-        if {![regexp -nocase {^\s*c} $line]} continue
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] < 4} { heamix::fail "ring_caps: '$path' line $lineno: a capacitor needs two nets and a value: '$line'" }
-        lassign $words cname a b val
-        set c [heamix::value $val "ring_caps: '$path' line $lineno: value of $cname"]
-        set a [string toupper $a]
-        set b [string toupper $b]
+    foreach {a b c} [capacitors $path ring_caps] {
         foreach {n other} [list $a $b $b $a] {
             if {$n ni $ring_nodes} continue
             dict set seen $n 1
@@ -1181,6 +1169,26 @@ proc heamix::layout::ring_caps {path} {
         heamix::fail "ring_caps: '$path' has no capacitor on [join $missing {, }]: not an extraction of heamix_ilfd4"
     }
     return $caps
+}
+
+# The capacitors of a SPICE netlist (continuation lines joined): {A B farad ...}, nets
+# upper case. A line that is not a capacitor with two nets and a value is an error
+# naming who asked, the file and the line.
+proc heamix::layout::capacitors {path who} {
+    if {[catch {open $path r} f]} { heamix::fail "$who: cannot read '$path'" }
+    set text [read $f]
+    close $f
+    set out {}
+    set lineno 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        incr lineno
+        if {![regexp -nocase {^\s*c} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 4} { heamix::fail "$who: '$path' line $lineno: a capacitor needs two nets and a value: '$line'" }
+        lassign $words cname a b val
+        lappend out [string toupper $a] [string toupper $b] [heamix::value $val "$who: '$path' line $lineno: value of $cname"]
+    }
+    return $out
 }
 
 # The stages whose two ring nodes differ by more than ring_balance of the smaller:

@@ -89,15 +89,7 @@ proc path::image {m node} { expr {[dict exists $m $node] ? [dict get $m $node] :
 
 # The extraction's capacitors: {a b farad ...}, nodes upper case.
 proc path::caps {extracted} {
-    if {[catch {open $extracted r} fh]} { heamix::fail "falselock_path: cannot read '$extracted'" }
-    set text [read $fh]
-    close $fh
-    set out {}
-    foreach line [split [string map {"\n+" " "} $text] \n] {
-        if {![regexp -nocase {^\s*c} $line]} continue
-        lassign [regexp -all -inline {\S+} $line] - a b v
-        lappend out [string toupper $a] [string toupper $b] [heamix::value $v "capacitor in $extracted"]
-    }
+    set out [heamix::layout::capacitors $extracted falselock_path]
     if {![llength $out]} { heamix::fail "falselock_path: '$extracted' holds no capacitor" }
     return $out
 }

@@ -53,6 +53,18 @@ test flpath-2.4 {caps: a missing file fails in one line} -body {
 test flpath-2.5 {caps: a garbled value fails, naming the word} -body {
     path::asymmetry [file join $root tests cases r2_caps_garbled.sp] 3
 } -returnCodes error -match glob -result {*3e-1x5*}
+test flpath-2.5.empty {caps: a netlist with no capacitor fails, naming the file} -body {
+    set f [makeFile "* no capacitor here\nR1 a b 1k" r2_caps_none.sp]
+    path::asymmetry $f 3
+} -cleanup {
+    removeFile r2_caps_none.sp
+} -returnCodes error -match glob -result {heamix: falselock_path: '*r2_caps_none.sp' holds no capacitor}
+test flpath-2.5.short {caps: a capacitor line without its value fails, naming its line} -body {
+    set f [makeFile "* short line\nC1 out0n VSS 1f\nC2 out2n VSS" r2_caps_short.sp]
+    path::asymmetry $f 3
+} -cleanup {
+    removeFile r2_caps_short.sp
+} -returnCodes error -match glob -result {heamix: falselock_path: '*r2_caps_short.sp' line 3: a capacitor needs two nets and a value*}
 test flpath-2.6 {caps: a count that is not a whole number above 0 fails, naming the word} -body {
     path::main [list caps $small 0x]
 } -returnCodes error -result {heamix: falselock_path: count '0x' is not a whole number above 0}

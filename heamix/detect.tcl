@@ -72,12 +72,13 @@ proc heamix::detect::read {path} {
     return $r
 }
 
-# The table that ngspice's fourier command prints; returns the index of the line after it.
-proc heamix::detect::read_fourier {path lines i rvar} {
+# The table that ngspice's fourier command prints for the vector named (the bench's output,
+# outd, unless told); returns the index of the line after it.
+proc heamix::detect::read_fourier {path lines i rvar {vector outd}} {
     upvar 1 $rvar r
     set num $::heamix::number
     set bad {[-+]?(?:nan|inf)}
-    if {![regexp {^Fourier analysis for outd:$} [lindex $lines $i]]} {
+    if {[lindex $lines $i] ne "Fourier analysis for $vector:"} {
         ::heamix::fail "$path: line [expr {$i + 1}] does not open the fourier table"
     }
     incr i

@@ -303,22 +303,21 @@ proc path::spectrum {ctx ratio dd settle} {
         [expr {$dd / 1e9}] [expr {[dict get $p fit] / 1e9}] $f]
     puts [format "  %-6s %s" node [join [lmap k [lrange {0 1 2 3 4 5 6 7 8} 0 $harmonics] { format "%10s" "${k} fo" }]]]
     foreach v [concat $probes {x02 x13 s0 s2}] {
-        set mags [fourier [file join $f spectrum_[string tolower $v].out]]
+        set n [string tolower $v]
+        set mags [fourier [file join $f spectrum_$n.out] [expr {[string match VP* $v] ? "v.x1.$n#branch" : "v(x1.$n)"}]]
         set unit [expr {[string match VP* $v] ? "uA" : "mV"}]
         puts [format "  %-6s %s  (%s, magnitude)" $v [join [lmap m $mags { format "%10.3f" [expr {1e6 * $m * ($unit eq "mV" ? 1e-3 : 1)}] }]] $unit]
     }
 }
 
-# Magnitudes of harmonics 0 .. n from an ngspice fourier table.
-proc path::fourier {file} {
+# Magnitudes of harmonics 0 .. n from the ngspice fourier table of one vector, read by
+# the lock detectors' own parser.
+proc path::fourier {file vector} {
     if {![file readable $file]} { heamix::fail "falselock_path: no fourier table '$file'" }
-    set fh [open $file r]; set text [read $fh]; close $fh
-    set mags {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*(\\d+)\\s+($::heamix::number)\\s+($::heamix::number)\\s" $line -> k fr m]} { lappend mags $m }
-    }
-    if {![llength $mags]} { heamix::fail "falselock_path: '$file' holds no fourier line" }
-    return $mags
+    set fh [open $file r]; set lines [split [read $fh] \n]; close $fh
+    set r {fourier {}}
+    heamix::detect::read_fourier $file $lines 0 r $vector
+    lmap row [dict get $r fourier] { lindex $row 2 }
 }
 
 # The R2 differences of the capacitors on a ring node or a buffer's output, over every

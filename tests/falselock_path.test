@@ -72,4 +72,41 @@ test flpath-2.7 {caps: no extraction named fails with the usage line} -body {
     path::main caps
 } -returnCodes error -match glob -result {heamix: usage: tclsh studies/falselock_path.tcl caps EXTRACTED*}
 
+# The spectrum's table: X02's from the probe run of attempt 3's cell at tt, ratio 3, 300 mV
+# (the redesign record, section 9.5), as ngspice wrote it.
+set x02_table {Fourier analysis for v(x1.x02):
+  No. Harmonics: 7, THD: 4116.59 %, Gridsize: 400, Interpolation Degree: 1
+
+Harmonic Frequency         Magnitude         Phase             Norm. Mag         Norm. Phase      
+-------- ---------         ---------         -----             ---------         -----------      
+ 0       0                 0.0696714635878   0                 0                 0                
+ 1       967342100.457     0.000555809785598 -71.760726983     1                 0                
+ 2       1934684200.91     0.00023159598292  16.0871873725     0.416682089666    87.8479143551    
+ 3       2902026301.37     0.0222100476897   158.954729501     39.9597996746     230.715456484    
+ 4       3869368401.83     0.003688638538    52.0772517785     6.63651240691     123.837978761    
+ 5       4836710502.28     0.00088637001964  164.772382888     1.59473626159     236.533109871    
+ 6       5804052602.74     0.00397257957502  -124.28745953     7.14737249677     -52.526732544    
+}
+test flpath-3.1 {fourier: the magnitudes of harmonics 0 to 6 of the named vector, in order} -body {
+    set f [makeFile $x02_table spectrum_x02.out]
+    lmap m [path::fourier $f v(x1.x02)] { format %.4g [expr {1e3 * $m}] }
+} -cleanup {
+    removeFile spectrum_x02.out
+} -result {69.67 0.5558 0.2316 22.21 3.689 0.8864 3.973}
+test flpath-3.2 {fourier: a table of another vector fails, naming the file} -body {
+    set f [makeFile $x02_table spectrum_x02.out]
+    path::fourier $f v(x1.x13)
+} -cleanup {
+    removeFile spectrum_x02.out
+} -returnCodes error -match glob -result {heamix: *spectrum_x02.out: line 1 does not open the fourier table}
+test flpath-3.3 {fourier: a garbled magnitude fails, naming its line} -body {
+    set f [makeFile [string map {0.0222100476897 0.02221x0476897} $x02_table] spectrum_x02.out]
+    path::fourier $f v(x1.x02)
+} -cleanup {
+    removeFile spectrum_x02.out
+} -returnCodes error -match glob -result {heamix: *spectrum_x02.out: line 9 is not harmonic 3 of the fourier table*}
+test flpath-3.4 {fourier: a missing table fails} -body {
+    path::fourier [file join [temporaryDirectory] no_such_spectrum.out] v(x1.x02)
+} -returnCodes error -match glob -result {heamix: falselock_path: no fourier table '*no_such_spectrum.out'}
+
 cleanupTests

@@ -17,7 +17,8 @@ namespace eval heamix::layout {
     variable trunk_pitch 0.70
     # Least distance from another net's trunk to a ring node's, where both runs meet: a
     # long trunk beside a ring node's (VTUNE's runs the cell's height) would load one
-    # node of a stage and not the other.
+    # node of a stage and not the other, or one stage and not the stage two on (S2 and S3
+    # ran 2.6 um beside OUT3P and OUT1P at 1.5 um: the redesign record, section 9.5).
     variable ring_keep 3.00
     # Nets whose trunk runs the cell's height beside the ring nodes' trunks of both halves:
     # drawn on the centre line (trunks).
@@ -470,38 +471,38 @@ proc heamix::layout::mim_terminals {iv cx space ring} {
 }
 
 # Intervals {net x0 x1} packed onto tracks, 0.5 um apart on a track; the nets in first
-# take the tracks nearest the row before the others. Returns {net track ...} and the
-# count of tracks.
+# take the tracks nearest the row before the others, and with a gap the others start that
+# many free tracks past the first nets' tracks. Returns {net track ...} and the count of
+# tracks.
 proc heamix::layout::left_edge {intervals {first {}} {gap 0}} {
     set lead [lsort -real -index 1 [lmap iv $intervals { if {[lindex $iv 0] ni $first} continue; set iv }]]
     set rest [lsort -real -index 1 [lmap iv $intervals { if {[lindex $iv 0] in $first} continue; set iv }]]
     set tracks {}
     set assign {}
+    foreach iv $lead { place_interval tracks assign $iv 0 }
     set least 0
-    set n_lead [llength $lead]
-    foreach iv [concat $lead $rest] {
-        lassign $iv net x0 x1
-        # With a gap, the nets after the leading ones start gap tracks past the leading
-        # ones' tracks; with none they take any free track.
-        if {[incr n_lead -1] == -1 && [llength $tracks] && $gap > 0} {
-            set least [expr {[llength $tracks] + $gap}]
-            while {[llength $tracks] < $least} { lappend tracks {} }
-        }
-        set t 0
-        foreach tr $tracks {
-            if {$t < $least} { incr t; continue }
-            set free 1
-            foreach used $tr {
-                if {$x0 < [lindex $used 1] + 0.5 && [lindex $used 0] < $x1 + 0.5} { set free 0; break }
-            }
-            if {$free} break
-            incr t
-        }
-        if {$t == [llength $tracks]} { lappend tracks {} }
-        lset tracks $t [concat [lindex $tracks $t] [list [list $x0 $x1]]]
-        dict set assign $net $t
+    if {$gap > 0 && [llength $tracks]} {
+        set least [expr {[llength $tracks] + $gap}]
+        while {[llength $tracks] < $least} { lappend tracks {} }
     }
+    foreach iv $rest { place_interval tracks assign $iv $least }
     list $assign [llength $tracks]
+}
+
+# Puts one interval on the lowest track from least up where it fits, a new one if none.
+proc heamix::layout::place_interval {tracksvar assignvar iv least} {
+    upvar 1 $tracksvar tracks $assignvar assign
+    lassign $iv net x0 x1
+    for {set t $least} {$t < [llength $tracks]} {incr t} {
+        set free 1
+        foreach used [lindex $tracks $t] {
+            if {$x0 < [lindex $used 1] + 0.5 && [lindex $used 0] < $x1 + 0.5} { set free 0; break }
+        }
+        if {$free} break
+    }
+    if {$t == [llength $tracks]} { lappend tracks {} }
+    lset tracks $t [concat [lindex $tracks $t] [list [list $x0 $x1]]]
+    dict set assign $net $t
 }
 
 # Where a stage's two ring nodes cross in a channel, one of them takes the farther track
@@ -591,9 +592,9 @@ proc heamix::layout::trunks {chans order width pairs} {
     # A net whose trunk runs beside both halves' ring trunks stands on the centre line,
     # as near as it is free, so that it loads each stage as it loads the stage two on.
     variable centre_nets
-    set xc [lindex [lsearch -inline -index 0 $pairs S0] 2]
+    set xc [expr {$width / 2.0}]
     foreach net $centre_nets {
-        if {$net ni $multi || $xc eq ""} continue
+        if {$net ni $multi} continue
         foreach c [lsort -real -index 0 [lmap x $slots { list [expr {abs($x - $xc)}] $x }]] {
             if {[trunk_free $placed $nets $net [lindex $c 1]]} {
                 lappend placed [list [lindex $c 1] {*}[dict get $nets run $net] $net]
@@ -632,11 +633,12 @@ proc heamix::layout::trunks {chans order width pairs} {
 # 1 and 3) have their pairs the same distance from their stages' axes, each node on its
 # own columns' side. Stages 0 and 3 share the left axis and 1 and 2 the right, mirror
 # images across the centre line, so stage 2's trunks are stage 0's turned about the
-# cell's centre, and 3's are 1's: the two stages then carry the same wiring, and a drive
-# at 3 or 5 times the ring's frequency finds neither slower than its partner to lock
-# through (the redesign record, section 9). Each distance is the least total track
-# length at which the four trunks are free; a partner pair with no free distance is
-# left to the pairs' own placement.
+# cell's centre, and 3's are 1's. That takes away one difference between stages two
+# apart, through which a drive at 3 or 5 times the ring's frequency locks; the floorplan
+# leaves others (the redesign record, sections 9.4 and 9.5). Each distance, 0.45 to 3.30
+# um from the axis, is the one of least total track length (and least difference between
+# a pair's two) at which the four trunks are free; a partner pair with no free distance
+# is left to the pairs' own placement.
 proc heamix::layout::ring_trunks {nets slots multi pairs} {
     variable ring_nodes
     set stages {}

@@ -382,10 +382,12 @@ proc path::main {argv} {
     heamix::bench::check_corners [list $corner] $facts
     set jobs [heamix::spice::jobs $jobs]
     heamix::spice::need
+    # The probe copy is made, and the variant and the extraction read, before any folder.
+    set text [netlist $variant $d $extracted]
     set dir [file normalize [file join $dir ${variant}_${corner}_x${ratio}_[format %.0fmV [expr {1e3 * $vinj}]]]]
     file mkdir $dir
     set net [file join $dir probe.spice]
-    heamix::write_file $net [netlist $variant $d $extracted]
+    heamix::write_file $net $text
     set ctx [heamix::bench::attach [heamix::bench::context $d $corner [dict get $facts vdd] 4 $vinj] sky130 $dir $net]
     dict set ctx tclsh 1
     dict set ctx jobs $jobs

@@ -109,4 +109,16 @@ test flpath-3.4 {fourier: a missing table fails} -body {
     path::fourier [file join [temporaryDirectory] no_such_spectrum.out] v(x1.x02)
 } -returnCodes error -match glob -result {heamix: falselock_path: no fourier table '*no_such_spectrum.out'}
 
+test flpath-4.1 {an unknown variant fails in one line naming it, and no folder is made} -body {
+    set dir [file join [temporaryDirectory] flpath_none]
+    list [catch {path::main [list nosuch tt 3 0.3 $dir 1 [file join $root tests cases r2_caps_small.sp]]} e] $e [file exists $dir]
+} -match glob -result {1 {heamix: falselock_path: unknown variant 'nosuch'*} 0}
+test flpath-4.2 {a missing extraction fails in one line naming it, and no folder is made} -body {
+    set dir [file join [temporaryDirectory] flpath_none]
+    list [catch {path::main [list ext tt 3 0.3 $dir 1 [file join $root tests cases no_such_extraction.sp]]} e] $e [file exists $dir]
+} -match glob -result {1 {heamix: falselock_path: cannot read '*no_such_extraction.sp'} 0}
+test flpath-4.3 {ratio 4 is refused with the usage line} -body {
+    path::main [list ext tt 4 0.3 [temporaryDirectory]]
+} -returnCodes error -match glob -result {heamix: usage: *RATIO(3|5)*}
+
 cleanupTests

@@ -315,7 +315,8 @@ test bench-4.edge_drift {extracted cell at 3.51 GHz, one step below the tt low e
 # settled over 1000 periods the band's own runs agreed with them. The case holds the band's
 # reading at its ss_hot low edge from the settled bias, as the long form read it on the cell
 # of the third false-lock attempt (the redesign record, section 9.5): 3.56 GHz unlocked,
-# 3.57 GHz locked.
+# 3.57 GHz locked, as 1.21 us runs from the DC point read them too (doc/edge-long.md, run on
+# a7ff996).
 test bench-4.edge_settle {extracted cell, ss_hot, from the settled bias: 3.56 GHz unlocked, 3.57 GHz locked} -constraints ngspice -body {
     set net [file join $root build extracted heamix_ilfd4.spice]
     if {![file readable $net]} { error "no extraction: run 'make extract'" }

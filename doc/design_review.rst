@@ -677,7 +677,7 @@ the layout, each with the long form at the three corners):
      - ``tests/layout.test``, layout-4.gap_none_lead and layout-4.nogap.*
    * - FL7
      - the kept cell (attempt 3) gives up margin for its narrower locks: divide-by-4 range at
-       ss_hot 19.924 % against 20.986 %, divide-by-2 45.885 % against 48.568 %, 8 % more area;
+       ss_hot 19.924 % against 20.986 %, divide-by-2 45.885 % against 48.568 %, 9 % more area (5027.9 against 4615.5 um^2, the sign-off runs of a7ff996 and ef665f2);
        at 1.62 V two corner crossings now miss the divide-by-4 row (slow, 125 C, high passives
        12.955 %; fast, -40 C, low passives 14.542 %) and tt reads 15.000 %
      - medium

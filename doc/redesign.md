@@ -478,7 +478,7 @@ settled periods).
 
 Every attempt kept each binding row but `false_lock` at the three corners; what attempt 3 cost:
 the divide-by-4 range at ss_hot 19.924 % against 20.986 % (the long form of section 4), the
-divide-by-2 range at ss_hot 45.885 % against 48.568 %, and 8 % more area.
+divide-by-2 range at ss_hot 45.885 % against 48.568 %, and 9 % more area (5027.9 against 4615.5 um^2 in the sign-off runs of a7ff996 and ef665f2).
 
 ### 9.6 Trims and edges of the kept cell
 

@@ -55,7 +55,12 @@ sign-off figures are those of the tables below. A clean clone of 45e8e2b (record
 of the design dict changed since a7ff996), the same way with nothing else running, took 40 min
 10 s (665 passed, 0 failed, 2 skipped: bench-4.edge_acquire and bench-4.div2_edge_slip, listed
 misses; SIGNOFF OPEN, with `false_lock` open; spec 30.1 min, faults 4.4 min) and read the same
-figures but for CPU time (`lock4` 730.6 to 912.9 CPU-s a corner). Earlier runs: c351650 (the cell before the
+figures but for CPU time (`lock4` 730.6 to 912.9 CPU-s a corner). A clean clone of b600d0f
+(the shared capacitor and fourier readers, the study's checks and their cases; no shape
+changed), the same way with nothing heavy running, took 44 min 55 s (675 passed, 0 failed, 2
+skipped, the same listed misses; SIGNOFF OPEN, with `false_lock` open; spec 32.7 min, faults
+5.3 min; `lock4` 791.3 to 1022.8 CPU-s a corner) and read the same figures: close to the
+45-minute budget, with the machine slower than in the run of 45e8e2b. Earlier runs: c351650 (the cell before the
 false-lock attempts), 42 min 7 s with nothing else running (spec 30.2 min); ef665f2, 37 min 17 s
 with nothing else running and 40 min 29 s beside a study. Before the fourth review's repairs,
 CI of 429a3f1 took 30 min 21 s (spec 22.5 min); the mended false-lock pass costs the rest.

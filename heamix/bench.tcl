@@ -57,6 +57,10 @@ namespace eval heamix::bench {
     # The -fin of a single point lies within this share of the design's input
     # frequency, so that a forgotten scale word stops before any run.
     variable fin_span       0.5
+    # -wiring: the nodes that take stand-in capacitors (labelled in the cell, plan 1.3),
+    # and the largest value, 1 pF, so that a forgotten scale word stops at the check
+    variable wiring_nodes   {OUT0P OUT0N OUT1P OUT1N OUT2P OUT2N OUT3P OUT3N S0 S1 S2 S3 X02 X13}
+    variable wiring_max     1e-12
 }
 
 # ------------------------------------------------------------------------------
@@ -105,8 +109,9 @@ proc heamix::bench::usage {} {
         "             -dir DIR      run folders (default build/bench/NAME/lockR/NETLIST)"
         "             -jobs N       ngspice runs at once (default: the core count)"
         "             -long FILE    write the measured trims and edges into FILE"
+        "             -wiring {NODE C ...} stand-in capacitors from inner nodes to ground"
         "  freerun    the ring free-running from balance at each corner's stored trim: f0, swing,"
-        "             phase error, supply current, start-up gain (-corners, -netlist, -dir, -jobs)"
+        "             phase error, supply current, start-up gain (-corners, -netlist, -dir, -jobs, -wiring)"
         "  supply, falselock, sens: not built yet (signoff/pending, row unbuilt:heamix_bench)"
     } \n
 }
@@ -115,7 +120,7 @@ proc heamix::bench::lock {d args} {
     variable vinj
     set d [::heamix::check $d]
     set opt [::heamix::options $args [dict create -ratio "" -fin "" \
-        -corners tt -netlist "" -vinj $vinj -dir "" -jobs "" -long ""]]
+        -corners tt -netlist "" -vinj $vinj -dir "" -jobs "" -long "" -wiring ""]]
     set ratio [dict get $opt -ratio]
     if {$ratio eq ""} { ::heamix::fail "bench lock needs -ratio" }
     if {$ratio ni {4 2}} {
@@ -134,6 +139,8 @@ proc heamix::bench::lock {d args} {
     set jobs [::heamix::spice::jobs [dict get $opt -jobs]]
     set corners [check_corners [dict get $opt -corners] $facts]
     lassign [choose_netlist $d [dict get $opt -netlist]] netlist source
+    set wiring [check_wiring [dict get $opt -wiring]]
+    if {[llength $wiring]} { append source _wiring }
     set dir [dict get $opt -dir]
     if {$dir eq ""} {
         set dir [file join $::heamix::root build bench [dict get $d name] lock$ratio $source]
@@ -144,6 +151,7 @@ proc heamix::bench::lock {d args} {
     foreach c $corners {
         ::heamix::spice::header [dict get $d kit] $c
         set ctx [context $d $c $vdd $ratio $v]
+        dict set ctx wiring $wiring
         if {$fin ne "" && [dict get $ctx trim] eq ""} {
             ::heamix::fail "design [dict get $d name] has no VTUNE trim for corner '$c'; the point at -fin runs at the stored trim"
         }
@@ -186,6 +194,30 @@ proc heamix::bench::check_fin {word design_fin} {
             $word $f [expr {$lo / 1e9}] [expr {$hi / 1e9}] [expr {100 * $fin_span}] [expr {$design_fin / 1e9}]]
     }
     return $f
+}
+
+# -wiring: stand-in capacitors from the cell's labelled inner nodes to ground, written
+# into each run's deck beside the cell (never into the cell's netlist): {NODE C ...},
+# each node once, each value a capacitance above 0 and at most wiring_max.
+proc heamix::bench::check_wiring {words} {
+    variable wiring_nodes
+    variable wiring_max
+    if {$words eq ""} { return {} }
+    if {[catch {llength $words} n] || $n % 2} {
+        ::heamix::fail "-wiring '$words' is not a list of node and capacitance pairs"
+    }
+    set out {}
+    foreach {node c} $words {
+        set u [string toupper $node]
+        if {$u ni $wiring_nodes} {
+            ::heamix::fail "-wiring: '$node' is not a labelled inner node of the cell ([join $wiring_nodes {, }])"
+        }
+        if {[dict exists $out $u]} { ::heamix::fail "-wiring names '$node' twice" }
+        set x [::heamix::positive $c "-wiring $node" F]
+        if {$x > $wiring_max} { ::heamix::fail "-wiring $node '$c' is more than [format %g $wiring_max] F" }
+        dict set out $u $x
+    }
+    return $out
 }
 
 # -corners: 'all', or a non-empty list of the kit's corners, each once.
@@ -266,7 +298,7 @@ proc heamix::bench::context {d corner vdd ratio vinj} {
         ibias [::heamix::value [dict get $bias ibias] ibias A] \
         vin_dc [::heamix::value [dict get $bias input dc] "input dc" V] \
         vidle [::heamix::value [dict get $bias input idle] "input idle" V] \
-        trim "" stored {} asym 0.0 jobs 1 tclsh 0]
+        trim "" stored {} asym 0.0 jobs 1 tclsh 0 wiring {}]
     if {[dict exists $bias trim $corner]} {
         dict set ctx trim [::heamix::value [dict get $bias trim $corner] trim V]
     }
@@ -497,7 +529,7 @@ VTUNE  VTUNE  0      $vtune
 * drive on $dp and $dn, $vinj V peak differential on $dc V; [join $idle_pins { and }] idle at $idle V
 $sources
 X1 $conn $cell
-
+[wiring_lines [dict get $ctx wiring]]
 * output load
 CLP    OUTP   0      $cload
 CLN    OUTN   0      $cload
@@ -532,6 +564,16 @@ rusage time tranpoints
 .endc
 .end
 }
+}
+
+# The stand-in wiring capacitors of -wiring, or nothing.
+proc heamix::bench::wiring_lines {wiring} {
+    if {![llength $wiring]} { return "" }
+    set lines [list "* stand-in wiring (-wiring), from the cell's inner nodes to ground"]
+    dict for {n c} $wiring { lappend lines [format "CW_%-6s x1.%-6s 0      %.6g" $n [string tolower $n] $c] }
+    return "[join $lines 
+]
+"
 }
 
 # Both detectors on a finished run folder, with the bias means.

@@ -48,11 +48,13 @@ namespace eval heamix::freerun {
 # run together; prints the figures and returns {corner figures ...}.
 proc heamix::bench::freerun {d args} {
     set d [::heamix::check $d]
-    set opt [::heamix::options $args [dict create -corners tt -netlist "" -dir "" -jobs ""]]
+    set opt [::heamix::options $args [dict create -corners tt -netlist "" -dir "" -jobs "" -wiring ""]]
     set facts [::heamix::kit [dict get $d kit]]
     set jobs [::heamix::spice::jobs [dict get $opt -jobs]]
     set corners [check_corners [dict get $opt -corners] $facts]
     lassign [choose_netlist $d [dict get $opt -netlist]] netlist source
+    set wiring [check_wiring [dict get $opt -wiring]]
+    if {[llength $wiring]} { append source _wiring }
     set dir [dict get $opt -dir]
     if {$dir eq ""} {
         set dir [file join $::heamix::root build bench [dict get $d name] freerun $source]
@@ -63,6 +65,7 @@ proc heamix::bench::freerun {d args} {
     foreach c $corners {
         ::heamix::spice::header [dict get $d kit] $c
         set ctx [::heamix::freerun::context $d $c [dict get $facts vdd]]
+        dict set ctx wiring $wiring
         dict set ctx jobs $jobs
         dict set ctx tclsh 1
         lappend ctxs $ctx
@@ -161,7 +164,7 @@ V2P    IN2P   0      dc $idle
 V2N    IN2N   0      dc $idle
 
 X1 $conn $::heamix::bench::cell
-
+[::heamix::bench::wiring_lines [dict get $ctx wiring]]
 * output load
 CLP    OUTP   0      $cload
 CLN    OUTN   0      $cload

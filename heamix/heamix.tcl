@@ -99,7 +99,6 @@ proc heamix::unbuilt {what row} {
     fail "$what is not built yet (signoff/pending, row $row)"
 }
 
-proc heamix::size {args} { unbuilt heamix::size unbuilt:heamix_size }
 proc heamix::schematic {args} { unbuilt heamix::schematic unbuilt:heamix_schematic }
 proc heamix::sheet {args} { unbuilt heamix::sheet unbuilt:heamix_sheet }
 # The SKY130 divider's Magic script is written by 'make layout' (heamix::layout::write).
@@ -342,6 +341,19 @@ proc heamix::format_dict {d} {
                     lappend lines "    $r \{"
                     dict for {c e} $per { lappend lines "        $c [list $e]" }
                     lappend lines "    \}"
+                }
+                lappend lines "\}"
+            }
+            char - predicted - provenance {
+                lappend lines "$k \{"
+                dict for {a b} $v {
+                    if {$k eq "char"} {
+                        lappend lines "    $a \{"
+                        dict for {x y} $b { lappend lines "        $x [list $y]" }
+                        lappend lines "    \}"
+                    } else {
+                        lappend lines "    $a [list $b]"
+                    }
                 }
                 lappend lines "\}"
             }

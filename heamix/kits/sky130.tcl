@@ -8,6 +8,19 @@
 # and its largest (the kit's model bins end at 100 um in both).
 # mim: the MIM capacitor between metal3 (c1) and the capm plate under metal4 (c0); its
 # plate's least and largest side, as the kit's Magic generator takes them.
+# char: what the sizing tool's characterisation (heamix/char.tcl) runs: one finger of each
+# kind the loop may choose (the model bins by finger width, so each finger width is its own
+# kind), read through the BSIM4 operating-point probes; BSIM4's cgg and cdd leave out the
+# overlaps, so the gate's capacitance is cgg + cgdo + cgso and the drain's cdd + cgdo + capbd
+# (the junction), as an AC run of each device at its operating point reads them
+# (tests/model.test); the gate-to-drain capacitance that the model multiplies by the swing
+# across it is the overlap cgdo. body_kind is the
+# pair's kind, read again with its source above its body. mim_plate is the coupling's plate.
+# size: the sizing loop's fixed choices on this kit (heamix/size.tcl): the kind of each role
+# and the sizes it keeps; wire_ring is the wiring estimate of each ring node, the mean total of
+# the eight ring nodes (16.08 to 17.10 fF) on the signed-off cell's extraction (studies/ring_caps.tcl
+# on the extraction of 409511f); area: the layout's area per finger of each kind, the MIM's per
+# capacitor and the routing factor, from the signed-off cell (heamix/size.tcl, area).
 namespace eval heamix::kit::sky130 {
     variable facts {
         name sky130
@@ -24,6 +37,26 @@ namespace eval heamix::kit::sky130 {
         min {w 0.42 l 0.15}
         max {w 100 l 100}
         mim {model sky130_fd_pr__cap_mim_m3_1 min {w 2 l 2} max {w 30 l 30}}
+        char {
+            kinds {
+                n2   {type n w 2    l 0.15}
+                n1   {type n w 1    l 0.15}
+                n042 {type n w 0.42 l 0.15}
+                p1   {type p w 1    l 0.15}
+            }
+            body_kind n2
+            probe {@m.%s.m%s[%s]}
+            probe_params {id gm gds cgg cdd cgdo cgso capbd}
+            map {id id gm gm gds gds}
+            gate_caps {cgg cgdo cgso}
+            drain_caps {cdd cgdo capbd}
+            gate_drain_caps {cgdo}
+            mim_plate {w 7 l 7}
+        }
+        size {
+            kinds {M n2 L p1 C p1 T n2 I4 n2 TR n2 I4R n2}
+            wire_ring 16.5e-15
+        }
         magicrc sky130A/libs.tech/magic/sky130A.magicrc
         magic_prefix sky130::
         rules {

@@ -196,7 +196,7 @@ proc heamix::freerun::deck {ctx cycles seed} {
 IKICK  0      x1.out0p  pulse(0 $ik 0 10p 10p $tk 1)
 
 * from the balanced DC operating point: no .ic, no uic
-.tran $tmax [format %.6g $tend] 0 $tmax
+.tran $tmax [format %.12e $tend] 0 $tmax
 
 .control
 set num_threads=1

@@ -107,7 +107,7 @@ dict unset dm edges
 set fr [heamix::bench freerun $dm -corners $corners -netlist $netlist -wiring $wiring \
     -dir [file join $dir freerun] -jobs $jobs]
 foreach c $corners {
-    lappend lines [format "%s.bench.f0_at_model_trim_hz = %.6g" $c [expr {1e6 * [dict get $fr $c f0_mhz]}]] \
+    lappend lines [format "%s.bench.f0_at_model_trim_hz = %.6g" $c [dict get $fr $c f0]] \
         [format "%s.bench.gain_at_model_trim = %.3f" $c [dict get $fr $c startup_gain]]
 }
 

@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SRC := $(wildcard heamix/*.tcl heamix/kits/*.tcl)
 CONFIGS := signoff/ilfd4_sky130.toml
 
-.PHONY: all netlists layout extract views fixtures test signoff clean
+.PHONY: all netlists layout extract views fixtures size test signoff clean
 all: netlists layout
 
 # netlists
@@ -38,13 +38,27 @@ build/extracted/heamix_ilfd4.spice: build/gds/heamix_ilfd4.gds cells/heamix_ilfd
 		|| { tail -20 build/layout/heamix_ilfd4.extract.log; exit 1; }
 	@test -s $@ || { echo "make extract: signoff extract wrote no $@"; exit 1; }
 
+# sizing: heamix::size writes the 4 GHz request's dict (the signed-off cell stays the
+# hand-sized designs/ilfd4_sky130.dict) and the netlist writer reads it; the
+# characterisation runs once per corner into build/char and is reused while its deck holds
+SIZED := build/designs/ilfd4_sky130_f4G_i3m.dict
+size: build/size/heamix_ilfd4.spice
+
+$(SIZED): $(SRC)
+	tclsh heamix/main.tcl size "-kit sky130 -ratio 4 -fin 4e9 -idd 3m" $@
+
+build/size/heamix_ilfd4.spice: $(SIZED) $(SRC)
+	tclsh heamix/main.tcl netlist $< $@
+
 # committed views, refreshed from build/
 views: netlists
 	cp build/cells/heamix_ilfd4.spice cells/heamix_ilfd4.spice
 
-# the lock detectors' fixtures, written by ngspice from plain sources
+# the lock detectors' fixtures, written by ngspice from plain sources, and the
+# characterisation parser's (one coarse run of the characterisation deck)
 fixtures:
 	cd tests/cases && ngspice -b -o ../../build/fixtures.log lock_fixtures.sp > /dev/null
+	tclsh tests/cases/char_fixture.tcl
 
 # The tests read the extraction (bench-4.edge_drift), so it is built first.
 test: extract

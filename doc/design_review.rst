@@ -698,6 +698,60 @@ the layout, each with the long form at the three corners):
      - ``tests/bench.test``, bench-4.div2_edge_slip (knownMiss: the bench reads 2.465 GHz
        locked); ``doc/edge-long-div2.md`` on a7ff996
 
+Findings of the sizing tool's step (``heamix::size``, the plan, section 4; the model against
+the lock bench, ``studies/model/README.md``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - SZ1
+     - BSIM4's ``cgg`` and ``cdd`` operating-point probes leave out the overlap capacitances:
+       the model read the next pair's gate 37 % low on the signed-off cell's ring node
+     - medium
+     - the kit's file sums ``cgg + cgdo + cgso`` for a gate and ``cdd + cgdo + capbd`` for a
+       drain
+     - ``tests/char.test``, char-4.2 (the node's devices against an AC run's admittance, 3 %)
+   * - SZ2
+     - the model's ring is slow: at its own trims the schematic rings run 1.5 to 1.9 times fo,
+       so every stored trim of a sized dict is 0.08 to 0.12 V low (0.37 V on the signed-off
+       cell) and the lock bench at those trims would not lock at fin
+     - high
+     - not mended: the stage delay from the small-signal output conductance at balance is the
+       factor off; a large-signal delay is not tried yet. The README and the study tell the
+       user to run the lock bench with the trims removed, or the long form, before trusting
+       a sized dict's point at fin
+     - ``studies/model/run.tcl`` on ffe3fb4 (``studies/model/table.md``, section 1)
+   * - SZ3
+     - the ring nodes' extracted wiring as capacitors to ground loads the ring about half as
+       much as the drawn wiring: the signed-off cell's schematic with them runs at 1.91 GHz at
+       0.59 V and trims at 0.97 V, where its extraction runs at 1 GHz at 0.60 V; so the
+       schematic runs of the model study measure a faster ring than any drawn one would be
+     - medium
+     - not mended: stated in the study; a sized design's extraction needs its layout (the plan's
+       next steps). Which nets carry the extra load (a coupling to a net swinging against the
+       node, the drawn junctions) was not read
+     - ``studies/model/run.tcl ilfd4_sky130`` on ffe3fb4; ``studies/model/table.md``, sections 1
+       and 3
+   * - SZ4
+     - the free-running deck ended its transient at ``%.6g`` of the window's end: at fo 1.125
+       GHz that fell 3 fs short and the reader called the run truncated
+     - medium
+     - the transient's end written to 12 digits, as the window reads it (ffe3fb4)
+     - ``tests/freerun.test``, freerun-7.tend
+   * - SZ5
+     - two sizings at once shared a characterisation folder and one read the other's
+       half-written tables
+     - low
+     - each run in a folder of its own process, renamed into the cache when it ends; a cached
+       run that does not read is run again
+     - ``tests/char.test``, char-3.3 (cold, warm and spoiled cache)
+
 2. Cases of the second review
 -----------------------------
 

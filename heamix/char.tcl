@@ -154,6 +154,8 @@ proc heamix::char::tables {kit corners {cache ""} {runsvar ""}} {
         set f [file join $cache [key $kit $corner $text $hdr]]
         dict set folders $corner $f
         if {[file readable [file join $f char.out]] && ![catch {read [file join $f char.out]}]} continue
+        # a cached run that does not read (stopped, or edited) is run again
+        file delete -force $f
         lappend todo $corner $f $text $hdr
     }
     if {[llength $todo]} {
@@ -265,6 +267,7 @@ proc heamix::char::grid {path lines ivar yname cols} {
     set ys {}
     for {set r 0} {$r < [llength $rows]} {incr r $nx} {
         set y [expr {double([lindex $rows $r $iy])}]
+        if {$y == 0} { set y 0.0 }
         for {set k 0} {$k < $nx} {incr k} {
             if {abs([lindex $rows [expr {$r + $k}] $ix] - [lindex $xs $k]) > 1e-6 || abs([lindex $rows [expr {$r + $k}] $iy] - $y) > 1e-6} {
                 ::heamix::fail "$path: row [expr {$r + $k + 1}] of the table before line [expr {$i + 1}] is off the grid"

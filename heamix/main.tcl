@@ -7,14 +7,19 @@ package require heamix
 
 proc main {argv} {
     if {[llength $argv] != 3} {
-        heamix::fail "usage: tclsh heamix/main.tcl netlist|layout DICT OUT"
+        heamix::fail "usage: tclsh heamix/main.tcl netlist|layout DICT OUT, or size \"OPTIONS\" OUT"
     }
     lassign $argv what dictfile out
+    # size: the second word is heamix::size's options, the third its -o
+    if {$what eq "size"} {
+        heamix::size {*}$dictfile -o $out
+        return
+    }
     set d [heamix::read $dictfile]
     switch -- $what {
         netlist { heamix::netlist::write $d $out }
         layout  { heamix::layout::write $d $out }
-        default { heamix::fail "unknown command '$what' (netlist, layout)" }
+        default { heamix::fail "unknown command '$what' (netlist, layout, size)" }
     }
 }
 

@@ -290,14 +290,15 @@ proc heamix::model::op_solve {t d vt} {
     variable miller_pair
     set cgd_m [role_q $t $d M cgd $vgs_m $vgs_m $vs]
     set cgd_c [role_q $t $d C cgd $vsd $vsd]
+    set c_miller [expr {2.0 * ($miller_pair - 1) * $cgd_m + 2.0 * ($miller_cross - 1) * $cgd_c}]
     set c [node_c [role_q $t $d M cgg $vgs_m $vgs_m $vs] [role_q $t $d M cdd $vgs_m $vgs_m $vs] \
         [role_q $t $d L cdd [expr {$vdd - $vt}] $vsd] [role_q $t $d C cdd $vsd $vsd] \
         [role_q $t $d C cgg $vsd $vsd] [role_q $t $d BF cgg [expr {$vcm - $vbo}] [expr {$vdd - $vbo}]] \
-        [expr {2.0 * ($miller_pair - 1) * $cgd_m + 2.0 * ($miller_cross - 1) * $cgd_c}] [dict get $d wire]]
+        $c_miller [dict get $d wire]]
     set td [expr {$go > 0 ? [delay [expr {1.0 / $go}] $c] : 0.0}]
     dict create vt $vt vb $vb vxr $vxr it $it vcm $vcm vs $vs vx $vx \
         gm_m $gm_m gds_m $gds_m g_l $g_l gm_c $gm_c gds_c $gds_c g_out $go gain [gain $gm_m $go] \
-        c_node $c td $td f0 [expr {$td > 0 ? [f0 $td] : 0.0}] ibuf $ibuf \
+        c_node $c c_miller $c_miller td $td f0 [expr {$td > 0 ? [f0 $td] : 0.0}] ibuf $ibuf \
         idd [idd $it [dict get $d ibias] $ibuf]
 }
 

@@ -148,7 +148,8 @@ foreach {kind row} {supply unbuilt:heamix_bench falselock unbuilt:heamix_bench
         list [catch {heamix::bench $kind $design} e] [error_names $e [list $kind {not built} $row]]
     } -result {1 ok}
 }
-foreach {cmd row} {size unbuilt:heamix_size schematic unbuilt:heamix_schematic
+# heamix::size is built (tests/size.test); its kit and block not built yet answer there.
+foreach {cmd row} {schematic unbuilt:heamix_schematic
                    layout unbuilt:heamix_layout sheet unbuilt:heamix_sheet} {
     test bench-1.unbuilt_$cmd "heamix::$cmd is not built: one line naming $row" -body {
         list [catch {heamix::$cmd $design} e] [error_names $e [list heamix::$cmd {not built} $row]]
@@ -801,5 +802,38 @@ test bench-9.warning_one_line {the warning is a single line} -body {
     close $ch
     llength [split [string trim $text] \n]
 } -result 1
+
+# ------------------------------------------------------------------------------
+# -wiring
+# ------------------------------------------------------------------------------
+
+test bench-9.wiring_ok {-wiring reads node and capacitance pairs, case-blind, with scale words} -body {
+    heamix::bench::check_wiring {out0p 16.08f OUT0N 16.14fF X02 2e-15}
+} -result {OUT0P 1.608e-14 OUT0N 1.614e-14 X02 2e-15}
+
+test bench-9.wiring_bad {-wiring: an odd list, an unknown node, a garbled, a negative, a too large and a repeated value each name the word} -body {
+    list [error_names [catch {heamix::bench::check_wiring {OUT0P}} m; set m] {-wiring OUT0P}] \
+        [error_names [catch {heamix::bench::check_wiring {OUT9P 16f}} m; set m] {OUT9P}] \
+        [error_names [catch {heamix::bench::check_wiring {OUT0P 16fx}} m; set m] {OUT0P 16fx}] \
+        [error_names [catch {heamix::bench::check_wiring {OUT0P -16f}} m; set m] {OUT0P -16f}] \
+        [error_names [catch {heamix::bench::check_wiring {OUT0P 16u}} m; set m] {OUT0P 16u}] \
+        [error_names [catch {heamix::bench::check_wiring {OUT0P 16f out0p 17f}} m; set m] {out0p twice}]
+} -result {ok ok ok ok ok ok}
+
+test bench-9.wiring_deck {the lock deck carries the stand-ins beside the cell, and none without -wiring} -body {
+    set c $ctx
+    dict set c wiring {OUT1N 17e-15}
+    set with [heamix::bench::deck $c [heamix::bench::point fin 4e9 4]]
+    list [regexp -all -inline {CW_\S+\s+\S+\s+0\s+\S+} $with] [regexp {CW_} $deck] \
+        [regexp {heamix_ilfd4\n\* stand-in wiring} $with]
+} -result {{{CW_OUT1N  x1.out1n  0      1.7e-14}} 0 1}
+
+test bench-9.wiring_lock {bench lock checks -wiring before it writes a folder} -setup {
+    set dir [scratch bench-wiring]
+    file delete -force $dir
+} -body {
+    catch {heamix::bench lock $design -ratio 4 -fin 4e9 -wiring {S9 1f} -dir $dir} m
+    list [error_names $m {S9}] [file exists $dir]
+} -result {ok 0}
 
 cleanupTests

@@ -470,11 +470,11 @@ foreach {tag text pattern} {
     cell      tran   {\nX1 IN4P IN4N IN2P IN2N VTUNE IBIAS OUTP OUTN OUTQP OUTQN VDD 0 heamix_ilfd4\n}
     load      tran   {\nCLQN\s+OUTQN\s+0\s+10e-15\n}
     kick      tran   {40 aC[^\n]*\nIKICK\s+0\s+x1.out0p\s+pulse\(0 1e-6 0 10p 10p 30e-12 1\)\n}
-    tran      tran   {\n\.tran 10e-12 6e-08 0 10e-12\n}
+    tran      tran   {\n\.tran 10e-12 6.000000000000e-08 0 10e-12\n}
     window    tran   {\nset window_start = "2.0+e-08"\nset window_end = "6.0+e-08"\nset first_end = "2.10+e-08"\nset last_start = "5.90+e-08"\n}
     ring3     tran   {\nlet ring3 = v\(x1.out3p\) - v\(x1.out3n\)\n}
     rusage    tran   {\nrusage time\n\.endc\n}
-    sample    sample {mismatch sample 7.*\n\.tran 10e-12 4e-08 0 10e-12\n}
+    sample    sample {mismatch sample 7.*\n\.tran 10e-12 4.000000000000e-08 0 10e-12\n}
     op        op     {\n\.control\nset num_threads=1\nop\n}
     op_net    op     {\n\.include /h.spice\n\.include /g/heamix_ilfd4.spice\n}
     gm_m1     op     {\nlet gm_m1_2 = @m.x1.xm1_2.msky130_fd_pr__nfet_01v8\[gm\]\n}
@@ -496,5 +496,26 @@ test freerun-6.no_ic {the transient deck sets no node apart} -body {
 test freerun-6.no_tran_in_op {the gain deck runs no transient} -body {
     regexp {\.tran|\nrun\n} $op
 } -result 0
+
+# At fo 1.125 GHz the window ends at 53.3333 ns: the transient must end there to the
+# window's 12 digits (a 6-digit end, 5.33333e-08, fell 3 fs short and read as truncated).
+test freerun-7.tend {the transient ends at the window's end to 12 digits at fo 1.125 GHz} -body {
+    set d $firstdesign
+    dict set d fin 4.5e9
+    set c [heamix::freerun::context $d tt 1.8]
+    dict set c header /h.spice
+    dict set c netlist /n.spice
+    set text [heamix::freerun::deck $c 40 ""]
+    regexp {\n\.tran \S+ (\S+) 0} $text -> tend
+    regexp {set window_end = "(\S+)"} $text -> wend
+    list $tend [expr {$tend eq $wend}]
+} -result {5.333333333333e-08 1}
+
+# -wiring: stand-in capacitors in the free-running deck, beside the cell.
+test freerun-7.wiring {the free-running deck carries the -wiring stand-ins} -body {
+    set c $ctx
+    dict set c wiring {OUT0P 16e-15 X02 2e-15}
+    regexp -all -inline {CW_\S+\s+\S+\s+0\s+\S+} [heamix::freerun::deck $c 40 ""]
+} -result {{CW_OUT0P  x1.out0p  0      1.6e-14} {CW_X02    x1.x02    0      2e-15}}
 
 cleanupTests

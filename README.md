@@ -24,13 +24,21 @@ drive, finds locks at ratio 3 and 5 at every corner. Their path is the differenc
 stages two apart in the ring, which this floorplan cannot draw away; three layout attempts
 narrowed the locks without removing them (the redesign record, section 9), so `false_lock`
 stands in `signoff/pending` with its best figure (see "Sign-off" below); the stretch drift
-row is missed, and the sizing tool, the other kits' cells and the ring VCOs are not built.
+row is missed, and the other kits' cells and the ring VCOs are not built. The sizing tool
+`heamix::size` is built for the SKY130 divider: it characterises the kit at three corners in
+one ngspice operating-point run each, sizes the cell on its model and writes a dict; its model
+is measured against the lock bench in `studies/model/` (see "Sizing" below), and the signed-off
+cell stays the hand-sized `designs/ilfd4_sky130.dict`.
 
 ## Set-up
 
 Build every view and the extraction, and run the sign-off of the default design:
 
     make all && make extract && signoff run signoff/ilfd4_sky130.toml
+
+Size the 4 GHz request with the sizing tool (its dict and netlist under `build/`):
+
+    make size
 
 Run the tests (`make test` builds the views and the extraction first, since one case runs
 the extracted cell):
@@ -129,7 +137,9 @@ error that starts `heamix:` and names it.
 | `heamix::bench lock DICT -ratio 4\|2 ?options?` | the lock pass of each corner on the divide-by-4 or divide-by-2 input, or one settled point with `-fin` (below) | a dict: corner, then that corner's figures |
 | `heamix::bench freerun DICT ?options?` | the ring free-running from balance at each corner's stored trim (below) | a dict: corner, then that corner's figures |
 | `heamix::bench supply`, `falselock`, `sens`; `lock -ratio 8` | not built yet: one line naming the row (`unbuilt:heamix_bench`, `unbuilt:ilfd8_sky130`) | (error) |
-| `heamix::size`, `heamix::schematic`, `heamix::layout`, `heamix::sheet` | not built yet: one line naming the row (`unbuilt:heamix_size`, `_schematic`, `_layout`, `_sheet`) of `signoff/pending` | (error) |
+| `heamix::size -kit sky130 -ratio 4\|2 -fin F -idd I ?options?` | sizes the divider for the request and writes its dict (below, "Sizing") | the dict |
+| `heamix::size -kit sg13g2`, `-block ringvco` | not built yet: one line naming the rows (`unbuilt:heamix_size` and the kit's or block's) | (error) |
+| `heamix::schematic`, `heamix::layout`, `heamix::sheet` | not built yet: one line naming the row (`unbuilt:heamix_schematic`, `_layout`, `_sheet`) of `signoff/pending` | (error) |
 
 Options of `heamix::bench lock`: `-ratio 4` or `-ratio 2` (required), `-fin F` (the one point at
 F, within 50 % of the ratio's input frequency: 2 to 6 GHz for `-ratio 4` and 1 to 3 GHz for
@@ -141,8 +151,11 @@ at most VDD; default 0.3), `-dir DIR` (default `build/bench/NAME/lock4/SOURCE`, 
 `extracted`, `schematic` or the given netlist's folder and name, so runs on different netlists
 never share a folder), `-jobs N` (ngspice runs at once; default the core count), `-long FILE`
 (write the measured trims and edges into FILE; `-ratio 2` writes its edges only, since the trim
-is the divide-by-4 design's). Options of `heamix::bench freerun`: `-corners`, `-netlist`, `-dir`
-(default `build/bench/NAME/freerun/SOURCE`), `-jobs`, as for `lock`. With `-fin`, each corner's value in the returned
+is the divide-by-4 design's), `-wiring {NODE C ...}` (stand-in capacitors from the cell's labelled
+inner nodes, `OUT0P` to `OUT3N`, `S0` to `S3`, `X02`, `X13`, to ground, written into each run's
+deck beside the cell and never into its netlist; each above 0 and at most 1 pF; the folder's
+SOURCE gains `_wiring`). Options of `heamix::bench freerun`: `-corners`, `-netlist`, `-dir`
+(default `build/bench/NAME/freerun/SOURCE`), `-jobs`, `-wiring`, as for `lock`. With `-fin`, each corner's value in the returned
 dict is the point's reading: `locked`, `agree`, `fout` (Hz), `idd` (A), `d1` and `d2` (each
 detector's `locked` and `why`), `folder`; without it, the pass's figures: `band` (`lo`, `hi` in Hz
 and how each was found), `range_pct`, `centre_err_pct`, `false_locks`, `idd`, `f0`, `trim`,
@@ -154,10 +167,78 @@ far), then the trim, the point at fin, the band and each false-lock drive with b
 reasons in GHz, %, mV and degrees, and last the figures as `name = value` lines.
 
 Make targets: `make all` (netlist and layout, GDS and LEF under `build/`), `make extract` (the
-sign-off command's extraction, `build/extracted/heamix_ilfd4.spice`), `make views` (copies the
-built netlist over the committed one), `make fixtures` (the detectors' fixtures), `make test`,
-`make signoff`, `make clean`. `tclsh heamix/main.tcl netlist|layout DICT OUT` writes one view;
+sign-off command's extraction, `build/extracted/heamix_ilfd4.spice`), `make size` (the 4 GHz
+request's sized dict `build/designs/ilfd4_sky130_f4G_i3m.dict` and its netlist
+`build/size/heamix_ilfd4.spice`), `make views` (copies the
+built netlist over the committed one), `make fixtures` (the detectors' fixtures and the
+characterisation parser's), `make test`,
+`make signoff`, `make clean`. `tclsh heamix/main.tcl netlist|layout DICT OUT` writes one view
+(`tclsh heamix/main.tcl size "OPTIONS" OUT` one sized dict);
 `tclsh benches/lock4.tcl DICT`, `lock2.tcl` and `freerun.tcl` are the sign-off benches (below).
+
+## Sizing
+
+`heamix::size -kit sky130 -ratio 4 -fin 4e9 -idd 3m` (the plan, section 4) returns the dict and
+writes it atomically to `-o FILE` (default `build/designs/NAME.dict`). Options: `-kit` (`sky130`;
+`sg13g2` answers that it is not built yet), `-block` (`ilfd`, the default; `ringvco` is not built
+yet), `-ratio` (4 or 2; 8 is a later release), `-fin` (the ratio's input frequency, 0.1 to 40
+GHz), `-idd` (the supply current the cell may draw, the specification's bound), `-name`
+(default `ilfd4_sky130_f4G_i3m` for that request), `-o`. Every word is checked before anything
+runs or is written; a bad one is a one-line error naming it.
+
+What it does, printing as it goes:
+
+1. **Characterisation** (`heamix/char.tcl`): one ngspice run per corner (tt, ss_hot, ff_cold),
+   one thread each, in its own folder under `build/char/`, keyed by kit, corner and a checksum
+   of the deck and its header: one finger of each device kind the loop uses (nfet 2, 1 and
+   0.42 um, pfet 1 um, all 0.15 um long) over gate and drain levels 0 to 1.8 V (50 and 100 mV
+   steps), the pair's kind over its source-to-body level, drain current, gm, gds and the gate,
+   drain and gate-to-drain capacitances through the kit's probes, and the MIM coupling at one
+   AC point. It prints the runs it made: three when the cache is cold, none when warm.
+2. **The model** (`heamix/model.tcl`): the cell's DC balance on the tables (the reference, the
+   tail current, the output common mode, S, X, the buffers), the stage's gm and output
+   conductance, the ring node's capacitance (with the kit's wiring estimate, 16.5 fF a ring
+   node), t_d = 0.69 C / g_out and f0 = 1 / (8 t_d), the start-up gain g_m / g_out, and both
+   lock bands by Adler's rule along the mixing path (the divide-by-2 drive on the tails mixed by
+   the pair; the divide-by-4 drive's share into the tails, its 4 fo current through the
+   crossing pulses and its 2 fo part from the tails' swing with S), and the supply current.
+3. **The loop** (`heamix/size.tcl`): 0.4 of `-idd` at tt for the cell; the most tail fingers
+   that fit it at the tail's density; the fewest load fingers for f0 = fo at VTUNE 0.6 V; each
+   corner's trim, and a VTUNE range holding every trim with 0.1 V to spare; the tail's gm/Id
+   raised until the divide-by-2 band is 1.5 times the specification's at the worst corner, the
+   couplings at three times the gates they drive; I4 widened until the divide-by-4 band is 1.5
+   times the specification's; then the bounds. It writes `sizes`, `bias`, `char` (per corner,
+   per um at the trim's operating point, with the run's folder), `predicted` (f0, tuning range,
+   start-up gain, both bands, the current, the area estimate) and `provenance` (heamix and
+   ngspice versions, no dates): the same request twice writes the same bytes.
+
+A request that cannot be met stops with one line naming the bound: `current` (two tail fingers
+draw more than 0.4 of `-idd`: `-idd 1.25m` at 4 GHz; or the cell draws more than `-idd` at a
+corner), `headroom` (the tail's S - X under 0.15 V at a trim: `-fin 1.2e9`), `frequency` (fo
+above what 64 load fingers reach at 0.6 V, or no trim at a corner: `-ratio 2 -fin 21.5e9`),
+`start-up` (g_m R under 1.6 at ss_hot at the range's lowest VTUNE: `-fin 6.5e9`), `area` (the
+estimate over 100 um x 100 um: `-idd 4.5m` at 4 GHz), `injection` (a band short of its target).
+`tests/size.test` holds each of the first five just past and just inside.
+
+**The model's error** against the lock bench (`studies/model/README.md` and its generated table
+`studies/model/table.md`; `studies/model/run.tcl` on commit ffe3fb4, the schematic netlists with
+the signed-off cell's ring-node wiring as stand-in capacitors, tt and ss_hot; three sized designs
+held out, the signed-off cell not):
+
+| figure | error on the three sized designs |
+|---|---|
+| f0 at the model's trim | -34 % to -46 % (the model's ring is slow: its trims are 0.08 to 0.12 V low) |
+| divide-by-4 band (model at the bench's trim) | -28 % to +52 % |
+| divide-by-2 band (model at the bench's trim) | +5 % to +59 % |
+| supply current (model at the bench's trim) | -7 % to 0 % |
+| start-up gain | -4 % to 0 % |
+
+So a sized dict's stored trims are low and the ring runs 1.5 to 2 times fo there: run the lock
+bench with its trims removed, or the long form, before trusting its point at fin. The factor
+off in f0 is the stage delay from the small-signal output conductance; the study names what was
+tried. The same study finds that the signed-off cell's schematic with its extracted wiring as
+capacitors to ground runs at 1.91 GHz where its extraction runs at 1 GHz: the stand-ins load the
+ring about half as much as the drawn wiring does.
 
 ## Lock bench
 
@@ -408,14 +489,17 @@ four planted faults are caught; two corner crossings at 1.62 V miss the divide-b
 `crossing:`; the divide-by-2 bench reads its ss_hot high edge one step wide against 1.21 us runs
 (a listed miss, the row still met); the stretch
 row `freerun_drift_mc` is missed (sigma/mean 0.0174 against 0.01) and the
-stretch row `min_injection` has no bench yet; the sizing tool, the xschem views, the
-datasheet, the SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are not
-built. No release can be cut while the list holds a row.
+stretch row `min_injection` has no bench yet; the sizing tool is built for the SKY130 divider
+only (its model's f0 is 34 to 46 % low against the bench: `studies/model/`); the xschem views,
+the datasheet, the SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are
+not built. No release can be cut while the list holds a row.
 
 ## Folders
 
     heamix/        the Tcl package: heamix.tcl (dict, values, options, errors),
-                   kits/sky130.tcl, netlist.tcl, layout.tcl, spice.tcl (ngspice runs
+                   kits/sky130.tcl, char.tcl (characterisation), model.tcl (the sizing
+                   model), size.tcl (heamix::size and its loop),
+                   netlist.tcl, layout.tcl, spice.tcl (ngspice runs
                    and corner headers), detect.tcl (lock detectors), bench.tcl (lock
                    bench: options, decks, runs), lockpass.tcl (a corner's pass),
                    band.tcl (trim and edge searches), falselock.tcl (the false-lock
@@ -431,13 +515,16 @@ built. No release can be cut while the list holds a row.
                    idle inputs, the redesign's screens (redesign_probe.tcl), the
                    operating point, the trim grid, the ring nodes' wiring, the corner
                    crossings, and the false-lock path's probe copies and the ring's
-                   capacitors against their images two stages on (falselock_path.tcl)
+                   capacitors against their images two stages on (falselock_path.tcl);
+                   studies/model/ (the sizing model against the lock bench: its run
+                   script, three sized dicts, results, table and record)
     designs/       design dicts, one per design
     cells/         generated SPICE netlists (committed; the sign-off's rebuilt check holds
                    them to the freshly built ones)
     signoff/       configurations, the locked limits and the pending list
     tests/         tcltest files; tests/cases (own inputs: bad dicts, decks, the detectors'
-                   fixtures and their generator, stand-in cells), tests/faults (planted-fault
+                   fixtures and their generator, the characterisation parser's fixture and
+                   its generator, stand-in cells), tests/faults (planted-fault
                    patches)
     doc/           the design review table (design_review.rst), the hand-sizing record of
                    the first cell (first-design.md), the redesign record (redesign.md),

@@ -751,6 +751,16 @@ the lock bench, ``studies/model/README.md``):
      - each run in a folder of its own process, renamed into the cache when it ends; a cached
        run that does not read is run again
      - ``tests/char.test``, char-3.3 (cold, warm and spoiled cache)
+   * - SZ6
+     - the loop first widened I4 for a short divide-by-4 band, but the model's band falls as
+       I4 widens (19.6 % at 16 fingers to 4.1 % at 64 on the signed-off cell's counts at
+       ss_hot: the gate takes more of the drive and its share into the tails falls), so the
+       step could only make a short band shorter, and its bound could not be reached
+     - medium
+     - the knob is C4's plate, up to the kit's largest (the drive rises toward vinj/2); the
+       three sized dicts of the study never used the step and are unchanged. The divide-by-2
+       side of the bound (the tail at gm/Id 20 /V) has no test yet
+     - ``tests/size.test``, size-2.11 (its first form found it)
 
 2. Cases of the second review
 -----------------------------

@@ -15,7 +15,8 @@ namespace eval heamix::size {
     # room for the other corners and for mismatch (the request is the specification's bound).
     variable idd_share 0.4
     # The tail's starting density: its gm/Id at balance, 1/V; the loop lowers the density
-    # (more fingers at the same current, a higher gm/Id) while the divide-by-2 band is short.
+    # (more fingers at the same current, a higher gm/Id) while the divide-by-2 band is short,
+    # in proportion to the shortfall and at least gmid_step a time, up to gmid_max.
     variable gmid_start 9.0
     variable gmid_step  1.0
     variable gmid_max   20.0
@@ -41,7 +42,9 @@ namespace eval heamix::size {
     # width and height).
     variable area_route 4.8
     variable side_max 100.0
-    # The input levels the benches drive at: mid-supply, and the idle input at VDD.
+    # The devices the loop keeps at the signed-off cell's sizes: the pseudo-resistors and
+    # the buffers. The corners it sizes over and the drive of the specification's lock rows
+    # (vinj, V peak differential). The dict's input levels: mid-supply, the idle input at VDD.
     variable fixed {RT {w 0.42 l 5 nf 1 m 1} R4 {w 0.42 l 5 nf 1 m 1} BF {w 1 l 0.15 nf 1 m 1} BS {w 0.42 l 0.15 nf 1 m 1}}
     variable corners {tt ss_hot ff_cold}
     variable vinj 0.3
@@ -196,7 +199,7 @@ proc heamix::size::candidate {facts n nl i4 ct c4 ibias} {
 }
 
 # The request into a dict: the tail's fingers from the current, the loads from f0, the
-# VTUNE range from the trims, the tail's density from the divide-by-2 band, I4 from the
+# VTUNE range from the trims, the tail's density from the divide-by-2 band, C4 from the
 # divide-by-4 band; then the checks, each a one-line stop naming its bound.
 proc heamix::size::loop {req tables} {
     variable gmid_start
@@ -236,36 +239,34 @@ proc heamix::size::loop {req tables} {
         bound injection [format "the divide-by-2 band reaches %.2f %% at %s with the tail at gm/Id %.1f /V, short of %.1f %% (1.5 times the specification's)" \
             [lindex $worst2 1] [lindex $worst2 0] $gmid $want2]
     }
-    set ev [size_i4 $req $tables $ev $want4]
+    set ev [size_c4 $req $tables $ev $want4]
     checks $req $ev
     build $req $ev
 }
 
-# I4 from the divide-by-4 band: from the tail's copy (2n fingers) up by half again a step
-# to at most four times it, then a bisection back to the fewest (in pairs) that meet it.
-proc heamix::size::size_i4 {req tables ev want4} {
-    set n [dict get $ev n]
-    set lo [dict get $ev i4]
+# C4 from the divide-by-4 band: the coupling's plate widened (the gate drive rises with it,
+# toward vinj/2) up to the kit's largest plate, by bisection on whole um to the least side
+# that meets the band. (Widening I4 instead lowers the model's band: its gate takes more of
+# the drive and its share into the tails falls; tests/size.test, size-2.11.)
+proc heamix::size::size_c4 {req tables ev want4} {
     if {[lindex [worst $ev lock4] 1] >= $want4} { return $ev }
-    set redo [list apply {{req tables ev i4} {
-        ::heamix::size::evaluate $req $tables [dict get $ev n] [dict get $ev nl] $i4 \
-            [dict get $ev ct] [dict get $ev c4] [dict get $ev ibias] [dict get $ev fo]
+    set facts [dict get $req facts]
+    set redo [list apply {{req tables ev side} {
+        ::heamix::size::evaluate $req $tables [dict get $ev n] [dict get $ev nl] [dict get $ev i4] \
+            [dict get $ev ct] $side [dict get $ev ibias] [dict get $ev fo]
     }} $req $tables $ev]
-    set good ""
-    while {$good eq ""} {
-        if {$lo >= 8 * $n} {
-            lassign [worst $ev lock4] c v
-            bound injection [format "the divide-by-4 band reaches %.2f %% at %s with I4 at %d fingers, four times the tail's copy, short of %.1f %% (1.5 times the specification's)" $v $c $lo $want4]
-        }
-        set hi [expr {min(8 * $n, (($lo * 3 / 2) + 1) / 2 * 2)}]
-        set e [{*}$redo $hi]
-        puts [format "heamix::size: I4 at %d fingers: divide-by-4 band %.2f %% at %s" $hi [lindex [worst $e lock4] 1] [lindex [worst $e lock4] 0]]
-        flush stdout
-        if {[lindex [worst $e lock4] 1] >= $want4} { set good $e } else { set lo $hi; set ev $e }
+    set lo [dict get $ev c4]
+    set hi [expr {int([dict get $facts mim max w])}]
+    set top [{*}$redo $hi]
+    lassign [worst $top lock4] c v
+    puts [format "heamix::size: C4 at %d um: divide-by-4 band %.2f %% at %s" $hi $v $c]
+    flush stdout
+    if {$v < $want4} {
+        bound injection [format "the divide-by-4 band reaches %.2f %% at %s with C4 at its largest plate, %d um, short of %.1f %% (1.5 times the specification's)" $v $c $hi $want4]
     }
-    while {$hi - $lo > 2} {
-        set m [expr {($lo + $hi) / 4 * 2}]
-        if {$m <= $lo} { set m [expr {$lo + 2}] }
+    set good $top
+    while {$hi - $lo > 1} {
+        set m [expr {($lo + $hi) / 2}]
         set e [{*}$redo $m]
         if {[lindex [worst $e lock4] 1] >= $want4} { set hi $m; set good $e } else { set lo $m }
     }

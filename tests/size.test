@@ -1,9 +1,10 @@
 # ==============================================================================
 # size.test  Tests of heamix::size: its words, its bounds, its picks and its dict
 # ==============================================================================
-# The bounds' requests were found by running the loop at this commit: each pair is just
-# past the bound and just inside it (the inside request may stop at another bound, but
-# never at this one).
+# The bounds' requests were found by running the loop on requests a few per cent apart
+# while these tests were written: each pair is just past the bound and just inside it (the
+# inside request may stop at another bound, but never at this one). A change to the loop
+# or the model that moves a bound fails the pair, and the pair is found again.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -149,6 +150,25 @@ test size-2.9 {start-up: -fin 6.5e9 is past the bound} -body {
 test size-2.10 {start-up: -fin 6e9 is inside it and met, its gain at least 1.6} -body {
     expr {[dict get [size_ok su -kit sky130 -ratio 4 -fin 6e9 -idd 3m] predicted startup_gain] >= 1.6}
 } -result 1
+
+# injection: C4's plate widened up to the kit's largest, 30 um, on a candidate with the
+# signed-off cell's counts (n 8, loads 4, I4 16, 7 um couplings, 175 uA). The band at 30 um
+# at its worst corner, B: a target 0.1 % above B is past the bound, one 0.1 % below is met
+# at 30 um or less. (Written first for the loop's first knob, I4's width: the model's band
+# fell from 19.6 % at 16 fingers to 4.1 % at 64, so no width could be past the bound;
+# the knob became C4.)
+test size-2.11 {injection: a divide-by-4 target just past and just inside what C4 can give} -setup {
+    set dir [scratch size-inj]
+} -body {
+    set req [heamix::size::request [list -kit sky130 -ratio 4 -fin 4e9 -idd 3m -o [file join $dir x.dict]]]
+    set tables [heamix::char::tables sky130 {tt ss_hot ff_cold}]
+    set ev [heamix::size::evaluate $req $tables 8 4 16 7 7 175e-6 1e9]
+    set top [lindex [heamix::size::worst [heamix::size::evaluate $req $tables 8 4 16 7 30 175e-6 1e9] lock4] 1]
+    set past [catch {heamix::size::size_c4 $req $tables $ev [expr {$top * 1.001}]} m]
+    set inside [heamix::size::size_c4 $req $tables $ev [expr {$top * 0.999}]]
+    list $past [error_names $m {injection: {divide-by-4 band} {30 um}}] \
+        [expr {[dict get $inside c4] <= 30}] [expr {[lindex [heamix::size::worst $inside lock4] 1] >= $top * 0.999}]
+} -cleanup { file delete -force $dir } -result {1 ok 1 1}
 
 # ------------------------------------------------------------------------------
 # Picks: unequal values in both orders

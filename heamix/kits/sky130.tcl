@@ -10,17 +10,16 @@
 # plate's least and largest side, as the kit's Magic generator takes them.
 # char: what the sizing tool's characterisation (heamix/char.tcl) runs: one finger of each
 # kind the loop may choose (the model bins by finger width, so each finger width is its own
-# kind), read through the BSIM4 operating-point probes; BSIM4's cgg and cdd leave out the
+# kind), read through the BSIM4 operating-point probes. BSIM4's cgg and cdd leave out the
 # overlaps, so the gate's capacitance is cgg + cgdo + cgso and the drain's cdd + cgdo + capbd
-# (the junction), as an AC run of each device at its operating point reads them
-# (tests/model.test); the gate-to-drain capacitance that the model multiplies by the swing
-# across it is the overlap cgdo. body_kind is the
-# pair's kind, read again with its source above its body. mim_plate is the coupling's plate.
-# size: the sizing loop's fixed choices on this kit (heamix/size.tcl): the kind of each role
-# and the sizes it keeps; wire_ring is the wiring estimate of each ring node, the mean total of
-# the eight ring nodes (16.08 to 17.10 fF) on the signed-off cell's extraction (studies/ring_caps.tcl
-# on the extraction of 409511f); area: the layout's area per finger of each kind, the MIM's per
-# capacitor and the routing factor, from the signed-off cell (heamix/size.tcl, area).
+# (the junction); with them the devices on a ring node read within 4 % of an AC run's
+# admittance (tests/char.test, char-4.2). The gate-to-drain capacitance that the model
+# multiplies by the swing across it is the overlap cgdo. body_kind is the pair's kind, read
+# again with its source above its body. mim_plate is the coupling's plate.
+# size: what the sizing loop (heamix/size.tcl) takes from the kit: the kind of each role, and
+# wire_ring, the wiring estimate of each ring node: the mean of the eight ring nodes' whole
+# extracted capacitance (16.05 to 17.10 fF, to VSS and to other nets) on the signed-off cell
+# (studies/ring_caps.tcl on the extraction of 409511f), taken as a capacitance to ground.
 namespace eval heamix::kit::sky130 {
     variable facts {
         name sky130

@@ -206,8 +206,8 @@ What it does, printing as it goes:
    that fit it at the tail's density; the fewest load fingers for f0 = fo at VTUNE 0.6 V; each
    corner's trim, and a VTUNE range holding every trim with 0.1 V to spare; the tail's gm/Id
    raised until the divide-by-2 band is 1.5 times the specification's at the worst corner, the
-   couplings at three times the gates they drive; I4 widened until the divide-by-4 band is 1.5
-   times the specification's; then the bounds. It writes `sizes`, `bias`, `char` (per corner,
+   couplings at three times the gates they drive; C4's plate widened until the divide-by-4 band
+   is 1.5 times the specification's; then the bounds. It writes `sizes`, `bias`, `char` (per corner,
    per um at the trim's operating point, with the run's folder), `predicted` (f0, tuning range,
    start-up gain, both bands, the current, the area estimate) and `provenance` (heamix and
    ngspice versions, no dates): the same request twice writes the same bytes.
@@ -217,13 +217,15 @@ draw more than 0.4 of `-idd`: `-idd 1.25m` at 4 GHz; or the cell draws more than
 corner), `headroom` (the tail's S - X under 0.15 V at a trim: `-fin 1.2e9`), `frequency` (fo
 above what 64 load fingers reach at 0.6 V, or no trim at a corner: `-ratio 2 -fin 21.5e9`),
 `start-up` (g_m R under 1.6 at ss_hot at the range's lowest VTUNE: `-fin 6.5e9`), `area` (the
-estimate over 100 um x 100 um: `-idd 4.5m` at 4 GHz), `injection` (a band short of its target).
-`tests/size.test` holds each of the first five just past and just inside.
+estimate over 100 um x 100 um: `-idd 4.5m` at 4 GHz), `injection` (a band short of its target
+with the tail's gm/Id at 20 /V or C4 at its largest plate). `tests/size.test` holds each of
+these just past and just inside, but the divide-by-2 side of `injection`, which no test reaches.
 
 **The model's error** against the lock bench (`studies/model/README.md` and its generated table
 `studies/model/table.md`; `studies/model/run.tcl` on commit ffe3fb4, the schematic netlists with
-the signed-off cell's ring-node wiring as stand-in capacitors, tt and ss_hot; three sized designs
-held out, the signed-off cell not):
+the signed-off cell's ring-node wiring as stand-in capacitors, tt and ss_hot; the three sized
+designs were not used to choose the model's forms, one reading excepted as the study says, and
+the signed-off cell was):
 
 | figure | error on the three sized designs |
 |---|---|

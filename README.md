@@ -68,7 +68,13 @@ figures but for CPU time (`lock4` 730.6 to 912.9 CPU-s a corner). A clean clone 
 changed), the same way with nothing heavy running, took 44 min 55 s (675 passed, 0 failed, 2
 skipped, the same listed misses; SIGNOFF OPEN, with `false_lock` open; spec 32.7 min, faults
 5.3 min; `lock4` 791.3 to 1022.8 CPU-s a corner) and read the same figures: close to the
-45-minute budget, with the machine slower than in the run of 45e8e2b. Earlier runs: c351650 (the cell before the
+45-minute budget, with the machine slower than in the run of 45e8e2b. With the sizing tool
+(its characterisation runs, `make size` and the tests of the characterisation, the model and
+the loop), a clean clone of 8e50e87 the same way with nothing else running took 41 min 57 s
+(740 passed, 0 failed, 2 skipped, the same listed misses; build 10 s, tests 6 min 25 s; SIGNOFF
+OPEN, with `false_lock` open; spec 31.5 min, faults 3.9 min); a clean clone of 812e442 (the
+loop's divide-by-4 knob still I4's width) took 46 min 31 s, over the budget, while tests ran on
+the machine's other cores (spec 35.4 min, faults 4.7 min). Earlier runs: c351650 (the cell before the
 false-lock attempts), 42 min 7 s with nothing else running (spec 30.2 min); ef665f2, 37 min 17 s
 with nothing else running and 40 min 29 s beside a study. Before the fourth review's repairs,
 CI of 429a3f1 took 30 min 21 s (spec 22.5 min); the mended false-lock pass costs the rest.

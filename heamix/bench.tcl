@@ -571,9 +571,7 @@ proc heamix::bench::wiring_lines {wiring} {
     if {![llength $wiring]} { return "" }
     set lines [list "* stand-in wiring (-wiring), from the cell's inner nodes to ground"]
     dict for {n c} $wiring { lappend lines [format "CW_%-6s x1.%-6s 0      %.6g" $n [string tolower $n] $c] }
-    return "[join $lines 
-]
-"
+    return "[join $lines \n]\n"
 }
 
 # Both detectors on a finished run folder, with the bias means.

@@ -820,13 +820,15 @@ test bench-9.wiring_bad {-wiring: an odd list, an unknown node, a garbled, a neg
         [error_names [catch {heamix::bench::check_wiring {OUT0P 16f out0p 17f}} m; set m] {out0p twice}]
 } -result {ok ok ok ok ok ok}
 
-test bench-9.wiring_deck {the lock deck carries the stand-ins beside the cell, and none without -wiring} -body {
+# Each stand-in a line of its own (a first form joined them onto the comment line, where
+# ngspice read none of them, and the model study ran with no wiring).
+test bench-9.wiring_deck {the lock deck carries each stand-in on a line of its own beside the cell, and none without -wiring} -body {
     set c $ctx
-    dict set c wiring {OUT1N 17e-15}
+    dict set c wiring {OUT1N 17e-15 X02 2e-15}
     set with [heamix::bench::deck $c [heamix::bench::point fin 4e9 4]]
-    list [regexp -all -inline {CW_\S+\s+\S+\s+0\s+\S+} $with] [regexp {CW_} $deck] \
-        [regexp {heamix_ilfd4\n\* stand-in wiring} $with]
-} -result {{{CW_OUT1N  x1.out1n  0      1.7e-14}} 0 1}
+    list [regexp -all -inline -line {^CW_\S+ +\S+ +0 +\S+$} $with] [regexp {CW_} $deck] \
+        [regexp {heamix_ilfd4\n\* stand-in wiring[^\n]*\nCW_OUT1N } $with]
+} -result {{{CW_OUT1N  x1.out1n  0      1.7e-14} {CW_X02    x1.x02    0      2e-15}} 0 1}
 
 test bench-9.wiring_lock {bench lock checks -wiring before it writes a folder} -setup {
     set dir [scratch bench-wiring]

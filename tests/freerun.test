@@ -511,11 +511,11 @@ test freerun-7.tend {the transient ends at the window's end to 12 digits at fo 1
     list $tend [expr {$tend eq $wend}]
 } -result {5.333333333333e-08 1}
 
-# -wiring: stand-in capacitors in the free-running deck, beside the cell.
+# -wiring: stand-in capacitors in the free-running deck, beside the cell, a line each.
 test freerun-7.wiring {the free-running deck carries the -wiring stand-ins} -body {
     set c $ctx
     dict set c wiring {OUT0P 16e-15 X02 2e-15}
-    regexp -all -inline {CW_\S+\s+\S+\s+0\s+\S+} [heamix::freerun::deck $c 40 ""]
+    regexp -all -inline -line {^CW_\S+ +\S+ +0 +\S+$} [heamix::freerun::deck $c 40 ""]
 } -result {{CW_OUT0P  x1.out0p  0      1.6e-14} {CW_X02    x1.x02    0      2e-15}}
 
 cleanupTests

@@ -466,8 +466,7 @@ proc heamix::bench::prepare {f ctx pt} {
     file delete [file join $f lock.out] [file join $f bias.out]
     ::heamix::write_file [file join $f deck.sp] [deck $ctx $pt]
     if {[dict get $ctx tclsh]} {
-        ::heamix::write_file [file join $f .spiceinit] \
-            [join [lmap l [split [string trim $::heamix::spice::init] \n] {string trim $l}] \n]\n
+        ::heamix::spice::write_init $f
     }
 }
 

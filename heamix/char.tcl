@@ -169,8 +169,7 @@ proc heamix::char::tables {kit corners {cache ""} {runsvar ""}} {
             ::heamix::make_dir $tmp "characterisation folder"
             ::heamix::write_file [file join $tmp header.spice] $hdr
             ::heamix::write_file [file join $tmp deck.sp] $text
-            ::heamix::write_file [file join $tmp .spiceinit] \
-                [join [lmap l [split [string trim $::heamix::spice::init] \n] {string trim $l}] \n]\n
+            ::heamix::spice::write_init $tmp
             lappend run $tmp
         }
         set names [lmap {corner f text hdr} $todo { set corner }]

@@ -140,8 +140,7 @@ proc heamix::freerun::prepare {f text tclsh} {
     file delete [file join $f freerun.out] [file join $f gain.out]
     ::heamix::write_file [file join $f deck.sp] $text
     if {$tclsh} {
-        ::heamix::write_file [file join $f .spiceinit] \
-            [join [lmap l [split [string trim $::heamix::spice::init] \n] {string trim $l}] \n]\n
+        ::heamix::spice::write_init $f
     }
 }
 

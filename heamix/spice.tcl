@@ -74,6 +74,14 @@ proc heamix::spice::corner_header {kit corner c} {
 # Runs
 # ------------------------------------------------------------------------------
 
+# A run folder's .spiceinit: the lines of init, one a line, which spice::run hands to
+# ngspice as its start-up file.
+proc heamix::spice::write_init {f} {
+    variable init
+    ::heamix::write_file [file join $f .spiceinit] \
+        [join [lmap l [split [string trim $init] \n] {string trim $l}] \n]\n
+}
+
 # The machine's cores, as the affinity mask gives them (taskset narrows it).
 proc heamix::spice::cores {} {
     if {![catch {exec nproc} n] && [string is integer -strict $n] && $n > 0} { return $n }

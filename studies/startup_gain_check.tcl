@@ -27,10 +27,7 @@ set facts [heamix::kit [dict get $d kit]]
 
 # Each run folder gets the bench's .spiceinit (one thread, ngbehavior=hsa, which the
 # kit's models are read under: without it ff_cold reads a gain of 8.56 against 8.11).
-proc spiceinit {f} {
-    heamix::write_file [file join $f .spiceinit] \
-        [join [lmap l [split [string trim $::heamix::spice::init] \n] {string trim $l}] \n]\n
-}
+proc spiceinit {f} { heamix::spice::write_init $f }
 
 # One instance line from the dict's sizes, as heamix::netlist writes it.
 proc dev {d facts name role type pins} {

@@ -15,7 +15,7 @@ file delete -force $dir
 file mkdir $dir
 heamix::write_file [file join $dir header.spice] [heamix::spice::header sky130 tt]
 heamix::write_file [file join $dir deck.sp] [heamix::char::deck sky130 tt {gate 0.3 drain 0.3 body 0.3}]
-heamix::write_file [file join $dir .spiceinit] [join [lmap l [split [string trim $heamix::spice::init] \n] {string trim $l}] \n]\n
+heamix::spice::write_init $dir
 heamix::spice::run [list $dir] 1
 heamix::char::read [file join $dir char.out]
 file copy -force [file join $dir char.out] [file join $root tests cases char_sky130_tt_coarse.out]

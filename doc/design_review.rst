@@ -718,26 +718,27 @@ the lock bench, ``studies/model/README.md``):
        drain
      - ``tests/char.test``, char-4.2 (the node's devices against an AC run's admittance, 3 %)
    * - SZ2
-     - the model's ring is slow: at its own trims the schematic rings run 1.5 to 1.9 times fo,
-       so every stored trim of a sized dict is 0.08 to 0.12 V low (0.37 V on the signed-off
-       cell) and the lock bench at those trims would not lock at fin
+     - the model's ring is fast near its trim: its trims sit 0.03 to 0.04 V above the schematic
+       rings' own, where those run 17 to 32 % below fo or do not start within the free-running
+       bench's count (three of six points), so the lock bench at a sized dict's stored trims
+       would not lock at fin
      - high
      - not mended: the stage delay from the small-signal output conductance at balance is the
        factor off; a large-signal delay is not tried yet. The README and the study tell the
        user to run the lock bench with the trims removed, or the long form, before trusting
        a sized dict's point at fin
-     - ``studies/model/run.tcl`` on ffe3fb4 (``studies/model/table.md``, section 1)
+     - ``studies/model/run.tcl`` on c215fbe (``studies/model/table.md``, section 1)
    * - SZ3
-     - the ring nodes' extracted wiring as capacitors to ground loads the ring about half as
-       much as the drawn wiring: the signed-off cell's schematic with them runs at 1.91 GHz at
-       0.59 V and trims at 0.97 V, where its extraction runs at 1 GHz at 0.60 V; so the
-       schematic runs of the model study measure a faster ring than any drawn one would be
+     - the lock bench's trim with no stored trim (secant steps from the middle of the dict's
+       VTUNE range) did not reach the signed-off cell's fo in six steps on its schematic with
+       the stand-ins (f0 0.744 and 0.803 GHz at tt and ss_hot), so fin did not lock and both
+       bands read empty; the study has no band of that cell
      - medium
-     - not mended: stated in the study; a sized design's extraction needs its layout (the plan's
-       next steps). Which nets carry the extra load (a coupling to a net swinging against the
-       node, the drawn junctions) was not read
-     - ``studies/model/run.tcl ilfd4_sky130`` on ffe3fb4; ``studies/model/table.md``, sections 1
-       and 3
+     - not mended: the sign-off passes run from stored trims; a start nearer the steep part of
+       the tuning curve, or more steps, is for the lock bench's next change. On the sized
+       designs the bench's divide-by-2 search also reached both ends of its grid (a band of at
+       least 64 %), so the study measures no divide-by-2 error
+     - ``studies/model/results/ilfd4_sky130.txt`` (trim_how) and the sized designs' results
    * - SZ4
      - the free-running deck ended its transient at ``%.6g`` of the window's end: at fo 1.125
        GHz that fell 3 fs short and the reader called the run truncated
@@ -761,6 +762,17 @@ the lock bench, ``studies/model/README.md``):
        three sized dicts of the study never used the step and are unchanged. The divide-by-2
        side of the bound (the tail at gm/Id 20 /V) has no test yet
      - ``tests/size.test``, size-2.11 (its first form found it)
+   * - SZ7
+     - ``-wiring`` joined its stand-in capacitors onto the deck's comment line, where ngspice
+       read none of them: the model study's first run (ffe3fb4) measured rings with no wiring
+       at all (1.9 times fo at the model's trims) and its record drew a wrong conclusion from it
+       (that the stand-ins load the ring half as much as the drawn wiring)
+     - high
+     - each stand-in on a line of its own (c215fbe); the study run again on c215fbe, the first
+       run's figures withdrawn. Found by reading the change again, not by a test: the deck
+       tests matched each stand-in's words anywhere in the deck
+     - ``tests/bench.test``, bench-9.wiring_deck, and ``tests/freerun.test``, freerun-7.wiring,
+       now read each stand-in as a line of its own
 
 2. Cases of the second review
 -----------------------------

@@ -228,25 +228,25 @@ with the tail's gm/Id at 20 /V or C4 at its largest plate). `tests/size.test` ho
 these just past and just inside, but the divide-by-2 side of `injection`, which no test reaches.
 
 **The model's error** against the lock bench (`studies/model/README.md` and its generated table
-`studies/model/table.md`; `studies/model/run.tcl` on commit ffe3fb4, the schematic netlists with
+`studies/model/table.md`; `studies/model/run.tcl` on commit c215fbe, the schematic netlists with
 the signed-off cell's ring-node wiring as stand-in capacitors, tt and ss_hot; the three sized
-designs were not used to choose the model's forms, one reading excepted as the study says, and
+designs were not used to choose the model's forms, two readings excepted as the study says, and
 the signed-off cell was):
 
-| figure | error on the three sized designs |
+| figure | error on the three sized designs (six points) |
 |---|---|
-| f0 at the model's trim | -34 % to -46 % (the model's ring is slow: its trims are 0.08 to 0.12 V low) |
-| divide-by-4 band (model at the bench's trim) | -28 % to +52 % |
-| divide-by-2 band (model at the bench's trim) | +5 % to +59 % |
-| supply current (model at the bench's trim) | -7 % to 0 % |
+| trim | the model's 0.032 to 0.043 V above the bench's |
+| f0 at the model's trim | the model 17 to 32 % fast where the ring runs; at 3 points the ring did not start there |
+| divide-by-4 band (model at the bench's trim) | -43 % to -2 % |
+| divide-by-2 band | not measured: the bench's band reached its search's ends (at least 64 %) at every point |
+| supply current (model at the bench's trim) | -1 % to 0 % |
 | start-up gain | -4 % to 0 % |
 
-So a sized dict's stored trims are low and the ring runs 1.5 to 2 times fo there: run the lock
-bench with its trims removed, or the long form, before trusting its point at fin. The factor
-off in f0 is the stage delay from the small-signal output conductance; the study names what was
-tried. The same study finds that the signed-off cell's schematic with its extracted wiring as
-capacitors to ground runs at 1.91 GHz where its extraction runs at 1 GHz: the stand-ins load the
-ring about half as much as the drawn wiring does.
+So a sized dict's stored trims are high, and the ring there runs slow or not at all: run the
+lock bench with its trims removed, or the long form, before trusting its point at fin. The
+factor off in f0 is the stage delay from the small-signal output conductance; the study names
+what was tried. On the signed-off cell the bench's own trim search (secant steps from the middle
+of 0 to 1.8 V) did not reach fo in its six steps, so that cell gives the study only f0 and gain.
 
 ## Lock bench
 
@@ -498,7 +498,8 @@ four planted faults are caught; two corner crossings at 1.62 V miss the divide-b
 (a listed miss, the row still met); the stretch
 row `freerun_drift_mc` is missed (sigma/mean 0.0174 against 0.01) and the
 stretch row `min_injection` has no bench yet; the sizing tool is built for the SKY130 divider
-only (its model's f0 is 34 to 46 % low against the bench: `studies/model/`); the xschem views,
+only (its model's trims are high and its divide-by-4 band up to 43 % low against the bench:
+`studies/model/`); the xschem views,
 the datasheet, the SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are
 not built. No release can be cut while the list holds a row.
 

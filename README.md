@@ -74,7 +74,12 @@ the loop), a clean clone of 8e50e87 the same way with nothing else running took 
 (740 passed, 0 failed, 2 skipped, the same listed misses; build 10 s, tests 6 min 25 s; SIGNOFF
 OPEN, with `false_lock` open; spec 31.5 min, faults 3.9 min); a clean clone of 812e442 (the
 loop's divide-by-4 knob still I4's width) took 46 min 31 s, over the budget, while tests ran on
-the machine's other cores (spec 35.4 min, faults 4.7 min). Earlier runs: c351650 (the cell before the
+the machine's other cores (spec 35.4 min, faults 4.7 min). A clean clone of deafec5 (the
+-wiring stand-ins mended, one .spiceinit writer), the same way with only edits of records
+beside it, took 46 min 43 s, over the 45-minute goal and within the 60-minute limit (740
+passed, 0 failed, 2 skipped, the same listed misses; SIGNOFF OPEN, with `false_lock` open;
+spec 36.3 min, faults 4.3 min): the spec stage alone moved from 31.5 to 36.3 min between runs
+of the same benches. Earlier runs: c351650 (the cell before the
 false-lock attempts), 42 min 7 s with nothing else running (spec 30.2 min); ef665f2, 37 min 17 s
 with nothing else running and 40 min 29 s beside a study. Before the fourth review's repairs,
 CI of 429a3f1 took 30 min 21 s (spec 22.5 min); the mended false-lock pass costs the rest.

@@ -30,13 +30,17 @@ build/gds/heamix_ilfd4.gds: build/layout/heamix_ilfd4.tcl
 	@test -s $@ && test -s build/lef/heamix_ilfd4.lef || { tail -20 build/layout/heamix_ilfd4.magic.log; exit 1; }
 
 # extraction: the sign-off command's own (Magic and netgen), the netlist the benches
-# run by default and the one bench-4.edge_drift needs
+# run by default and the one bench-4.edge_drift needs; beside it the record of the dict
+# the layout was drawn from (written with the layout's Magic script), since a bench runs
+# the extraction only for that dict
 extract: build/extracted/heamix_ilfd4.spice
 
 build/extracted/heamix_ilfd4.spice: build/gds/heamix_ilfd4.gds cells/heamix_ilfd4.spice
+	rm -f build/extracted/heamix_ilfd4.drawn
 	signoff extract signoff/ilfd4_sky130.toml heamix_ilfd4 > build/layout/heamix_ilfd4.extract.log 2>&1 \
 		|| { tail -20 build/layout/heamix_ilfd4.extract.log; exit 1; }
 	@test -s $@ || { echo "make extract: signoff extract wrote no $@"; exit 1; }
+	cp build/layout/heamix_ilfd4.drawn build/extracted/heamix_ilfd4.drawn
 
 # sizing: heamix::size writes the 4 GHz request's dict (the signed-off cell stays the
 # hand-sized designs/ilfd4_sky130.dict) and the netlist writer reads it; the

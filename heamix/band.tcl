@@ -15,8 +15,10 @@ namespace eval heamix::band {
     variable grid_step      0.04
     variable grid_step_min  0.01
     # Trim by secant steps on VTUNE: at most trim_steps free-running runs, done
-    # when f0 is within trim_tol of its target.
-    variable trim_steps     6
+    # when f0 is within trim_tol of its target. Eight: a sized dict's search starts at the
+    # model's trim, where the ring may not run (studies/model), and spends two or three
+    # runs finding where it does.
+    variable trim_steps     8
     variable trim_tol       0.002
 }
 
@@ -33,8 +35,9 @@ namespace eval heamix::band {
 #   empty 0 lo F hi F how {lo WORDS hi WORDS}
 # how is 'stored' (locked at the stored edge and at the grid's points inside it,
 # unlocked one step beyond), 'grid and bisection', 'grid end' (locked at the last
-# grid point: the band reaches past the grid, and the edge is a lower bound), or
-# 'stored edge failed (WHY), then ...' with the search that followed.
+# grid point: the band reaches past the grid, and the edge is a bound), or
+# 'stored edge failed (WHY), then ...' with the search that followed. bound {lo 0|1
+# hi 0|1} marks each side whose edge was not found (grid end).
 proc heamix::band::edges {fin lockcmd stored {fin_locked ""}} {
     if {$fin_locked eq ""} { set fin_locked [lindex [ask $lockcmd [list $fin]] 0] }
     if {!$fin_locked} { return {empty 1} }
@@ -61,6 +64,7 @@ proc heamix::band::edges {fin lockcmd stored {fin_locked ""}} {
     dict for {side s} $sides {
         dict set out $side [dict get $s edge]
         dict set out how $side [dict get $s how]
+        dict set out bound $side [expr {[dict exists $s bound] && [dict get $s bound]}]
     }
     return $out
 }
@@ -178,7 +182,7 @@ proc heamix::band::advance {fin s verdicts} {
             if {$locked} {
                 dict set s last $f
                 if {[dict get $s k] >= $grid_steps} {
-                    return [dict replace $s state done edge $f how "grid end"]
+                    return [dict replace $s state done edge $f how "grid end" bound 1]
                 }
                 return $s
             }
@@ -198,7 +202,17 @@ proc heamix::band::advance {fin s verdicts} {
     dict set s state bisect
 }
 
-# The figures of a band: {range_pct centre_err_pct}; an empty band is {0 100}.
+# The sides of a band whose edge was not found (grid end): the band reaches past them, so
+# its range is a lower bound and its centre is not known (heamix::bench::figure_lines).
+proc heamix::band::open_sides {band} {
+    if {[dict get $band empty] || ![dict exists $band bound]} { return {} }
+    set out {}
+    foreach side {lo hi} { if {[dict get $band bound $side]} { lappend out $side } }
+    return $out
+}
+
+# The figures of a band: {range_pct centre_err_pct}; an empty band is {0 100}. With an
+# edge not found (open_sides) the range is a lower bound and the centre is not known.
 proc heamix::band::figures {fin band} {
     if {[dict get $band empty]} { return {0 100} }
     set lo [dict get $band lo]
@@ -211,44 +225,122 @@ proc heamix::band::figures {fin band} {
 # Trim
 # ------------------------------------------------------------------------------
 
-# VTUNE for a free-running frequency of target, by secant steps between the
-# rails lo and hi, starting at v0 and v1. f0cmd is a command prefix that
-# returns f0 at a VTUNE (0 for a dead ring). Returns {vtune V f0 Hz steps N how
-# WORDS}; how is 'trimmed', 'at the low rail', 'at the high rail', 'not within
-# trim_tol after N steps' or 'ring dead'.
+# VTUNE for a free-running frequency of target, by secant steps kept inside a bracket,
+# between the rails lo and hi, starting at v0 and v1. f0cmd is a command prefix that
+# returns f0 at a VTUNE (0 for a ring that does not run). f0 falls as VTUNE rises (the
+# triode load weakens) until the stage latches and the ring stops; a ring that stops
+# above a running one is taken as too slow, so a dead run sends the search down (the
+# model's trims, where a sized dict's search starts, sit above the ring's own). Returns
+# {vtune V f0 Hz steps N how WORDS last {V Hz}}: vtune and f0 the run closest to the
+# target, last the last run. how is 'trimmed' (within trim_tol), 'at the low rail' or
+# 'at the high rail' (the target lies past that rail: the run there is kept), or, where
+# the search did not converge within trim_steps runs, 'not within trim_tol ...' or
+# 'ring dead at every VTUNE run'; converged says which (heamix::band::converged).
 proc heamix::band::trim {f0cmd target v0 v1 lo hi} {
     variable trim_steps
     variable trim_tol
+    set pts {}
     set v [clamp $v0 $lo $hi]
-    set f [{*}$f0cmd $v]
-    set steps 1
-    set prev {}
-    set best [list $v $f]
     while 1 {
-        if {$f <= 0} { return [list vtune $v f0 0 steps $steps how "ring dead"] }
-        set err [expr {abs($f / $target - 1)}]
-        if {$err < abs([lindex $best 1] / $target - 1)} { set best [list $v $f] }
-        if {$err <= $trim_tol} { return [list vtune $v f0 $f steps $steps how trimmed] }
-        if {$steps >= $trim_steps} break
-        if {$prev eq ""} {
-            set vn $v1
-        } else {
-            lassign $prev vp fp
-            if {$f == $fp} break
-            set vn [expr {$v - ($f - $target) * ($v - $vp) / ($f - $fp)}]
-        }
-        set vc [clamp $vn $lo $hi]
-        # The secant points past the rail this run already stands on.
-        if {$vc == $v} { return [list vtune $v f0 $f steps $steps how [rail_words $v $lo]] }
-        set prev [list $v $f]
-        set v $vc
         set f [{*}$f0cmd $v]
-        incr steps
+        lappend pts [list $v $f]
+        if {$f > 0 && abs($f / $target - 1) <= $trim_tol} { return [trim_result $pts $target trimmed] }
+        if {[llength $pts] >= $trim_steps} break
+        set vn [trim_next $pts $target $v1 $lo $hi]
+        # The search points past the rail this run already stands on: the target lies
+        # beyond it, where the tuning range cannot reach.
+        if {$vn == $v} {
+            if {$f > 0 && ($v == $lo || $v == $hi)} { return [trim_result $pts $target [rail_words $v $lo]] }
+            break
+        }
+        set v $vn
     }
-    lassign $best v f
-    set how [expr {$v == $lo || $v == $hi ? [rail_words $v $lo]
-        : "not within $trim_tol of the target after $steps steps"}]
-    list vtune $v f0 $f steps $steps how $how
+    set running 0
+    foreach p $pts { if {[lindex $p 1] > 0} { incr running } }
+    if {!$running} { return [trim_result $pts $target "ring dead at every VTUNE run ([llength $pts] runs)"] }
+    trim_result $pts $target "not within $trim_tol of the target after [llength $pts] steps"
+}
+
+# Converged: trimmed, or stopped at a rail that the target lies beyond.
+proc heamix::band::converged {how} {
+    expr {$how in {trimmed {at the low rail} {at the high rail}}}
+}
+
+# The result of the runs pts ({V Hz} in the order run): the run kept (the last one for
+# 'trimmed' and at a rail; else the running one closest to the target, else the last).
+proc heamix::band::trim_result {pts target how} {
+    set keep [lindex $pts end]
+    if {![converged $how]} {
+        foreach p $pts {
+            if {[lindex $p 1] <= 0} continue
+            if {[lindex $keep 1] <= 0 || abs([lindex $p 1] / $target - 1) < abs([lindex $keep 1] / $target - 1)} {
+                set keep $p
+            }
+        }
+    }
+    lassign $keep v f
+    list vtune $v f0 $f steps [llength $pts] how $how last [lindex $pts end]
+}
+
+# The next VTUNE after the runs pts: the secant through the last two running points that
+# differ in f0 (v1 after the first run), kept strictly inside the bracket the runs make
+# (the highest VTUNE that ran too fast, the lowest that ran too slow or stopped), else
+# halfway across it; with one side of the bracket only, a step beyond it: |v1 - v0| after
+# the second run, doubled after each run since. Clamped to the rails lo and hi.
+proc heamix::band::trim_next {pts target v1 lo hi} {
+    lassign [lindex $pts end] v f
+    # the step beyond a one-sided bracket doubles with each run, so that a start far from
+    # the trim (or deep in the range where the ring stops) is left in a few runs
+    set step [expr {abs($v1 - [lindex $pts 0 0])}]
+    if {$step == 0} { set step 0.01 }
+    set step [expr {$step * 2 ** max(0, [llength $pts] - 2)}]
+    set live {}
+    foreach p $pts { if {[lindex $p 1] > 0} { lappend live $p } }
+    set fast ""
+    set slow ""
+    foreach p $pts {
+        lassign $p pv pf
+        # a stopped ring below a running one stopped for want of gain (the load too
+        # strong): too fast a side, as the running one above it shows
+        set too_fast [expr {$pf > $target}]
+        if {$pf <= 0} {
+            foreach q $live { if {[lindex $q 0] > $pv} { set too_fast 1 } }
+        }
+        if {$too_fast} {
+            if {$fast eq "" || $pv > $fast} { set fast $pv }
+        } elseif {$slow eq "" || $pv < $slow} {
+            set slow $pv
+        }
+    }
+    set vn ""
+    if {[llength $pts] == 1} {
+        set vn $v1
+    } elseif {$f > 0} {
+        # the latest running point that differs from the last in f0
+        foreach p [lreverse [lrange $live 0 end-1]] {
+            lassign $p pv pf
+            if {$pf != $f && $pv != $v} {
+                set vn [expr {$v - ($f - $target) * ($v - $pv) / ($f - $pf)}]
+                break
+            }
+        }
+    }
+    if {$fast ne "" && $slow ne ""} {
+        if {$vn eq "" || $vn <= $fast || $vn >= $slow} { set vn [expr {($fast + $slow) / 2.0}] }
+    } elseif {$fast ne ""} {
+        if {$vn eq "" || $vn <= $fast} { set vn [expr {$fast + $step}] }
+    } elseif {$vn eq "" || $vn >= $slow} {
+        set vn [expr {$slow - $step}]
+    }
+    set vn [clamp $vn $lo $hi]
+    # Every run stopped and the way down is spent at the low rail: the ring may stop for
+    # want of gain below its range (too strong a load), so the search turns up, past the
+    # highest run.
+    if {![llength $live] && $vn == $lo && [lsearch -exact -real -index 0 $pts $lo] >= 0} {
+        set top [tcl::mathfunc::max {*}[lmap p $pts { lindex $p 0 }]]
+        set vn [clamp [expr {$top + $step}] $lo $hi]
+    }
+    return $vn
 }
 
 proc heamix::band::clamp {v lo hi} { expr {min($hi, max($lo, $v))} }

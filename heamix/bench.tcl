@@ -138,29 +138,29 @@ proc heamix::bench::lock {d args} {
     if {$v > $vdd} { ::heamix::fail "-vinj '[dict get $opt -vinj]' is more than VDD, $vdd V" }
     set jobs [::heamix::spice::jobs [dict get $opt -jobs]]
     set corners [check_corners [dict get $opt -corners] $facts]
-    lassign [choose_netlist $d [dict get $opt -netlist]] netlist source
-    set wiring [check_wiring [dict get $opt -wiring]]
-    if {[llength $wiring]} { append source _wiring }
+    set plan [netlist_plan $d [dict get $opt -netlist] [dict get $opt -wiring]]
     set dir [dict get $opt -dir]
     if {$dir eq ""} {
-        set dir [file join $::heamix::root build bench [dict get $d name] lock$ratio $source]
+        set dir [file join $::heamix::root build bench [dict get $d name] lock$ratio [dict get $plan source]]
     }
+    ::heamix::writable_dir $dir -dir
     # Everything is checked before the first file is written.
     ::heamix::spice::need
     set ctxs {}
     foreach c $corners {
         ::heamix::spice::header [dict get $d kit] $c
         set ctx [context $d $c $vdd $ratio $v]
-        dict set ctx wiring $wiring
+        dict set ctx wiring [dict get $plan wiring]
         if {$fin ne "" && [dict get $ctx trim] eq ""} {
-            ::heamix::fail "design [dict get $d name] has no VTUNE trim for corner '$c'; the point at -fin runs at the stored trim"
+            ::heamix::fail "design [dict get $d name] has no measured VTUNE trim for corner '$c'[expr {[dict get $ctx trim_start] eq "" ? "" : " (only the model's prediction)"}]; the point at -fin runs at a stored trim: run the pass without -fin, or its long form (-long FILE), first"
         }
         dict set ctx jobs $jobs
         dict set ctx tclsh 1
         lappend ctxs $ctx
     }
-    set netlist [place_netlist $d $dir $netlist $source]
+    set netlist [place_netlist $d $dir $plan]
     set out {}
+    set failed {}
     foreach c $corners ctx $ctxs {
         set ctx [attach $ctx [dict get $d kit] $dir $netlist]
         if {$fin ne ""} {
@@ -172,13 +172,36 @@ proc heamix::bench::lock {d args} {
             dict set ctx dir [file join $dir $c]
             set use_stored [expr {$long eq ""}]
             progress_start $ctx [planned_runs $ctx $use_stored]
-            set p [pass $ctx $use_stored]
+            # A corner whose trim did not converge reports nothing; the others go on.
+            if {[trim_failed {pass $ctx $use_stored} p]} {
+                lappend failed $c
+                continue
+            }
             puts [figure_lines $p]
         }
         lappend out $c $p
     }
-    if {$long ne ""} { write_long $d $long $ratio $out }
+    if {$long ne "" && [llength $out]} { write_long $d $long $ratio $out }
+    if {[llength $failed]} { fail_trims $failed }
     return $out
+}
+
+# Runs script in the caller; a trim that did not converge (error code HEAMIX TRIM) is
+# printed as its one line and returns 1, anything else as it came. The script's result
+# goes into the caller's variable var.
+proc heamix::bench::trim_failed {script var} {
+    upvar 1 $var result
+    if {![catch {uplevel 1 $script} result opts]} { return 0 }
+    if {[dict get $opts -errorcode] ne {HEAMIX TRIM}} { return -options $opts $result }
+    puts $result
+    flush stdout
+    return 1
+}
+
+# After every corner: the corners whose trim did not converge, in one line.
+proc heamix::bench::fail_trims {corners} {
+    ::heamix::fail "the trim did not converge at [join $corners {, }]: nothing is reported from\
+        [expr {[llength $corners] == 1 ? "that corner" : "those corners"}] (each corner's line above)" TRIM
 }
 
 # -fin: "" for the pass, else a frequency within fin_span of the design's input
@@ -237,25 +260,48 @@ proc heamix::bench::check_corners {words facts} {
 }
 
 # The netlist a run reads, and where it comes from: the file given; else the
-# extraction when 'make extract' has built it; else the schematic netlist written
-# from the dict (netlist ""). Returns {netlist source}; source names the run folder.
+# extraction when 'make extract' has built it from this dict's layout (the record beside
+# it holds the dict's drawn key: heamix::drawn_key); else the schematic netlist written
+# from the dict (netlist ""). Returns {netlist source why}: source names the run folder,
+# why says why an extraction on disk was passed over ("" when it was not).
 proc heamix::bench::choose_netlist {d given} {
     if {$given ne ""} {
         if {![file isfile $given] || ![file readable $given]} { ::heamix::fail "no netlist '$given'" }
-        if {[file normalize $given] eq [extraction]} { return [list $given extracted] }
+        if {[file normalize $given] eq [extraction]} { return [list $given extracted ""] }
         set tag [file rootname [file tail $given]]
-        return [list $given [file tail [file dirname [file normalize $given]]]_$tag]
+        return [list $given [file tail [file dirname [file normalize $given]]]_$tag ""]
     }
-    if {[file readable [extraction]]} { return [list [extraction] extracted] }
-    return [list "" schematic]
+    set ext [extraction]
+    if {![file readable $ext]} { return [list "" schematic ""] }
+    set rec [::heamix::read_drawn [drawn_record]]
+    if {$rec ne "" && [dict get $rec drawn] eq [::heamix::drawn_key $d]} { return [list $ext extracted ""] }
+    set why [expr {$rec eq "" ? "has no record of the dict its layout was drawn from"
+        : "was drawn from design '[dict get $rec name]', whose kit or sizes differ from this dict's"}]
+    list "" schematic "the extraction [::heamix::shown_path $ext] $why"
+}
+
+# The netlist and the stand-in wiring of a bench: {netlist source why wiring dict_wiring}.
+# -wiring when given; else, on the schematic netlist written from the dict, the dict's own
+# wiring estimate (predicted wiring, from heamix::size), so that a sized dict runs as typed.
+proc heamix::bench::netlist_plan {d given words} {
+    lassign [choose_netlist $d $given] netlist source why
+    set wiring [check_wiring $words]
+    set own 0
+    if {![llength $wiring] && $netlist eq "" && [dict exists $d predicted wiring]} {
+        set wiring [check_wiring [dict get $d predicted wiring]]
+        set own 1
+    }
+    if {[llength $wiring]} { append source _wiring }
+    dict create netlist $netlist source $source why $why wiring $wiring dict_wiring $own
 }
 
 # The first files of a bench's runs: the folder, and the schematic netlist written
-# from the dict when choose_netlist gave none, with the warning that says so.
+# from the dict when the plan has none, with the line that says what runs and why.
 # Returns the netlist the runs read.
-proc heamix::bench::place_netlist {d dir netlist source} {
+proc heamix::bench::place_netlist {d dir plan} {
     variable cell
-    if {$source eq "schematic"} { warn_schematic }
+    set netlist [dict get $plan netlist]
+    if {$netlist eq ""} { schematic_line $plan }
     ::heamix::make_dir $dir -dir
     if {$netlist eq ""} {
         set netlist [file join $dir $cell.spice]
@@ -264,16 +310,39 @@ proc heamix::bench::place_netlist {d dir netlist source} {
     return $netlist
 }
 
-# Where 'make extract' writes the cell's extracted netlist.
+# Where 'make extract' writes the cell's extracted netlist, and the record of the dict
+# its layout was drawn from.
 proc heamix::bench::extraction {} {
     variable cell
     file join $::heamix::root build extracted $cell.spice
 }
 
-proc heamix::bench::warn_schematic {} {
-    puts "warning: no extraction (build/extracted/heamix_ilfd4.spice): running the schematic\
-        netlist, which lacks the ring nodes' wiring (about 24 fF each), so the ring runs fast and\
-        fin may not lock; 'make extract' builds the extraction"
+proc heamix::bench::drawn_record {} {
+    return [file rootname [extraction]].drawn
+}
+
+# One line: the schematic netlist runs, why not an extraction, and what wiring it carries.
+proc heamix::bench::schematic_line {plan} {
+    set why [dict get $plan why]
+    if {$why eq ""} { set why "no extraction ([::heamix::shown_path [extraction]])" }
+    if {[dict get $plan dict_wiring]} {
+        set c [lsort -unique [lmap {n v} [dict get $plan wiring] { format %.3g [expr {$v * 1e15}] }]]
+        puts "note: $why: running the schematic netlist written from this dict, with the dict's\
+            wiring estimate (predicted wiring, [join $c {, }] fF on each of\
+            [join [dict keys [dict get $plan wiring]] {, }]) as stand-in capacitors to ground"
+    } elseif {[llength [dict get $plan wiring]]} {
+        puts "note: $why: running the schematic netlist written from this dict, with the -wiring stand-ins"
+    } else {
+        warn_schematic $why
+    }
+    flush stdout
+}
+
+proc heamix::bench::warn_schematic {{why ""}} {
+    if {$why eq ""} { set why "no extraction ([::heamix::shown_path [extraction]])" }
+    puts "warning: $why: running the schematic netlist, which lacks the ring nodes' wiring (16 to 17 fF\
+        each on the signed-off cell), so the ring runs fast and fin may not lock; 'make extract' builds\
+        the extraction of designs/ilfd4_sky130.dict, and -wiring adds stand-ins"
     flush stdout
 }
 
@@ -298,9 +367,13 @@ proc heamix::bench::context {d corner vdd ratio vinj} {
         ibias [::heamix::value [dict get $bias ibias] ibias A] \
         vin_dc [::heamix::value [dict get $bias input dc] "input dc" V] \
         vidle [::heamix::value [dict get $bias input idle] "input idle" V] \
-        trim "" stored {} asym 0.0 jobs 1 tclsh 0 wiring {}]
+        trim "" trim_start "" stored {} asym 0.0 jobs 1 tclsh 0 wiring {}]
     if {[dict exists $bias trim $corner]} {
         dict set ctx trim [::heamix::value [dict get $bias trim $corner] trim V]
+    }
+    # The model's trim (heamix::size) is where a trim search starts, never a measured trim.
+    if {[dict exists $d predicted trim $corner]} {
+        dict set ctx trim_start [::heamix::value [dict get $d predicted trim $corner] "predicted trim" V]
     }
     if {[dict exists $d edges $ratio $corner]} {
         dict set ctx stored [dict filter [dict get $d edges $ratio $corner] key lo hi]

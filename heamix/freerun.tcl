@@ -52,48 +52,80 @@ proc heamix::bench::freerun {d args} {
     set facts [::heamix::kit [dict get $d kit]]
     set jobs [::heamix::spice::jobs [dict get $opt -jobs]]
     set corners [check_corners [dict get $opt -corners] $facts]
-    lassign [choose_netlist $d [dict get $opt -netlist]] netlist source
-    set wiring [check_wiring [dict get $opt -wiring]]
-    if {[llength $wiring]} { append source _wiring }
+    set plan [netlist_plan $d [dict get $opt -netlist] [dict get $opt -wiring]]
     set dir [dict get $opt -dir]
     if {$dir eq ""} {
-        set dir [file join $::heamix::root build bench [dict get $d name] freerun $source]
+        set dir [file join $::heamix::root build bench [dict get $d name] freerun [dict get $plan source]]
     }
+    ::heamix::writable_dir $dir -dir
     # Everything is checked before the first file is written.
     ::heamix::spice::need
     set ctxs {}
     foreach c $corners {
         ::heamix::spice::header [dict get $d kit] $c
-        set ctx [::heamix::freerun::context $d $c [dict get $facts vdd]]
-        dict set ctx wiring $wiring
+        set ctx [::heamix::freerun::context $d $c [dict get $facts vdd] 1]
+        dict set ctx wiring [dict get $plan wiring]
         dict set ctx jobs $jobs
         dict set ctx tclsh 1
         lappend ctxs $ctx
     }
-    set netlist [place_netlist $d $dir $netlist $source]
+    set netlist [place_netlist $d $dir $plan]
     set out {}
+    set failed {}
     foreach c $corners ctx $ctxs {
         set ctx [attach $ctx [dict get $d kit] $dir $netlist]
         dict set ctx dir [file join $dir $c]
+        # Only the model's trim: the ring is trimmed first; a trim that does not converge
+        # reports nothing from its corner, and the others go on.
+        if {[dict get $ctx trim] eq "" && [trim_failed {::heamix::freerun::trim_first $ctx} ctx]} {
+            lappend failed $c
+            continue
+        }
         set fig [::heamix::freerun::corner $ctx ""]
+        if {[dict exists $ctx trim_tally]} {
+            # the trim's runs count with the corner's
+            dict incr fig transients [dict get $ctx trim_tally transients]
+            dict set fig cpu [expr {[dict get $fig cpu] + [dict get $ctx trim_tally cpu]}]
+        }
+        dict set fig trim [dict get $ctx trim]
         puts [::heamix::freerun::figure_lines $fig]
         lappend out $c $fig
     }
+    if {[llength $failed]} { fail_trims $failed }
     return $out
 }
 
 # What a corner's runs need: the lock bench's context (levels, current, the
 # corner's trim), the schematic netlist for the gain run and the kit's device models.
-# A corner with no stored trim is an error: the bench runs at the corner's own trim (SR4).
-proc heamix::freerun::context {d corner vdd} {
+# The bench runs at the corner's own stored trim (SR4); with search 1 a dict that holds
+# only the model's predicted trim is trimmed first (trim_first), else a corner with no
+# stored trim is an error.
+proc heamix::freerun::context {d corner vdd {search 0}} {
     set ctx [::heamix::bench::context $d $corner $vdd [dict get $d ratio] 0]
-    if {[dict get $ctx trim] eq ""} {
-        ::heamix::fail "design [dict get $d name] has no VTUNE trim for corner '$corner';\
-            the free-running bench runs at the corner's own stored trim"
+    if {[dict get $ctx trim] eq "" && !($search && [dict get $ctx trim_start] ne "")} {
+        ::heamix::fail "design [dict get $d name] has no measured VTUNE trim for corner '$corner'[expr {[dict get $ctx trim_start] eq "" ? "" : " (only the model's prediction)"}];\
+            the free-running bench [expr {$search ? "runs at the corner's own stored trim" : "in sign-off runs at the corner's own stored trim, fixed over the mismatch samples"}]"
     }
     set facts [::heamix::kit [dict get $d kit]]
     dict merge $ctx [dict create schematic [::heamix::netlist::spice $d] \
         nfet [dict get $facts nfet] pfet [dict get $facts pfet]]
+}
+
+# A corner of a dict with only the model's trim: the lock bench's trim search from it
+# (free-running runs in the corner's folder 'trim'), then the corner's ctx at the trim
+# found; a search that does not converge is the corner's error (HEAMIX TRIM).
+proc heamix::freerun::trim_first {ctx} {
+    set t [dict replace $ctx dir [file join [dict get $ctx dir] trim]]
+    ::heamix::bench::reset_tally
+    ::heamix::bench::progress_start $t [list $::heamix::band::trim_steps \
+        "at most $::heamix::band::trim_steps free-running runs to trim VTUNE"] "freerun [dict get $ctx corner] trim"
+    set tr [::heamix::bench::trim_ring $t]
+    ::heamix::bench::check_trim $t $tr
+    puts [format "trim %s: VTUNE %.4f V (%s, %d runs), f0 %.6f GHz; the free-running run follows at it" \
+        [dict get $ctx corner] [dict get $tr vtune] [dict get $tr how] [dict get $tr steps] [expr {[dict get $tr f0] / 1e9}]]
+    dict set ctx trim [dict get $tr vtune]
+    dict set ctx trim_tally [dict filter $::heamix::bench::tally key transients cpu]
+    return $ctx
 }
 
 # One corner or one mismatch sample (seed): the transient and, on a corner run, the

@@ -31,9 +31,11 @@ namespace eval heamix {
 # Errors
 # ------------------------------------------------------------------------------
 
-# Raised before anything is written, so a bad input leaves no file behind.
-proc heamix::fail {msg} {
-    return -code error -errorcode {HEAMIX} "heamix: $msg"
+# Raised before anything is written, so a bad input leaves no file behind. kind, when
+# given, is a second word of the error code that a caller may catch by (TRIM: a corner
+# whose trim did not converge, reported and skipped while the other corners go on).
+proc heamix::fail {msg {kind ""}} {
+    return -code error -errorcode [concat HEAMIX $kind] "heamix: $msg"
 }
 
 # ------------------------------------------------------------------------------
@@ -154,6 +156,7 @@ proc heamix::check {d {where design}} {
     if {[dict get $d format] ne $format} {
         fail "$where: format '[dict get $d format]' is not $format"
     }
+    check_name [dict get $d name] $where
     if {[catch {kit [dict get $d kit]} facts]} { fail "$where: [string range $facts 8 end]" }
     if {[dict get $d block] ni $blocks} { fail "$where: unknown block '[dict get $d block]'" }
     if {[dict get $d ratio] ni $ratios} { fail "$where: unknown ratio '[dict get $d ratio]'" }
@@ -161,7 +164,17 @@ proc heamix::check {d {where design}} {
     check_sizes [dict get $d sizes] $where $facts
     check_bias [dict get $d bias] $where $facts
     if {[dict exists $d edges]} { check_edges [dict get $d edges] $where $facts }
+    if {[dict exists $d predicted]} { check_predicted [dict get $d predicted] [dict get $d bias] $where $facts }
     return $d
+}
+
+# A design's name names its run folders and files: one word of letters, digits and '_',
+# starting with a letter (as heamix::size's -name), so that no name leads a folder out
+# of build/ or reads as a number.
+proc heamix::check_name {name where} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        fail "$where: name '$name' is not one word of letters, digits and '_' starting with a letter"
+    }
 }
 
 # A value within its stated range (variable range), in one line naming the key.
@@ -251,6 +264,35 @@ proc heamix::check_bias {bias where facts} {
     }
 }
 
+# What the benches read of the model's predictions (heamix::size writes them): a trim per
+# corner, where the bench starts its own trim search and which it never takes as measured,
+# within the VTUNE range as a stored trim; the wiring estimate of the inner nodes, which a
+# bench of the dict's schematic netlist adds as stand-in capacitors, as -wiring takes them.
+proc heamix::check_predicted {pred bias where facts} {
+    if {[catch {dict size $pred}]} { fail "$where: predicted is not a dict" }
+    if {[dict exists $pred trim]} {
+        set vt [dict get $bias vtune]
+        set lo [value [dict get $vt lo] "$where: vtune lo" V]
+        set hi [value [dict get $vt hi] "$where: vtune hi" V]
+        set trim [dict get $pred trim]
+        if {[catch {dict size $trim}]} { fail "$where: predicted trim is not a dict" }
+        dict for {corner w} $trim {
+            if {$corner ni [dict keys [dict get $facts corners]]} {
+                fail "$where: predicted trim of unknown corner '$corner'"
+            }
+            set v [value $w "$where: predicted trim $corner" V]
+            if {$v < $lo || $v > $hi} {
+                fail "$where: predicted trim $corner '$w' is outside vtune $lo to $hi V"
+            }
+        }
+    }
+    if {[dict exists $pred wiring]} {
+        if {[catch {::heamix::bench::check_wiring [dict get $pred wiring]} e]} {
+            fail "$where: predicted wiring: [string range $e 8 end]"
+        }
+    }
+}
+
 # Stored lock edges from the bench's long form: {RATIO {CORNER {lo Hz hi Hz ?a x?}}}.
 # They say only where the bench looks first.
 proc heamix::check_edges {edges where facts} {
@@ -291,10 +333,70 @@ proc heamix::read {path} {
 
 # A run folder from an option (-dir): made here, or one line naming it and why not.
 proc heamix::make_dir {dir what} {
+    writable_dir $dir $what
     if {[catch {file mkdir $dir} err]} {
         regexp {: ([^:]+)$} $err -> err
         fail "$what '$dir' cannot be made: $err"
     }
+}
+
+# A folder that files will be written into, checked before the first of them: it is a
+# folder that takes files, or the nearest folder that exists above it does (the rest is
+# made). A plain file in the way, or a folder that refuses a file (read-only, or marked
+# immutable, which refuses even root), is one line naming the folder.
+proc heamix::writable_dir {dir what} {
+    set n [file normalize $dir]
+    set at $n
+    while {![file exists $at]} { set at [file dirname $at] }
+    if {![file isdirectory $at]} {
+        fail "$what '$dir' cannot be made: '$at' is a file, not a folder"
+    }
+    if {![file writable $at]} {
+        fail "$what '$dir' is not writable[expr {$at eq $n ? "" : ": the folder '$at' refuses new files"}]"
+    }
+}
+
+# The record of what a layout was drawn from, beside its Magic script; 'make extract' copies
+# it beside the extraction, which the benches then run only for a dict of the same key.
+proc heamix::write_drawn {d path} {
+    write_file $path [join [list \
+        "# Generated by heamix::layout::write from the design dict [dict get $d name]: the kit and sizes its layout was drawn from; do not edit, run 'make layout'." \
+        "name [list [dict get $d name]]" "drawn [list [drawn_key $d]]"] \n]\n
+}
+
+# A drawn record read back: {name N drawn KEY}, or "" when the file is missing or is not
+# such a record (then no dict owns the extraction beside it).
+proc heamix::read_drawn {path} {
+    if {![file readable $path]} { return "" }
+    set f [open $path r]
+    set text [::read $f]
+    close $f
+    set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    if {[catch {dict size $body}] || [dict size $body] != 2
+            || ![dict exists $body name] || ![dict exists $body drawn]} { return "" }
+    return $body
+}
+
+# A path as a console line names it: from the project's root inside it, whole outside it.
+proc heamix::shown_path {path} {
+    variable root
+    set n [file normalize $path]
+    if {[string first $root/ $n] == 0} { return [string range $n [string length $root/] end] }
+    return $n
+}
+
+# What a layout and its extraction were drawn from: the kit and every device's size, each
+# number in one form (so 2 and 2.0 read alike), in the roles' order. Two dicts with equal
+# keys draw the same cell; the benches run an extraction only for a dict whose key it holds.
+proc heamix::drawn_key {d} {
+    variable roles
+    set out [list kit [dict get $d kit]]
+    foreach role $roles {
+        set s [dict get $d sizes $role]
+        lappend out $role [list w [format %.6g [microns [dict get $s w]]] l [format %.6g [microns [dict get $s l]]] \
+            nf [whole [dict get $s nf] nf] m [whole [dict get $s m] m]]
+    }
+    return $out
 }
 
 # A temporary file beside the target, then a rename: a reader never sees half a file.

@@ -1143,6 +1143,7 @@ proc heamix::layout::magic_script {d {top heamix_ilfd4}} {
 
 proc heamix::layout::write {d path} {
     heamix::write_file $path [magic_script $d]
+    heamix::write_drawn $d [file rootname $path].drawn
 }
 
 # ------------------------------------------------------------------------------

@@ -23,6 +23,7 @@ proc heamix::bench::pass {ctx use_stored} {
         set tr [dict create vtune [dict get $ctx trim] f0 $f0 steps 0 how stored]
     } else {
         set tr [trim_ring $ctx]
+        check_trim $ctx $tr
         dict set ctx trim [dict get $tr vtune]
         set f0 [dict get $tr f0]
         set p [lindex [runs $ctx [list [point fin $fin $ratio \
@@ -38,7 +39,7 @@ proc heamix::bench::pass {ctx use_stored} {
     set out [dict create corner $c trim $tr f0 $f0 idd [dict get $p idd] locked_at_fin [dict get $p locked]]
     if {![dict get $p locked] || $f0 <= 0} {
         # The band is empty: nothing more is run (section 5.3 step 2).
-        return [dict merge $out {band {empty 1} false_locks "" range_pct 0 centre_err_pct 100} \
+        return [dict merge $out {band {empty 1} false_locks "" range_pct 0 range_bound 0 centre_err_pct 100} \
             [dict filter $tally key transients disagreements cpu drift]]
     }
     dict set ctx ic [dict get $p bias]
@@ -46,16 +47,20 @@ proc heamix::bench::pass {ctx use_stored} {
     dict set ctx stored [stored_in_use $ctx $use_stored]
     set band [::heamix::band::edges $fin [list [namespace current]::locked_at $ctx] [dict get $ctx stored] 1]
     lassign [::heamix::band::figures $fin $band] range centre
+    # An edge not found is a bound: the range is at least what was found, the centre unknown.
+    set open [::heamix::band::open_sides $band]
     dict set out band $band
     dict set out range_pct $range
-    dict set out centre_err_pct $centre
-    puts [format "band %s: %.4f to %.4f GHz (low edge: %s; high edge: %s)" $c \
+    dict set out range_bound [expr {[llength $open] > 0}]
+    dict set out centre_err_pct [expr {[llength $open] ? "" : $centre}]
+    puts [format "band %s: %.4f to %.4f GHz (low edge: %s; high edge: %s)%s" $c \
         [expr {[dict get $band lo] / 1e9}] [expr {[dict get $band hi] / 1e9}] \
-        [dict get $band how lo] [dict get $band how hi]]
+        [dict get $band how lo] [dict get $band how hi] \
+        [expr {[llength $open] ? "; the band reaches past the [join $open { and }] edge given, which is a bound" : ""}]]
     # False locks at ratio 3 and 5 are a property of the divide-by-4 input, the row
     # false_lock's (the plan, section 5.3 step 4); the divide-by-2 pass ends at its band.
     dict set out false_locks [expr {$ratio == 4
-        ? [false_locks $ctx [dict get $band lo] [dict get $band hi] $f0] : ""}]
+        ? [false_locks $ctx [dict get $band lo] [dict get $band hi] $f0 $open] : ""}]
     dict merge $out [dict filter $tally key transients disagreements cpu drift]
 }
 
@@ -119,14 +124,37 @@ proc heamix::bench::f0_at {ctx vtune} {
     dict get $p fout
 }
 
-# No stored trim: secant steps from mid-range for f0 = fo (1 + a).
+# No stored trim: secant steps for f0 = fo (1 + a), from the model's predicted trim where
+# the dict has one (the second run below it, since the model's trims sit above the ring's
+# own: studies/model), else from mid-range.
 proc heamix::bench::trim_ring {ctx} {
     set lo [dict get $ctx vtune_lo]
     set hi [dict get $ctx vtune_hi]
-    set v0 [expr {($lo + $hi) / 2}]
-    set v1 [expr {$v0 + 0.05 * ($hi - $lo)}]
+    set dv [expr {0.05 * ($hi - $lo)}]
+    if {[dict get $ctx trim_start] ne ""} {
+        set v0 [::heamix::band::clamp [dict get $ctx trim_start] $lo $hi]
+        set v1 [expr {$v0 - $dv}]
+        puts [format "trim %s: from the model's predicted trim, VTUNE %.4f V" [dict get $ctx corner] $v0]
+    } else {
+        set v0 [expr {($lo + $hi) / 2}]
+        set v1 [expr {$v0 + $dv}]
+    }
     set target [expr {[dict get $ctx fo] * (1 + [dict get $ctx asym])}]
     ::heamix::band::trim [list [namespace current]::f0_at $ctx] $target $v0 $v1 $lo $hi
+}
+
+# A trim that did not converge within its count (heamix::band::converged) is an error of
+# the corner (code HEAMIX TRIM), naming it, the last run's VTUNE and f0, and the closest:
+# nothing is reported from a corner whose ring stands at no known trim.
+proc heamix::bench::check_trim {ctx tr} {
+    if {[::heamix::band::converged [dict get $tr how]]} return
+    set target [expr {[dict get $ctx fo] * (1 + [dict get $ctx asym])}]
+    lassign [dict get $tr last] v f
+    ::heamix::fail [format "%s: the trim did not converge (%s): the last run at VTUNE %.4f V ran at f0 %.6f GHz,\
+        the closest at VTUNE %.4f V at %.6f GHz, against a target of %.6f GHz within %g %%; nothing is\
+        reported from %s" [dict get $ctx corner] [dict get $tr how] $v [expr {$f / 1e9}] \
+        [dict get $tr vtune] [expr {[dict get $tr f0] / 1e9}] [expr {$target / 1e9}] \
+        [expr {100 * $::heamix::band::trim_tol}] [dict get $ctx corner]] TRIM
 }
 
 # ------------------------------------------------------------------------------
@@ -136,8 +164,9 @@ proc heamix::bench::trim_ring {ctx} {
 # False locks at ratio 3 and 5 (falselock.tcl): each ratio's chase by short runs from
 # R f0, then its settled runs, both ratios a round at a time. Returns the count: the
 # ratios whose output follows the drive at D and at a side with D/R inside the band's
-# output range, and the ratios left undecided.
-proc heamix::bench::false_locks {ctx fin_lo fin_hi f0} {
+# output range, and the ratios left undecided. open lists the band's sides whose edge is a
+# bound (heamix::band::open_sides): the band reaches past them, so a lock beyond counts.
+proc heamix::bench::false_locks {ctx fin_lo fin_hi f0 {open {}}} {
     set c [dict get $ctx corner]
     set ratio [dict get $ctx ratio]
     set chases {}
@@ -157,8 +186,7 @@ proc heamix::bench::false_locks {ctx fin_lo fin_hi f0} {
             [::heamix::falselock::lean [dict get $s runs] $r]]
     }
     dict for {r s} [judge $ctx $judged] {
-        set inband [expr {[dict get $s centre] eq "" || ([dict get $s centre] / $r >= $fin_lo / $ratio
-            && [dict get $s centre] / $r <= $fin_hi / $ratio)}]
+        set inband [in_band [dict get $s centre] $r $fin_lo $fin_hi $ratio $open]
         set words [::heamix::falselock::runs_words $s]
         if {[dict get $s false] && !$inband} {
             puts [format "false-lock %s ratio %d: locked (%s), but at an output of %.6f GHz, outside the band's\
@@ -171,6 +199,15 @@ proc heamix::bench::false_locks {ctx fin_lo fin_hi f0} {
             [expr {[dict get $s false] ? "false lock" : "no lock"}] [dict get $s why] $words]
     }
     return $count
+}
+
+# Whether a false lock centred at drive D (judged at ratio r) lies inside the band's
+# output range, fin_lo/ratio to fin_hi/ratio: an undecided centre ("") counts, and so does
+# one past a side whose edge is a bound (open), since the band reaches past it.
+proc heamix::bench::in_band {centre r fin_lo fin_hi ratio open} {
+    if {$centre eq ""} { return 1 }
+    set f [expr {$centre / $r}]
+    expr {("lo" in $open || $f >= $fin_lo / $ratio) && ("hi" in $open || $f <= $fin_hi / $ratio)}
 }
 
 # Runs the chases' short runs, a round of both ratios at a time, from the bias settled
@@ -233,18 +270,35 @@ proc heamix::bench::judge {ctx judged} {
 # ------------------------------------------------------------------------------
 
 # The figures of a pass as 'name = value' lines. An empty band prints no
-# false_locks: none were run.
-proc heamix::bench::figure_lines {p} {
+# false_locks: none were run. A band with an edge not found (range_bound 1) has a range
+# of at least what was found and no known centre. In tclsh (mode tclsh) they print as
+# 'range_pct = >= X' and 'centre_err_pct = undetermined'. Under the sign-off command
+# (mode signoff), whose figures are 'name = number', the range prints as its bound X, which
+# passes the specification's 'at least' row only where X itself meets it, and the centre
+# prints no figure, so that its row fails as one that could not be decided; the flag
+# range_pct_is_bound goes into the command's results beside them.
+proc heamix::bench::figure_lines {p {mode tclsh}} {
     set band [dict get $p band]
     set lines {}
     if {![dict get $band empty]} {
-        lappend lines [format "fin_lo_ghz = %.4f" [expr {[dict get $band lo] / 1e9}]]
-        lappend lines [format "fin_hi_ghz = %.4f" [expr {[dict get $band hi] / 1e9}]]
+        foreach side {lo hi} {
+            set b [expr {$side in [::heamix::band::open_sides $band]}]
+            lappend lines [format "fin_%s_ghz = %s%.4f" $side [expr {$b && $mode eq "tclsh" ? ($side eq "lo" ? "<= " : ">= ") : ""}] \
+                [expr {[dict get $band $side] / 1e9}]]
+        }
     } else {
         lappend lines "fin itself is not locked: the band is empty and no false-lock drive was run"
     }
-    lappend lines [format "range_pct = %.3f" [dict get $p range_pct]]
-    lappend lines [format "centre_err_pct = %.3f" [dict get $p centre_err_pct]]
+    set bound [dict get $p range_bound]
+    lappend lines [format "range_pct = %s%.3f" [expr {$bound && $mode eq "tclsh" ? ">= " : ""}] [dict get $p range_pct]]
+    lappend lines "range_pct_is_bound = $bound"
+    if {!$bound} {
+        lappend lines [format "centre_err_pct = %.3f" [dict get $p centre_err_pct]]
+    } elseif {$mode eq "tclsh"} {
+        lappend lines "centre_err_pct = undetermined (an edge lies past the search's grid)"
+    } else {
+        lappend lines "centre_err_pct is undetermined and not printed: an edge lies past the search's grid"
+    }
     if {[dict get $p false_locks] ne ""} { lappend lines "false_locks = [dict get $p false_locks]" }
     lappend lines [format "idd_ma = %.4f" [expr {[dict get $p idd] * 1e3}]]
     lappend lines "locked_at_fin = [dict get $p locked_at_fin]"
@@ -289,7 +343,7 @@ proc heamix::bench::signoff {d ratio} {
     dict set ctx dir [file normalize $env(SIGNOFF_DIR)]
     dict set ctx jobs [::heamix::spice::cores]
     progress_start $ctx [planned_runs $ctx 1]
-    puts [figure_lines [pass $ctx 1]]
+    puts [figure_lines [pass $ctx 1] signoff]
 }
 
 # ------------------------------------------------------------------------------

@@ -15,7 +15,10 @@ proc main {argv} {
         heamix::size {*}$dictfile -o $out
         return
     }
+    if {$what ni {netlist layout}} { heamix::fail "unknown command '$what' (netlist, layout, size)" }
     set d [heamix::read $dictfile]
+    # the folder is checked before the first file goes into it
+    heamix::writable_dir [file dirname [file normalize $out]] "the folder of '$out'"
     switch -- $what {
         netlist { heamix::netlist::write $d $out }
         layout  { heamix::layout::write $d $out }

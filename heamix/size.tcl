@@ -68,7 +68,7 @@ proc heamix::size::command {args} {
     set d [loop $req $tables]
     ::heamix::check $d
     ::heamix::write_file [dict get $req o] [text $d]
-    puts "heamix::size: wrote [::heamix::project_path [dict get $req o]]"
+    puts "heamix::size: wrote [::heamix::shown_path [dict get $req o]]"
     return $d
 }
 
@@ -76,26 +76,26 @@ proc heamix::size::command {args} {
 proc heamix::size::request {words} {
     set opt [::heamix::options $words {-kit "" -block ilfd -ratio "" -fin "" -idd "" -name "" -o ""}]
     set kit [dict get $opt -kit]
-    if {$kit eq ""} { ::heamix::fail "heamix::size needs -kit (kits: [join [::heamix::kits] {, }])" }
+    if {$kit eq ""} { ::heamix::fail "size needs -kit (kits: [join [::heamix::kits] {, }])" }
     if {$kit eq "sg13g2"} {
-        ::heamix::fail "heamix::size -kit sg13g2 is not built yet (signoff/pending, rows unbuilt:heamix_size and unbuilt:ilfd4_sg13g2)"
+        ::heamix::fail "size -kit sg13g2 is not built yet (signoff/pending, rows unbuilt:heamix_size and unbuilt:ilfd4_sg13g2)"
     }
     set facts [::heamix::kit $kit]
     set block [dict get $opt -block]
     if {$block eq "ringvco"} {
-        ::heamix::fail "heamix::size -block ringvco is not built yet (signoff/pending, rows unbuilt:heamix_size and unbuilt:ringvco_$kit)"
+        ::heamix::fail "size -block ringvco is not built yet (signoff/pending, rows unbuilt:heamix_size and unbuilt:ringvco_$kit)"
     }
     if {$block ne "ilfd"} { ::heamix::fail "unknown block '$block' (blocks: ilfd, ringvco)" }
     set ratio [dict get $opt -ratio]
-    if {$ratio eq ""} { ::heamix::fail "heamix::size needs -ratio (4 or 2)" }
+    if {$ratio eq ""} { ::heamix::fail "size needs -ratio (4 or 2)" }
     if {$ratio eq "8"} {
         ::heamix::fail "-ratio 8 is a later release (signoff/pending, row unbuilt:ilfd8_$kit)"
     }
-    if {$ratio ni {4 2}} { ::heamix::fail "-ratio '$ratio': heamix::size sizes -ratio 4 and -ratio 2" }
-    if {[dict get $opt -fin] eq ""} { ::heamix::fail "heamix::size needs -fin (the input frequency, Hz)" }
+    if {$ratio ni {4 2}} { ::heamix::fail "-ratio '$ratio': size sizes -ratio 4 and -ratio 2" }
+    if {[dict get $opt -fin] eq ""} { ::heamix::fail "size needs -fin (the input frequency, Hz)" }
     set fin [::heamix::within [dict get $opt -fin] "-fin" fin]
-    if {[dict get $opt -idd] eq ""} { ::heamix::fail "heamix::size needs -idd (the supply current it may draw, A)" }
-    set idd [::heamix::positive [dict get $opt -idd] "-idd" A]
+    if {[dict get $opt -idd] eq ""} { ::heamix::fail "size needs -idd (the supply current it may draw, A)" }
+    set idd [idd_word [dict get $opt -idd] $facts]
     set name [dict get $opt -name]
     if {$name eq ""} { set name [default_name $kit $ratio $fin $idd] }
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
@@ -105,6 +105,18 @@ proc heamix::size::request {words} {
     if {$o eq ""} { set o [file join $::heamix::root build designs $name.dict] }
     writable $o
     dict create kit $kit facts $facts block $block ratio $ratio fin $fin idd $idd name $name o $o
+}
+
+# -idd within the kit's plausible supply currents (its file's size idd): a forgotten scale
+# word (3 for 3m) stops here, by name, before any characterisation runs.
+proc heamix::size::idd_word {word facts} {
+    set i [::heamix::positive $word "-idd" A]
+    lassign [dict get $facts size idd] lo hi
+    if {$i < $lo || $i > $hi} {
+        ::heamix::fail [format "-idd '%s' is %g A, outside the kit's %g to %g A (%g to %g mA)" $word $i $lo $hi \
+            [expr {$lo * 1e3}] [expr {$hi * 1e3}]]
+    }
+    return $i
 }
 
 # ilfd4_sky130_f4G_i3m: the ratio, kit, fin in GHz and idd in mA, a 'p' for a point.
@@ -118,15 +130,9 @@ proc heamix::size::default_name {kit ratio fin idd} {
 # exists and takes files, or one that can be made under such a folder.
 proc heamix::size::writable {path} {
     if {[file isdirectory $path]} { ::heamix::fail "-o '$path' is a folder, not a file" }
-    if {[file exists $path]} {
-        if {![file writable $path]} { ::heamix::fail "-o '$path' is not writable" }
-        return
-    }
-    set dir [file dirname [file normalize $path]]
-    while {![file exists $dir]} { set dir [file dirname $dir] }
-    if {![file isdirectory $dir] || ![file writable $dir]} {
-        ::heamix::fail "-o '$path': the folder '$dir' is not writable"
-    }
+    if {[file exists $path] && ![file writable $path]} { ::heamix::fail "-o '$path' is not writable" }
+    # the dict is written through a temporary file beside it, so its folder must take files
+    ::heamix::writable_dir [file dirname [file normalize $path]] "-o '$path': the folder"
 }
 
 # ------------------------------------------------------------------------------
@@ -494,13 +500,18 @@ proc heamix::size::checks {req ev} {
 }
 
 proc heamix::size::bound {which why} {
-    ::heamix::fail "heamix::size: the request cannot be met: $which: $why"
+    ::heamix::fail "the request cannot be met: $which: $why"
 }
 
 # ------------------------------------------------------------------------------
 # The dict
 # ------------------------------------------------------------------------------
 
+# The model's trims go under 'predicted', not into bias trim: a bench starts its own trim
+# search there and never takes them as measured (the model's trims sit 0.03 to 0.04 V above
+# the ring's own, studies/model). bias trim stays empty until the long form writes measured
+# trims. The wiring estimate the model assumed on each ring node goes with them, for a bench
+# of the dict's schematic netlist to add as stand-ins.
 proc heamix::size::build {req ev} {
     set facts [dict get $req facts]
     set vdd [dict get $facts vdd]
@@ -508,9 +519,13 @@ proc heamix::size::build {req ev} {
     foreach c [dict keys [dict get $ev corner]] { dict set trim $c [num [dict get $ev corner $c trim] 4] }
     set bias [dict create ibias [format %.4g [dict get $ev ibias]] \
         vtune [dict create lo [dict get $ev vtune lo] hi [dict get $ev vtune hi]] \
-        trim $trim input [dict create dc [expr {$vdd / 2.0}] idle $vdd]]
+        trim {} input [dict create dc [expr {$vdd / 2.0}] idle $vdd]]
+    set wiring {}
+    foreach i {0 1 2 3} {
+        foreach s {P N} { lappend wiring OUT$i$s [format %.4g [dict get $facts size wire_ring]] }
+    }
     set char {}
-    set pred [dict create f0 {} tuning {} startup_gain [num [dict get $ev startup] 4] \
+    set pred [dict create trim $trim wiring $wiring f0 {} tuning {} startup_gain [num [dict get $ev startup] 4] \
         lock4_pct {} lock2_pct {} idd_ma {} area_um2 [format %.0f [dict get $ev area]]]
     dict for {c e} [dict get $ev corner] {
         set p [dict get $e op]
@@ -560,7 +575,7 @@ proc heamix::size::provenance {} {
             regexp {ngspice-([0-9][0-9.+a-z-]*)} $out -> v
             if {[info exists v]} { set ngspice ngspice-$v }
         }
-        if {$ngspice eq "unknown"} { ::heamix::fail "heamix::size: 'ngspice -v' names no version" }
+        if {$ngspice eq "unknown"} { ::heamix::fail "'ngspice -v' names no version" }
     }
     dict create heamix $::heamix::version ngspice $ngspice
 }

@@ -67,6 +67,19 @@ test band-1.grid_end {a band past the grid's reach: each edge the last grid poin
     list [format %.6g [dict get $b lo]] [format %.6g [dict get $b hi]] [dict get $b how lo] [dict get $b how hi]
 } -result {2.72e+09 5.28e+09 {grid end} {grid end}}
 
+# An edge not found is a bound (issue 30, item 3): each side says so, in both orders of
+# which side reaches past the grid, and a band whose edges were both found has no open side.
+foreach {tag lo hi open} {high_open 3.7e9 6.0e9 hi low_open 2.0e9 4.3e9 lo both_open 2.0e9 6.0e9 {lo hi} none 3.7e9 4.3e9 {}} {
+    test band-1.bound_$tag "edges at $lo and $hi Hz: open sides {$open}" -body {
+        set b [search [list stub $lo $hi]]
+        list [dict get $b bound] [heamix::band::open_sides $b]
+    } -result [list [list lo [expr {"lo" in $open}] hi [expr {"hi" in $open}]] $open]
+}
+
+test band-1.bound_empty {an empty band has no open side} -body {
+    heamix::band::open_sides {empty 1}
+} -result {}
+
 test band-1.hole {a hole ends the band: the edge is found inside the hole's first side} -body {
     set b [search [list holed 3.5e9 4.5e9 4.10e9 4.2e9]]
     list [near [dict get $b hi] 4.1e9 hi] [near [dict get $b lo] 3.5e9 lo]
@@ -188,15 +201,63 @@ foreach {tag target want} {high 0.45e9 {at the high rail} low 1.4e9 {at the low 
     } -result [list $want [expr {$tag eq "high" ? 1.8 : 0}] 1]
 }
 
-test band-4.dead {a ring that stops on the way is said to be dead, f0 0} -body {
+# A ring that stops (latches) above 1.0 V, where it still runs at 0.8 GHz: the target of
+# 0.6 GHz lies past where it stops, and no run comes within 0.2 %, so the search does not
+# converge; the running run closest to the target is kept (0.99 V, 0.805 GHz by hand).
+test band-4.dead {a ring that stops before its target: not converged, the closest running run kept} -body {
+    set ::runs 0
     set t [heamix::band::trim dead 0.6e9 0.9 0.99 0 1.8]
-    list [dict get $t how] [dict get $t f0]
-} -result {{ring dead} 0}
+    list [heamix::band::converged [dict get $t how]] [string match "not within*" [dict get $t how]] \
+        [dict get $t vtune] [format %.4g [dict get $t f0]] [dict get $t steps] [expr {[lindex [dict get $t last] 1] == 0}]
+} -result {0 1 0.99 8.05e+08 8 1}
 
-test band-4.flat {VTUNE that moves nothing: the trim stops and says it is not within tolerance} -body {
+# A sized dict's search: the model's trim (0.6511 V) lies where the ring does not run (it
+# latches above 0.62 V; 1 GHz at 0.57 V, -4 GHz/V), as the model's trims do on the study's
+# designs (studies/model). By hand: 0.6511 and 0.6311 V stop, 0.6111 V runs slow at 0.8356
+# GHz, a doubled step down reaches 0.5711 V (0.9956 GHz), and the secant lands on 0.57 V.
+proc steep {v} { incr ::runs; lappend ::seen $v; expr {$v > 0.62 ? 0 : 1e9 - 4e9 * ($v - 0.57)} }
+test band-4.dead_start {a search that starts where the ring does not run steps down and trims} -body {
+    set ::runs 0
+    set ::seen {}
+    set t [heamix::band::trim steep 1e9 0.6511 0.6311 0.4 0.8]
+    list [dict get $t how] [format %.4f [dict get $t vtune]] [dict get $t steps] [lmap v $::seen { format %.4f $v }]
+} -result {trimmed 0.5700 5 {0.6511 0.6311 0.6111 0.5711 0.5700}}
+
+# A ring that stops below 0.3 V for want of gain and above 1.0 V: from 0.2 V the search
+# steps down to the low rail, finds it stopped there too, and turns up past its highest run.
+proc lowdead {v} { incr ::runs; expr {$v < 0.3 || $v > 1.0 ? 0 : 1.3e9 - 0.5e9 * $v} }
+test band-4.dead_low {a search that starts below where the ring runs turns up at the low rail} -body {
+    set ::runs 0
+    set t [heamix::band::trim lowdead 1e9 0.2 0.29 0 1.8]
+    list [dict get $t how] [expr {abs([dict get $t vtune] - 0.6) < 0.005}] [expr {$::runs <= 8}]
+} -result {trimmed 1 1}
+
+test band-4.dead_everywhere {a ring that runs at no VTUNE: not converged, said so, f0 0} -body {
+    set t [heamix::band::trim [list apply {{v} { return 0 }}] 1e9 0.9 0.99 0 1.8]
+    list [heamix::band::converged [dict get $t how]] [string match "ring dead at every VTUNE run*" [dict get $t how]] \
+        [dict get $t f0]
+} -result {0 1 0}
+
+# A ring whose f0 ignores VTUNE and runs too fast: the search steps up to the high rail,
+# where it is still too fast, and stops there: the target lies past that rail.
+test band-4.flat {VTUNE that moves nothing, the ring too fast: the trim ends at the high rail, said so} -body {
+    set ::runs 0
     set t [heamix::band::trim flat 1e9 0.9 0.99 0 1.8]
-    string match "not within*" [dict get $t how]
-} -result 1
+    list [dict get $t how] [dict get $t vtune] [heamix::band::converged [dict get $t how]] [expr {$::runs <= 8}]
+} -result {{at the high rail} 1.8 1 1}
+
+# f0 jumps across the target at 0.9 V (1.1 GHz below, 0.9 GHz above): no VTUNE gives it,
+# the bracket closes on the jump, and after trim_steps runs the search has not converged.
+test band-4.jump {f0 that jumps across the target: not converged after trim_steps runs} -body {
+    set t [heamix::band::trim [list apply {{v} { expr {$v > 0.9 ? 0.9e9 : 1.1e9} }}] 1e9 0.9 0.99 0 1.8]
+    list [heamix::band::converged [dict get $t how]] [dict get $t steps] [expr {abs([dict get $t vtune] - 0.9) < 0.1}]
+} -result [list 0 $heamix::band::trim_steps 1]
+
+foreach {how want} {trimmed 1 {at the low rail} 1 {at the high rail} 1 {not within 0.002 of the target after 8 steps} 0 {ring dead at every VTUNE run (8 runs)} 0} {
+    test band-4.converged_[string map {{ } _} [lindex $how 0]]_[string length $how] "converged: '$how' is $want" -body {
+        heamix::band::converged $how
+    } -result $want
+}
 
 # Just inside and just past trim_tol: 0.2 % of 1 GHz.
 foreach {f want} {1.00199e9 trimmed 1.00201e9 other} {
@@ -207,7 +268,7 @@ foreach {f want} {1.00199e9 trimmed 1.00201e9 other} {
 }
 
 # When no run is within trim_tol, the trim keeps the run closest to its target. A ring
-# whose f0 ignores VTUNE gives six scripted values against a 1 GHz target; by hand the
+# whose f0 ignores VTUNE gives eight scripted values against a 1 GHz target; by hand the
 # closest is 1.004 GHz (0.4 % off; 0.995 GHz is 0.5 % off), first in one order and last in
 # the other, and 0.997 GHz (0.3 % below) where the closest lies below the target.
 proc scripted {v} {
@@ -217,9 +278,9 @@ proc scripted {v} {
     return $f
 }
 foreach {tag script want} {
-    best_first {1.004e9 0.990e9 1.010e9 0.985e9 1.015e9 0.995e9} 1.004e9
-    best_last  {0.995e9 1.015e9 0.985e9 1.010e9 0.990e9 1.004e9} 1.004e9
-    best_below {1.005e9 0.997e9 1.012e9 0.983e9 1.016e9 0.994e9} 0.997e9
+    best_first {1.004e9 0.990e9 1.010e9 0.985e9 1.015e9 0.995e9 1.020e9 0.980e9} 1.004e9
+    best_last  {0.995e9 1.015e9 0.985e9 1.010e9 0.990e9 1.020e9 0.980e9 1.004e9} 1.004e9
+    best_below {1.005e9 0.997e9 1.012e9 0.983e9 1.016e9 0.994e9 1.020e9 0.980e9} 0.997e9
 } {
     test band-4.$tag "no run within 0.2 %: the trim keeps the closest, $want Hz, and its VTUNE ($tag)" -body {
         set ::script $script
@@ -228,7 +289,7 @@ foreach {tag script want} {
         set t [heamix::band::trim scripted 1e9 0.9 0.99 -1e3 1e3]
         list [dict get $t f0] [expr {[dict get $t vtune] == [dict get $::visited [dict get $t f0]]}] [dict get $t steps] \
             [string match "not within*" [dict get $t how]]
-    } -result [list $want 1 6 1]
+    } -result [list $want 1 $heamix::band::trim_steps 1]
 }
 
 cleanupTests

@@ -310,7 +310,11 @@ foreach {case names} {
 
 # Sizes against the kit's least and largest finger (w 0.42 to 100 um, l 0.15 to 100 um)
 # and counts within 1 to 64, and fin and ibias within their stated ranges (0.1 to 40
-# GHz, 1 uA to 3 mA): each just inside and just past. {tag key-path value names}
+# GHz, 1 uA to 3 mA): each just inside and just past. The name: one word of letters,
+# digits and '_' from a letter (a name with '../' made a bench write its run folder
+# outside the project; -1, 1u, '{' and '{}' read as names). The model's predicted trim
+# (within the VTUNE range, a corner of the kit) and wiring (as -wiring takes it), which
+# the benches read. {tag key-path value names}
 foreach {tag path value names} {
     w_least     {sizes I4 w} 0.42   read:
     w_under     {sizes I4 w} 0.41   {I4 '0.41' 0.42}
@@ -336,6 +340,22 @@ foreach {tag path value names} {
     ibias_most  {bias ibias} 3mA    read:
     ibias_over  {bias ibias} 3.01m  {ibias '3.01m' 3e-3}
     ibias_amp   {bias ibias} 1      {ibias '1'}
+    name_word   {name}       ilfd4_x2 read:
+    name_escape {name}       ../../../escape {name '../../../escape'}
+    name_minus  {name}       -1     {name '-1'}
+    name_number {name}       1u     {name '1u'}
+    name_empty  {name}       {}     {name ''}
+    name_space  {name}       {a b}  {name 'a b'}
+    name_brace  {name}       "\{"   {name}
+    name_braces {name}       "\{\}" {name}
+    ptrim_ok    {predicted trim tt} 0.6  read:
+    ptrim_hi    {predicted trim tt} 1.81 {predicted trim tt '1.81'}
+    ptrim_abc   {predicted trim tt} 0.6x {predicted trim tt '0.6x'}
+    ptrim_where {predicted trim nowhere} 0.6 {predicted trim 'nowhere'}
+    pwire_ok    {predicted wiring} {OUT0P 16.5f OUT0N 16.5f} read:
+    pwire_node  {predicted wiring} {OUT9P 16.5f} {predicted wiring OUT9P}
+    pwire_big   {predicted wiring} {OUT0P 2p} {predicted wiring OUT0P '2p'}
+    pwire_odd   {predicted wiring} {OUT0P} {predicted wiring OUT0P}
 } {
     test dict-8.range_$tag "[join $path] '$value': [expr {$names eq "read:" ? "reads" : "fails naming [join $names {, }]"}]" -body {
         set d [heamix::read $::design]

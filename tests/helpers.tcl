@@ -20,3 +20,22 @@ proc error_names {msg words} {
     }
     return ok
 }
+
+# A scratch folder that refuses new files, even to root: marked immutable (chattr +i,
+# which ext4 and most Linux file systems take). A file system that cannot mark it makes
+# the case fail, never pass. It lies under /tmp, not build/, so that a run stopped before
+# its cleanup leaves no folder that 'make clean' cannot remove; unmark_dir undoes the mark
+# before the folder is removed.
+proc readonly_dir {tag} {
+    set dir [file join /tmp heamix-tests-$tag-[pid]]
+    catch {exec chattr -i $dir}
+    file delete -force $dir
+    file mkdir $dir
+    exec chattr +i $dir
+    return $dir
+}
+
+proc unmark_dir {dir} {
+    catch {exec chattr -i $dir}
+    file delete -force $dir
+}

@@ -19,7 +19,11 @@
 # size: what the sizing loop (heamix/size.tcl) takes from the kit: the kind of each role, and
 # wire_ring, the wiring estimate of each ring node: the mean of the eight ring nodes' whole
 # extracted capacitance (16.05 to 17.10 fF, to VSS and to other nets) on the signed-off cell
-# (studies/ring_caps.tcl on the extraction of 409511f), taken as a capacitance to ground.
+# (studies/ring_caps.tcl on the extraction of 409511f), taken as a capacitance to ground;
+# idd, the supply currents heamix::size takes (A): from 0.1 mA, a fifth of what the least
+# cell draws (two tail fingers at the loop's starting density: 0.50 mA at tt on the model),
+# to 30 mA, ten times the specification's 3 mA bound, so that a current with its scale word
+# forgotten (-idd 3 for 3 mA, -idd 3u) stops at the request by name.
 namespace eval heamix::kit::sky130 {
     variable facts {
         name sky130
@@ -55,6 +59,7 @@ namespace eval heamix::kit::sky130 {
         size {
             kinds {M n2 L p1 C p1 T n2 I4 n2 TR n2 I4R n2}
             wire_ring 16.5e-15
+            idd {1e-4 3e-2}
         }
         magicrc sky130A/libs.tech/magic/sky130A.magicrc
         magic_prefix sky130::

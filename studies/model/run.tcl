@@ -127,7 +127,9 @@ foreach r {4 2} {
                 [format "%s.bench.idd_ma = %.4f" $c [expr {1e3 * [dict get $p idd]}]] \
                 [format "%s.bench.false_locks = %s" $c [dict get $p false_locks]]
         }
+        # a band whose search reached its grid's end is a lower bound: the flag says so
         lappend lines [format "%s.bench.lock%d_pct = %.3f" $c $r [dict get $p range_pct]] \
+            [format "%s.bench.lock%d_pct_is_bound = %d" $c $r [dict get $p range_bound]] \
             [format "%s.bench.lock%d_transients = %d" $c $r [dict get $p transients]]
     }
 }

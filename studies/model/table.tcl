@@ -25,6 +25,16 @@ proc err {model bench} {
     format %+.0f%% [expr {100.0 * ($model / $bench - 1)}]
 }
 
+# A bench band and its error: a band whose search reached its grid's end (the results'
+# *_is_bound flag, written since issue 30) is a lower bound, printed '>= X', and has no error.
+proc band_cells {r key model} {
+    set v [dict get $r $key]
+    if {[dict exists $r ${key}_is_bound] && [dict get $r ${key}_is_bound]} {
+        return [list [format ">= %.2f" $v] "n/a (bound)"]
+    }
+    list [format %.2f $v] [err $model $v]
+}
+
 set order {ilfd4_sky130 f3G_i3m f4p5G_i2m r2_f2G_i2m}
 set facts [heamix::kit sky130]
 set tables [heamix::char::tables sky130 {tt ss_hot ff_cold}]
@@ -54,9 +64,9 @@ foreach name $order {
             [expr {$f0b / 1e9}] [err $fo $f0b] \
             [dict get $r $c.model.gain] [dict get $r $c.bench.gain_at_model_trim] \
             [err [dict get $r $c.model.gain] [dict get $r $c.bench.gain_at_model_trim]]]
-        lappend rows2 [format "| %s | %s | %.2f | %.2f | %.2f | %s | %.2f | %.2f | %.2f | %s | %.4f | %.4f | %.4f | %s |" $name $c \
-            [dict get $r $c.model.lock4_pct] $l4 [dict get $r $c.bench.lock4_pct] [err $l4 [dict get $r $c.bench.lock4_pct]] \
-            [dict get $r $c.model.lock2_pct] $l2 [dict get $r $c.bench.lock2_pct] [err $l2 [dict get $r $c.bench.lock2_pct]] \
+        lappend rows2 [format "| %s | %s | %.2f | %.2f | %s | %s | %.2f | %.2f | %s | %s | %.4f | %.4f | %.4f | %s |" $name $c \
+            [dict get $r $c.model.lock4_pct] $l4 {*}[band_cells $r $c.bench.lock4_pct $l4] \
+            [dict get $r $c.model.lock2_pct] $l2 {*}[band_cells $r $c.bench.lock2_pct $l2] \
             [dict get $r $c.model.idd_ma] [expr {1e3 * [dict get $p idd]}] [dict get $r $c.bench.idd_ma] \
             [err [expr {1e3 * [dict get $p idd]}] [dict get $r $c.bench.idd_ma]]]
     }

@@ -77,7 +77,8 @@ foreach f 3.68e9 3.76e9 4.24e9 4.32e9
   let fout1_ghz = 30/(tm-ta)/1e9
   let fout2_ghz = 30/(tb-tm)/1e9
   let slip_deg = 360*((tb-ta)*$f/4 - 60)
-  echo "fin_ghz = $f in2_v = 1.8 fout_ghz = $&fout_ghz halves $&fout1_ghz $&fout2_ghz slip_deg = $&slip_deg"
+  let fin_ghz = $f/1e9
+  echo "fin_ghz = $&fin_ghz in2_v = 1.8 fout_ghz = $&fout_ghz halves $&fout1_ghz $&fout2_ghz slip_deg = $&slip_deg"
   destroy all
 end
 .endc

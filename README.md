@@ -8,6 +8,65 @@ usable from `tclsh`, `xschem` and `magic -dnull`. The circuit follows "A 20GHz I
 Range of 31% for Divide-by-4 and 15% for Divide-by-8 Using Progressive Mixing" (Musa, Okada,
 Matsuzawa), section "Proposed ILFD".
 
+## Set-up
+
+`PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it. The times below
+were measured on a clean clone of commit c16f0ec on 2 cores (`taskset -c 4,5`) with an empty
+HOME, on 2026-12-24, while other test runs used other cores of the machine.
+
+Build every view and the extraction, and run the sign-off of the default design:
+
+    make all && make extract && signoff run signoff/ilfd4_sky130.toml
+
+`make all && make extract` writes the netlist, the layout, its GDS and LEF and the extraction
+under `build/`, in 2.1 s. `signoff run` then judges the extracted cell and takes most of the
+time; it was not run for these times. In the CI run of deafec5 on 2 cores (`.ci/run` on a clean
+clone), its spec stage (`lock4`, `lock2` and `freerun` at three corners, and the 30 mismatch
+samples) took 36.3 min and its faults stage 4.3 min.
+
+Size the 4 GHz request with the sizing tool (its dict and netlist under `build/`):
+
+    make size
+
+It characterises the kit at three corners, one ngspice operating-point run each kept under
+`build/char/`, sizes the cell on its model and writes the dict and its netlist: 2.3 s from an
+empty `build/char/`.
+
+Run the tests (`make test` builds the views and the extraction first, since one case runs
+the extracted cell):
+
+    make test
+
+It prints each test file's counts, the skips by constraint and a closing line
+`N passed, N failed, N skipped`, and fails when a test fails. With the views and the extraction
+already built it took 5 min 25 s and closed with `740 passed, 0 failed, 2 skipped`: the two
+skips are the listed misses bench-4.edge_acquire and bench-4.div2_edge_slip (constraint
+`knownMiss`).
+
+Tools the project needs, all on the `chip` machine image: Tcl 8.6 (`tclsh`, tcltest), GNU make,
+`patch`, Magic 8.3, netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice-45, the
+SKY130 kit under `$PDK_ROOT` (`sky130A`), and **`signoff`**, the project's sign-off command.
+`signoff run` judges DRC, LVS, extraction, the LEF, the specification's rows, the rebuilt views
+and the planted faults; its last line is the verdict, and **only a last line `SIGNOFF PASS` is
+signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
+installs what is missing, runs `make all`, `make extract`, `make test` and `signoff run` on every
+configuration, and prints the pending list.
+CI time: the latest run of `.ci/run` on 2 cores, on a clean clone of commit deafec5, took 46 min
+43 s, over the 45-minute goal and within the 60-minute limit; the earlier runs are in the lock
+bench record, section 11.
+
+Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
+`4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since
+SPICE reads it as milli; write `m` or `meg`. As in SPICE, a scale word is read before a unit, so
+`10F` is 10 fF. Device sizes are plain numbers in um. Anything else, such as `4abc` or `1.2.3`,
+is a one-line error naming the word. Each value must lie in a stated range, so that a forgotten
+or doubled scale word stops at the reader: `fin` 0.1 to 40 GHz, `ibias` 1 uA to 3 mA, each
+finger's width and length from the kit's least (0.42 and 0.15 um on SKY130) to 100 um (where
+the kit's model bins end), fingers and copies 1 to 64, and VTUNE, trims and input levels within
+0 V to VDD.
+
+## What is built
+
 Built so far: the SKY130 divider cell `heamix_ilfd4`, generated from its design dict
 `designs/ilfd4_sky130.dict` into a SPICE netlist (`cells/heamix_ilfd4.spice`) and a Magic Tcl
 layout (`build/layout/heamix_ilfd4.tcl`, drawn with the kit's Magic device generators), clean in
@@ -29,71 +88,6 @@ row is missed, and the other kits' cells and the ring VCOs are not built. The si
 one ngspice operating-point run each, sizes the cell on its model and writes a dict; its model
 is measured against the lock bench in `studies/model/` (see "Sizing" below), and the signed-off
 cell stays the hand-sized `designs/ilfd4_sky130.dict`.
-
-## Set-up
-
-Build every view and the extraction, and run the sign-off of the default design:
-
-    make all && make extract && signoff run signoff/ilfd4_sky130.toml
-
-Size the 4 GHz request with the sizing tool (its dict and netlist under `build/`):
-
-    make size
-
-Run the tests (`make test` builds the views and the extraction first, since one case runs
-the extracted cell):
-
-    make test
-
-It prints each test file's counts, the skips by constraint and a closing line
-`N passed, N failed, N skipped`, and fails when a test fails.
-
-Tools the project needs, all on the `chip` machine image: Tcl 8.6 (`tclsh`, tcltest), GNU make,
-`patch`, Magic 8.3, netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice-45, the
-SKY130 kit under `$PDK_ROOT` (`sky130A`), and **`signoff`**, the project's sign-off command.
-`signoff run` judges DRC, LVS, extraction, the LEF, the specification's rows, the rebuilt views
-and the planted faults; its last line is the verdict, and **only a last line `SIGNOFF PASS` is
-signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
-installs what is missing, runs `make all`, `make extract`, `make test` and `signoff run` on every
-configuration, and prints the pending list. CI time: `taskset -c 0,1 bash .ci/run` on a clean
-clone of commit a7ff996 with an empty HOME took 42 min 48 s wall (665 tests passed, 0 failed, 1
-skipped: bench-4.edge_acquire, a listed miss; SIGNOFF OPEN, with `false_lock` open; spec 33.0
-min, faults 4.1 min), on 2026-12-24, while studies ran on the machine's other six cores. Its
-sign-off figures are those of the tables below. A clean clone of 45e8e2b (records and a comment
-of the design dict changed since a7ff996), the same way with nothing else running, took 40 min
-10 s (665 passed, 0 failed, 2 skipped: bench-4.edge_acquire and bench-4.div2_edge_slip, listed
-misses; SIGNOFF OPEN, with `false_lock` open; spec 30.1 min, faults 4.4 min) and read the same
-figures but for CPU time (`lock4` 730.6 to 912.9 CPU-s a corner). A clean clone of b600d0f
-(the shared capacitor and fourier readers, the study's checks and their cases; no shape
-changed), the same way with nothing heavy running, took 44 min 55 s (675 passed, 0 failed, 2
-skipped, the same listed misses; SIGNOFF OPEN, with `false_lock` open; spec 32.7 min, faults
-5.3 min; `lock4` 791.3 to 1022.8 CPU-s a corner) and read the same figures: close to the
-45-minute budget, with the machine slower than in the run of 45e8e2b. With the sizing tool
-(its characterisation runs, `make size` and the tests of the characterisation, the model and
-the loop), a clean clone of 8e50e87 the same way with nothing else running took 41 min 57 s
-(740 passed, 0 failed, 2 skipped, the same listed misses; build 10 s, tests 6 min 25 s; SIGNOFF
-OPEN, with `false_lock` open; spec 31.5 min, faults 3.9 min); a clean clone of 812e442 (the
-loop's divide-by-4 knob still I4's width) took 46 min 31 s, over the budget, while tests ran on
-the machine's other cores (spec 35.4 min, faults 4.7 min). A clean clone of deafec5 (the
--wiring stand-ins mended, one .spiceinit writer), the same way with only edits of records
-beside it, took 46 min 43 s, over the 45-minute goal and within the 60-minute limit (740
-passed, 0 failed, 2 skipped, the same listed misses; SIGNOFF OPEN, with `false_lock` open;
-spec 36.3 min, faults 4.3 min): the spec stage alone moved from 31.5 to 36.3 min between runs
-of the same benches. Earlier runs: c351650 (the cell before the
-false-lock attempts), 42 min 7 s with nothing else running (spec 30.2 min); ef665f2, 37 min 17 s
-with nothing else running and 40 min 29 s beside a study. Before the fourth review's repairs,
-CI of 429a3f1 took 30 min 21 s (spec 22.5 min); the mended false-lock pass costs the rest.
-`PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it.
-
-Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
-`4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since
-SPICE reads it as milli; write `m` or `meg`. As in SPICE, a scale word is read before a unit, so
-`10F` is 10 fF. Device sizes are plain numbers in um. Anything else, such as `4abc` or `1.2.3`,
-is a one-line error naming the word. Each value must lie in a stated range, so that a forgotten
-or doubled scale word stops at the reader: `fin` 0.1 to 40 GHz, `ibias` 1 uA to 3 mA, each
-finger's width and length from the kit's least (0.42 and 0.15 um on SKY130) to 100 um (where
-the kit's model bins end), fingers and copies 1 to 64, and VTUNE, trims and input levels within
-0 V to VDD.
 
 ## Sign-off
 

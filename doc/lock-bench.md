@@ -5,8 +5,9 @@ pass per corner finds the ring's free-running frequency at its trim, the point a
 band's edges and the false locks at ratio 3 and 5. This record gives the runs, their counts,
 the detectors and their fixtures, what a run costs, the slow bias of the divide-by-4 path and
 how the bench meets it, the pass, the checks of its figures against a hand calculation and a
-second simulation, and the sign-off figures. Every figure names the run that made it; the runs
-were on ngspice-45 and the SKY130 kit under `$PDK_ROOT`.
+second simulation, the sign-off figures, and the time of the project's CI on 2 cores. Every
+figure names the run that made it; the runs were on ngspice-45 and the SKY130 kit under
+`$PDK_ROOT`.
 
 ## 1. The run
 
@@ -478,3 +479,26 @@ the phase domain moved 4 % by any drive, without and with a ratio-3 lock about 0
 run through `lock4` in sign-off mode and read `false_locks` 0 and 1 (`tests/bench.test`,
 bench-5.pulled and bench-5.pulled_lock3); the 0.1 % lock reads as a lock from four start
 phases (bench-5.lock3_phases).
+
+## 11. CI times
+
+Each row is one run of `.ci/run` (`make all`, `make extract`, `make test` and `signoff run` on
+every configuration) on 2 cores, oldest commit first; from a7ff996 on, each was
+`taskset -c 0,1 bash .ci/run` on a clean clone of the commit with an empty HOME, and a dash
+marks a figure this record does not give.
+
+| commit | wall time | tests passed, failed, skipped | spec min | faults min | beside it on the machine | note |
+|---|---|---|---|---|---|---|
+| 429a3f1 | 30 min 21 s | - | 22.5 | - | - | before the fourth review's repairs; the mended false-lock pass costs the later runs' extra time |
+| ef665f2 | 37 min 17 s | - | - | - | nothing | |
+| ef665f2 | 40 min 29 s | - | - | - | a study | |
+| c351650 | 42 min 7 s | - | 30.2 | - | nothing | the cell before the false-lock attempts |
+| a7ff996 | 42 min 48 s | 665, 0, 1 (bench-4.edge_acquire, a listed miss) | 33.0 | 4.1 | studies on the other six cores | 2026-12-24; SIGNOFF OPEN, with `false_lock` open; the run of the tables in the README's section "Sign-off" |
+| 45e8e2b | 40 min 10 s | 665, 0, 2 (bench-4.edge_acquire and bench-4.div2_edge_slip, listed misses) | 30.1 | 4.4 | nothing | records and a comment of the design dict changed since a7ff996; SIGNOFF OPEN, with `false_lock` open; the same figures as a7ff996 but for CPU time (`lock4` 730.6 to 912.9 CPU-s a corner) |
+| b600d0f | 44 min 55 s | 675, 0, 2 (the same listed misses) | 32.7 | 5.3 | nothing heavy | the shared capacitor and fourier readers, the study's checks and their cases, no shape changed; SIGNOFF OPEN, with `false_lock` open; the same figures (`lock4` 791.3 to 1022.8 CPU-s a corner); close to the 45-minute budget, the machine slower than in the run of 45e8e2b |
+| 812e442 | 46 min 31 s | - | 35.4 | 4.7 | tests on the other cores | the loop's divide-by-4 knob still I4's width; over the budget |
+| 8e50e87 | 41 min 57 s | 740, 0, 2 (the same listed misses) | 31.5 | 3.9 | nothing | with the sizing tool (its characterisation runs, `make size` and the tests of the characterisation, the model and the loop); build 10 s, tests 6 min 25 s; SIGNOFF OPEN, with `false_lock` open |
+| deafec5 | 46 min 43 s | 740, 0, 2 (the same listed misses) | 36.3 | 4.3 | only edits of records | the `-wiring` stand-ins mended, one `.spiceinit` writer; SIGNOFF OPEN, with `false_lock` open; over the 45-minute goal and within the 60-minute limit |
+
+The spec stage alone moved from 31.5 min (8e50e87) to 36.3 min (deafec5) between runs of the
+same benches.

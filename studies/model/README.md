@@ -101,9 +101,15 @@ coupling ratio, the current share, the VTUNE margin, the area factor) were set w
 
 ## 4. What it means for the sized dicts
 
-A sized dict's stored trims are the model's and sit 0.03 to 0.04 V above the ring's own on
-these designs, where the ring runs slow or does not start: a lock bench run at the stored trims
-would not lock at fin. Run the lock bench with the trims removed (as here), or trim first with
-the long form, before trusting a sized dict's point at fin. Each sized dict's VTUNE range (the
+The model's trims sit 0.03 to 0.04 V above the ring's own on these designs, where the ring
+runs slow or does not start: a lock bench run at them would not lock at fin. When this study
+ran (c215fbe) heamix::size wrote them as the dict's stored trims, and the study removed them
+before the lock passes. Since issue 30 heamix::size writes them under `predicted trim` and
+leaves `bias trim` empty, with the model's wiring estimate under `predicted wiring`: the lock
+and free-running benches then trim the ring themselves, starting at the model's trim, on the
+dict's schematic netlist with those stand-ins. The three dicts here were written again by
+heamix::size for that form (their sizes, bias and predictions unchanged); the results and the
+table were not run again, and a new run's lock passes would start their trims at the model's
+trims instead of mid-range, and print each band that reaches its grid's end as a bound. Each sized dict's VTUNE range (the
 model's trims with 0.1 V to spare) held the bench's trims on these three designs (0.571 to
 0.679 V against ranges from 0.4 or 0.5 V).

@@ -774,6 +774,125 @@ the lock bench, ``studies/model/README.md``):
      - ``tests/bench.test``, bench-9.wiring_deck, and ``tests/freerun.test``, freerun-7.wiring,
        now read each stand-in as a line of its own
 
+Findings of a review of commit c16f0ec, run on a clean clone as a new user would and against a
+second simulation (issue 30, "Repairs after sizing"):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - RS1
+     - ``bench lock`` and ``bench freerun`` without ``-netlist`` ran
+       ``build/extracted/heamix_ilfd4.spice`` whenever it existed, whatever dict they were
+       given: a sized dict was benched on the signed-off cell's extraction
+     - high
+     - ``make layout`` writes beside the layout's Magic script the record of the dict it was
+       drawn from (its kit and every device's size, ``heamix::drawn_key``), ``make extract``
+       copies it beside the extraction, and a bench runs the extraction only for a dict with
+       the same key; any other dict runs its own schematic netlist, with one line saying whose
+       extraction it is. A missing or garbled record owns the extraction for no dict
+     - ``tests/bench.test``, bench-9.owner_drawn_a and owner_drawn_b (two dicts, the record of
+       each in turn), bench-9.record_* (no record, a garbled one, one of another form),
+       bench-9.drawn_key; ``tests/netlist.test``, netlist-10.drawn
+   * - RS2
+     - from ``heamix::size`` to a bench took hand work: writing the netlist, removing the model's
+       trims (0.03 to 0.04 V high, where the ring runs slow or not at all), copying wiring
+       stand-ins from a study, passing ``-netlist``
+     - medium
+     - ``heamix::size`` writes the model's trims under ``predicted trim`` and its wiring
+       estimate (16.5 fF a ring node) under ``predicted wiring``, and leaves ``bias trim``
+       empty; both benches then run the dict's schematic with that wiring and trim the ring
+       from the model's trim (a bracketed secant: a run where the ring does not run counts as
+       too slow; 8 runs at most). The reader checks both keys. The three dicts of the model
+       study were written again in that form; the study's results were not run again
+     - ``tests/size.test``, size-4.1; ``tests/bench.test``, bench-9.plan_* and
+       bench-11.freerun_predicted (a stand-in that does not run at the predicted 0.66 V:
+       trimmed to 0.6 V in 4 runs); ``tests/band.test``, band-4.dead_start, dead_low;
+       ``tests/dict.test``, dict-8.range_ptrim_* and pwire_*; the README's example (the 4 GHz
+       request at tt), run on commit 2d2e83a
+   * - RS3
+     - when the band search reached its grid's end the pass printed ``range_pct 57.247`` and
+       ``centre_err_pct 0.000`` as measurements; only the band's line said "grid end"
+     - high
+     - a side not found is marked (``bound``); in tclsh the pass prints ``>= X``, the edge as
+       ``>= F`` or ``<= F`` and the centre as undetermined; under the sign-off command the
+       range prints its bound's number (the "at least" row passes only where that number meets
+       it), the flag ``range_pct_is_bound`` beside it, and no centre figure, so that the centre's
+       row fails as undecided; a false lock past an open side counts. The model study's results
+       carry the flag from its next run; the search was not widened
+     - ``tests/band.test``, band-1.bound_* (each side open, both, none, an empty band);
+       ``tests/bench.test``, bench-10.figures_* (both modes, each side, 14.999 and 15.001 under
+       the sign-off command) and bench-10.in_band_* (each side, open and found)
+   * - RS4
+     - on a sized design the trim stopped after six secant steps 3.8 % from fo and the pass
+       read the band there as usual
+     - high
+     - a search that does not converge within its count (8 runs) is its corner's error: one line
+       naming the corner, the last run's VTUNE and f0 and the closest, nothing reported from that
+       corner, the other corners run, and the command fails naming the corners. A target past a
+       rail still ends at the rail, printed, as the plan says
+     - ``tests/bench.test``, bench-11.lock_trim_fails and freerun_trim_fails (a stand-in whose f0
+       jumps across fo at 0.9 V); ``tests/band.test``, band-4.jump, dead, dead_everywhere,
+       converged_*
+   * - RS5
+     - a dict named ``../../../escape`` made ``bench freerun`` write its run folder outside the
+       project; ``-1``, ``1u``, ``{`` and ``{}`` were taken as names
+     - medium
+     - the reader takes a name of one word of letters, digits and ``_`` starting with a letter,
+       as ``heamix::size`` takes ``-name``
+     - ``tests/dict.test``, dict-8.range_name_*; ``tests/bench.test``, bench-1.name_escape
+   * - RS6
+     - a bench into an existing read-only ``-dir`` ended in a raw EPERM; ``main.tcl
+       netlist|layout`` into a read-only folder gave a line without ``heamix:``; ``-idd 3`` ran
+       three characterisations and then stopped on area; ``-idd 1e9`` blamed a ``-name`` never
+       typed; the bound's line read ``heamix: heamix::size: ...``; ``-o`` outside the project
+       printed only the file's name
+     - low
+     - every folder is checked before the first file (``heamix::writable_dir``: a folder that
+       refuses files, read-only or marked immutable, which refuses root too, is one line naming
+       it); ``-idd`` within the kit's 0.1 to 30 mA, checked before the characterisation; one
+       prefix; the path written printed whole outside the project
+     - ``tests/bench.test``, bench-1.dir_readonly_lock and _freerun; ``tests/netlist.test``,
+       netlist-10.readonly_netlist and _layout; ``tests/size.test``, size-1.idd_* (3 A, 1e9 A,
+       just past and inside each end), size-1.prefix, size-1.o_outside, size-1.o_readonly
+   * - RS7
+     - the README's set-up came after a long account; the history of CI times filled its set-up;
+       the first-look deck printed a value in Hz under ``fin_ghz``
+     - low
+     - the set-up first, each command with what it does and its time on 2 cores; the history in
+       the lock bench record, section 11; the deck prints GHz under ``fin_ghz``
+     - the README; both first-look decks run once after the change
+   * - RS8
+     - found while the README's example was checked by a second simulation: ``bench freerun``
+       with a ``-dir`` relative to the working folder wrote the gain run's deck with a relative
+       path to its schematic, which ngspice, running in the run folder, could not find; the
+       bench failed
+     - low
+     - both benches take ``-dir`` by full path once it is checked
+     - ``tests/freerun.test``, freerun-2.relative_dir
+   * - RS9
+     - found by the same second simulation: the ring's f0 still rises after the benches'
+       windows as its bias settles. ``studies/freerun_settle.tcl`` (commit of this row's
+       change, windows of 40 periods from balance at the stored or found trim) reads, in
+       windows ending at 60, 130, 170 and 340 periods: the 4 GHz sized dict's schematic with
+       the model's wiring at tt, VTUNE 0.5744 V: 994.34, 999.73, 1002.16, 1003.15 MHz; the
+       signed-off extraction at tt: 999.39, 999.98, 1000.35, 1000.60 MHz, and at ff_cold:
+       999.00, 999.77, 1000.09, 1000.19 MHz. The free-running bench reads the first window,
+       the lock bench's trim the second, so on the sized design the two read f0 0.55 % apart
+       at one trim and the settled ring runs 0.3 % above the trim's target; a review's 2.4 us
+       runs of the signed-off cell read ff_cold's f0 0.57 % above the bench's
+     - medium
+     - not mended here (issue 30 does not reach the benches' windows); on the signed-off cell
+       the drift to 340 periods is 0.12 % of fo, against a band centre allowed 10 %. The
+       windows' settling is for the sign-off's cost step (the plan, step 7b), which sets the
+       settles from the bias network's time constant
+     - ``studies/freerun_settle.tcl`` (the three runs above)
+
 2. Cases of the second review
 -----------------------------
 

@@ -144,6 +144,8 @@ proc heamix::bench::lock {d args} {
         set dir [file join $::heamix::root build bench [dict get $d name] lock$ratio [dict get $plan source]]
     }
     ::heamix::writable_dir $dir -dir
+    # by full path: ngspice runs in each run folder, where a relative path would not resolve
+    set dir [file normalize $dir]
     # Everything is checked before the first file is written.
     ::heamix::spice::need
     set ctxs {}

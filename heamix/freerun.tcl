@@ -58,6 +58,8 @@ proc heamix::bench::freerun {d args} {
         set dir [file join $::heamix::root build bench [dict get $d name] freerun [dict get $plan source]]
     }
     ::heamix::writable_dir $dir -dir
+    # by full path: ngspice runs in each run folder, where a relative path would not resolve
+    set dir [file normalize $dir]
     # Everything is checked before the first file is written.
     ::heamix::spice::need
     set ctxs {}

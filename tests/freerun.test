@@ -220,6 +220,21 @@ test freerun-2.command {heamix::bench::freerun on a stand-in: figures by corner,
 } -output {freerun tt: netlist *standin_freerun_skew.spice, runs in *, 2 runs planned
 *phase_30_deg = *} -match glob -result {tt 1 7.22 1 1 1 1}
 
+# A -dir given relative to the working folder: the gain run's deck names the schematic it
+# writes by full path (it named it relative, and ngspice, which runs in the run folder,
+# could not find it).
+test freerun-2.relative_dir {bench freerun with a relative -dir: both runs read their files} -constraints ngspice -setup {
+    set dir [scratch freerun-rel]
+    set here [pwd]
+    cd $dir
+} -body {
+    set out [heamix::bench::freerun $firstdesign -netlist [file join $::cases standin_freerun_skew.spice] -dir rel -jobs 2]
+    list [file isfile [file join $dir rel tt gain gain.out]] [format %.2f [dict get $out tt startup_gain]]
+} -cleanup {
+    cd $here
+    file delete -force $dir
+} -output * -match glob -result {1 7.22}
+
 # ------------------------------------------------------------------------------
 # 3. A dead ring: measured, not a failure
 # ------------------------------------------------------------------------------

@@ -140,7 +140,7 @@ error that starts `heamix:` and names it.
 | `heamix::value WORD ?WHAT? ?UNIT?` | a number with an optional scale word and unit | the number |
 | `heamix::bench` | prints the bench kinds and their options | nothing |
 | `heamix::bench lock DICT -ratio 4\|2 ?options?` | the lock pass of each corner on the divide-by-4 or divide-by-2 input, or one settled point with `-fin` (below) | a dict: corner, then that corner's figures |
-| `heamix::bench freerun DICT ?options?` | the ring free-running from balance at each corner's stored trim (below) | a dict: corner, then that corner's figures |
+| `heamix::bench freerun DICT ?options?` | the ring free-running from balance at each corner's stored trim, or at the trim its search finds from the model's predicted trim (below) | a dict: corner, then that corner's figures |
 | `heamix::bench supply`, `falselock`, `sens`; `lock -ratio 8` | not built yet: one line naming the row (`unbuilt:heamix_bench`, `unbuilt:ilfd8_sky130`) | (error) |
 | `heamix::size -kit sky130 -ratio 4\|2 -fin F -idd I ?options?` | sizes the divider for the request and writes its dict (below, "Sizing") | the dict |
 | `heamix::size -kit sg13g2`, `-block ringvco` | not built yet: one line naming the rows (`unbuilt:heamix_size` and the kit's or block's) | (error) |
@@ -148,13 +148,17 @@ error that starts `heamix:` and names it.
 
 Options of `heamix::bench lock`: `-ratio 4` or `-ratio 2` (required), `-fin F` (the one point at
 F, within 50 % of the ratio's input frequency: 2 to 6 GHz for `-ratio 4` and 1 to 3 GHz for
-`-ratio 2` on `ilfd4_sky130`), `-corners tt|all|LIST`
+`-ratio 2` on `ilfd4_sky130`; it runs at a stored trim, so a dict with only the model's
+predicted trims is refused with `-fin`), `-corners tt|all|LIST`
 (default `tt`; each corner of the kit at most once), `-netlist FILE` (default: the extraction
-`build/extracted/heamix_ilfd4.spice` when `make extract` has built it, else the schematic netlist
-written from the dict, with a one-line warning), `-vinj V` (peak differential drive, above 0 and
-at most VDD; default 0.3), `-dir DIR` (default `build/bench/NAME/lock4/SOURCE`, where SOURCE is
-`extracted`, `schematic` or the given netlist's folder and name, so runs on different netlists
-never share a folder), `-jobs N` (ngspice runs at once; default the core count), `-long FILE`
+`build/extracted/heamix_ilfd4.spice` when `make extract` has built it from this dict's layout,
+else the schematic netlist written from the dict, with one line saying why and what wiring it
+carries: see "Which netlist a bench runs" below), `-vinj V` (peak differential drive, above 0
+and at most VDD; default 0.3), `-dir DIR` (default `build/bench/NAME/lock4/SOURCE`, where SOURCE
+is `extracted`, `schematic` or the given netlist's folder and name, with `_wiring` when
+stand-ins are added, so runs on different netlists never share a folder; a folder that exists
+and refuses new files, or cannot be made, is one line naming it before any file), `-jobs N`
+(ngspice runs at once; default the core count), `-long FILE`
 (write the measured trims and edges into FILE; `-ratio 2` writes its edges only, since the trim
 is the divide-by-4 design's), `-wiring {NODE C ...}` (stand-in capacitors from the cell's labelled
 inner nodes, `OUT0P` to `OUT3N`, `S0` to `S3`, `X02`, `X13`, to ground, written into each run's
@@ -163,8 +167,42 @@ SOURCE gains `_wiring`). Options of `heamix::bench freerun`: `-corners`, `-netli
 (default `build/bench/NAME/freerun/SOURCE`), `-jobs`, `-wiring`, as for `lock`. With `-fin`, each corner's value in the returned
 dict is the point's reading: `locked`, `agree`, `fout` (Hz), `idd` (A), `d1` and `d2` (each
 detector's `locked` and `why`), `folder`; without it, the pass's figures: `band` (`lo`, `hi` in Hz
-and how each was found), `range_pct`, `centre_err_pct`, `false_locks`, `idd`, `f0`, `trim`,
-`transients`, `cpu`, `disagreements`.
+and how each was found, and `bound`, which side's edge was not found), `range_pct`,
+`range_bound` (1 when an edge was not found: `range_pct` is then a lower bound),
+`centre_err_pct` (empty when an edge was not found), `false_locks`, `idd`, `f0`, `trim`,
+`transients`, `cpu`, `disagreements`. A corner whose trim search did not converge returns
+nothing (below); the command then ends with one line naming those corners, after the others.
+
+Which netlist a bench runs. `make layout` writes beside the layout's Magic script the record
+of the dict it was drawn from (`build/layout/heamix_ilfd4.drawn`: the kit and every device's
+size), and `make extract` copies it beside the extraction. `bench lock` and `bench freerun`
+without `-netlist` run the extraction only for a dict whose kit and sizes equal that record's;
+for any other dict (a sized dict, say) they run that dict's own schematic netlist and print one
+line saying whose extraction it is. On the schematic, a dict from `heamix::size` carries the
+model's wiring estimate (`predicted wiring`, 16.5 fF on each ring node), which the bench adds as
+stand-in capacitors as `-wiring` would; a `-wiring` given wins. A dict with no wiring estimate
+(the hand-sized `designs/ilfd4_sky130.dict`) runs the bare schematic with a warning that it
+lacks the ring nodes' wiring.
+
+Trims. A corner's stored trim (`bias trim`, written by the long form or by hand) is taken as
+measured. A dict from `heamix::size` stores none: the model's trims stand under `predicted
+trim`, and both benches start a trim search there (secant steps kept inside the bracket of
+VTUNEs that ran too fast and too slow, a run where the ring does not run counting as too slow;
+at most 8 free-running runs, done within 0.2 % of fo), then run at the trim found. A target
+past a rail ends at that rail, said so, and the pass goes on there. A search that does not
+converge within its 8 runs is an error of its corner: one line `heamix: CORNER: the trim did
+not converge (...)` naming the last run's VTUNE and f0 and the closest, and nothing is reported
+from that corner; the other corners go on, and the command then fails with one line naming the
+corners. Under the sign-off command the benches run at stored trims only.
+
+Bounds. The band search steps outward from fin on a grid (8 steps of 4 % of fin) and bisects;
+an edge past the grid's last point is not found, and the band's figure is a bound. In tclsh the
+pass prints it as one: `fin_hi_ghz = >= 5.2800`, `range_pct = >= 57.247`, `range_pct_is_bound
+= 1` and `centre_err_pct = undetermined`. Under the sign-off command, whose figures are `name =
+number`, `range_pct` prints the bound's number (which the specification's "at least" row passes
+only where that number itself meets it), `range_pct_is_bound = 1` goes into its results, and no
+`centre_err_pct` is printed, so that the centre's row fails as one that could not be decided. A
+false lock past a side whose edge is a bound counts, since the band reaches past it.
 
 What it prints, flushed as it goes: a first line per corner (corner, netlist, run folder, runs
 planned), a line as each run ends (its folder, its verdict and output frequency, the count so
@@ -241,11 +279,55 @@ the signed-off cell was):
 | supply current (model at the bench's trim) | -1 % to 0 % |
 | start-up gain | -4 % to 0 % |
 
-So a sized dict's stored trims are high, and the ring there runs slow or not at all: run the
-lock bench with its trims removed, or the long form, before trusting its point at fin. The
-factor off in f0 is the stage delay from the small-signal output conductance; the study names
-what was tried. On the signed-off cell the bench's own trim search (secant steps from the middle
-of 0 to 1.8 V) did not reach fo in its six steps, so that cell gives the study only f0 and gain.
+So the model's trims are high, and the ring there runs slow or not at all. A sized dict
+therefore stores no trim: the model's trims stand under `predicted trim`, with its wiring
+estimate under `predicted wiring`, and the benches trim the ring themselves from there (see
+"Trims" under "Commands"). The factor off in f0 is the stage delay from the small-signal output
+conductance; the study names what was tried. On the signed-off cell the bench's trim search as
+it was at the study (plain secant steps from the middle of 0 to 1.8 V) did not reach fo in its
+six steps, so that cell gives the study only f0 and gain.
+
+From `heamix::size` to the lock bench in one step, after `make all && make extract`:
+
+    lappend auto_path .; package require heamix
+    set d [heamix::size -kit sky130 -ratio 4 -fin 4e9 -idd 3m]
+    heamix::bench lock $d -ratio 4
+
+It printed, on commit 2d2e83a at tt on 4 cores (33 transients, 323 CPU-s, 291 s; the lines
+of each finished run and the false-lock chase's are left out here):
+
+    heamix::size: wrote build/designs/ilfd4_sky130_f4G_i3m.dict
+    note: the extraction build/extracted/heamix_ilfd4.spice was drawn from design 'ilfd4_sky130',
+      whose kit or sizes differ from this dict's: running the schematic netlist written from this
+      dict, with the dict's wiring estimate (predicted wiring, 16.5 fF on each of OUT0P, OUT0N,
+      OUT1P, OUT1N, OUT2P, OUT2N, OUT3P, OUT3N) as stand-in capacitors to ground
+    trim tt: from the model's predicted trim, VTUNE 0.6015 V
+    trim tt: VTUNE 0.5744 V (trimmed), f0 0.999856 GHz, -0.01 % from its target 1.000000 GHz
+    lock tt fin 4.0000 GHz: locked (...)
+    band tt: 2.7200 to 4.8100 GHz (low edge: grid end; high edge: grid and bisection); the band
+      reaches past the lo edge given, which is a bound
+    false-lock tt ratio 3: undecided, counted: the chase ended: the next drive, 2.249787 GHz,
+      leaves 10 % of 3 f0: the ring follows another ratio or none near there
+    false-lock tt ratio 5: false lock: the output follows the drive at D and at D - step; ...
+    fin_lo_ghz = <= 2.7200
+    fin_hi_ghz = 4.8100
+    range_pct = >= 55.511
+    range_pct_is_bound = 1
+    centre_err_pct = undetermined (an edge lies past the search's grid)
+    false_locks = 2
+    idd_ma = 1.1310
+    trim_v = 0.5744
+    f0_ghz = 0.999856
+
+The trim took 4 free-running runs from the model's 0.6015 V (0.823, 0.949, 1.007 and 1.000
+GHz). The band's low edge lies past the grid's last point, 32 % below fin, so its range is a
+bound and its centre is not known. The ratio-3 chase's first drive, 3 f0, lies inside this
+band's divide-by-4 range, where the ring locks at ratio 4 (output 0.7499 GHz), so the chase
+leaves its span and counts as undecided; ratio 5 locks. These are the figures of this sized
+design's schematic with the model's wiring at tt, not of a layout. The free-running bench at
+the trim found here, on the same netlist, reads f0 994.34 MHz: its window (20 to 60 periods
+from balance) is earlier than the lock bench's free-running run (52 to 130), and this ring's f0
+still rises as its bias settles (the design review, row RS9).
 
 ## Lock bench
 
@@ -270,10 +352,12 @@ ignores the stored edges and writes the measured edges and trims into FILE for t
 commit; the stored edges in `designs/ilfd4_sky130.dict` came from it. Under the sign-off command
 the same code runs as bench `lock4` (`benches/lock4.tcl`), one corner a run.
 
-With no extraction built, the bench runs the schematic netlist written from the dict and says so
-in one warning line: that netlist lacks the 16-17 fF of wiring on each ring node (the redesign
-record, sections 6 and 9.5), so at the stored trim it free-runs faster than fo and the band is read
-around the wrong frequency. For this cell the extraction is the one to run. (On the first cell,
+With no extraction of this dict built (none at all, or one drawn from another dict), the bench
+runs the schematic netlist written from the dict and says so in one line: for
+`designs/ilfd4_sky130.dict`, which carries no wiring estimate, that netlist lacks the 16-17 fF
+of wiring on each ring node (the redesign record, sections 6 and 9.5), so at the stored trim it
+free-runs faster than fo and the band is read around the wrong frequency. For this cell the
+extraction is the one to run. (On the first cell,
 commit 0b2a613, the secant steps with the trim removed brought the schematic to 1 GHz and its
 band read 12.94 %, the lock bench record, section 8.)
 
@@ -523,7 +607,9 @@ not built. No release can be cut while the list holds a row.
                    idle inputs, the redesign's screens (redesign_probe.tcl), the
                    operating point, the trim grid, the ring nodes' wiring, the corner
                    crossings, and the false-lock path's probe copies and the ring's
-                   capacitors against their images two stages on (falselock_path.tcl);
+                   capacitors against their images two stages on (falselock_path.tcl),
+                   the free-running f0 in windows ever later after start
+                   (freerun_settle.tcl);
                    studies/model/ (the sizing model against the lock bench: its run
                    script, three sized dicts, results, table and record)
     designs/       design dicts, one per design

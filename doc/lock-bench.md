@@ -419,7 +419,7 @@ drive, tau of about 106 output periods at its centre at ratio 3), decide.
 The settled runs judge D and then one side, D (1 + 2.5e-4) or D (1 - 2.5e-4), the one in
 whose sense the chase's last short run placed drive/R's crossing (its output above drive/R
 leans up); the other side runs only where the first does not follow. `lock4` in the clean-clone
-CI of ef665f2 (2 cores, empty HOME, 2026-12-23; the README's table), each corner with the stored
+CI of ef665f2 (2 cores, empty HOME, 2026-12-23; the README's lock bench table at that commit), each corner with the stored
 trims and edges (every stored edge held):
 
 | corner | ratio | chase (short runs), GHz | settled runs: drive GHz and miss of drive/R | verdict |

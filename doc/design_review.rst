@@ -877,8 +877,8 @@ second simulation (issue 30, "Repairs after sizing"):
      - ``tests/freerun.test``, freerun-2.relative_dir
    * - RS9
      - found by the same second simulation: the ring's f0 still rises after the benches'
-       windows as its bias settles. ``studies/freerun_settle.tcl`` (commit of this row's
-       change, windows of 40 periods from balance at the stored or found trim) reads, in
+       windows as its bias settles. ``studies/freerun_settle.tcl`` (on commit 5f9a5d0;
+       windows of 40 periods from balance at the stored trim, or the trim the example found) reads, in
        windows ending at 60, 130, 170 and 340 periods: the 4 GHz sized dict's schematic with
        the model's wiring at tt, VTUNE 0.5744 V: 994.34, 999.73, 1002.16, 1003.15 MHz; the
        signed-off extraction at tt: 999.39, 999.98, 1000.35, 1000.60 MHz, and at ff_cold:

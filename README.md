@@ -63,7 +63,8 @@ is a one-line error naming the word. Each value must lie in a stated range, so t
 or doubled scale word stops at the reader: `fin` 0.1 to 40 GHz, `ibias` 1 uA to 3 mA, each
 finger's width and length from the kit's least (0.42 and 0.15 um on SKY130) to 100 um (where
 the kit's model bins end), fingers and copies 1 to 64, and VTUNE, trims and input levels within
-0 V to VDD.
+0 V to VDD. A dict's `name`, which names its run folders under `build/`, is one word of letters,
+digits and `_` starting with a letter (`-name` of `heamix::size` takes the same).
 
 ## What is built
 
@@ -250,12 +251,18 @@ What it does, printing as it goes:
    corner's trim, and a VTUNE range holding every trim with 0.1 V to spare; the tail's gm/Id
    raised until the divide-by-2 band is 1.5 times the specification's at the worst corner, the
    couplings at three times the gates they drive; C4's plate widened until the divide-by-4 band
-   is 1.5 times the specification's; then the bounds. It writes `sizes`, `bias`, `char` (per corner,
-   per um at the trim's operating point, with the run's folder), `predicted` (f0, tuning range,
-   start-up gain, both bands, the current, the area estimate) and `provenance` (heamix and
-   ngspice versions, no dates): the same request twice writes the same bytes.
+   is 1.5 times the specification's; then the bounds. It writes `sizes`, `bias` (with `trim`
+   empty: no trim is measured yet), `char` (per corner, per um at the trim's operating point,
+   with the run's folder), `predicted` (the model's trim per corner, where the benches start
+   their trim search; its wiring estimate, 16.5 fF on each ring node, which the benches add to
+   the dict's schematic netlist; f0, tuning range, start-up gain, both bands, the current, the
+   area estimate) and `provenance` (heamix and ngspice versions, no dates): the same request
+   twice writes the same bytes.
 
-A request that cannot be met stops with one line naming the bound: `current` (two tail fingers
+`-idd` must lie within the kit's plausible supply currents (0.1 to 30 mA on SKY130, in the kit's
+file), checked with every other word before the characterisation runs: `-idd 3` (3 A for 3 mA)
+is one line naming `-idd`. A request that cannot be met stops with one line, `heamix: the
+request cannot be met: BOUND: ...`, naming the bound: `current` (two tail fingers
 draw more than 0.4 of `-idd`: `-idd 1.25m` at 4 GHz; or the cell draws more than `-idd` at a
 corner), `headroom` (the tail's S - X under 0.15 V at a trim: `-fin 1.2e9`), `frequency` (fo
 above what 64 load fingers reach at 0.6 V, or no trim at a corner: `-ratio 2 -fin 21.5e9`),

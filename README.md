@@ -185,7 +185,7 @@ stand-in capacitors as `-wiring` would; a `-wiring` given wins. A dict with no w
 (the hand-sized `designs/ilfd4_sky130.dict`) runs the bare schematic with a warning that it
 lacks the ring nodes' wiring.
 
-Trims. A corner's stored trim (`bias trim`, written by the long form or by hand) is taken as
+Trims. A corner's stored trim (`bias trim`, written by the long form or given in the dict) is taken as
 measured. A dict from `heamix::size` stores none: the model's trims stand under `predicted
 trim`, and both benches start a trim search there (secant steps kept inside the bracket of
 VTUNEs that ran too fast and too slow, a run where the ring does not run counting as too slow;

@@ -11,18 +11,19 @@ Matsuzawa), section "Proposed ILFD".
 ## Set-up
 
 `PDK_ROOT` must be set; the Makefile, `.ci/run` and the decks stop without it. The times below
-were measured on a clean clone of commit c16f0ec on 2 cores (`taskset -c 4,5`) with an empty
-HOME, on 2026-12-24, while other test runs used other cores of the machine.
+were measured on 2 cores with an empty HOME on 2026-12-24, while other runs used other cores of
+the machine; the machine's own speed moved by a fifth within hours that day (the lock bench
+record, section 11), so read them as rough.
 
 Build every view and the extraction, and run the sign-off of the default design:
 
     make all && make extract && signoff run signoff/ilfd4_sky130.toml
 
 `make all && make extract` writes the netlist, the layout, its GDS and LEF and the extraction
-under `build/`, in 2.1 s. `signoff run` then judges the extracted cell and takes most of the
-time; it was not run for these times. In the CI run of deafec5 on 2 cores (`.ci/run` on a clean
-clone), its spec stage (`lock4`, `lock2` and `freerun` at three corners, and the 30 mismatch
-samples) took 36.3 min and its faults stage 4.3 min.
+under `build/`, in 2.1 s (c16f0ec). `signoff run` then judges the extracted cell and takes most
+of the time: in the CI run of 853d16c (the tests before it, as here) its spec stage (`lock4`,
+`lock2` and `freerun` at three corners, and the 30 mismatch samples) took 35.0 min and its
+faults stage 4.2 min.
 
 Size the 4 GHz request with the sizing tool (its dict and netlist under `build/`):
 
@@ -30,7 +31,7 @@ Size the 4 GHz request with the sizing tool (its dict and netlist under `build/`
 
 It characterises the kit at three corners, one ngspice operating-point run each kept under
 `build/char/`, sizes the cell on its model and writes the dict and its netlist: 2.3 s from an
-empty `build/char/`.
+empty `build/char/` (c16f0ec).
 
 Run the tests (`make test` builds the views and the extraction first, since one case runs
 the extracted cell):
@@ -39,9 +40,12 @@ the extracted cell):
 
 It prints each test file's counts, the skips by constraint and a closing line
 `N passed, N failed, N skipped`, and fails when a test fails. With the views and the extraction
-already built it took 5 min 25 s and closed with `740 passed, 0 failed, 2 skipped`: the two
-skips are the listed misses bench-4.edge_acquire and bench-4.div2_edge_slip (constraint
-`knownMiss`).
+already built it took about 7.5 min in the CI run of 853d16c (from the run's start to the
+sign-off's first bench, the few seconds of build included) and closed with `816 passed, 0
+failed, 2 skipped`: the two skips are the listed misses bench-4.edge_acquire and
+bench-4.div2_edge_slip (constraint `knownMiss`). The heaviest cases are the four that run the
+extracted cell: bench-4.edge_settle 144 s, edge_drift 135 s, edge_high 51 s and dead_ring 28 s
+of the 493 s that tcltest's `-verbose msec` read over every case on 2 cores (5f9a5d0).
 
 Tools the project needs, all on the `chip` machine image: Tcl 8.6 (`tclsh`, tcltest), GNU make,
 `patch`, Magic 8.3, netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice-45, the
@@ -49,11 +53,13 @@ SKY130 kit under `$PDK_ROOT` (`sky130A`), and **`signoff`**, the project's sign-
 `signoff run` judges DRC, LVS, extraction, the LEF, the specification's rows, the rebuilt views
 and the planted faults; its last line is the verdict, and **only a last line `SIGNOFF PASS` is
 signed off**. `SIGNOFF OPEN` means that everything that failed is on the pending list. `.ci/run`
-installs what is missing, runs `make all`, `make extract`, `make test` and `signoff run` on every
-configuration, and prints the pending list.
-CI time: the latest run of `.ci/run` on 2 cores, on a clean clone of commit deafec5, took 46 min
-43 s, over the 45-minute goal and within the 60-minute limit; the earlier runs are in the lock
-bench record, section 11.
+installs what is missing, runs `make all`, `make extract` and `make size`, then `make test` beside
+`signoff run` on every configuration (the tests' output follows the sign-off's), and prints the
+pending list. CI time: run at the same time on the same machine, `.ci/run` with the tests beside
+the sign-off took 45 min 10 s (13eeaac, `taskset -c 4,5`) and with them before it 46 min 39 s
+(853d16c, `taskset -c 2,3`); a quiet run of 13eeaac alone took 50 min 12 s at an hour when the
+machine ran slower. So CI sits at the 45-minute goal, over it on a slow hour, and within the
+60-minute limit; every run is in the lock bench record, section 11.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
 `4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since

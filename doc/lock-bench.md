@@ -499,6 +499,11 @@ marks a figure this record does not give.
 | 812e442 | 46 min 31 s | - | 35.4 | 4.7 | tests on the other cores | the loop's divide-by-4 knob still I4's width; over the budget |
 | 8e50e87 | 41 min 57 s | 740, 0, 2 (the same listed misses) | 31.5 | 3.9 | nothing | with the sizing tool (its characterisation runs, `make size` and the tests of the characterisation, the model and the loop); build 10 s, tests 6 min 25 s; SIGNOFF OPEN, with `false_lock` open |
 | deafec5 | 46 min 43 s | 740, 0, 2 (the same listed misses) | 36.3 | 4.3 | only edits of records | the `-wiring` stand-ins mended, one `.spiceinit` writer; SIGNOFF OPEN, with `false_lock` open; over the 45-minute goal and within the 60-minute limit |
+| c16f0ec | 44 min 26 s | 740, 0, 2 (the same listed misses) | 34.3 | 4.7 | test runs and timings on other cores | user time 79.5 min; SIGNOFF OPEN, with `false_lock` open; the tests before the sign-off |
+| 2d2e83a | 46 min 24 s | 815, 0, 2 (the same listed misses) | 41.7 | 4.6 | studies and a bench run on the other six cores | issue 30's repairs; the tests beside the sign-off (they ended 10 min in); user time 87.6 min |
+| 13eeaac | 50 min 12 s | 816, 0, 2 (the same listed misses) | 44.7 | 5.4 | nothing heavy | the tests beside the sign-off; user time 94.5 min; the same lock4 run's ngspice solo read 108 s at 17:31 and 91 s at 17:57, against 88 s inside the c16f0ec run: the machine's speed moves by a fifth within hours |
+| 853d16c | 46 min 39 s | 816, 0, 2 (the same listed misses) | 35.0 | 4.2 | the run of 13eeaac below, on cores 4 and 5 | `taskset -c 2,3`; the tests before the sign-off; user time 82.4 min |
+| 13eeaac | 45 min 10 s | 816, 0, 2 (the same listed misses) | 40.6 | 4.4 | the run of 853d16c above, on cores 2 and 3 | `taskset -c 4,5`, started with it; the tests beside the sign-off; user time 85.3 min: 1.5 min sooner than the tests before it, so `.ci/run` keeps them beside it (cfd1add) |
 
 The spec stage alone moved from 31.5 min (8e50e87) to 36.3 min (deafec5) between runs of the
 same benches.

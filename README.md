@@ -57,9 +57,10 @@ installs what is missing, runs `make all`, `make extract` and `make size`, then 
 `signoff run` on every configuration (the tests' output follows the sign-off's), and prints the
 pending list. CI time: run at the same time on the same machine, `.ci/run` with the tests beside
 the sign-off took 45 min 10 s (13eeaac, `taskset -c 4,5`) and with them before it 46 min 39 s
-(853d16c, `taskset -c 2,3`); a quiet run of 13eeaac alone took 50 min 12 s at an hour when the
-machine ran slower. So CI sits at the 45-minute goal, over it on a slow hour, and within the
-60-minute limit; every run is in the lock bench record, section 11.
+(853d16c, `taskset -c 2,3`); alone on a quiet machine cfd1add (the same tree as 13eeaac) took
+44 min 36 s, and 13eeaac 50 min 12 s at an hour when the machine ran slower. So CI sits at the
+45-minute goal, over it on a slow hour, and within the 60-minute limit; every run is in the lock
+bench record, section 11.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
 `4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since

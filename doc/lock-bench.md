@@ -504,6 +504,7 @@ marks a figure this record does not give.
 | 13eeaac | 50 min 12 s | 816, 0, 2 (the same listed misses) | 44.7 | 5.4 | nothing heavy | the tests beside the sign-off; user time 94.5 min; the same lock4 run's ngspice solo read 108 s at 17:31 and 91 s at 17:57, against 88 s inside the c16f0ec run: the machine's speed moves by a fifth within hours |
 | 853d16c | 46 min 39 s | 816, 0, 2 (the same listed misses) | 35.0 | 4.2 | the run of 13eeaac below, on cores 4 and 5 | `taskset -c 2,3`; the tests before the sign-off; user time 82.4 min |
 | 13eeaac | 45 min 10 s | 816, 0, 2 (the same listed misses) | 40.6 | 4.4 | the run of 853d16c above, on cores 2 and 3 | `taskset -c 4,5`, started with it; the tests beside the sign-off; user time 85.3 min: 1.5 min sooner than the tests before it, so `.ci/run` keeps them beside it (cfd1add) |
+| cfd1add | 44 min 36 s | 816, 0, 2 (the same listed misses) | 39.2 | 5.2 | nothing heavy | the final code of issue 30 (the tree of 13eeaac); the tests beside the sign-off; user time 83.5 min; SIGNOFF OPEN, with `false_lock` open |
 
 The spec stage alone moved from 31.5 min (8e50e87) to 36.3 min (deafec5) between runs of the
 same benches.

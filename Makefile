@@ -10,14 +10,31 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SRC := $(wildcard heamix/*.tcl heamix/kits/*.tcl)
 CONFIGS := signoff/ilfd4_sky130.toml
 
-.PHONY: all netlists layout extract views fixtures size test signoff clean
-all: netlists layout
+.PHONY: all netlists schematic schematic-svg layout extract views fixtures size test signoff clean
+all: netlists schematic schematic-svg layout
 
 # netlists
 netlists: build/cells/heamix_ilfd4.spice
 
 build/cells/heamix_ilfd4.spice: designs/ilfd4_sky130.dict $(SRC)
 	tclsh heamix/main.tcl netlist $< $@
+
+# schematic: heamix::schematic writes the xschem sheets and symbols into build/xschem and
+# xschem netlists the divider there, in LVS form: the schematic of record, which the
+# sign-off configuration matches the layout against
+SHEETS := heamix_ilfd4.sch heamix_ilfd4.sym heamix_ilfd4_stage.sch heamix_ilfd4_stage.sym \
+	tb_heamix_ilfd4_lock.sch xschemrc
+schematic: build/xschem/heamix_ilfd4.spice
+
+build/xschem/heamix_ilfd4.spice: designs/ilfd4_sky130.dict $(SRC)
+	tclsh heamix/main.tcl schematic $< build/xschem
+
+# the pictures: xschem exports the stage, the divider and their symbols to SVG
+SVGS := heamix_ilfd4_stage.svg heamix_ilfd4.svg heamix_ilfd4_stage.sym.svg heamix_ilfd4.sym.svg
+schematic-svg: build/xschem/svg/heamix_ilfd4.svg
+
+build/xschem/svg/heamix_ilfd4.svg: build/xschem/heamix_ilfd4.spice
+	tclsh heamix/main.tcl svg build/xschem build/xschem/svg
 
 # layout: Magic writes build/gds and build/lef; its log stays in build/layout
 layout: build/gds/heamix_ilfd4.gds
@@ -35,7 +52,7 @@ build/gds/heamix_ilfd4.gds: build/layout/heamix_ilfd4.tcl
 # the extraction only for that dict
 extract: build/extracted/heamix_ilfd4.spice
 
-build/extracted/heamix_ilfd4.spice: build/gds/heamix_ilfd4.gds cells/heamix_ilfd4.spice
+build/extracted/heamix_ilfd4.spice: build/gds/heamix_ilfd4.gds build/xschem/heamix_ilfd4.spice
 	rm -f build/extracted/heamix_ilfd4.drawn
 	signoff extract signoff/ilfd4_sky130.toml heamix_ilfd4 > build/layout/heamix_ilfd4.extract.log 2>&1 \
 		|| { tail -20 build/layout/heamix_ilfd4.extract.log; exit 1; }
@@ -55,8 +72,11 @@ build/size/heamix_ilfd4.spice: $(SIZED) $(SRC)
 	tclsh heamix/main.tcl netlist $< $@
 
 # committed views, refreshed from build/
-views: netlists
+views: netlists schematic schematic-svg
 	cp build/cells/heamix_ilfd4.spice cells/heamix_ilfd4.spice
+	mkdir -p xschem doc/xschem
+	cd build/xschem && cp $(SHEETS) ../../xschem/
+	cd build/xschem/svg && cp $(SVGS) ../../../doc/xschem/
 
 # the lock detectors' fixtures, written by ngspice from plain sources, and the
 # characterisation parser's (one coarse run of the characterisation deck)

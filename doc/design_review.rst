@@ -892,6 +892,62 @@ second simulation (issue 30, "Repairs after sizing"):
        windows' settling is for the sign-off's cost step (the plan, step 7b), which sets the
        settles from the bias network's time constant
      - ``studies/freerun_settle.tcl`` (the three runs above)
+   * - RS10
+     - the schematic (issue 23) draws one stage cell for the four stages, so a stage resized on
+       its own, as the planted fault ``load_swap`` resizes stage 1 in the device list that the
+       netlist writer and the layout read, would leave the schematic of record unlike the layout:
+       ``lvs`` would fail and the extraction's benches would not run, so the fault would read as
+       caught for the wrong reason
+     - high
+     - ``heamix::schematic`` reads each stage's devices from the device list; stages whose
+       devices take the same roles share ``heamix_ilfd4_stage``, and a stage that differs gets a
+       cell of its own (``heamix_ilfd4_stage_1``); a stage device joined otherwise than the stage
+       is drawn is a one-line error, never a redrawing
+     - ``tests/schematic.test``, schematic-3.stage_differs (the load_swap change applied to the
+       device list in the test: two stage cells, and the writer's devices in xschem's netlist)
+       and schematic-3.joined_otherwise; schematic-2.devices (the 60 device lines of the netlist
+       writer in xschem's netlist, stages expanded)
+   * - RS11
+     - xschem writes the kit's symbols in their simulation form, with the kit's junction-area
+       and diffusion-square estimates on every device, while the schematic of record (their LVS
+       form) and the netlist writer's have none (the extraction gives the drawn ones); a
+       testbench netlisted as a user's simulation is then not the circuit the benches run. Seen
+       while this step was built: in that form, at tt with VTUNE 0.6023 V and the 16.5 fF
+       stand-ins, the ring ran well below fo and the point at 4 GHz read unlocked (that run's deck
+       was not kept, so no figure is given). xschem's LVS form makes the top a subcircuit, so a
+       testbench cannot be netlisted in it
+     - medium
+     - each device instance takes its symbol's LVS format (named in the kit's file) as its own,
+       so both forms write the same device lines
+     - ``tests/schematic.test``, schematic-4.tb_point (the testbench's deck holds the same
+       devices as the netlist of record, and its point at fin agrees with the bench's on that
+       netlist)
+   * - RS12
+     - the schematic has no wiring: on it the ring runs fast and fin does not lock at the
+       extraction's trim. ``heamix::bench lock $d -ratio 4 -fin 4e9 -netlist
+       cells/heamix_ilfd4.spice`` at tt, VTUNE 0.6023 V, reads unlocked, the output at 1.8076 GHz
+       (run on this step's tree); with 16.5 fF on each ring node (``-wiring``) it reads locked at
+       1.000000 GHz
+     - medium
+     - the testbench carries stand-in capacitors on the eight ring nodes: the dict's predicted
+       wiring, else the kit's wiring estimate ``wire_ring`` (16.5 fF, the mean ring node's whole
+       extracted capacitance on the signed-off cell), and says which on the sheet
+     - ``tests/schematic.test``, schematic-4.tb_point
+   * - RS13
+     - in an xschem attribute a double quote is read as a quoting mark: the testbench's control
+       block lost the quotes of ``window_start`` and ``window_end``, which the measurement needs
+       to keep 12 digits, and its ``results_by`` line was cut at the first comma
+     - medium
+     - the control block is evaluated by Tcl as xschem netlists it (``tcleval``) and writes each
+       double quote as ``[format %c 34]``
+     - ``tests/schematic.test``, schematic-4.tb_point (the testbench's window equals the
+       bench's exactly) and schematic-4.tb_premises
+   * - RS14
+     - the kit's xschemrc opens a listening TCP port for a waveform viewer at start-up, also in
+       batch; runs of xschem at once (make, the tests) would each search for a free port
+     - low
+     - the project's xschemrc sets no port
+     - the xschemrc
 
 2. Cases of the second review
 -----------------------------

@@ -549,12 +549,60 @@ proc heamix::bench::prepare {f ctx pt} {
 # at the corner's trim, a kick into OUT0P, then lock_measure.spice and the means
 # of the driven path's slow bias nodes over the window.
 proc heamix::bench::deck {ctx pt} {
+    variable cell
+    set q [deck_parts $ctx $pt]
+    set measure [file join $::heamix::root heamix lock_measure.spice]
+    set conn [lmap p $::heamix::netlist::ports { expr {$p eq "VSS" ? 0 : $p} }]
+    set ic [dict get $q ic]
+    subst {[dict get $q title]
+* Written by heamix::bench; one run of heamix::bench lock.
+.include [dict get $ctx header]
+.include [dict get $ctx netlist]
+
+* supplies and bias; IBIAS is drawn from VDD, so the supply current includes it
+VDD    VDD    0      [dict get $q vdd]
+IBIAS  VDD    IBIAS  [dict get $q ibias]
+VTUNE  VTUNE  0      [dict get $q vtune]
+
+[dict get $q drive_note]
+[dict get $q sources]
+X1 $conn $cell
+[wiring_lines [dict get $ctx wiring]]
+* output load
+CLP    OUTP   0      [dict get $q cload]
+CLN    OUTN   0      [dict get $q cload]
+CLQP   OUTQP  0      [dict get $q cload]
+CLQN   OUTQN  0      [dict get $q cload]
+
+[dict get $q kick_note]
+[dict get $q kick]
+[expr {$ic eq "" ? "" : "\n* the slow bias nodes start where the corner's settled run at fin left them\n.ic $ic\n"}]
+[dict get $q tran]
+
+.control
+[dict get $q control]
+.include $measure
+echo "heamix bias means 1" > bias.out
+[dict get $q means]echo "end" >> bias.out
+rusage time tranpoints
+.endc
+.end
+}
+}
+
+# The pieces of one point's deck, as a dict of SPICE text: title, vdd, ibias, vtune,
+# cload, drive_note and sources (the driven and idle inputs), kick_note and kick (the
+# charge into OUT0P, through the cell instance X1), ic, tran, control (the lines of
+# .control before lock_measure.spice) and means. The xschem testbench
+# (heamix/schematic.tcl) draws the same sources and carries the same lines.
+proc heamix::bench::deck_parts {ctx pt} {
     variable startup_cycles
     variable tmax
     variable kick
     variable cload
     variable cell
     variable bias_nodes
+    variable inputs
     set fin [dict get $pt fin]
     set ratio [dict get $pt ratio]
     set fo [expr {$fin / $ratio}]
@@ -568,11 +616,8 @@ proc heamix::bench::deck {ctx pt} {
     set idle [dict get $ctx vidle]
     lassign $kick ik tk
     set td [dict get $pt kick_delay]
-    set measure [file join $::heamix::root heamix lock_measure.spice]
-    set conn [lmap p $::heamix::netlist::ports { expr {$p eq "VSS" ? 0 : $p} }]
     # The bench's input carries the drive in every run of its pass, the false-lock
     # runs judged at ratio 3 and 5 included; the other input sits idle.
-    variable inputs
     set bench_ratio [dict get $ctx ratio]
     lassign [dict get $inputs $bench_ratio] dp dn
     set idle_pins [concat {*}[dict values [dict remove $inputs $bench_ratio]]]
@@ -583,61 +628,38 @@ proc heamix::bench::deck {ctx pt} {
     foreach p $idle_pins {
         append sources [format "%-6s %-6s 0      dc %s\n" V[string range $p 2 end] $p $idle]
     }
-    set ic [join [lmap {n v} [dict get $pt ic] { format "v(x1.%s)=%.6f" [string tolower $n] $v }]]
     set means {}
     foreach n [dict get $bias_nodes $bench_ratio] {
         set m bias_[string tolower $n]
         append means "meas tran $m avg v(x1.[string tolower $n]) from=\$window_start to=\$window_end\n"
         append means "print $m >> bias.out\n"
     }
-    subst {* $cell lock point [dict get $pt tag], drive [format %.6g $fin] Hz judged at ratio $ratio, [dict get $ctx corner]
-* Written by heamix::bench; one run of heamix::bench lock.
-.include [dict get $ctx header]
-.include [dict get $ctx netlist]
-
-* supplies and bias; IBIAS is drawn from VDD, so the supply current includes it
-VDD    VDD    0      [dict get $ctx vdd]
-IBIAS  VDD    IBIAS  [dict get $ctx ibias]
-VTUNE  VTUNE  0      $vtune
-
-* drive on $dp and $dn, $vinj V peak differential on $dc V; [join $idle_pins { and }] idle at $idle V
-$sources
-X1 $conn $cell
-[wiring_lines [dict get $ctx wiring]]
-* output load
-CLP    OUTP   0      $cload
-CLN    OUTN   0      $cload
-CLQP   OUTQP  0      $cload
-CLQN   OUTQN  0      $cload
-
-* start-up kick into OUT0P, about [format %.2g [expr {$ik * $tk * 1e15}]] fC, at [format %.6g $td] s
-IKICK  0      x1.out0p  pulse(0 $ik $td 10p 10p $tk 1)
-[expr {$ic eq "" ? "" : "\n* the slow bias nodes start where the corner's settled run at fin left them\n.ic $ic\n"}]
-.tran $tmax $tend 0 $tmax
-
-.control
-set num_threads=1
-run
-let outd = v(outp) - v(outn)
-[expr {$vinj > 0 ? "let vdrive = v([string tolower $dp]) - v([string tolower $dn])" : "* no drive: a sine at fin stands as the reference of the phase reading\nlet vdrive = sin(2 * 3.141592653589793 * $fin * time)"}]
-let isup = -i(vdd)
-let fin = $fin
-let ratio = $ratio
-let kp = $kp
-set window_start = "[format %.12e $tw]"
-set window_end = "[format %.12e $tend]"
-set fourier_f = "[format %.12e [expr {$fo / $kp}]]"
-set nfreqs = [expr {3 * $kp + 1}]
-set fourgridsize = [expr {32 * $kp}]
-set resfile = lock.out
-set results_by = "heamix::bench, [dict get $ctx corner], [dict get $pt tag], drive [format %.6g $fin] Hz"
-.include $measure
-echo "heamix bias means 1" > bias.out
-${means}echo "end" >> bias.out
-rusage time tranpoints
-.endc
-.end
-}
+    set control [join [list \
+        "set num_threads=1" \
+        "run" \
+        "let outd = v(outp) - v(outn)" \
+        [expr {$vinj > 0 ? "let vdrive = v([string tolower $dp]) - v([string tolower $dn])" : "* no drive: a sine at fin stands as the reference of the phase reading\nlet vdrive = sin(2 * 3.141592653589793 * $fin * time)"}] \
+        "let isup = -i(vdd)" \
+        "let fin = $fin" \
+        "let ratio = $ratio" \
+        "let kp = $kp" \
+        "set window_start = \"[format %.12e $tw]\"" \
+        "set window_end = \"[format %.12e $tend]\"" \
+        "set fourier_f = \"[format %.12e [expr {$fo / $kp}]]\"" \
+        "set nfreqs = [expr {3 * $kp + 1}]" \
+        "set fourgridsize = [expr {32 * $kp}]" \
+        "set resfile = lock.out" \
+        "set results_by = \"heamix::bench, [dict get $ctx corner], [dict get $pt tag], drive [format %.6g $fin] Hz\""] \n]
+    dict create \
+        title "* $cell lock point [dict get $pt tag], drive [format %.6g $fin] Hz judged at ratio $ratio, [dict get $ctx corner]" \
+        vdd [dict get $ctx vdd] ibias [dict get $ctx ibias] vtune $vtune cload $cload \
+        drive_note "* drive on $dp and $dn, $vinj V peak differential on $dc V; [join $idle_pins { and }] idle at $idle V" \
+        sources $sources \
+        kick_note "* start-up kick into OUT0P, about [format %.2g [expr {$ik * $tk * 1e15}]] fC, at [format %.6g $td] s" \
+        kick "IKICK  0      x1.out0p  pulse(0 $ik $td 10p 10p $tk 1)" \
+        ic [join [lmap {n v} [dict get $pt ic] { format "v(x1.%s)=%.6f" [string tolower $n] $v }]] \
+        tran ".tran $tmax $tend 0 $tmax" \
+        control $control means $means
 }
 
 # The stand-in wiring capacitors of -wiring, or nothing.

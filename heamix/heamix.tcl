@@ -101,7 +101,6 @@ proc heamix::unbuilt {what row} {
     fail "$what is not built yet (signoff/pending, row $row)"
 }
 
-proc heamix::schematic {args} { unbuilt heamix::schematic unbuilt:heamix_schematic }
 proc heamix::sheet {args} { unbuilt heamix::sheet unbuilt:heamix_sheet }
 # The SKY130 divider's Magic script is written by 'make layout' (heamix::layout::write).
 proc heamix::layout {args} { unbuilt heamix::layout unbuilt:heamix_layout }

@@ -24,6 +24,13 @@
 # cell draws (two tail fingers at the loop's starting density: 0.50 mA at tt on the model),
 # to 30 mA, ten times the specification's 3 mA bound, so that a current with its scale word
 # forgotten (-idd 3 for 3 mA, -idd 3u) stops at the request by name.
+# xschem: what heamix::schematic draws with: the kit's xschem start-up file (which sets
+# the kit's symbol library), and each device type's symbol under that library with the
+# model name the symbol takes (the symbol writes the sky130_fd_pr__ prefix itself). The
+# transistors are the kit's three-terminal symbols, whose body is an attribute written
+# after the pins: the body net reads beside each device, with no wire drawn across the
+# device's size annotation (the four-terminal symbol's body pin sits under it). format is
+# each symbol's own lvs_format, which every instance takes as its format.
 namespace eval heamix::kit::sky130 {
     variable facts {
         name sky130
@@ -60,6 +67,17 @@ namespace eval heamix::kit::sky130 {
             kinds {M n2 L p1 C p1 T n2 I4 n2 TR n2 I4R n2}
             wire_ring 16.5e-15
             idd {1e-4 3e-2}
+        }
+        xschem {
+            rc sky130A/libs.tech/xschem/xschemrc
+            symbols {
+                n {symbol sky130_fd_pr/nfet3_01v8.sym model nfet_01v8
+                   format {@spiceprefix@name @pinlist @body sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult}}
+                p {symbol sky130_fd_pr/pfet3_01v8.sym model pfet_01v8
+                   format {@spiceprefix@name @pinlist @body sky130_fd_pr__@model L=@L W=@W nf=@nf m=@mult}}
+                c {symbol sky130_fd_pr/cap_mim_m3_1.sym model cap_mim_m3_1
+                   format {@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@MF}}
+            }
         }
         magicrc sky130A/libs.tech/magic/sky130A.magicrc
         magic_prefix sky130::

@@ -48,7 +48,7 @@ extracted cell: bench-4.edge_settle 144 s, edge_drift 135 s, edge_high 51 s and 
 of the 493 s that tcltest's `-verbose msec` read over every case on 2 cores (5f9a5d0).
 
 Tools the project needs, all on the `chip` machine image: Tcl 8.6 (`tclsh`, tcltest), GNU make,
-`patch`, Magic 8.3, netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice-45, the
+`patch`, Magic 8.3, netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice-45, xschem 3.4, the
 SKY130 kit under `$PDK_ROOT` (`sky130A`), and **`signoff`**, the project's sign-off command.
 `signoff run` judges DRC, LVS, extraction, the LEF, the specification's rows, the rebuilt views
 and the planted faults; its last line is the verdict, and **only a last line `SIGNOFF PASS` is
@@ -76,7 +76,8 @@ digits and `_` starting with a letter (`-name` of `heamix::size` takes the same)
 ## What is built
 
 Built so far: the SKY130 divider cell `heamix_ilfd4`, generated from its design dict
-`designs/ilfd4_sky130.dict` into a SPICE netlist (`cells/heamix_ilfd4.spice`) and a Magic Tcl
+`designs/ilfd4_sky130.dict` into a SPICE netlist (`cells/heamix_ilfd4.spice`), xschem schematics
+and symbols with a lock testbench (`xschem/`, see "Schematic" below) and a Magic Tcl
 layout (`build/layout/heamix_ilfd4.tcl`, drawn with the kit's Magic device generators), clean in
 DRC and LVS, extracted, and run through the sign-off command on every landing; the ngspice
 runner, both lock detectors, the lock bench on each input (trim, the point at fin, the band's
@@ -152,7 +153,8 @@ error that starts `heamix:` and names it.
 | `heamix::bench supply`, `falselock`, `sens`; `lock -ratio 8` | not built yet: one line naming the row (`unbuilt:heamix_bench`, `unbuilt:ilfd8_sky130`) | (error) |
 | `heamix::size -kit sky130 -ratio 4\|2 -fin F -idd I ?options?` | sizes the divider for the request and writes its dict (below, "Sizing") | the dict |
 | `heamix::size -kit sg13g2`, `-block ringvco` | not built yet: one line naming the rows (`unbuilt:heamix_size` and the kit's or block's) | (error) |
-| `heamix::schematic`, `heamix::layout`, `heamix::sheet` | not built yet: one line naming the row (`unbuilt:heamix_schematic`, `_layout`, `_sheet`) of `signoff/pending` | (error) |
+| `heamix::schematic DICT ?-dir DIR? ?-netlist FILE?` | the xschem sheets and symbols of the divider and its stage, the lock testbench and an `xschemrc` into DIR (default `xschem/`), then xschem's netlist of the divider into FILE (default `build/xschem/heamix_ilfd4.spice`; below, "Schematic") | the files written |
+| `heamix::layout`, `heamix::sheet` | not built yet: one line naming the row (`unbuilt:heamix_layout`, `_sheet`) of `signoff/pending` | (error) |
 
 Options of `heamix::bench lock`: `-ratio 4` or `-ratio 2` (required), `-fin F` (the one point at
 F, within 50 % of the ratio's input frequency: 2 to 6 GHz for `-ratio 4` and 1 to 3 GHz for
@@ -520,6 +522,57 @@ read phase errors of 25.932 degrees (ss_hot, f0 770.9 MHz) and 25.503 degrees (f
 800.4 MHz), and at tt its ring did not grow (f0 0, phase error 180), with stage 1 regenerating
 at balance.
 
+## Schematic
+
+`heamix::schematic $d` (and `make schematic`, part of `make all`) draws the divider from its dict
+with xschem and the kit's own symbols. `xschem/` holds what it writes, committed and held by the
+sign-off's rebuilt check to what `make all` writes into `build/xschem/`:
+
+- `heamix_ilfd4_stage.sch` and `.sym`: one stage of the ring, the triode loads L1 and L2 outside
+  and the cross-coupled pair C1 and C2 inside under the VDD rail, the input pair M1 and M2 under
+  the output nodes, the tail T under the common source S with the divide-by-2 injection on its
+  gate GT and the divide-by-4 node X at its source. S is a pin so that the divider names it S0 to
+  S3, as the layout labels it and the benches probe it.
+- `heamix_ilfd4.sch` and `.sym`: the four stages in a row, each one's outputs wired to the next
+  one's inputs and the last crossed back to the first by name; above each stage its two source
+  followers, below it the tail's gate bias (the pseudo-resistor RT from IBIAS and the coupling CT);
+  at the left the divide-by-4 devices I4P and I4N with their gate bias and MIM couplings, and
+  IBIAS into the replica stack TR over I4R. The symbol's 12 pins are in the netlist's order.
+- `tb_heamix_ilfd4_lock.sch`: the lock bench's point at the dict's fin on the divide-by-4 input at
+  tt, drawn from the bench's own deck pieces: the drive, IN2 idle, IBIAS from VDD, VTUNE at the
+  dict's tt trim, the output loads, the kick, stand-in wiring on the ring nodes (the kit's
+  estimate, 16.5 fF each, since a schematic has no wiring) and the transient with the lock
+  benches' measurement, which writes `lock.out` where ngspice runs.
+- `xschemrc`: the kit's start-up file, then this folder for the project's symbols.
+
+![the divider, heamix_ilfd4](doc/xschem/heamix_ilfd4.svg)
+
+![one stage, heamix_ilfd4_stage](doc/xschem/heamix_ilfd4_stage.svg)
+
+To open them: `cd xschem && xschem heamix_ilfd4.sch` (xschem reads `./xschemrc`); from the
+testbench, netlist and simulate as usual (its models name the kit by `$PDK_ROOT`). `make
+schematic-svg` (part of `make all`) exports the stage, the divider and their symbols to SVG in
+`build/xschem/svg/`, and `make views` copies them to `doc/xschem/`.
+
+**The schematic of record** is xschem's netlist of the divider in LVS form,
+`build/xschem/heamix_ilfd4.spice`: the sign-off configuration matches the layout against it
+(`[library] schematic`), and `signoff extract` takes its port order and net names from it. The
+netlist writer's `cells/heamix_ilfd4.spice`, from the same device list, stays the netlist that
+the benches write for a dict's schematic. Both hold the same devices: a finger is a device of its
+own in the layout, so each device has its finger's width and `m` = fingers times copies, and no
+junction areas (the extraction gives the drawn ones). The kit's three-terminal symbols
+(`nfet3_01v8`, `pfet3_01v8`) carry the body as an attribute, so it reads beside each device;
+each instance takes the symbol's own LVS format, so that a simulation from xschem writes the
+same device lines as the netlist of record. A stage whose devices differ from stage 0's (the
+planted fault `load_swap` resizes stage 1) gets a cell of its own.
+
+The testbench is a second path to the lock point at fin: `tests/schematic.test`, case
+schematic-4.tb_point, netlists it with xschem, runs ngspice (one thread, its own folder), reads
+the output with detector 1 and runs `heamix::bench lock $d -ratio 4 -fin 4e9` on the netlist of
+record with the same stand-in wiring; both read locked, at the same fout, over the same window.
+On the signed-off dict at tt, VTUNE 0.6023 V, both read locked at fout 1.000000 GHz, mean period
+within 0.000 % and phase within 0.0 deg (the case's run in the CI run of COMMIT).
+
 ## Layout
 
 Six rows from the bottom: the PMOS loads of stages 3 | 2, their NMOS row, the tail row, the NMOS
@@ -596,8 +649,7 @@ four planted faults are caught; two corner crossings at 1.62 V miss the divide-b
 row `freerun_drift_mc` is missed (sigma/mean 0.0174 against 0.01) and the
 stretch row `min_injection` has no bench yet; the sizing tool is built for the SKY130 divider
 only (its model's trims are high and its divide-by-4 band up to 43 % low against the bench:
-`studies/model/`); the xschem views,
-the datasheet, the SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are
+`studies/model/`), and so are the xschem views; the datasheet, the SG13G2 divider, the ring VCOs, the divide-by-8 variant and the PLL loop are
 not built. No release can be cut while the list holds a row.
 
 ## Folders
@@ -605,7 +657,8 @@ not built. No release can be cut while the list holds a row.
     heamix/        the Tcl package: heamix.tcl (dict, values, options, errors),
                    kits/sky130.tcl, char.tcl (characterisation), model.tcl (the sizing
                    model), size.tcl (heamix::size and its loop),
-                   netlist.tcl, layout.tcl, spice.tcl (ngspice runs
+                   netlist.tcl, schematic.tcl (the xschem views and testbench),
+                   layout.tcl, spice.tcl (ngspice runs
                    and corner headers), detect.tcl (lock detectors), bench.tcl (lock
                    bench: options, decks, runs), lockpass.tcl (a corner's pass),
                    band.tcl (trim and edge searches), falselock.tcl (the false-lock
@@ -629,6 +682,9 @@ not built. No release can be cut while the list holds a row.
     designs/       design dicts, one per design
     cells/         generated SPICE netlists (committed; the sign-off's rebuilt check holds
                    them to the freshly built ones)
+    xschem/        generated xschem sheets and symbols of the divider and its stage, the
+                   lock testbench and the xschemrc that finds the kit's symbols (committed,
+                   held to the built ones as cells/ is); doc/xschem/ their SVG pictures
     signoff/       configurations, the locked limits and the pending list
     tests/         tcltest files; tests/cases (own inputs: bad dicts, decks, the detectors'
                    fixtures and their generator, the characterisation parser's fixture and

@@ -11,8 +11,6 @@ namespace eval heamix::schematic {
     variable cell     heamix_ilfd4
     variable stage    heamix_ilfd4_stage
     variable tb       tb_heamix_ilfd4_lock
-    # the stage's pins, in its symbol's (and so its subcircuit's) order
-    variable stage_pins {INP INN OUTP OUTN GT X S VTUNE VDD VSS}
     # one stage's devices, by the name they have in the stage and the role-free part of
     # the divider's device name (M1_0 is the stage's M1)
     variable stage_devices {M1 M2 L1 L2 C1 C2 T}
@@ -36,7 +34,7 @@ proc heamix::schematic {args} {
         -netlist [file join $root build xschem heamix_ilfd4.spice]]]
     set facts [kit [dict get $d kit]]
     if {![dict exists $facts xschem]} {
-        fail "kit [dict get $d kit] has no xschem symbols in its file yet"
+        fail "kit [dict get $d kit] has no xschem symbols in its file yet (signoff/pending, row unbuilt:heamix_schematic)"
     }
     set dir [file normalize [dict get $opt -dir]]
     set net [file normalize [dict get $opt -netlist]]
@@ -134,9 +132,8 @@ proc heamix::schematic::rc_text {d facts dir} {
         "append XSCHEM_LIBRARY_PATH :\[file dirname \[file normalize \[info script\]\]\]" \
         "# no listening port for a waveform viewer: batch runs share the machine" \
         "set bespice_listen_port {}" \
-        "# the testbench includes the divider's netlist of record and the lock benches'" \
-        "# measurement script by their paths in the project, whose folder is the first one" \
-        "# above this one that holds heamix/lock_measure.spice" \
+        "# the testbench includes the lock benches' measurement script by its path in the" \
+        "# project, whose folder is the first one above this one that holds it" \
         "set heamix_rc_dir \[file dirname \[file normalize \[info script\]\]\]" \
         "proc heamix_path {rel} {" \
         "    set d \$::heamix_rc_dir" \
@@ -149,7 +146,8 @@ proc heamix::schematic::rc_text {d facts dir} {
 # into FILE. The divider's netlist of record is xschem's LVS form (the kit symbols'
 # lvs_format, with the top a subcircuit): no junction areas, which the extraction gives, as
 # the netlist writer writes the cell. form sim is xschem's simulation form, as a user's
-# simulation from xschem netlists it (the kit's junction-area estimates on every device).
+# simulation from xschem netlists it: the same device lines (each device takes its
+# symbol's LVS format), and a testbench's top is not a subcircuit.
 proc heamix::schematic::netlist {dir file {form lvs} {sheet ""}} {
     variable cell
     if {$sheet eq ""} { set sheet $cell.sch }
@@ -181,9 +179,12 @@ proc heamix::schematic::read_text {path} {
 # Drawing
 # ------------------------------------------------------------------------------
 
-# An attribute value as xschem's files quote it.
+# An attribute value as xschem's files quote it. A double quote inside a value is read
+# by xschem as a quoting mark, so none may pass here (a Tcl-evaluated block writes it as
+# [format %c 34]: heamix::schematic::code).
 proc heamix::schematic::q {s} {
-    string map [list \\ \\\\ \" \\\" \{ \\\{ \} \\\}] $s
+    if {[string first \" $s] >= 0} { ::heamix::fail "schematic: a double quote in an xschem value: $s" }
+    string map [list \\ \\\\ \{ \\\{ \} \\\}] $s
 }
 
 # Wires through the points x1 y1 x2 y2 ...: a segment from each point to the next, so

@@ -304,6 +304,8 @@ test schematic-4.tb_point {the testbench's point at fin agrees with the bench's 
     heamix::spice::run [list $run] 1
     set r [heamix::detect::read [file join $run lock.out]]
     set tb [heamix::detect::period_phase $r]
+    puts [format "testbench tt fin %.4f GHz: detector 1 %s (%s), fout %.6f GHz" [expr {[dict get $r fin] / 1e9}] \
+        [expr {[dict get $tb locked] ? "locked" : "unlocked"}] [dict get $tb why] [expr {[dict get $tb fout] / 1e9}]]
     set tbv [heamix::schematic::tb_values $design]
     set out [heamix::bench lock $design -ratio 4 -fin [dict get $tbv pt fin] -netlist $vnet \
         -wiring [dict get $tbv wiring] -dir [file join $vdir bench]]

@@ -41,8 +41,8 @@ the extracted cell):
 It prints each test file's counts, the skips by constraint and a closing line
 `N passed, N failed, N skipped`, and fails when a test fails. With the views and the extraction
 already built it took about 7.5 min in the CI run of 853d16c (from the run's start to the
-sign-off's first bench, the few seconds of build included) and closed with `816 passed, 0
-failed, 2 skipped`: the two skips are the listed misses bench-4.edge_acquire and
+sign-off's first bench, the few seconds of build included); in the CI run of a72c463 it closed
+with `839 passed, 0 failed, 2 skipped`: the two skips are the listed misses bench-4.edge_acquire and
 bench-4.div2_edge_slip (constraint `knownMiss`). The heaviest cases are the four that run the
 extracted cell: bench-4.edge_settle 144 s, edge_drift 135 s, edge_high 51 s and dead_ring 28 s
 of the 493 s that tcltest's `-verbose msec` read over every case on 2 cores (5f9a5d0).
@@ -58,9 +58,11 @@ installs what is missing, runs `make all`, `make extract` and `make size`, then 
 pending list. CI time: run at the same time on the same machine, `.ci/run` with the tests beside
 the sign-off took 45 min 10 s (13eeaac, `taskset -c 4,5`) and with them before it 46 min 39 s
 (853d16c, `taskset -c 2,3`); alone on a quiet machine cfd1add (the same tree as 13eeaac) took
-44 min 36 s, and 13eeaac 50 min 12 s at an hour when the machine ran slower. So CI sits at the
-45-minute goal, over it on a slow hour, and within the 60-minute limit; every run is in the lock
-bench record, section 11.
+44 min 36 s, and 13eeaac 50 min 12 s at an hour when the machine ran slower. With the xschem
+views (issue 23) bf64eed took 45 min 41 s and a72c463, its final tree, 48 min 55 s an hour later
+(user time 85.6 and 92.6 min for nearly the same work). So CI sits at the 45-minute goal, over
+it on a slow hour, and within the 60-minute limit; every run is in the lock bench record,
+section 11.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
 `4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since
@@ -569,9 +571,13 @@ planted fault `load_swap` resizes stage 1) gets a cell of its own.
 The testbench is a second path to the lock point at fin: `tests/schematic.test`, case
 schematic-4.tb_point, netlists it with xschem, runs ngspice (one thread, its own folder), reads
 the output with detector 1 and runs `heamix::bench lock $d -ratio 4 -fin 4e9` on the netlist of
-record with the same stand-in wiring; both read locked, at the same fout, over the same window.
-On the signed-off dict at tt, VTUNE 0.6023 V, both read locked at fout 1.000000 GHz, mean period
-within 0.000 % and phase within 0.0 deg (the case's run in the CI run of COMMIT).
+record with the same stand-in wiring; both must read locked, at fout within 1e-6 of each other,
+over the same window, and the case passed in the CI run of a72c463 (tcltest keeps a passing
+case's printed lines to itself). On the signed-off dict at tt, VTUNE 0.6023 V, the testbench as
+committed at a72c463, netlisted by xschem and run by ngspice outside the tests, read locked by
+detector 1 at fout 1.000000 GHz, mean period within 0.000 % and phase within 0.0 deg, as the
+bench's point at 4 GHz on the netlist writer's netlist with the same stand-ins reads (the
+project's design review, row RS12).
 
 ## Layout
 

@@ -926,7 +926,8 @@ second simulation (issue 30, "Repairs after sizing"):
      - the schematic has no wiring: on it the ring runs fast and fin does not lock at the
        extraction's trim. ``heamix::bench lock $d -ratio 4 -fin 4e9 -netlist
        cells/heamix_ilfd4.spice`` at tt, VTUNE 0.6023 V, reads unlocked, the output at 1.8076 GHz
-       (run on this step's tree); with 16.5 fF on each ring node (``-wiring``) it reads locked at
+       (run on the tree of 2da2199, before this step; the bench's deck text is the same since,
+       compared by diff on four decks); with 16.5 fF on each ring node (``-wiring``) it reads locked at
        1.000000 GHz
      - medium
      - the testbench carries stand-in capacitors on the eight ring nodes: the dict's predicted

@@ -14,6 +14,9 @@ namespace eval heamix::schematic {
     # one stage's devices, by the name they have in the stage and the role-free part of
     # the divider's device name (M1_0 is the stage's M1)
     variable stage_devices {M1 M2 L1 L2 C1 C2 T}
+    # each stage device's drain, gate, source and body, by the stage's pin names
+    variable stage_joins {M1 {OUTN INP S VSS} M2 {OUTP INN S VSS} L1 {OUTN VTUNE VDD VDD}
+        L2 {OUTP VTUNE VDD VDD} C1 {OUTN OUTP VDD VDD} C2 {OUTP OUTN VDD VDD} T {S GT X VSS}}
     variable version  "xschem version=3.4.7 file_version=1.2"
     variable lines    {}
 }
@@ -89,8 +92,8 @@ proc heamix::schematic::write_views {d dir tbv} {
     set files {}
     set sheets [list $cell.sch [divider_sch $d $stages] $cell.sym [divider_sym $d] \
         $tb.sch [tb_sch $d $tbv] xschemrc [rc_text $d $facts $dir]]
-    foreach {name s} [dict get $stages cells] {
-        lappend sheets $name.sch [stage_sch $d $name $s] $name.sym [stage_sym $d $name]
+    foreach name [dict keys [dict get $stages cells]] {
+        lappend sheets $name.sch [stage_sch $d $name] $name.sym [stage_sym $d $name]
     }
     foreach {name text} $sheets {
         set path [file join $dir $name]
@@ -159,10 +162,13 @@ proc heamix::schematic::netlist {dir file {form lvs} {sheet ""}} {
         : "set lvs_netlist 0; set top_is_subckt [expr {$sheet eq "$cell.sch"}]"}]
     set cmd [list xschem -n -s -x -q -r --rcfile [file join $dir xschemrc] \
         --tcl $tcl -o $out -N [file tail $file] [file join $dir $sheet]]
-    if {[catch {exec {*}$cmd < /dev/null 2>@1} msg opts] && ![file exists $file]} {
-        ::heamix::fail "xschem did not netlist [file join $dir $sheet]: [lindex [split $msg \n] end]"
+    # a netlist refused here is removed, so that make never takes it for a built one
+    if {[catch {exec {*}$cmd < /dev/null 2>@1} msg]} {
+        file delete $file
+        ::heamix::fail "xschem did not netlist [file join $dir $sheet]: [lindex [split [string trim $msg] \n] end]"
     }
     if {![file readable $file] || ![regexp -line "^\\.subckt $cell " [read_text $file]]} {
+        file delete $file
         ::heamix::fail "xschem wrote no subcircuit $cell into $file"
     }
     return $file
@@ -240,17 +246,6 @@ proc heamix::schematic::device {d dev name x y flip} {
     inst [dict get $sym symbol] $x $y $flip $attrs
 }
 
-# A transistor's pin points, from the kit symbols' geometry: {D {x y} G {x y} S {x y}}
-# for an instance at (x, y); the p device has its source on top.
-proc heamix::schematic::pins {type x y flip} {
-    set sx [expr {$flip ? -1 : 1}]
-    set top [list [expr {$x + 20 * $sx}] [expr {$y - 30}]]
-    set bot [list [expr {$x + 20 * $sx}] [expr {$y + 30}]]
-    set g [list [expr {$x - 20 * $sx}] $y]
-    if {$type eq "p"} { return [list S $top G $g D $bot] }
-    return [list D $top G $g S $bot]
-}
-
 # ------------------------------------------------------------------------------
 # The stage
 # ------------------------------------------------------------------------------
@@ -292,16 +287,14 @@ proc heamix::schematic::stage_cells {d} {
 # The divider's nets on stage k's pins, read from its devices; a device joined otherwise
 # than the stage draws it is an error, never a silent redrawing.
 proc heamix::schematic::stage_nets {own k} {
+    variable stage_joins
     set m1 [dict get $own M1]
     set m2 [dict get $own M2]
     set t  [dict get $own T]
     set n [dict create INP [lindex $m1 4] INN [lindex $m2 4] OUTP [lindex $m2 3] \
         OUTN [lindex $m1 3] S [lindex $m1 5] GT [lindex $t 4] X [lindex $t 5] \
         VTUNE [lindex [dict get $own L1] 4] VDD [lindex [dict get $own L1] 5] VSS [lindex $t 6]]
-    set want [list \
-        M1 {OUTN INP S VSS} M2 {OUTP INN S VSS} L1 {OUTN VTUNE VDD VDD} L2 {OUTP VTUNE VDD VDD} \
-        C1 {OUTN OUTP VDD VDD} C2 {OUTP OUTN VDD VDD} T {S GT X VSS}]
-    foreach {dn pins} $want {
+    foreach {dn pins} $stage_joins {
         set got [lrange [dict get $own $dn] 3 6]
         set exp [lmap p $pins { dict get $n $p }]
         if {$got ne $exp} {
@@ -315,8 +308,9 @@ proc heamix::schematic::stage_nets {own k} {
 # cross-coupled pair C1 and C2 inside under the VDD rail, their gates crossed; the input
 # pair M1 and M2 under the output nodes; the tail T under the common source S, its gate
 # the divide-by-2 injection GT and its source X the divide-by-4 node.
-proc heamix::schematic::stage_sch {d name roles} {
+proc heamix::schematic::stage_sch {d name} {
     variable stage_devices
+    variable stage_joins
     variable labn 0
     head $d "one stage of the ring, [stage_title $d $name]"
     emit "G {}"
@@ -330,11 +324,9 @@ proc heamix::schematic::stage_sch {d name roles} {
         dict set dev $n [lindex $devs [lsearch -index 0 $devs ${n}_$k]]
     }
     # the stage's own names on every device: its pins
-    set local {M1 {OUTN INP S VSS} M2 {OUTP INN S VSS} L1 {OUTN VTUNE VDD VDD}
-        L2 {OUTP VTUNE VDD VDD} C1 {OUTN OUTP VDD VDD} C2 {OUTP OUTN VDD VDD} T {S GT X VSS}}
     foreach {n x y flip} {L1 -500 -340 0 C1 -140 -340 1 C2 140 -340 0 L2 500 -340 1
             M1 -180 -160 0 M2 180 -160 1 T -20 0 0} {
-        set dv [lreplace [dict get $dev $n] 3 6 {*}[dict get $local $n]]
+        set dv [lreplace [dict get $dev $n] 3 6 {*}[dict get $stage_joins $n]]
         device $d $dv $n $x $y $flip
     }
     # VDD rail and the four load sources
@@ -768,7 +760,9 @@ proc heamix::schematic::svg {dir out} {
         file delete $pic
         set cmd [list xschem -x -q -r --rcfile [file join $dir xschemrc] --tcl {set dark_colorscheme 0} \
             --svg --plotfile $pic [file join $dir $f]]
-        catch {exec {*}$cmd < /dev/null 2>@1}
+        if {[catch {exec {*}$cmd < /dev/null 2>@1} msg]} {
+            ::heamix::fail "xschem did not export [file join $dir $f]: [lindex [split [string trim $msg] \n] end]"
+        }
         if {![file readable $pic] || [file size $pic] == 0} { ::heamix::fail "xschem wrote no picture of [file join $dir $f]" }
         set text [read_text $pic]
         ::heamix::write_file $pic "<!-- Generated by heamix::schematic::svg (xschem's SVG export) from [file tail $f]; do not edit, run 'make schematic-svg'. -->\n$text"

@@ -228,6 +228,21 @@ test schematic-2.kit_symbols {the sheets draw the kit's own symbols, named in th
     lsort -unique [regexp -all -inline {sky130_fd_pr/[a-z0-9_]+\.sym} $sch]
 } -result {sky130_fd_pr/cap_mim_m3_1.sym sky130_fd_pr/nfet3_01v8.sym sky130_fd_pr/pfet3_01v8.sym}
 
+# A sheet that xschem cannot read into the divider's subcircuit (its text replaced by
+# prose) is one line naming the netlist, never an empty or partial schematic of record.
+test schematic-2.garbled_sheet {a garbled divider sheet: one line, no netlist left} -setup {
+    set g [scratch garbled]
+    foreach f $views { file copy [file join $vdir $f] [file join $g $f] }
+    set f [open [file join $g heamix_ilfd4.sch] w]
+    puts $f "this is not an xschem sheet"
+    close $f
+} -body {
+    list [catch {heamix::schematic::netlist $g [file join $g out n.spice]} e] \
+        [error_names $e [list heamix_ilfd4]] [file exists [file join $g out n.spice]]
+} -cleanup {
+    file delete -force $g
+} -result {1 ok 0}
+
 # ------------------------------------------------------------------------------
 # A stage that differs, and a device joined otherwise
 # ------------------------------------------------------------------------------

@@ -41,8 +41,8 @@ the extracted cell):
 It prints each test file's counts, the skips by constraint and a closing line
 `N passed, N failed, N skipped`, and fails when a test fails. With the views and the extraction
 already built it took about 7.5 min in the CI run of 853d16c (from the run's start to the
-sign-off's first bench, the few seconds of build included); in the CI run of a72c463 it closed
-with `839 passed, 0 failed, 2 skipped`: the two skips are the listed misses bench-4.edge_acquire and
+sign-off's first bench, the few seconds of build included); in the CI run of be39348 it closed
+with `840 passed, 0 failed, 2 skipped`: the two skips are the listed misses bench-4.edge_acquire and
 bench-4.div2_edge_slip (constraint `knownMiss`). The heaviest cases are the four that run the
 extracted cell: bench-4.edge_settle 144 s, edge_drift 135 s, edge_high 51 s and dead_ring 28 s
 of the 493 s that tcltest's `-verbose msec` read over every case on 2 cores (5f9a5d0).
@@ -59,8 +59,8 @@ pending list. CI time: run at the same time on the same machine, `.ci/run` with 
 the sign-off took 45 min 10 s (13eeaac, `taskset -c 4,5`) and with them before it 46 min 39 s
 (853d16c, `taskset -c 2,3`); alone on a quiet machine cfd1add (the same tree as 13eeaac) took
 44 min 36 s, and 13eeaac 50 min 12 s at an hour when the machine ran slower. With the xschem
-views (issue 23) bf64eed took 45 min 41 s and a72c463, its final tree, 48 min 55 s an hour later
-(user time 85.6 and 92.6 min for nearly the same work). So CI sits at the 45-minute goal, over
+views (issue 23) bf64eed took 45 min 41 s, a72c463 48 min 55 s an hour later and be39348, the
+final tree, 50 min 0 s (user time 85.6, 92.6 and 94.3 min for nearly the same work). So CI sits at the 45-minute goal, over
 it on a slow hour, and within the 60-minute limit; every run is in the lock bench record,
 section 11.
 

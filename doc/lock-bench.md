@@ -507,6 +507,7 @@ marks a figure this record does not give.
 | cfd1add | 44 min 36 s | 816, 0, 2 (the same listed misses) | 39.2 | 5.2 | nothing heavy | the final code of issue 30 (the tree of 13eeaac); the tests beside the sign-off; user time 83.5 min; SIGNOFF OPEN, with `false_lock` open |
 | bf64eed | 45 min 41 s | 839, 0, 2 (the same listed misses) | 40.3 | 5.2 | nothing heavy | issue 23: the xschem views, their netlist the schematic of record, the testbench's case (two ngspice runs, 24 and 26 s each when run alone outside CI); the tests beside the sign-off; user time 85.6 min; SIGNOFF OPEN, with `false_lock` open; over the 45-minute goal by 41 s and within the 60-minute limit |
 | a72c463 | 48 min 55 s | 839, 0, 2 (the same listed misses) | 44.2 | 4.5 | nothing heavy | the final code of issue 23 (bf64eed with a refused double quote, comments and a test line); user time 92.6 min, against 85.6 min an hour earlier for nearly the same work: the machine ran slower; SIGNOFF OPEN, with `false_lock` open; over the 45-minute goal, within the 60-minute limit |
+| be39348 | 50 min 0 s | 840, 0, 2 (the same listed misses) | 44.8 | 5.1 | nothing heavy | the final code of issue 23 (a72c463 with one table of the stage's joins, xschem's non-zero exit a failure, case schematic-2.garbled_sheet); user time 94.3 min; SIGNOFF OPEN, with `false_lock` open; over the 45-minute goal, within the 60-minute limit |
 
 The spec stage alone moved from 31.5 min (8e50e87) to 36.3 min (deafec5) between runs of the
 same benches.

@@ -702,24 +702,9 @@ proc heamix::bench::read_bias {path} {
     return $out
 }
 
-# ngspice's own analysis time of a run (CPU seconds), from the line that the
-# deck's 'rusage time' writes into its log. A missing log, a missing line or a
-# garbled number fails, naming the log: a run's cost is never read as zero.
-proc heamix::bench::cpu_seconds {f} {
-    set log [file join $f ngspice.log]
-    if {![file readable $log]} { ::heamix::fail "no ngspice log '$log'" }
-    set fh [open $log r]
-    set text [::read $fh]
-    close $fh
-    if {![regexp -line {^Total analysis time \(seconds\) = (.*)$} $text -> s]} {
-        ::heamix::fail "$log: no line 'Total analysis time (seconds) = number'"
-    }
-    set s [string trim $s]
-    if {![regexp "^$::heamix::number\$" $s] || $s < 0} {
-        ::heamix::fail "$log: analysis time '$s' is not a number of seconds"
-    }
-    return [expr {double($s)}]
-}
+# The CPU seconds of a run, user and system (heamix::spice::cpu_seconds); a missing or
+# garbled record fails, naming it.
+proc heamix::bench::cpu_seconds {f} { ::heamix::spice::cpu_seconds $f }
 
 # Two lines: the verdict with each detector's reading, then fout, idd and the run folder.
 proc heamix::bench::summary {corner fin p f {what lock}} {

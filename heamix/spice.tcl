@@ -107,7 +107,8 @@ proc heamix::spice::need {} {
 
 # Runs deck.sp in each folder, one ngspice process each and at most $jobs at once;
 # each writes ngspice.log beside its deck. Returns when all have ended. A folder
-# with a .spiceinit gets it as ngspice's start-up file. A run that exits non-zero
+# with a .spiceinit gets it as ngspice's start-up file, and cpu.txt the run's CPU
+# seconds (cpu_seconds reads it). A run that exits non-zero
 # or logs an error fails, with a one-line error naming its folder, after all end.
 # ended, when given, is a command prefix called with each folder and "" (or why
 # the run is void) as the run ends, for progress lines.
@@ -138,7 +139,11 @@ proc heamix::spice::start {f} {
     variable pool
     # A log left by an earlier run would be read as this one's if ngspice cannot start.
     file delete [file join $f ngspice.log]
-    set cmd [list sh -c {cd "$1" && exec ngspice -b -o ngspice.log deck.sp} sh [file normalize $f]]
+    # The shell's 'times' after ngspice ends gives the CPU its child took, user and system,
+    # into cpu.txt: ngspice's own analysis time counts the time it waited for a core.
+    file delete [file join $f cpu.txt]
+    set cmd [list sh -c {cd "$1" || exit 1; ngspice -b -o ngspice.log deck.sp; s=$?; times > cpu.txt; exit $s} \
+        sh [file normalize $f]]
     if {[file exists [file join $f .spiceinit]]} {
         set cmd [linsert $cmd 0 env SPICE_USERINIT_DIR=[file normalize $f]]
     }
@@ -174,4 +179,21 @@ proc heamix::spice::check {f status} {
     if {$hit ne ""} { return [string trim $hit] }
     if {$status} { return "ngspice exited non-zero" }
     return ""
+}
+
+# The CPU seconds of a finished run, user and system, from the cpu.txt that run wrote:
+# the second line of the shell's 'times', its children's, as 'XmY.YYYs XmY.YYYs'. A
+# missing file or a garbled line fails, naming the file: a run's cost is never read as
+# zero.
+proc heamix::spice::cpu_seconds {f} {
+    set path [file join $f cpu.txt]
+    if {![file readable $path]} { ::heamix::fail "no CPU time file '$path'" }
+    set fh [open $path r]
+    set lines [split [string trim [::read $fh]] \n]
+    close $fh
+    set re {^(\d+)m(\d+(?:\.\d+)?)s (\d+)m(\d+(?:\.\d+)?)s$}
+    if {[llength $lines] != 2 || ![regexp $re [string trim [lindex $lines 1]] -> um us sm ss]} {
+        ::heamix::fail "$path: not the two lines of the shell's 'times' (XmY.YYYs XmY.YYYs)"
+    }
+    expr {60 * $um + $us + 60 * $sm + $ss}
 }

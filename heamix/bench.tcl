@@ -28,6 +28,12 @@ namespace eval heamix::bench {
     # Largest time step: 10 ps decides as 5 ps does at half the cost (lock bench record,
     # section 4).
     variable tmax           10e-12
+    # The simulator's options in every lock and free-running deck: KLU, ngspice's other
+    # sparse matrix solver, in place of its default Sparse. It solves the same equations:
+    # on a chase run of the sign-off pass it read the same output frequency to nine digits
+    # at 14 % less CPU, and the whole sign-off run read every run as before (the lock bench
+    # record, section 12).
+    variable spice_options  {.options klu}
     # Start-up kick, a charge into OUT0P: 20 uA for 0.4 ns, about 8 fC. The
     # free-running bench proves start-up from balance; a lock run may start faster.
     variable kick           {20e-6 0.4e-9}
@@ -598,6 +604,7 @@ rusage time tranpoints
 proc heamix::bench::deck_parts {ctx pt} {
     variable startup_cycles
     variable tmax
+    variable spice_options
     variable kick
     variable cload
     variable cell
@@ -658,7 +665,7 @@ proc heamix::bench::deck_parts {ctx pt} {
         kick_note "* start-up kick into OUT0P, about [format %.2g [expr {$ik * $tk * 1e15}]] fC, at [format %.6g $td] s" \
         kick "IKICK  0      x1.out0p  pulse(0 $ik $td 10p 10p $tk 1)" \
         ic [join [lmap {n v} [dict get $pt ic] { format "v(x1.%s)=%.6f" [string tolower $n] $v }]] \
-        tran ".tran $tmax $tend 0 $tmax" \
+        tran "$spice_options\n.tran $tmax $tend 0 $tmax" \
         control $control means $means
 }
 

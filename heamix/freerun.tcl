@@ -25,6 +25,9 @@ namespace eval heamix::freerun {
     # extracted cell at tt swung 0.51 V over the first nanosecond and 2.94 V over the
     # second, against 2.53 and 3.07 V with it (runs of 2026-12-23).
     variable kick           {1e-6 30e-12}
+    # Largest time step of the free-running runs: 10 ps, the step that the bench's phase
+    # error, swing and f0 were read at (the lock runs' own step is heamix::bench::tmax).
+    variable tmax           10e-12
     # A ring has grown when each stage swings at least the lock detectors' dead-ring
     # level ($::heamix::detect::swing_min) with at least crossings_min rising crossings,
     # and its first window period holds grown_share of its last period's swing: a ring
@@ -214,7 +217,7 @@ proc heamix::freerun::deck {ctx cycles seed} {
     set fo [dict get $ctx fo]
     set tw [expr {$startup_cycles / $fo}]
     set tend [expr {($startup_cycles + $cycles) / $fo}]
-    set tmax $::heamix::bench::tmax
+    variable tmax
     lassign $kick ik tk
     set q [expr {$ik * ($tk + 10e-12)}]
     set what [expr {$seed eq "" ? [dict get $ctx corner] : "[dict get $ctx corner], mismatch sample $seed"}]
@@ -229,6 +232,7 @@ proc heamix::freerun::deck {ctx cycles seed} {
 IKICK  0      x1.out0p  pulse(0 $ik 0 10p 10p $tk 1)
 
 * from the balanced DC operating point: no .ic, no uic
+$::heamix::bench::spice_options
 .tran $tmax [format %.12e $tend] 0 $tmax
 
 .control

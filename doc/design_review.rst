@@ -949,6 +949,50 @@ second simulation (issue 30, "Repairs after sizing"):
      - low
      - the project's xschemrc sets no port
      - the xschemrc
+   * - RS15
+     - the benches' ``cpu_s``, and every CPU figure in the records before issue 32, was
+       ngspice's "Total analysis time". That is the run's elapsed time. Two copies of one deck
+       on one core read 2.86 s each, for 2.86 s of CPU together. A cost table built on it
+       charges a run for the time it waited for a core, so runs that shared a core look dear
+     - medium
+     - each run writes its ngspice process's user and system CPU into ``cpu.txt`` (the shell's
+       ``times``), and ``cpu_s`` sums those (3580eda). A missing or garbled record fails,
+       naming the file
+     - ``tests/bench.test``: bench-8.cpu and bench-8.cpu_* (the record's forms); bench-8.cpu_runs
+       (two runs of different lengths, each at most its elapsed time and the longer at least 1.4
+       times the shorter)
+   * - RS16
+     - the largest time step looks like a free lever: section 4 of the lock bench record found
+       the same decisions at 20 ps at seven points of the first cell, for 39 % less cost. On the
+       present cell 20 ps changed decisions. ``lock2`` read the stored high edge at tt and
+       ff_cold not locked and bisected it 0.2 % lower, a chase run read its output 0.17 % lower,
+       and free-running runs read f0 650 to 1350 ppm lower
+     - medium
+     - the step stays 10 ps; the solver changed instead (KLU), which read every run of the
+       sign-off the same
+     - ``studies/bench_variant.tcl``, variant step20, ``lock2`` at three corners on the sign-off
+       run of 3580eda (the lock bench record, section 12.3); ``studies/bench_compare.tcl`` on
+       the sign-off runs of 3580eda and 7c4b3d0 for the solver
+   * - R5-4
+     - a warm start from a locked run tests hold, not acquisition (the plan's review, R5-4)
+     - high
+     - no warm start was added: every run still starts from the DC point with only the slow
+       bias nodes set from the settled run at fin. The one change kept, the solver, left every
+       run's verdict, output frequency and figure as printed
+     - the run-for-run comparison of the sign-off runs of 3580eda and 7c4b3d0 (the lock bench
+       record, section 12.3); ``tests/bench.test``, bench-5.pulled_lock3 and
+       bench-5.lock3_phases (the 0.1 % stand-in lock from four start phases), in every CI run
+   * - R5-5
+     - the listed levers reach about 11 %, not half (the plan's review, R5-5)
+     - high
+     - measured, not met. On the sign-off run of 3580eda the false-lock judgement's settled runs
+       take 41 % of the benches' CPU, edge checks 27 %, the runs at fin 15 %, chases 8 % and the
+       free-running bench 6 %. KLU took 7 to 14 % off with no reading changed. 20 ps was
+       rejected (RS16). The inner edge points (11.5 %) and the bias network's time constant
+       (the runs at fin) are not taken yet, so issue 32 stays open
+     - the cost table (``studies/bench_cost.tcl`` on the sign-off run of 3580eda, the lock
+       bench record, sections 12.2 and 12.5); the clean-clone CI on 2 cores of the commit
+       that lands KLU (the lock bench record, section 11)
 
 2. Cases of the second review
 -----------------------------

@@ -26,7 +26,8 @@ namespace eval heamix::bench {
     variable window_cycles  78   ;# at least 1.5 beat periods, for detector 1
     variable fourier_cycles 52   ;# kp: at least one beat period, for detector 2
     # Largest time step: 10 ps decides as 5 ps does at half the cost (lock bench record,
-    # section 4).
+    # section 4); 20 ps moved two divide-by-2 edges and every free-running f0 on the
+    # second cell (section 12.3).
     variable tmax           10e-12
     # The simulator's options in every lock and free-running deck: KLU, ngspice's other
     # sparse matrix solver, in place of its default Sparse. It solves the same equations:

@@ -6,7 +6,7 @@
 # run folder of lock4, lock2 and freerun (each corner, each mismatch sample) it prints
 # its kind, its simulated length in output periods, its largest time step, its CPU
 # seconds (heamix::spice::cpu_seconds: the cpu.txt that each run writes) and, for a lock
-# run, its verdict and output frequency; then the sums by bench, corner and kind, and by
+# run, its verdict and output frequency (f0 alone for the free-running run); then the sums by bench, corner and kind, and by
 # kind over the corners. Markdown tables, for the lock bench record.
 #
 # Kinds, from the run folder's name (heamix/lockpass.tcl names them):
@@ -95,7 +95,10 @@ foreach bench {lock4 lock2 freerun} {
             set read ""
             if {$bench ne "freerun"} {
                 set p [heamix::bench::point_result $f]
-                set read [format "%s, %.6f GHz" [heamix::bench::verdict_words $p] [expr {[dict get $p fout] / 1e9}]]
+                # a free-running run's verdict against its reference sine means nothing: f0 alone
+                set read [expr {$kind eq "free-running"
+                    ? [format "f0 %.6f GHz" [expr {[dict get $p fout] / 1e9}]]
+                    : [format "%s, %.6f GHz" [heamix::bench::verdict_words $p] [expr {[dict get $p fout] / 1e9}]]}]
             }
             lappend rows [list $bench $c $name $kind $periods $step $cpu $read]
         }

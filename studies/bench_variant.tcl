@@ -34,6 +34,8 @@ if {$argc != 5} {
     puts stderr "usage: tclsh studies/bench_variant.tcl SPECDIR BENCH CORNER VARIANT OUTDIR"
     exit 1
 }
+# Everything below runs inside one catch: a bad word or a missing file is one line.
+if {[catch {
 lassign $argv spec bench corner variant out
 set spec [file normalize $spec]
 if {$bench ni {lock4 lock2}} { heamix::fail "bench '$bench' is not lock4 or lock2" }
@@ -116,3 +118,7 @@ set fh [open [file join $ref command.log] r]
 set lines [lsearch -all -inline -regexp [split [read $fh] \n] {^[a-z_0-9]+ = }]
 close $fh
 puts "\nthe sign-off run's figures: [join $lines {; }]"
+} msg]} {
+    puts stderr $msg
+    exit 1
+}

@@ -134,7 +134,7 @@ set lines [list \
     "Detector 1 reads the mean period and the phase excursion against the drive over the window;" \
     "detector 2 the share of the output's power in the harmonics of fo. Both is locked only when" \
     "both detectors read locked; $node is the window mean of the divide-by-$ratio path's gate bias;" \
-    "CPU s is ngspice's analysis time of the run." "" \
+    "CPU s is the run's CPU, user and system (cpu.txt)." "" \
     "| corner | fin GHz | bench (sign-off) | detector 1 | detector 2 | both | fout GHz | period error | excursion deg | share | $node mV | CPU s |" \
     "|---|---|---|---|---|---|---|---|---|---|---|---|"]
 set disagree {}

@@ -324,7 +324,7 @@ proc corner_lines {c bench hand four cpu beyondvar} {
     global f0_cycles trims
     upvar 1 $beyondvar beyond
     set lines [list "## $c" "" [format "VTUNE at the stored trim %.2f V; run folder \`%s\`, %.1f CPU-s\
-        of ngspice analysis time." [dict get $trims $c] [file join DIR $c freerun] $cpu] ""]
+        (cpu.txt)." [dict get $trims $c] [file join DIR $c freerun] $cpu] ""]
     if {![dict get $bench grown] || ![dict get $hand grown] || ![llength [dict get $bench steps]]} {
         lappend lines [format "Not compared: the bench reads grown %s (least swing %.1f mV), the hand\
             reading %s." [dict get $bench grown] [expr {1e3 * [dict get $bench swing]}] \

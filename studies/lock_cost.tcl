@@ -4,7 +4,7 @@
 # tclsh studies/lock_cost.tcl NETLIST DIR ?JOBS?
 # Runs the lock point of designs/ilfd4_sky130.dict at tt on NETLIST at fin from
 # 3.68 to 4.32 GHz, once per variant of the run's counts and largest time step,
-# and prints each run's decision and ngspice's analysis time as a markdown table.
+# and prints each run's decision and CPU seconds (cpu.txt) as a markdown table.
 # The variant 'long' doubles the settling and the window at a 5 ps step; the
 # others keep the bench's counts. Every run starts from the DC bias, with no
 # settled run at fin before it (the lock bench record, sections 4 and 5). Then it runs the fixtures' generator

@@ -437,7 +437,9 @@ this cell):
 | ss_hot  | 3.5700 | 4.3600 | 19.924 | 0.875 | 2 | 1.4988 | 0.28 | 22 | 17.3 | 0 |
 | ff_cold | 3.5000 | 4.4800 | 24.561 | 0.250 | 2 | 1.4769 | 0.43 | 20 | 12.8 | 0 |
 
-CPU-min is ngspice's analysis time summed over the pass (`cpu_s`). Each pass ran the free-running
+CPU-min is ngspice's analysis time summed over the pass (`cpu_s` of that run). Since commit
+3580eda `cpu_s` is the runs' CPU, user and system, which each run writes into `cpu.txt` (ngspice's
+analysis time counted the wait for a core; the lock bench record, section 12.1). Each pass ran the free-running
 run, the settled run at fin (600 periods more), eight edge checks (every stored edge held: the
 grid's two points inside it, the edge, one step beyond), and for each of ratio 3 and 5 the chase's
 two or three short runs and two to five settled runs (at tt, both ratios, and at ss_hot ratio 3
@@ -682,7 +684,9 @@ not built. No release can be cut while the list holds a row.
                    crossings, and the false-lock path's probe copies and the ring's
                    capacitors against their images two stages on (falselock_path.tcl),
                    the free-running f0 in windows ever later after start
-                   (freerun_settle.tcl);
+                   (freerun_settle.tcl), the sign-off benches' CPU by run and kind
+                   (bench_cost.tcl), a lock pass again with other counts (bench_variant.tcl)
+                   and two sign-off runs compared run for run (bench_compare.tcl);
                    studies/model/ (the sizing model against the lock bench: its run
                    script, three sized dicts, results, table and record)
     designs/       design dicts, one per design

@@ -93,7 +93,8 @@ oscillate is a result, not a failure (design review, DR5).
   `phase_err_deg = 180`, undecided.
 
 Each run prints `f0_mhz`, `swing_mv`, `phase_err_deg`, `idd_ma`, `startup_gain` (corner runs),
-`grown`, `transients`, `cpu_s` (ngspice's analysis time, both runs) and the four steps.
+`grown`, `transients`, `cpu_s` (both runs: ngspice's analysis time when this was written; since commit 3580eda the
+runs' CPU from `cpu.txt`, the lock bench record, section 12.1) and the four steps.
 
 `signoff sim signoff/ilfd4_sky130.toml freerun --samples 30` on commit c811da5 (the extracted cell,
 the sign-off command's own headers), corner runs:

@@ -511,3 +511,262 @@ marks a figure this record does not give.
 
 The spec stage alone moved from 31.5 min (8e50e87) to 36.3 min (deafec5) between runs of the
 same benches.
+
+## 12. Where the sign-off benches' CPU goes, and cheaper runs that decide the same
+
+This section is the first part of issue 32 ("The sign-off's benches at half their CPU with the
+same decisions"). It has the cost table from one sign-off run, the candidates measured
+against it, and what was kept. It does not reach the issue's goal: see 12.4.
+
+### 12.1 CPU of a run
+
+Until commit 3580eda, `cpu_s` and the record's CPU figures were ngspice's "Total analysis
+time". That is the run's elapsed time, not its CPU. Two copies of one deck run at once on one
+core each read 2.86 s of analysis time, while the shell's `times` gave 2.86 s of CPU for the
+two together (a check run by hand on this machine, not kept). Since 3580eda each run writes the
+CPU of its ngspice process, user and system, into `cpu.txt` beside its log
+(`heamix::spice::run`, the shell's `times`), and `cpu_s` sums those. `tests/bench.test`,
+bench-8.cpu_runs, checks each record against ngspice's own elapsed time, on two runs of
+different lengths. The figures of this section are CPU seconds from `cpu.txt`. Figures in the
+earlier sections are analysis time, as those sections say.
+
+### 12.2 The table
+
+`signoff run signoff/ilfd4_sky130.toml` ran on a clean clone of commit 3580eda, on cores 2 to 7
+of the 8, on 2026-12-25. During part of it, `studies/bench_variant.tcl` ran on cores 6 and 7.
+The verdict was SIGNOFF OPEN with only `false_lock` open (`false_locks` 2 at every corner);
+spec took 1130 s and faults 314 s. `tclsh studies/bench_cost.tcl
+build/signoff/ilfd4_sky130/spec` read every run folder of that run. Its table of every run is
+in 12.5. By bench, corner and kind:
+
+| bench | corner | kind | runs | periods | CPU s | share |
+|---|---|---|---|---|---|---|
+| lock4 | ff_cold | free-running | 1 | 130 | 21.3 | 0.5 % |
+| lock4 | ff_cold | fin | 1 | 688 | 117.1 | 2.8 % |
+| lock4 | ff_cold | edge check | 8 | 1356 | 215.0 | 5.1 % |
+| lock4 | ff_cold | chase | 6 | 780 | 117.9 | 2.8 % |
+| lock4 | ff_cold | settled false | 4 | 2370 | 379.2 | 9.1 % |
+| lock4 | ss_hot | free-running | 1 | 130 | 18.7 | 0.4 % |
+| lock4 | ss_hot | fin | 1 | 688 | 114.2 | 2.7 % |
+| lock4 | ss_hot | edge check | 8 | 1356 | 206.7 | 4.9 % |
+| lock4 | ss_hot | chase | 5 | 650 | 96.5 | 2.3 % |
+| lock4 | ss_hot | settled false | 7 | 4434 | 683.6 | 16.3 % |
+| lock4 | tt | free-running | 1 | 130 | 21.8 | 0.5 % |
+| lock4 | tt | fin | 1 | 688 | 103.0 | 2.5 % |
+| lock4 | tt | edge check | 8 | 1356 | 210.5 | 5.0 % |
+| lock4 | tt | chase | 5 | 650 | 103.4 | 2.5 % |
+| lock4 | tt | settled false | 7 | 4243 | 664.2 | 15.9 % |
+| lock2 | ff_cold | free-running | 1 | 130 | 20.9 | 0.5 % |
+| lock2 | ff_cold | fin | 1 | 588 | 108.2 | 2.6 % |
+| lock2 | ff_cold | edge check | 8 | 1040 | 178.0 | 4.3 % |
+| lock2 | ss_hot | free-running | 1 | 130 | 19.2 | 0.5 % |
+| lock2 | ss_hot | fin | 1 | 588 | 91.2 | 2.2 % |
+| lock2 | ss_hot | edge check | 8 | 1040 | 173.0 | 4.1 % |
+| lock2 | tt | free-running | 1 | 130 | 20.1 | 0.5 % |
+| lock2 | tt | fin | 1 | 588 | 96.2 | 2.3 % |
+| lock2 | tt | edge check | 8 | 1040 | 166.7 | 4.0 % |
+| freerun | ff_cold | free-running | 1 | 60 | 12.7 | 0.3 % |
+| freerun | ff_cold | start-up gain | 1 | 0 | 0.4 | 0.0 % |
+| freerun | ss_hot | free-running | 1 | 60 | 9.2 | 0.2 % |
+| freerun | ss_hot | start-up gain | 1 | 0 | 0.4 | 0.0 % |
+| freerun | tt | free-running | 1 | 60 | 9.3 | 0.2 % |
+| freerun | tt | start-up gain | 1 | 0 | 0.5 | 0.0 % |
+| freerun | tt samples | sample | 30 | 1200 | 208.4 | 5.0 % |
+
+By bench and kind, over the corners:
+
+| bench | kind | runs | periods | CPU s | CPU s per 100 periods | share |
+|---|---|---|---|---|---|---|
+| lock4 | free-running | 3 | 390 | 61.8 | 15.84 | 1.5 % |
+| lock4 | fin | 3 | 2064 | 334.3 | 16.2 | 8.0 % |
+| lock4 | edge check | 24 | 4068 | 632.1 | 15.54 | 15.1 % |
+| lock4 | chase | 16 | 2080 | 317.8 | 15.28 | 7.6 % |
+| lock4 | settled false | 18 | 11047 | 1727.0 | 15.63 | 41.2 % |
+| lock2 | free-running | 3 | 390 | 60.1 | 15.42 | 1.4 % |
+| lock2 | fin | 3 | 1764 | 295.6 | 16.76 | 7.1 % |
+| lock2 | edge check | 24 | 3120 | 517.7 | 16.59 | 12.4 % |
+| freerun | free-running | 3 | 180 | 31.2 | 17.31 | 0.7 % |
+| freerun | start-up gain | 3 | 0 | 1.2 | - | 0.0 % |
+| freerun | sample | 30 | 1200 | 208.4 | 17.37 | 5.0 % |
+
+all runs: 130, 4187.2 CPU s (69.8 CPU-min). Where the CPU goes:
+
+- The false-lock judgement's settled runs take 41 % of it: 18 runs, 478 or 287 periods of
+  settling and a 200-period window each.
+- The edge checks of both lock benches take 27 %: 48 runs, 16 of them 288 periods long
+  (points above fin settle 200 periods).
+- The settled runs at fin take 15 % (600 or 500 periods more).
+- The chase's short runs take 8 %.
+- The free-running bench takes 6 %, mostly its 30 mismatch samples.
+
+Every kind costs 14 to 17 CPU-s per 100 output periods at the 10 ps step. So the cost is the
+count of periods, and nothing else of note. The grid's two points inside each stored edge
+(runs 03, 04, 07 and 08 of each lock pass) took 241.2 CPU-s in `lock4` and 241.5 in `lock2`:
+11.5 % of the total.
+
+### 12.3 Candidates
+
+Each candidate below was run or left out as stated. A candidate is kept only if every decision of
+the pass stays the same.
+
+| candidate | run | decisions | CPU | kept |
+|---|---|---|---|---|
+| KLU, ngspice's other sparse matrix solver (`.options klu` in each lock and free-running deck) | one chase deck (tt, `15_x3_chase2.899891` of the table's run), alone on core 0, both solvers; then the whole sign-off run of commit 7c4b3d0 on cores 2 to 7, compared with the table's run by `tclsh studies/bench_compare.tcl` | the same in every run: 94 lock runs paired by folder name, the same verdicts; fout and the fitted output frequency of every run equal as printed; every figure of every corner and sample alike but `cpu_s` (411) | the chase deck 26.35 to 22.77 CPU-s (-14 %); the whole run 4187.2 to 3879.2 CPU-s (-7.4 %; the two runs shared the machine differently) | yes |
+| largest step 20 ps instead of 10 ps | the chase deck above alone on core 0; `studies/bench_variant.tcl` for `lock2` at the three corners, with Sparse, on the table's run | changed: the chase deck read its output 0.17 % lower and "detectors disagree" against "locked". `lock2` at tt and ff_cold read the stored high edge 2.545 and 2.630 GHz not locked, and bisected to 2.5393 and 2.6234 GHz. At ss_hot all 10 runs read as before. Every free-running run read f0 650 to 1350 ppm lower | the chase deck 26.35 to 14.93 CPU-s (-43 %); `lock2` ss_hot 283.4 to 215.0 CPU-s; at tt and ff_cold the failed edge cost six more runs | no |
+| settled false-lock runs at 3 tau of the narrowest lock instead of 4.5 | not run | - | the settled runs are 41 % of the total; 3 tau would cut them by about a quarter | no: in the table's run, runs that follow the drive missed drive/R by up to +71 ppm (tt, ratio 5, `19_x5_settled5.023830`) against the 100 ppm tolerance. Shorter settling leaves more residual phase, and the review's R5-5 found the judged runs already sized by Adler |
+| two points per stored edge (the edge, one step beyond) instead of four | not run: dropping the inner points changes no remaining decision | every inner point of the table's run read locked | 483 CPU-s, 11.5 % | not yet: the inner points are the only check for a hole inside a stored band. Without them a band with a hole would pass `lock_range_div4` at its stored width. The next part of issue 32 weighs this together with the bias lever |
+| a shorter time constant for the input bias network (pseudo-resistor times coupling), so that the settled runs at fin shorten | not attempted: it changes the cell, its layout and every stored edge | - | the runs at fin are 15 % of the total | not yet |
+| warm starts of the slow bias nodes and one undriven ring state per corner (R5-4) | not attempted | - | each short run's 10 start-up periods, about 8 % of it | no: no warm start was added, and every run still starts from the DC point with only the slow bias nodes set (`.ic`) |
+
+The time step changes readings before it changes the period count. Section 4 found the same
+decisions at 20 ps at seven points of the first cell; on this cell two `lock2` edges move.
+
+### 12.4 The budget
+
+With KLU, a whole sign-off run costs 64.7 CPU-min in its runs; the table's run cost 69.8. The
+issue asks for half: about 35 CPU-min, and CI within 30 minutes on 2 cores. KLU gives 7 to
+14 %. The next levers are the inner edge points (11.5 %), the bias network's time constant
+(the runs at fin, 15 %) and the settled false-lock runs (41 %, already sized by Adler). None of
+them is taken here. The issue stays open. The CI time of the commit that lands KLU is in
+section 11.
+
+### 12.5 Every run of the table's run
+
+From `tclsh studies/bench_cost.tcl build/signoff/ilfd4_sky130/spec runs` on the sign-off run of
+3580eda (12.2). "read" gives each lock run's verdict and detector 1's output frequency. For a
+free-running run it gives f0 alone: the sine that stands as its phase reference is not a drive.
+Periods are the run's whole length (start-up, settling and window) in output periods, fin/ratio
+of the run.
+
+| bench | corner | run | kind | periods | step | CPU s | read |
+|---|---|---|---|---|---|---|---|
+| lock4 | ff_cold | 01_f0_vtune0.5977 | free-running | 130 | 10e-12 | 21.3 | f0 0.999771 GHz |
+| lock4 | ff_cold | 02_fin | fin | 688 | 10e-12 | 117.1 | locked, 1.000000 GHz |
+| lock4 | ff_cold | 03_fin3.8333 | edge check | 130 | 10e-12 | 23.7 | locked, 0.958334 GHz |
+| lock4 | ff_cold | 04_fin3.6667 | edge check | 130 | 10e-12 | 22.8 | locked, 0.916666 GHz |
+| lock4 | ff_cold | 05_fin3.5000 | edge check | 130 | 10e-12 | 21.6 | locked, 0.874994 GHz |
+| lock4 | ff_cold | 06_fin3.4900 | edge check | 130 | 10e-12 | 23.1 | unlocked, 0.894979 GHz |
+| lock4 | ff_cold | 07_fin4.1600 | edge check | 130 | 10e-12 | 20.0 | locked, 1.040004 GHz |
+| lock4 | ff_cold | 08_fin4.3200 | edge check | 130 | 10e-12 | 21.6 | locked, 1.080010 GHz |
+| lock4 | ff_cold | 09_fin4.4800 | edge check | 288 | 10e-12 | 41.5 | locked, 1.120003 GHz |
+| lock4 | ff_cold | 10_fin4.4900 | edge check | 288 | 10e-12 | 40.7 | unlocked, 1.107983 GHz |
+| lock4 | ff_cold | 11_x3_chase2.999313 | chase | 130 | 10e-12 | 19.3 | unlocked, 0.961407 GHz |
+| lock4 | ff_cold | 12_x5_chase4.998855 | chase | 130 | 10e-12 | 21.9 | unlocked, 1.012368 GHz |
+| lock4 | ff_cold | 13_x3_chase2.884750 | chase | 130 | 10e-12 | 20.7 | unlocked, 0.965437 GHz |
+| lock4 | ff_cold | 14_x5_chase5.061267 | chase | 130 | 10e-12 | 18.8 | detectors disagree, 1.010654 GHz |
+| lock4 | ff_cold | 15_x3_chase2.896750 | chase | 130 | 10e-12 | 18.9 | locked, 0.965633 GHz |
+| lock4 | ff_cold | 16_x5_chase5.054772 | chase | 130 | 10e-12 | 18.3 | locked, 1.011167 GHz |
+| lock4 | ff_cold | 17_x3_settled2.896750 | settled false | 688 | 10e-12 | 99.8 | locked, 0.965584 GHz |
+| lock4 | ff_cold | 18_x5_settled5.054772 | settled false | 497 | 10e-12 | 69.8 | locked, 1.010964 GHz |
+| lock4 | ff_cold | 19_x3_settled2.897474 | settled false | 688 | 10e-12 | 114.1 | locked, 0.965839 GHz |
+| lock4 | ff_cold | 20_x5_settled5.056036 | settled false | 497 | 10e-12 | 95.5 | locked, 1.011211 GHz |
+| lock4 | ss_hot | 01_f0_vtune0.6306 | free-running | 130 | 10e-12 | 18.7 | f0 1.000034 GHz |
+| lock4 | ss_hot | 02_fin | fin | 688 | 10e-12 | 114.2 | locked, 0.999999 GHz |
+| lock4 | ss_hot | 03_fin3.8567 | edge check | 130 | 10e-12 | 19.4 | locked, 0.964165 GHz |
+| lock4 | ss_hot | 04_fin3.7133 | edge check | 130 | 10e-12 | 22.4 | locked, 0.928333 GHz |
+| lock4 | ss_hot | 05_fin3.5700 | edge check | 130 | 10e-12 | 23.9 | locked, 0.892499 GHz |
+| lock4 | ss_hot | 06_fin3.5600 | edge check | 130 | 10e-12 | 22.6 | unlocked, 0.898688 GHz |
+| lock4 | ss_hot | 07_fin4.1200 | edge check | 130 | 10e-12 | 16.9 | locked, 1.030001 GHz |
+| lock4 | ss_hot | 08_fin4.2400 | edge check | 130 | 10e-12 | 17.8 | locked, 1.060001 GHz |
+| lock4 | ss_hot | 09_fin4.3600 | edge check | 288 | 10e-12 | 38.9 | locked, 1.090005 GHz |
+| lock4 | ss_hot | 10_fin4.3700 | edge check | 288 | 10e-12 | 44.9 | unlocked, 1.073760 GHz |
+| lock4 | ss_hot | 11_x3_chase3.000103 | chase | 130 | 10e-12 | 18.8 | unlocked, 0.969060 GHz |
+| lock4 | ss_hot | 12_x5_chase5.000171 | chase | 130 | 10e-12 | 20.4 | unlocked, 0.998156 GHz |
+| lock4 | ss_hot | 13_x3_chase2.907417 | chase | 130 | 10e-12 | 19.4 | unlocked, 0.970711 GHz |
+| lock4 | ss_hot | 14_x5_chase4.989857 | chase | 130 | 10e-12 | 20.3 | locked, 0.998018 GHz |
+| lock4 | ss_hot | 15_x3_chase2.911822 | chase | 130 | 10e-12 | 17.7 | locked, 0.971100 GHz |
+| lock4 | ss_hot | 16_x3_settled2.911822 | settled false | 688 | 10e-12 | 94.4 | detectors disagree, 0.971497 GHz |
+| lock4 | ss_hot | 17_x5_settled4.989857 | settled false | 497 | 10e-12 | 66.5 | locked, 0.997967 GHz |
+| lock4 | ss_hot | 18_x3_settled2.914795 | settled false | 688 | 10e-12 | 105.3 | locked, 0.971215 GHz |
+| lock4 | ss_hot | 19_x5_settled4.991105 | settled false | 497 | 10e-12 | 73.9 | locked, 0.998213 GHz |
+| lock4 | ss_hot | 20_x3_settled2.913965 | settled false | 688 | 10e-12 | 121.8 | locked, 0.971328 GHz |
+| lock4 | ss_hot | 21_x3_settled2.914693 | settled false | 688 | 10e-12 | 117.8 | locked, 0.971205 GHz |
+| lock4 | ss_hot | 22_x3_settled2.913236 | settled false | 688 | 10e-12 | 103.9 | locked, 0.971148 GHz |
+| lock4 | tt | 01_f0_vtune0.6023 | free-running | 130 | 10e-12 | 21.8 | f0 0.999978 GHz |
+| lock4 | tt | 02_fin | fin | 688 | 10e-12 | 103.0 | locked, 1.000000 GHz |
+| lock4 | tt | 03_fin3.8400 | edge check | 130 | 10e-12 | 18.8 | locked, 0.960004 GHz |
+| lock4 | tt | 04_fin3.6800 | edge check | 130 | 10e-12 | 20.9 | locked, 0.920002 GHz |
+| lock4 | tt | 05_fin3.5200 | edge check | 130 | 10e-12 | 25.4 | locked, 0.880012 GHz |
+| lock4 | tt | 06_fin3.5100 | edge check | 130 | 10e-12 | 21.6 | unlocked, 0.894514 GHz |
+| lock4 | tt | 07_fin4.1433 | edge check | 130 | 10e-12 | 20.0 | locked, 1.035842 GHz |
+| lock4 | tt | 08_fin4.2867 | edge check | 130 | 10e-12 | 16.9 | locked, 1.071681 GHz |
+| lock4 | tt | 09_fin4.4300 | edge check | 288 | 10e-12 | 40.6 | locked, 1.107517 GHz |
+| lock4 | tt | 10_fin4.4400 | edge check | 288 | 10e-12 | 46.3 | unlocked, 1.087319 GHz |
+| lock4 | tt | 11_x3_chase2.999933 | chase | 130 | 10e-12 | 20.0 | unlocked, 0.962877 GHz |
+| lock4 | tt | 12_x5_chase4.999888 | chase | 130 | 10e-12 | 23.1 | unlocked, 1.003742 GHz |
+| lock4 | tt | 13_x3_chase2.890331 | chase | 130 | 10e-12 | 22.1 | unlocked, 0.966769 GHz |
+| lock4 | tt | 14_x5_chase5.017824 | chase | 130 | 10e-12 | 19.4 | locked, 1.002620 GHz |
+| lock4 | tt | 15_x3_chase2.899891 | chase | 130 | 10e-12 | 18.8 | locked, 0.967033 GHz |
+| lock4 | tt | 16_x3_settled2.899891 | settled false | 688 | 10e-12 | 96.4 | detectors disagree, 0.967836 GHz |
+| lock4 | tt | 17_x5_settled5.017824 | settled false | 497 | 10e-12 | 68.1 | detectors disagree, 1.004519 GHz |
+| lock4 | tt | 18_x3_settled2.904109 | settled false | 688 | 10e-12 | 104.6 | locked, 0.967980 GHz |
+| lock4 | tt | 19_x5_settled5.023830 | settled false | 497 | 10e-12 | 75.2 | locked, 1.004849 GHz |
+| lock4 | tt | 20_x3_settled2.904835 | settled false | 688 | 10e-12 | 129.3 | detectors disagree, 0.967793 GHz |
+| lock4 | tt | 21_x5_settled5.022574 | settled false | 497 | 10e-12 | 85.8 | locked, 1.004581 GHz |
+| lock4 | tt | 22_x3_settled2.903383 | settled false | 688 | 10e-12 | 104.8 | locked, 0.967798 GHz |
+| lock2 | ff_cold | 01_f0_vtune0.5977 | free-running | 130 | 10e-12 | 20.9 | f0 0.999771 GHz |
+| lock2 | ff_cold | 02_fin | fin | 588 | 10e-12 | 108.2 | locked, 1.000000 GHz |
+| lock2 | ff_cold | 03_fin1.8567 | edge check | 130 | 10e-12 | 22.4 | locked, 0.928346 GHz |
+| lock2 | ff_cold | 04_fin1.7133 | edge check | 130 | 10e-12 | 24.3 | locked, 0.856674 GHz |
+| lock2 | ff_cold | 05_fin1.5700 | edge check | 130 | 10e-12 | 27.6 | locked, 0.784972 GHz |
+| lock2 | ff_cold | 06_fin1.5650 | edge check | 130 | 10e-12 | 26.4 | unlocked, 0.803601 GHz |
+| lock2 | ff_cold | 07_fin2.2100 | edge check | 130 | 10e-12 | 18.0 | locked, 1.105021 GHz |
+| lock2 | ff_cold | 08_fin2.4200 | edge check | 130 | 10e-12 | 20.4 | locked, 1.210020 GHz |
+| lock2 | ff_cold | 09_fin2.6300 | edge check | 130 | 10e-12 | 18.3 | locked, 1.315177 GHz |
+| lock2 | ff_cold | 10_fin2.6350 | edge check | 130 | 10e-12 | 20.5 | detectors disagree, 1.309500 GHz |
+| lock2 | ss_hot | 01_f0_vtune0.6306 | free-running | 130 | 10e-12 | 19.2 | f0 1.000034 GHz |
+| lock2 | ss_hot | 02_fin | fin | 588 | 10e-12 | 91.2 | locked, 1.000000 GHz |
+| lock2 | ss_hot | 03_fin1.8483 | edge check | 130 | 10e-12 | 20.1 | locked, 0.924182 GHz |
+| lock2 | ss_hot | 04_fin1.6967 | edge check | 130 | 10e-12 | 20.9 | locked, 0.848347 GHz |
+| lock2 | ss_hot | 05_fin1.5450 | edge check | 130 | 10e-12 | 31.2 | locked, 0.772514 GHz |
+| lock2 | ss_hot | 06_fin1.5400 | edge check | 130 | 10e-12 | 26.0 | unlocked, 0.786101 GHz |
+| lock2 | ss_hot | 07_fin2.1550 | edge check | 130 | 10e-12 | 19.5 | locked, 1.077506 GHz |
+| lock2 | ss_hot | 08_fin2.3100 | edge check | 130 | 10e-12 | 17.8 | locked, 1.154993 GHz |
+| lock2 | ss_hot | 09_fin2.4650 | edge check | 130 | 10e-12 | 17.4 | locked, 1.232445 GHz |
+| lock2 | ss_hot | 10_fin2.4700 | edge check | 130 | 10e-12 | 20.1 | unlocked, 1.203251 GHz |
+| lock2 | tt | 01_f0_vtune0.6023 | free-running | 130 | 10e-12 | 20.1 | f0 0.999978 GHz |
+| lock2 | tt | 02_fin | fin | 588 | 10e-12 | 96.2 | locked, 1.000000 GHz |
+| lock2 | tt | 03_fin1.8500 | edge check | 130 | 10e-12 | 19.6 | locked, 0.925019 GHz |
+| lock2 | tt | 04_fin1.7000 | edge check | 130 | 10e-12 | 22.5 | locked, 0.850013 GHz |
+| lock2 | tt | 05_fin1.5500 | edge check | 130 | 10e-12 | 25.0 | locked, 0.774949 GHz |
+| lock2 | tt | 06_fin1.5450 | edge check | 130 | 10e-12 | 28.3 | unlocked, 0.801936 GHz |
+| lock2 | tt | 07_fin2.1817 | edge check | 130 | 10e-12 | 18.3 | locked, 1.090856 GHz |
+| lock2 | tt | 08_fin2.3633 | edge check | 130 | 10e-12 | 17.7 | locked, 1.181688 GHz |
+| lock2 | tt | 09_fin2.5450 | edge check | 130 | 10e-12 | 18.9 | locked, 1.272640 GHz |
+| lock2 | tt | 10_fin2.5500 | edge check | 130 | 10e-12 | 16.5 | detectors disagree, 1.267069 GHz |
+| freerun | ff_cold | freerun | free-running | 60 | 10e-12 | 12.7 |  |
+| freerun | ff_cold | gain | start-up gain | 0 | - | 0.4 |  |
+| freerun | ss_hot | freerun | free-running | 60 | 10e-12 | 9.2 |  |
+| freerun | ss_hot | gain | start-up gain | 0 | - | 0.4 |  |
+| freerun | tt | freerun | free-running | 60 | 10e-12 | 9.3 |  |
+| freerun | tt | gain | start-up gain | 0 | - | 0.5 |  |
+| freerun | tt_sample_1 | freerun | sample | 40 | 10e-12 | 7.0 |  |
+| freerun | tt_sample_2 | freerun | sample | 40 | 10e-12 | 6.5 |  |
+| freerun | tt_sample_3 | freerun | sample | 40 | 10e-12 | 6.2 |  |
+| freerun | tt_sample_4 | freerun | sample | 40 | 10e-12 | 6.7 |  |
+| freerun | tt_sample_5 | freerun | sample | 40 | 10e-12 | 6.4 |  |
+| freerun | tt_sample_6 | freerun | sample | 40 | 10e-12 | 8.7 |  |
+| freerun | tt_sample_7 | freerun | sample | 40 | 10e-12 | 8.6 |  |
+| freerun | tt_sample_8 | freerun | sample | 40 | 10e-12 | 6.8 |  |
+| freerun | tt_sample_9 | freerun | sample | 40 | 10e-12 | 7.4 |  |
+| freerun | tt_sample_10 | freerun | sample | 40 | 10e-12 | 6.8 |  |
+| freerun | tt_sample_11 | freerun | sample | 40 | 10e-12 | 6.8 |  |
+| freerun | tt_sample_12 | freerun | sample | 40 | 10e-12 | 6.5 |  |
+| freerun | tt_sample_13 | freerun | sample | 40 | 10e-12 | 7.9 |  |
+| freerun | tt_sample_14 | freerun | sample | 40 | 10e-12 | 7.0 |  |
+| freerun | tt_sample_15 | freerun | sample | 40 | 10e-12 | 6.5 |  |
+| freerun | tt_sample_16 | freerun | sample | 40 | 10e-12 | 8.1 |  |
+| freerun | tt_sample_17 | freerun | sample | 40 | 10e-12 | 6.0 |  |
+| freerun | tt_sample_18 | freerun | sample | 40 | 10e-12 | 6.0 |  |
+| freerun | tt_sample_19 | freerun | sample | 40 | 10e-12 | 6.5 |  |
+| freerun | tt_sample_20 | freerun | sample | 40 | 10e-12 | 7.3 |  |
+| freerun | tt_sample_21 | freerun | sample | 40 | 10e-12 | 6.8 |  |
+| freerun | tt_sample_22 | freerun | sample | 40 | 10e-12 | 6.1 |  |
+| freerun | tt_sample_23 | freerun | sample | 40 | 10e-12 | 8.4 |  |
+| freerun | tt_sample_24 | freerun | sample | 40 | 10e-12 | 7.2 |  |
+| freerun | tt_sample_25 | freerun | sample | 40 | 10e-12 | 6.8 |  |
+| freerun | tt_sample_26 | freerun | sample | 40 | 10e-12 | 6.9 |  |
+| freerun | tt_sample_27 | freerun | sample | 40 | 10e-12 | 6.7 |  |
+| freerun | tt_sample_28 | freerun | sample | 40 | 10e-12 | 6.3 |  |
+| freerun | tt_sample_29 | freerun | sample | 40 | 10e-12 | 7.3 |  |
+| freerun | tt_sample_30 | freerun | sample | 40 | 10e-12 | 6.3 |  |

@@ -159,7 +159,8 @@ if {$what in {kinds all}} {
     dict for {kk v} $byk {
         lassign $kk b k
         lassign $v n per cpu
-        set rate [expr {$per > 0 ? [format %.2f [expr {100 * $cpu / $per}]] : "-"}]
+        set rate -
+        if {$per > 0} { set rate [format %.2f [expr {100 * $cpu / $per}]] }
         puts [format "| %s | %s | %d | %.0f | %.1f | %s | %.1f %% |" $b $k $n $per $cpu $rate [expr {100 * $cpu / $total}]]
     }
     puts [format "\nall runs: %d, %.1f CPU s (%.1f CPU-min)" [llength $rows] $total [expr {$total / 60}]]

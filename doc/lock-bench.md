@@ -578,7 +578,7 @@ By bench and kind, over the corners:
 | bench | kind | runs | periods | CPU s | CPU s per 100 periods | share |
 |---|---|---|---|---|---|---|
 | lock4 | free-running | 3 | 390 | 61.8 | 15.84 | 1.5 % |
-| lock4 | fin | 3 | 2064 | 334.3 | 16.2 | 8.0 % |
+| lock4 | fin | 3 | 2064 | 334.3 | 16.20 | 8.0 % |
 | lock4 | edge check | 24 | 4068 | 632.1 | 15.54 | 15.1 % |
 | lock4 | chase | 16 | 2080 | 317.8 | 15.28 | 7.6 % |
 | lock4 | settled false | 18 | 11047 | 1727.0 | 15.63 | 41.2 % |
@@ -599,7 +599,7 @@ all runs: 130, 4187.2 CPU s (69.8 CPU-min). Where the CPU goes:
 - The chase's short runs take 8 %.
 - The free-running bench takes 6 %, mostly its 30 mismatch samples.
 
-Every kind costs 14 to 17 CPU-s per 100 output periods at the 10 ps step. So the cost is the
+Every kind costs 15.3 to 17.4 CPU-s per 100 output periods at the 10 ps step. So the cost is the
 count of periods, and nothing else of note. The grid's two points inside each stored edge
 (runs 03, 04, 07 and 08 of each lock pass) took 241.2 CPU-s in `lock4` and 241.5 in `lock2`:
 11.5 % of the total.
@@ -618,8 +618,9 @@ the pass stays the same.
 | a shorter time constant for the input bias network (pseudo-resistor times coupling), so that the settled runs at fin shorten | not attempted: it changes the cell, its layout and every stored edge | - | the runs at fin are 15 % of the total | not yet |
 | warm starts of the slow bias nodes and one undriven ring state per corner (R5-4) | not attempted | - | each short run's 10 start-up periods, about 8 % of it | no: no warm start was added, and every run still starts from the DC point with only the slow bias nodes set (`.ic`) |
 
-The time step changes readings before it changes the period count. Section 4 found the same
-decisions at 20 ps at seven points of the first cell; on this cell two `lock2` edges move.
+At 20 ps a run takes half the time points of 10 ps, and its CPU fell by 24 % (`lock2` at
+ss_hot) to 43 % (the chase deck), but its readings moved. Section 4 found the same decisions
+at 20 ps at seven points of the first cell; on this cell two `lock2` edges moved.
 
 ### 12.4 The budget
 

@@ -973,6 +973,21 @@ second simulation (issue 30, "Repairs after sizing"):
      - ``studies/bench_variant.tcl``, variant step20, ``lock2`` at three corners on the sign-off
        run of 3580eda (the lock bench record, section 12.3); ``studies/bench_compare.tcl`` on
        the sign-off runs of 3580eda and 7c4b3d0 for the solver
+   * - RS17
+     - the extraction writes every finger as its own transistor, with the layout's dummies:
+       184 instances where the schematic has 54. The transistor models take most of a run's
+       CPU, once for each instance, so every lock run paid about three and a half times for the
+       same circuit
+     - high
+     - the lock runs read the extraction with its parallel fingers merged into one instance of
+       ``m`` fingers each, the areas and perimeters summed on each net, and the dummies whose
+       four terminals share one net left out (``heamix::netlist::merge``). Mismatch is drawn once
+       an instance, so the free-running bench's samples read the netlist as given
+     - ``tests/netlist.test``, merge-1.* to merge-3.* (the sums by hand, both orders, the lines
+       left as written); ``tests/bench.test``, bench-12.merge_same (a run of the extracted cell
+       as given and merged: 1 ppm, 0.1 ps); ``studies/bench_compare.tcl`` on a sign-off run
+       with the merge and the CI run of 6f4fac1 (94 lock runs, every verdict the same; the lock
+       bench record, section 13.3)
    * - R5-4
      - a warm start from a locked run tests hold, not acquisition (the plan's review, R5-4)
      - high
@@ -989,7 +1004,8 @@ second simulation (issue 30, "Repairs after sizing"):
        take 41 % of the benches' CPU, edge checks 27 %, the runs at fin 15 %, chases 8 % and the
        free-running bench 6 %. KLU took 7 to 14 % off with no reading changed. 20 ps was
        rejected (RS16). The inner edge points (11.5 %) and the bias network's time constant
-       (the runs at fin) are not taken yet, so issue 32 stays open
+       (the runs at fin) are not taken. A lever not on the list, the extraction's fingers
+       merged (RS17), cut each lock run's CPU to 28 to 31 % with every verdict the same
      - the cost table (``studies/bench_cost.tcl`` on the sign-off run of 3580eda, the lock
        bench record, sections 12.2 and 12.5); the clean-clone CI on 2 cores of the commit
        that lands KLU (the lock bench record, section 11)

@@ -46,6 +46,11 @@ namespace eval heamix::bench {
     # Peak differential drive when the caller names none: the specification's vinj.
     variable vinj           0.3
     variable cell           heamix_ilfd4
+    # The lock runs read the cell's netlist with its parallel transistors merged and its
+    # dummies left out (heamix::netlist::merge): on the signed-off cell's extraction, 184
+    # transistor instances become 54, and a run takes about a third of the CPU (the lock
+    # bench record, section 13). 0 runs the netlist as given.
+    variable merge_parallel 1
     # The run at fin settles the slow bias of the driven path first, and every later
     # run of the corner starts from the means this run reads (.ic), and reads them again.
     # On the first cell the divide-by-4 gate bias settled with tau of about 200 ns after
@@ -394,12 +399,42 @@ proc heamix::bench::context {d corner vdd ratio vinj} {
     return $ctx
 }
 
-# The corner's header, written into dir, and the netlist, both by full path.
+# The corner's header, written into dir, and the netlist, both by full path: the
+# netlist's merged copy in dir (merged_netlist).
 proc heamix::bench::attach {ctx kit dir netlist} {
     set hdr [file join $dir header_[dict get $ctx corner].spice]
     ::heamix::write_file $hdr [::heamix::spice::header $kit [dict get $ctx corner]]
     dict set ctx header [file normalize $hdr]
-    dict set ctx netlist [file normalize $netlist]
+    merged_netlist $ctx $kit $dir $netlist
+}
+
+# The netlist that the runs of ctx read: with merge_parallel, the cell's netlist with its
+# parallel transistors merged (heamix::netlist::merge), written into dir as
+# <cell>_merged.spice; else the netlist as given. netlist_from names the netlist given,
+# for the decks' comment and the first progress line, and merge_note the counts, which
+# progress_start prints under that line.
+proc heamix::bench::merged_netlist {ctx kit dir netlist} {
+    variable merge_parallel
+    variable cell
+    set netlist [file normalize $netlist]
+    dict set ctx netlist $netlist
+    dict set ctx netlist_from $netlist
+    if {!$merge_parallel} { return $ctx }
+    if {![file isfile $netlist] || ![file readable $netlist]} { ::heamix::fail "no netlist '$netlist'" }
+    set facts [::heamix::kit $kit]
+    set f [open $netlist r]
+    set text [::read $f]
+    close $f
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+        ::heamix::fail "netlist '[file tail $netlist]' defines no subcircuit $cell"
+    }
+    set m [::heamix::netlist::merge $text [list [dict get $facts nfet] [dict get $facts pfet]]]
+    set out [file normalize [file join $dir ${cell}_merged.spice]]
+    ::heamix::write_file $out "* Written by heamix::bench from [file tail $netlist] with its parallel transistors merged\
+        (heamix::netlist::merge); do not edit.\n[dict get $m text]\n"
+    dict set ctx merge_note [format "merged: the netlist's %d transistor instances run as %d in %s (%d dummies with every terminal on one net left out, %d as written)" \
+        [dict get $m transistors] [dict get $m instances] [file tail $out] [dict get $m dropped] [dict get $m as_written]]
+    dict set ctx netlist $out
     return $ctx
 }
 
@@ -451,8 +486,13 @@ proc heamix::bench::progress_start {ctx planned {what ""}} {
     variable progress
     if {$what eq ""} { set what "lock [dict get $ctx corner]" }
     set progress [dict create done 0 planned [lindex $planned 0]]
-    puts [format "%s: netlist %s, runs in %s, %s" $what [dict get $ctx netlist] \
+    set netlist [dict get $ctx netlist]
+    if {[dict exists $ctx netlist_from]} { set netlist [dict get $ctx netlist_from] }
+    puts [format "%s: netlist %s, runs in %s, %s" $what $netlist \
         [dict get $ctx dir] [lindex $planned 1]]
+    if {[dict exists $ctx merge_note] && [dict get $ctx merge_note] ne ""} {
+        puts "  [dict get $ctx merge_note]"
+    }
     flush stdout
 }
 
@@ -564,7 +604,7 @@ proc heamix::bench::deck {ctx pt} {
     subst {[dict get $q title]
 * Written by heamix::bench; one run of heamix::bench lock.
 .include [dict get $ctx header]
-.include [dict get $ctx netlist]
+[netlist_comment $ctx].include [dict get $ctx netlist]
 
 * supplies and bias; IBIAS is drawn from VDD, so the supply current includes it
 VDD    VDD    0      [dict get $q vdd]
@@ -595,6 +635,12 @@ rusage time tranpoints
 .endc
 .end
 }
+}
+
+# The deck's line before the netlist's .include when the runs read a merged copy.
+proc heamix::bench::netlist_comment {ctx} {
+    if {![dict exists $ctx netlist_from] || [dict get $ctx netlist_from] eq [dict get $ctx netlist]} { return "" }
+    return "* the cell: [dict get $ctx netlist_from], its parallel transistors merged (heamix::netlist::merge)\n"
 }
 
 # The pieces of one point's deck, as a dict of SPICE text: title, vdd, ibias, vtune,

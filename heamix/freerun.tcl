@@ -225,7 +225,7 @@ proc heamix::freerun::deck {ctx cycles seed} {
     subst {* $::heamix::bench::cell free-running run, $what, window $cycles periods of fo
 * Written by heamix::freerun; one run of heamix::bench freerun.
 .include [dict get $ctx header]
-.include [dict get $ctx netlist]
+[::heamix::bench::netlist_comment $ctx].include [dict get $ctx netlist]
 
 [cell_lines $ctx]
 * start-up kick into OUT0P, [format %.3g [expr {$q * 1e18}]] aC (10 ps edges), about 1 mV on the ring node
@@ -562,7 +562,9 @@ proc heamix::freerun::said {f} {
 
 # Bench freerun under the sign-off command: one corner, or one mismatch sample when
 # SIGNOFF_SEED holds its number (the header then draws the sample): the transient
-# with $SIGNOFF_NETLIST, and on a corner run the gain run, both with $SIGNOFF_HEADER,
+# with $SIGNOFF_NETLIST as given (mismatch is drawn once for each instance, so the
+# samples read every finger, and the corner runs read the same netlist as its samples;
+# the lock benches read a merged copy), and on a corner run the gain run, both with $SIGNOFF_HEADER,
 # working in $SIGNOFF_DIR. The trim is the corner's stored one, fixed over samples.
 proc heamix::freerun::signoff {d} {
     global env

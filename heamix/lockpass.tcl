@@ -316,7 +316,8 @@ proc heamix::bench::figure_lines {p {mode tclsh}} {
 # ------------------------------------------------------------------------------
 
 # Bench lock4 or lock2 under the sign-off command: one corner, named by SIGNOFF_CORNER,
-# with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, working in $SIGNOFF_DIR.
+# with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (its parallel transistors merged into a copy
+# in $SIGNOFF_DIR: merged_netlist), working in $SIGNOFF_DIR.
 proc heamix::bench::signoff {d ratio} {
     global env
     set d [::heamix::check $d]
@@ -339,8 +340,8 @@ proc heamix::bench::signoff {d ratio} {
         ::heamix::fail "SIGNOFF_FIN $fin Hz is not the design's fin $design_fin Hz"
     }
     dict set ctx header [file normalize $env(SIGNOFF_HEADER)]
-    dict set ctx netlist [file normalize $env(SIGNOFF_NETLIST)]
     dict set ctx dir [file normalize $env(SIGNOFF_DIR)]
+    set ctx [merged_netlist $ctx [dict get $d kit] [dict get $ctx dir] $env(SIGNOFF_NETLIST)]
     dict set ctx jobs [::heamix::spice::cores]
     progress_start $ctx [planned_runs $ctx 1]
     puts [figure_lines [pass $ctx 1] signoff]

@@ -81,3 +81,161 @@ proc heamix::netlist::spice {d} {
 proc heamix::netlist::write {d path} {
     heamix::write_file $path [spice $d]
 }
+
+# ------------------------------------------------------------------------------
+# Parallel transistors merged, for the benches
+# ------------------------------------------------------------------------------
+
+# The extraction writes each finger of a transistor as its own instance, and the layout's
+# dummies as instances too: the signed-off cell's 184 transistor instances are 54 groups
+# of parallel fingers and 10 dummies with every terminal on one net. A bench spends most
+# of its CPU in the transistor models, once for each instance. merge returns text with
+# each group written as one instance of the kit's device with m set to the group's finger
+# count, and the dummies left out; every net stays, and the cell's ports and nodes keep
+# their names (instance names do not).
+#
+# Fingers group where the model, the gate, the body, the pair of source and drain nets
+# (either way round) and every other parameter, as written, are the same. The merged
+# instance takes the first finger's name and orientation; its ad, as, pd and ps are the
+# group's drain and source areas and perimeters on each net, summed over the fingers
+# (ad of a finger drawn the other way round counts on its source's net) and divided by
+# the finger count, so that m times them is the sum: a junction's capacitance and current
+# are linear in its area and perimeter. A dummy whose drain, gate, source and body are one
+# net carries no current and no charge between two nets. Each group's sum is exact for
+# the transistor's currents and charges, whose fingers see the same voltages; the lock
+# bench record, section 13, compares the merged and the written netlist run for run.
+#
+# models: the kit's transistor subcircuit names (nfet, pfet); other lines, subcircuit
+# calls included, pass as written. A transistor whose parameters are not each key=number,
+# or that lacks one of ad, as, pd and ps, stays as written and is counted. Mismatch is
+# drawn once for each instance, so a merged netlist is for corner runs: the sign-off's
+# mismatch samples read the netlist as written.
+# Returns {text TEXT transistors N instances N dropped N as_written N}.
+proc heamix::netlist::merge {text models} {
+    set models [lmap m $models { string tolower $m }]
+    # logical lines: a '+' line continues the element line before it
+    set lines {}
+    foreach raw [split $text \n] {
+        if {[regexp {^\+(.*)$} $raw -> rest] && [llength $lines]} {
+            # the last element line, over any comment lines between
+            for {set j [expr {[llength $lines] - 1}]} {$j >= 0} {incr j -1} {
+                if {![string match {\**} [lindex $lines $j]]} break
+            }
+            if {$j >= 0} {
+                lset lines $j "[lindex $lines $j] [string trim $rest]"
+                continue
+            }
+        }
+        lappend lines $raw
+    }
+    set scope ""
+    set groups [dict create]   ;# key -> {first-index members}
+    set role [dict create]     ;# line index -> first | member | dropped
+    set nmos 0; set ndrop 0; set nwritten 0
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set ln [lindex $lines $i]
+        set words [regexp -all -inline {\S+} $ln]
+        set w0 [string tolower [lindex $words 0]]
+        if {$w0 eq ".subckt"} { set scope [string tolower [lindex $words 1]]; continue }
+        if {$w0 eq ".ends"} { set scope ""; continue }
+        if {![string match x* $w0] || [llength $words] < 6} continue
+        if {[string tolower [lindex $words 5]] ni $models} continue
+        incr nmos
+        set dev [merge_device $words]
+        if {$dev eq ""} { incr nwritten; continue }
+        lassign $dev name d g s b model other geo m
+        set nets [lmap n [list $d $g $s $b] { string tolower $n }]
+        if {[llength [lsort -unique $nets]] == 1} {
+            dict set role $i dropped
+            incr ndrop
+            continue
+        }
+        lassign $nets dl gl sl bl
+        set key [list $scope [string tolower $model] $gl $bl [lsort [list $dl $sl]] $other]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [list $i {}]
+            dict set role $i first
+        } else {
+            dict set role $i member
+        }
+        dict set groups $key [list [lindex [dict get $groups $key] 0] \
+            [concat [lindex [dict get $groups $key] 1] [list [list $i $dev]]]]
+    }
+    # each group's merged line, at its first finger's place
+    set merged [dict create]
+    dict for {key grp} $groups {
+        lassign $grp first members
+        lassign [lindex $members 0 1] name0 d0 g0 s0 b0 model0 other0
+        set dk [string tolower $d0]; set sk [string tolower $s0]
+        set area [dict create $dk 0.0 $sk 0.0]
+        set per [dict create $dk 0.0 $sk 0.0]
+        set k 0.0
+        set names {}
+        foreach mem $members {
+            lassign [lindex $mem 1] name d g s b model other geo m
+            lappend names $name
+            lassign $geo ad as pd ps
+            set dn [string tolower $d]; set sn [string tolower $s]
+            dict set area $dn [expr {[dict get $area $dn] + $m * $ad}]
+            dict set area $sn [expr {[dict get $area $sn] + $m * $as}]
+            dict set per $dn [expr {[dict get $per $dn] + $m * $pd}]
+            dict set per $sn [expr {[dict get $per $sn] + $m * $ps}]
+            set k [expr {$k + $m}]
+        }
+        if {[llength $members] == 1} {
+            dict set merged $first [lindex $lines $first]
+            continue
+        }
+        if {$dk eq $sk} {
+            set ad [expr {[dict get $area $dk] / 2.0 / $k}]; set as $ad
+            set pd [expr {[dict get $per $dk] / 2.0 / $k}]; set ps $pd
+        } else {
+            set ad [expr {[dict get $area $dk] / $k}]; set as [expr {[dict get $area $sk] / $k}]
+            set pd [expr {[dict get $per $dk] / $k}]; set ps [expr {[dict get $per $sk] / $k}]
+        }
+        set mm [expr {$k == round($k) ? int(round($k)) : [format %.10g $k]}]
+        dict set merged $first [format "* %s: %d parallel instances merged, %s\n%s %s %s %s %s %s %s ad=%.10g pd=%.10g as=%.10g ps=%.10g m=%s" \
+            $name0 [llength $members] [join $names] \
+            $name0 $d0 $g0 $s0 $b0 $model0 [join $other0] $ad $pd $as $ps $mm]
+    }
+    set out {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {![dict exists $role $i]} { lappend out [lindex $lines $i]; continue }
+        switch [dict get $role $i] {
+            first   { lappend out [dict get $merged $i] }
+            dropped { lappend out "* [lindex [regexp -all -inline {\S+} [lindex $lines $i]] 0]: dropped, every terminal on one net" }
+            member  {}
+        }
+    }
+    dict create text [join $out \n] transistors $nmos \
+        instances [expr {[dict size $groups] + $nwritten}] dropped $ndrop as_written $nwritten
+}
+
+# One transistor line's words as {name d g s b model other {ad as pd ps} m}: other, the
+# parameters but ad, as, pd, ps and m, as key=value in their order. "" when a parameter
+# is not key=number or one of ad, as, pd and ps is missing: the line stays as written.
+proc heamix::netlist::merge_device {words} {
+    lassign $words name d g s b model
+    set other {}
+    set geo [dict create]
+    set m 1.0
+    foreach w [lrange $words 6 end] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $w -> k v]} { return "" }
+        if {![string is double -strict $v]} { return "" }
+        set k [string tolower $k]
+        switch -- $k {
+            ad - as - pd - ps {
+                if {[dict exists $geo $k] || $v < 0} { return "" }
+                dict set geo $k $v
+            }
+            m {
+                if {$v <= 0} { return "" }
+                set m $v
+            }
+            default { lappend other "$k=$v" }
+        }
+    }
+    foreach k {ad as pd ps} { if {![dict exists $geo $k]} { return "" } }
+    list $name $d $g $s $b $model $other \
+        [list [dict get $geo ad] [dict get $geo as] [dict get $geo pd] [dict get $geo ps]] $m
+}

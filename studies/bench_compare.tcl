@@ -5,8 +5,9 @@
 # SPEC_A and SPEC_B are two sign-off runs' spec folders (build/signoff/ilfd4_sky130/spec),
 # for example before and after a change of the decks that must decide as before. For each
 # pass of lock4 and lock2 (each corner) it pairs the runs by their folder's name, which
-# holds the order, the kind and the drive: a run only one side holds is a different path
-# and is listed. For each pair it compares the verdict and the output frequencies (detector
+# holds the order, the kind and the drive, or by order and kind with drives within 100 ppm
+# (pair_runs: a chase steps from the ring's own frequency); a run only one side holds is a
+# different path and is listed. For each pair it compares the verdict and the output frequencies (detector
 # 1's and the false-lock line's), and prints the largest relative difference of each. For
 # every corner and sample of the three benches it compares the figures ('name = number'
 # lines of the command's log) and prints each one that differs, with both values; a figure
@@ -38,6 +39,39 @@ proc rel {a b} {
     expr {abs($a - $b) / max(abs($a), abs($b))}
 }
 
+# Pairs two passes' run folders: by name; else a folder of one side with one of the other
+# whose name is the same up to its drive (the number that ends it: NN_x3_chase2.999313)
+# and whose drive lies within drive_tol of it, the closest first. A chase follows the
+# ring's own frequency, so a pass whose ring runs a few ppm apart steps to drives a few
+# ppm apart at the same step. Returns {pairs onlyA onlyB}, each pair {nameA nameB
+# relative-drive-difference}, sorted by A's name.
+set drive_tol 1e-4
+proc pair_runs {ra rb} {
+    global drive_tol
+    set pairs {}
+    set la {}
+    foreach r [lsort -dictionary $ra] {
+        if {$r in $rb} { lappend pairs [list $r $r 0.0] } else { lappend la $r }
+    }
+    set lb [lmap r [lsort -dictionary $rb] { expr {$r in $ra ? [continue] : $r} }]
+    set onlya {}
+    foreach r $la {
+        set best ""
+        if {[regexp {^(.*?)([0-9]+\.[0-9]+)$} $r -> stem drive]} {
+            set bestd $drive_tol
+            foreach q $lb {
+                if {![regexp {^(.*?)([0-9]+\.[0-9]+)$} $q -> qs qd] || $qs ne $stem} continue
+                set d [expr {abs($qd - $drive) / $drive}]
+                if {$d <= $bestd} { set best $q; set bestd $d }
+            }
+        }
+        if {$best eq ""} { lappend onlya $r; continue }
+        lappend pairs [list $r $best $bestd]
+        set lb [lsearch -all -inline -not -exact $lb $best]
+    }
+    list [lsort -dictionary -index 0 $pairs] $onlya $lb
+}
+
 proc compare {a b} {
     set only {}
     set verdicts 0
@@ -49,6 +83,8 @@ proc compare {a b} {
     set cpu_b 0.0
     set figs_same 0
     set figs_differ {}
+    set near 0
+    set worst_drive 0.0
     foreach bench {lock4 lock2 freerun} {
         set corners [lsort -unique [concat \
             [glob -nocomplain -types d -tails -directory [file join $a $bench] *] \
@@ -59,12 +95,16 @@ proc compare {a b} {
             set db [file join $b $bench $c]
             set ra [glob -nocomplain -types d -tails -directory $da *]
             set rb [glob -nocomplain -types d -tails -directory $db *]
-            foreach r [lsort -dictionary [lsort -unique [concat $ra $rb]]] {
+            lassign [pair_runs $ra $rb] paired ona onb
+            foreach r $ona { lappend only "$bench/$c/$r only in A" }
+            foreach r $onb { lappend only "$bench/$c/$r only in B" }
+            foreach pr $paired {
+                lassign $pr r rbn dd
                 set fa [file join $da $r]
-                set fb [file join $db $r]
-                if {![file isdirectory $fa] || ![file isdirectory $fb]} {
-                    lappend only "$bench/$c/$r only in [expr {[file isdirectory $fa] ? "A" : "B"}]"
-                    continue
+                set fb [file join $db $rbn]
+                if {$r ne $rbn} {
+                    incr near
+                    set worst_drive [expr {max($worst_drive, $dd)}]
                 }
                 set cpu_a [expr {$cpu_a + [heamix::spice::cpu_seconds $fa]}]
                 set cpu_b [expr {$cpu_b + [heamix::spice::cpu_seconds $fb]}]
@@ -91,7 +131,7 @@ proc compare {a b} {
             }
         }
     }
-    puts "lock runs paired by folder name: $pairs; the same verdict: $verdicts; another: [llength $differ]"
+    puts "lock runs paired: $pairs, of them $near by number and kind with drives apart by at most [format %.3g $worst_drive] (relative); the same verdict: $verdicts; another: [llength $differ]"
     foreach l $differ { puts "  $l" }
     puts "runs in one only: [llength $only]"
     foreach l $only { puts "  $l" }

@@ -11,6 +11,8 @@
 #
 # Variants, each a set of the bench's own settings (heamix/bench.tcl, falselock.tcl):
 #   base       none: the pass as committed
+#   unmerged   the netlist as the sign-off command gives it, each finger its own instance,
+#              not merged (heamix::bench::merge_parallel 0: the pass before the merge)
 #   sparse     ngspice's default solver, Sparse, in place of KLU (the pass before KLU)
 #   step20     the largest time step 20 ps for every lock run, not 10 ps
 #   tau3       the false-lock judgement's settled runs 3 tau of the narrowest lock, not 4.5
@@ -24,6 +26,7 @@ package require heamix
 
 set variants {
     base       {}
+    unmerged   {::heamix::bench::merge_parallel 0}
     sparse     {::heamix::bench::spice_options {}}
     step20     {::heamix::bench::tmax 20e-12}
     tau3       {::heamix::falselock::settle_tau 3.0}

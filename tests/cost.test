@@ -144,7 +144,7 @@ test cost-3.same {two copies of one spec folder: every verdict and figure the sa
         [regexp -inline -line {^figures.*$} $out]
 } -cleanup {
     file delete -force $a $b
-} -result {0 {{lock runs paired by folder name: 6; the same verdict: 6; another: 0}} {{largest relative difference of a paired run's fout: 0; of its fitted output frequency: 0}} {{figures printed alike: 8; other than cpu_s, differing or in one only: 0}}}
+} -result {0 {{lock runs paired: 6, of them 0 by number and kind with drives apart by at most 0 (relative); the same verdict: 6; another: 0}} {{largest relative difference of a paired run's fout: 0; of its fitted output frequency: 0}} {{figures printed alike: 8; other than cpu_s, differing or in one only: 0}}}
 
 # The largest difference over two runs that differ, each the larger in turn: edges scaled by
 # 1e-4 and 3e-4 move fout by about 1e-4 and 3e-4 of itself; the larger must be reported
@@ -179,6 +179,33 @@ test cost-3.verdict {a run that reads otherwise and a run in one folder only are
 } -cleanup {
     file delete -force $a $b
 } -result {0 1 1 1}
+
+# A chase steps from the ring's own frequency, so a second pass's drives may lie a few ppm
+# from the first's: the run 04_x3_chase2.900000 renamed to a drive 50 ppm away (2.900145)
+# pairs by its number and kind and the pairing reports 5e-5; renamed 150 ppm away (2.900435),
+# beyond the 100 ppm pairing tolerance, it is a run of one side only. Another number at the
+# same drive (07_x3_chase2.900000) is another run. Each renaming is made in B and in A in
+# turn, so that either side may hold the other drive.
+foreach {tag side to want} {
+    near_b    b 04_x3_chase2.900145 {0 1 0 5e-05}
+    near_a    a 04_x3_chase2.900145 {0 1 0 5e-05}
+    far_b     b 04_x3_chase2.900435 {0 0 2 0}
+    far_a     a 04_x3_chase2.900435 {0 0 2 0}
+    number_b  b 07_x3_chase2.900000 {0 0 2 0}
+} {
+    test cost-3.pair_$tag "runs paired by number and kind within 100 ppm of drive: $tag" -body {
+        set a [spec_folder [scratch cmp-a]]
+        set b [spec_folder [scratch cmp-b]]
+        set t [file join [set $side] lock4 tt]
+        file rename [file join $t 04_x3_chase2.900000] [file join $t $to]
+        lassign [study bench_compare $a $b] rc out
+        regexp -line {^lock runs paired: \d+, of them (\d+) by number and kind with drives apart by at most (\S+) } $out -> near drive
+        regexp -line {^runs in one only: (\d+)$} $out -> only
+        list $rc $near $only [format %.2g $drive]
+    } -cleanup {
+        file delete -force $a $b
+    } -result $want
+}
 
 test cost-3.missing {a paired run with no CPU record fails naming it} -body {
     set a [spec_folder [scratch cmp-a]]

@@ -508,6 +508,7 @@ marks a figure this record does not give.
 | bf64eed | 45 min 41 s | 839, 0, 2 (the same listed misses) | 40.3 | 5.2 | nothing heavy | issue 23: the xschem views, their netlist the schematic of record, the testbench's case (two ngspice runs, 24 and 26 s each when run alone outside CI); the tests beside the sign-off; user time 85.6 min; SIGNOFF OPEN, with `false_lock` open; over the 45-minute goal by 41 s and within the 60-minute limit |
 | a72c463 | 48 min 55 s | 839, 0, 2 (the same listed misses) | 44.2 | 4.5 | nothing heavy | the final code of issue 23 (bf64eed with a refused double quote, comments and a test line); user time 92.6 min, against 85.6 min an hour earlier for nearly the same work: the machine ran slower; SIGNOFF OPEN, with `false_lock` open; over the 45-minute goal, within the 60-minute limit |
 | be39348 | 50 min 0 s | 840, 0, 2 (the same listed misses) | 44.8 | 5.1 | nothing heavy | the final code of issue 23 (a72c463 with one table of the stage's joins, xschem's non-zero exit a failure, case schematic-2.garbled_sheet); user time 94.3 min; SIGNOFF OPEN, with `false_lock` open; over the 45-minute goal, within the 60-minute limit |
+| 6f4fac1 | 68 min 1 s | 855, 0, 2 (the same listed misses) | 61.1 | 6.8 | the sign-off run of section 13.3 on cores 2 to 7, then test files on cores 4 to 7 | KLU and the cost studies (issue 32, first part); user time 128.9 min: every core of the machine was busy, so this time does not measure the commit; SIGNOFF OPEN, with `false_lock` open; over the 60-minute limit on that loaded machine. Its spec folder is the reference of section 13.3 |
 
 The spec stage alone moved from 31.5 min (8e50e87) to 36.3 min (deafec5) between runs of the
 same benches.
@@ -628,8 +629,9 @@ With KLU, a whole sign-off run costs 64.7 CPU-min in its runs; the table's run c
 issue asks for half: about 35 CPU-min, and CI within 30 minutes on 2 cores. KLU gives 7 to
 14 %. The next levers are the inner edge points (11.5 %), the bias network's time constant
 (the runs at fin, 15 %) and the settled false-lock runs (41 %, already sized by Adler). None of
-them is taken here. The issue stays open. The CI time of the commit that lands KLU is in
-section 11.
+them is taken here. The CI time of the commit that lands KLU is in section 11. Section 13
+adds a lever that the issue did not list: the transistor count of the netlist that every run
+reads.
 
 ### 12.5 Every run of the table's run
 
@@ -771,3 +773,90 @@ of the run.
 | freerun | tt_sample_28 | freerun | sample | 40 | 10e-12 | 6.3 |  |
 | freerun | tt_sample_29 | freerun | sample | 40 | 10e-12 | 7.3 |  |
 | freerun | tt_sample_30 | freerun | sample | 40 | 10e-12 | 6.3 |  |
+
+## 13. The fingers of the extraction, merged
+
+This section is the second part of issue 32. Every lock run of `lock4` and `lock2` now reads the
+extracted cell with its parallel transistors merged (`heamix::netlist::merge`, called by
+`heamix::bench::merged_netlist`). The free-running bench under the sign-off command still reads
+the netlist as given (13.4).
+
+### 13.1 What the runs read before
+
+Section 12.2 found that every kind of run costs about the same per output period, and that
+the transistor models take most of a run's CPU. The extraction that the sign-off command gives
+the benches (`cells.spice` in each bench folder) writes every finger as its own instance: 184
+transistor instances, 6 MIM capacitors and 304 parasitic capacitors. The schematic has 54
+transistors. Each finger carries its own drain and source areas (an outer finger's source is
+0.62 um2, a shared one 0.33 um2), and the layout's dummies are instances too. Ten of them have
+their drain, gate, source and body all on one net (VSS or VDD).
+
+### 13.2 The merge
+
+Fingers group where the model, the gate net, the body net, the pair of drain and source nets
+(either way round) and every other parameter as written are the same. Each group becomes one
+instance of the kit's device with `m` set to its finger count. Its `ad`, `as`, `pd` and `ps`
+are the group's areas and perimeters on each net, summed over the fingers and divided by the
+count, so that `m` times them gives the sum back. A junction's capacitance and current are
+linear in its area and perimeter, and the fingers of a group see the same voltages, so the
+group's currents and charges are the sum of its fingers'. The ten dummies on one net carry no
+current and no charge between two nets, and are left out. Every net keeps its name: the
+`.ic` of the slow bias nodes and the kick into `x1.out0p` reach the same nodes. On the
+signed-off cell the 184 instances become 54. A transistor whose parameters the merge cannot
+read (a scale word, an expression, a missing `ad`) stays as written, and the bench's progress
+line counts it. `tests/netlist.test` (merge-1.* to merge-3.*) checks the sums by hand on
+`tests/cases/merge_fingers.spice`, with the fingers in both orders.
+
+Mismatch is drawn once for each instance: the kit's mismatch term divides by the instance's
+own area, and `m` does not enter it. So a merged netlist is for corner runs only. The
+free-running bench under the sign-off command reads the netlist as given, for its 30
+mismatch samples and for its corner runs alike.
+
+### 13.3 Runs
+
+One run at a time, each ngspice alone on a core (cores 2 and 3, the machine otherwise idle,
+2026-12-25), on the decks of the CI run of 6f4fac1 at tt with only the included netlist
+changed:
+
+| run | periods | netlist | CPU s | verdict | fout GHz | fitted output GHz | largest edge difference |
+|---|---|---|---|---|---|---|---|
+| `03_fin3.8400` (edge check, inner point) | 130 | as given | 30.42 | locked | 0.960004349 | 0.960003755 | - |
+| `03_fin3.8400` | 130 | merged | 9.47 | locked | 0.960004349 | 0.960003756 | 1e-14 s over 78 edges |
+| `16_x3_settled2.899891` (settled false-lock run) | 688 | as given | 156.19 | detectors disagree | 0.967835909 | 0.968036420 | - |
+| `16_x3_settled2.899891` | 688 | merged | 44.40 | detectors disagree | 0.967835909 | 0.968036315 | 4e-13 s over 201 edges |
+
+The merged netlist costs 28 to 31 % of the CPU of the one as given, and reads the same
+figures to seven digits or more. `tests/bench.test`, bench-12.merge_same, runs the first pair
+of this table in every CI (from the bias of bench-4.edge_high) and holds the two to 1 ppm in
+output frequency and 0.1 ps on every edge.
+
+The whole sign-off then ran with the merge: `signoff run signoff/ilfd4_sky130.toml` on the
+working tree of this change (the code of the commit that lands it) on cores 2 to 7, while the
+CI run of 6f4fac1 (the netlist as given, otherwise the same benches) ran on cores 0 and 1.
+`tclsh studies/bench_compare.tcl` on the two spec folders:
+
+- verdict `SIGNOFF OPEN` in both, with `false_lock` the only open row, and the same
+  `false_locks` 2 at every corner;
+- all 94 lock runs paired, every verdict the same. 60 runs pair by folder name. The other 34
+  are the false-lock chases and settled runs. They pair by their number and kind, because each
+  chase steps from the ring's own frequency: the merged ring ran 1 ppm faster (`f0_ghz`
+  0.999979 against 0.999978 at tt, and alike at the other corners), so its chases chose drives
+  up to 7.6 ppm from the first run's;
+- of the figures printed, 404 are alike and 7 differ: `f0_ghz` in the sixth digit at each
+  corner of both lock benches, and `lock2` ss_hot `bias_drift_mv` 2.91 against 2.90;
+- the largest difference of a paired run's detector-1 output frequency is 250 ppm, at tt's
+  `10_fin4.4400`, one step above the high edge, where the output beats and its reading
+  depends on where the beat falls in the window. Every other difference above 10 ppm is at a
+  point beyond an edge (unlocked or "detectors disagree"), but one: `18_x3_settled`, at tt,
+  26 ppm, whose drives differed by 4 ppm.
+
+The CPU of the two runs is not compared here: the machine was loaded on every core (the CI
+run's user time was 128.9 min, against 83.5 to 94.3 min in the CI runs of section 11 from
+cfd1add on), and the
+free-running samples, which read the netlist as given in both, cost 2.2 times their quiet CPU
+in the merged run. The CPU of the merged benches in CI is in 13.4, from a CI run with nothing
+beside it.
+
+### 13.4 The budget
+
+(the CI run of the commit that lands the merge; filled in below)

@@ -986,8 +986,8 @@ second simulation (issue 30, "Repairs after sizing"):
      - ``tests/netlist.test``, merge-1.* to merge-3.* (the sums by hand, both orders, the lines
        left as written); ``tests/bench.test``, bench-12.merge_same (a run of the extracted cell
        as given and merged: 1 ppm, 0.1 ps); ``studies/bench_compare.tcl`` on a sign-off run
-       with the merge and the CI run of 6f4fac1 (94 lock runs, every verdict the same; the lock
-       bench record, section 13.3)
+       with the merge and on the CI run of b3fb762, each against the CI run of 6f4fac1
+       (94 lock runs, every verdict the same; the lock bench record, sections 13.3 and 13.4)
    * - R5-4
      - a warm start from a locked run tests hold, not acquisition (the plan's review, R5-4)
      - high
@@ -1005,10 +1005,12 @@ second simulation (issue 30, "Repairs after sizing"):
        free-running bench 6 %. KLU took 7 to 14 % off with no reading changed. 20 ps was
        rejected (RS16). The inner edge points (11.5 %) and the bias network's time constant
        (the runs at fin) are not taken. A lever not on the list, the extraction's fingers
-       merged (RS17), cut each lock run's CPU to 28 to 31 % with every verdict the same
+       merged (RS17), cut each lock run's CPU to 28 to 31 % with every verdict the same; the
+       sign-off's benches then took 34.7 CPU-min, half of 69.8, and CI 25 min 17 s
      - the cost table (``studies/bench_cost.tcl`` on the sign-off run of 3580eda, the lock
        bench record, sections 12.2 and 12.5); the clean-clone CI on 2 cores of the commit
-       that lands KLU (the lock bench record, section 11)
+       that lands KLU and of b3fb762, which lands the merge (the lock bench record, sections 11
+       and 13.4)
 
 2. Cases of the second review
 -----------------------------

@@ -41,11 +41,12 @@ the extracted cell):
 It prints each test file's counts, the skips by constraint and a closing line
 `N passed, N failed, N skipped`, and fails when a test fails. With the views and the extraction
 already built it took about 7.5 min in the CI run of 853d16c (from the run's start to the
-sign-off's first bench, the few seconds of build included); in the CI run of be39348 it closed
-with `840 passed, 0 failed, 2 skipped`: the two skips are the listed misses bench-4.edge_acquire and
+sign-off's first bench, the few seconds of build included); in the CI run of b3fb762 it closed
+with `875 passed, 0 failed, 2 skipped`: the two skips are the listed misses bench-4.edge_acquire and
 bench-4.div2_edge_slip (constraint `knownMiss`). The heaviest cases are the four that run the
 extracted cell: bench-4.edge_settle 144 s, edge_drift 135 s, edge_high 51 s and dead_ring 28 s
-of the 493 s that tcltest's `-verbose msec` read over every case on 2 cores (5f9a5d0).
+of the 493 s that tcltest's `-verbose msec` read over every case on 2 cores (5f9a5d0, before
+the lock runs read the merged netlist; not timed again since).
 
 Tools the project needs, all on the `chip` machine image: Tcl 8.6 (`tclsh`, tcltest), GNU make,
 `patch`, Magic 8.3, netgen, KLayout with its Python module (`$PYTHON_EXE`), ngspice-45, xschem 3.4, the
@@ -60,9 +61,13 @@ the sign-off took 45 min 10 s (13eeaac, `taskset -c 4,5`) and with them before i
 (853d16c, `taskset -c 2,3`); alone on a quiet machine cfd1add (the same tree as 13eeaac) took
 44 min 36 s, and 13eeaac 50 min 12 s at an hour when the machine ran slower. With the xschem
 views (issue 23) bf64eed took 45 min 41 s, a72c463 48 min 55 s an hour later and be39348, the
-final tree, 50 min 0 s (user time 85.6, 92.6 and 94.3 min for nearly the same work). So CI sits at the 45-minute goal, over
-it on a slow hour, and within the 60-minute limit; every run is in the lock bench record,
-section 11.
+final tree, 50 min 0 s (user time 85.6, 92.6 and 94.3 min for nearly the same work). Since the
+lock runs read the extraction with its parallel fingers merged (b3fb762; "Which netlist a bench
+runs" below), CI took 25 min 17 s on a clean clone with an empty HOME and nothing else on the
+machine (`taskset -c 0,1`, 2026-12-25), user time 48.3 min: the spec check 22.8 min, the faults
+2.3 min, and the sign-off's benches 34.7 CPU-min over their 130 runs, half of the 69.8 of the
+cost table of 3580eda (the lock bench record, sections 12 and 13). Every run is in the lock
+bench record, section 11.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
 `4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since
@@ -109,7 +114,9 @@ record, section 9), ended with the verdict line
     SIGNOFF OPEN ilfd4_sky130 (not signed off): 6 passed; open: spec; not applicable: lock, goals
 
 `SIGNOFF OPEN`: the row `false_lock` fails and stands in `signoff/pending`; the cell is not
-signed off.
+signed off. The CI run of b3fb762 (2026-12-25), whose lock runs read the extraction with its
+fingers merged, wrote the same specification table (`spec/table.md`, compared by diff with that
+of the CI run of 6f4fac1, which read it as given), and the table below holds for both.
 (`lock` is not applicable in a clone outside the workplace, where there is no `../shared/lock`
 to compare; `signoff lock` in the project passes). Worst figure and margin per row, over tt,
 ss_hot and ff_cold:
@@ -195,6 +202,17 @@ model's wiring estimate (`predicted wiring`, 16.5 fF on each ring node), which t
 stand-in capacitors as `-wiring` would; a `-wiring` given wins. A dict with no wiring estimate
 (the hand-sized `designs/ilfd4_sky130.dict`) runs the bare schematic with a warning that it
 lacks the ring nodes' wiring.
+
+Whichever netlist it is, the runs of `bench lock` and `bench freerun` read a copy with its
+parallel transistors merged (`heamix::netlist::merge`), written into the bench's folder as
+`heamix_ilfd4_merged.spice`: the extraction writes each finger as its own instance, 184 on the
+signed-off cell, which become 54 of `m` fingers each, their drain and source areas summed on
+each net, and the ten dummies whose four terminals share one net are left out. Every net keeps
+its name. A run then takes 28 to 31 % of the CPU and reads the same edges to 0.4 ps (the lock
+bench record, section 13). The progress line under the first one gives the counts; the decks
+name the netlist given. Under the sign-off command `lock4` and `lock2` read the merged copy,
+and `freerun` reads the netlist as given: mismatch is drawn once for each instance, so its
+samples need every finger.
 
 Trims. A corner's stored trim (`bias trim`, written by the long form or given in the dict) is taken as
 measured. A dict from `heamix::size` stores none: the model's trims stand under `predicted
@@ -424,8 +442,8 @@ cycles, a dead one, and two on which the detectors disagree, one in each order. 
 domain that any drive moves about 4 %, without and with a ratio-3 lock about 0.1 % wide.
 
 `lock4` in `signoff run signoff/ilfd4_sky130.toml`, from `.ci/run` on a clean clone of commit
-a7ff996 on 2 cores (`taskset -c 0,1`, empty HOME, 2026-12-24), on the extracted cell of the third
-false-lock attempt (the
+b3fb762 on 2 cores (`taskset -c 0,1`, empty HOME, 2026-12-25), on the extracted cell of the third
+false-lock attempt, its parallel fingers merged (the
 lock bench record, `doc/lock-bench.md`, has the counts, the cost study, the pass, the sweep, the
 long runs and the hand checks of the first cell, and in section 10 the second cell's upper edges
 and false-lock chase; the redesign record, `doc/redesign.md`, the long form, in section 9 on
@@ -433,13 +451,14 @@ this cell):
 
 | corner | fin_lo GHz | fin_hi GHz | range_pct (at least 15) | centre_err_pct (at most 10) | false_locks (0) | idd_ma (at most 3) | bias_drift_mv | transients | CPU-min | disagreements |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 3.5200 | 4.4300 | 22.893 | 0.625 | 2 | 1.4892 | 0.31 | 22 | 17.1 | 0 |
-| ss_hot  | 3.5700 | 4.3600 | 19.924 | 0.875 | 2 | 1.4988 | 0.28 | 22 | 17.3 | 0 |
-| ff_cold | 3.5000 | 4.4800 | 24.561 | 0.250 | 2 | 1.4769 | 0.43 | 20 | 12.8 | 0 |
+| tt      | 3.5200 | 4.4300 | 22.893 | 0.625 | 2 | 1.4892 | 0.31 | 22 | 8.0 | 0 |
+| ss_hot  | 3.5700 | 4.3600 | 19.924 | 0.875 | 2 | 1.4988 | 0.28 | 22 | 7.8 | 0 |
+| ff_cold | 3.5000 | 4.4800 | 24.561 | 0.250 | 2 | 1.4769 | 0.43 | 20 | 6.6 | 0 |
 
-CPU-min is ngspice's analysis time summed over the pass (`cpu_s` of that run). Since commit
-3580eda `cpu_s` is the runs' CPU, user and system, which each run writes into `cpu.txt` (ngspice's
-analysis time counted the wait for a core; the lock bench record, section 12.1). Each pass ran the free-running
+CPU-min is `cpu_s` of the pass: the runs' CPU, user and system, which each run writes into
+`cpu.txt` since commit 3580eda (before it, ngspice's analysis time, which counted the wait for a
+core; the lock bench record, section 12.1). Every figure but CPU-min is the same as in the CI
+run of a7ff996, which read the extraction as given: 17.1, 17.3 and 12.8 min of analysis time. Each pass ran the free-running
 run, the settled run at fin (600 periods more), eight edge checks (every stored edge held: the
 grid's two points inside it, the edge, one step beyond), and for each of ratio 3 and 5 the chase's
 two or three short runs and two to five settled runs (at tt, both ratios, and at ss_hot ratio 3
@@ -448,15 +467,17 @@ corner the output followed the drive at D and at a step to one side, at both rat
 band's output range: `false_locks` reads 2 at every corner, the row `false_lock` is not met and
 stands in `signoff/pending` (the chased points are in the redesign record, section 9.5; those
 of the cell before the attempts in the lock bench record, section 10.2). The pass runs 20 to 22
-transients and 12.8 to 17.3 CPU-min a corner in this run, which shared the machine with
-studies on its other six cores (the cell before the attempts: 19 or 20 transients, 12.1 to 14.1
+transients and 6.6 to 8.0 CPU-min a corner in this run (12.8 to 17.3 min of analysis time in the
+CI of a7ff996, before the merge, which shared the machine with studies on its other six cores;
+the cell before the attempts: 19 or 20 transients, 12.1 to 14.1
 CPU-min, CI of ef665f2; before the fourth review's repairs, CI of 429a3f1: 26 transients, 8.1 to
 8.9 CPU-min, whose sixteen false-lock runs at fixed drives missed these locks). The planted
 fault `inj4_min_width` is caught: on its copy the starved ring does not oscillate (f0 0, idd
 0.30 to 0.38 mA) and `range_pct` reads 0 at every corner. The first cell read 11.706 / 8.978 /
 15.873 % with one false lock at ss_hot (CI run of c724fa6; the lock bench record). The bench's
 `minutes` is 45: its three corners share 2 cores in CI with `lock2` and `freerun`, and the spec
-check took 33.0 min wall for all of them (a7ff996, in the run of the table).
+check took 22.8 min wall for all of them (b3fb762, in the run of the table; 33.0 min in the CI
+of a7ff996, before the merge).
 
 ## Divide-by-2 lock bench
 
@@ -467,14 +488,16 @@ bias (500 periods of settling: on the second cell they settle with a time consta
 110 ns at ss_hot) and no false-lock drives, whose row judges the divide-by-4 input. The stored
 divide-by-2 edges come from its long form. Under the sign-off command it is bench `lock2`
 (`benches/lock2.tcl`), 10 transients a corner with both stored edges held. From `.ci/run` on
-commit a7ff996 (2 cores, empty HOME, the run of the `lock4` table), on the extracted cell of the
-third false-lock attempt:
+commit b3fb762 (2 cores, empty HOME, the run of the `lock4` table), on the extracted cell of the
+third false-lock attempt, its fingers merged (in the CI of a7ff996, on the extraction as given,
+`f0` read 1 ppm lower at each corner, ss_hot's `bias_drift_mv` 2.90, and CPU-min 4.0 to 4.4 of
+analysis time; every other figure the same):
 
 | corner | fin_lo GHz | fin_hi GHz | range_pct (at least 40) | centre_err_pct | idd_ma | f0 GHz | bias_drift_mv | transients | CPU-min | disagreements |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 1.5500 | 2.5450 | 48.596 | 2.375 | 1.5000 | 0.999978 | 3.81 | 10 | 4.4 | 1 |
-| ss_hot  | 1.5450 | 2.4650 | 45.885 | 0.250 | 1.5060 | 1.000034 | 2.90 | 10 | 4.0 | 0 |
-| ff_cold | 1.5700 | 2.6300 | 50.476 | 5.000 | 1.4925 | 0.999771 | 4.12 | 10 | 4.3 | 1 |
+| tt      | 1.5500 | 2.5450 | 48.596 | 2.375 | 1.5000 | 0.999979 | 3.81 | 10 | 2.2 | 1 |
+| ss_hot  | 1.5450 | 2.4650 | 45.885 | 0.250 | 1.5060 | 1.000035 | 2.91 | 10 | 1.9 | 0 |
+| ff_cold | 1.5700 | 2.6300 | 50.476 | 5.000 | 1.4925 | 0.999772 | 4.12 | 10 | 2.3 | 1 |
 
 Every stored edge held. The two disagreements are the points one step beyond the stored high
 edges, 2.5500 GHz at tt and 2.6350 GHz at ff_cold: detector 1 reads the output 0.63 % and
@@ -499,14 +522,16 @@ crossed), `idd_ma` and `startup_gain` (the least stage's g_m R at balance, from 
 point of the schematic netlist). A ring that does not reach full swing within the count prints
 `f0_mhz = 0` and `phase_err_deg = 180`. Under the sign-off command it is bench `freerun`
 (`benches/freerun.tcl`): one run a corner, and one a mismatch sample of the stretch row
-`freerun_drift_mc` (30 fixed seeds at tt, the tt trim held, a 20-period window). From `.ci/run`
-on commit a7ff996 (the run of the `lock4` table):
+`freerun_drift_mc` (30 fixed seeds at tt, the tt trim held, a 20-period window). It reads the
+extraction as given, each finger its own instance, since mismatch is drawn once for each
+instance. From `.ci/run` on commit b3fb762 (the run of the `lock4` table; every figure but CPU
+the same as in the CI of a7ff996, whose CPU column was analysis time, 8.7 to 9.7 s):
 
 | corner | f0_mhz | swing_mv | phase_err_deg (at most 5) | idd_ma | startup_gain | CPU s |
 |---|---|---|---|---|---|---|
-| tt      | 999.3878  | 2883.3 | 0.924 | 1.4748 | 8.712 | 8.7 |
-| ss_hot  | 1000.5062 | 2813.1 | 0.801 | 1.4841 | 7.215 | 8.7 |
-| ff_cold | 999.0041  | 2926.1 | 0.989 | 1.4666 | 8.544 | 9.7 |
+| tt      | 999.3878  | 2883.3 | 0.924 | 1.4748 | 8.712 | 16.5 |
+| ss_hot  | 1000.5062 | 2813.1 | 0.801 | 1.4841 | 7.215 | 16.0 |
+| ff_cold | 999.0041  | 2926.1 | 0.989 | 1.4666 | 8.544 | 19.0 |
 
 `phase_error` is met (the cell before the false-lock attempts read at most 1.745 degrees); the
 start-up gain is at least 7.22 against the plan's 1.6 at ss_hot (the redesign record, section

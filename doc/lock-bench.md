@@ -509,6 +509,7 @@ marks a figure this record does not give.
 | a72c463 | 48 min 55 s | 839, 0, 2 (the same listed misses) | 44.2 | 4.5 | nothing heavy | the final code of issue 23 (bf64eed with a refused double quote, comments and a test line); user time 92.6 min, against 85.6 min an hour earlier for nearly the same work: the machine ran slower; SIGNOFF OPEN, with `false_lock` open; over the 45-minute goal, within the 60-minute limit |
 | be39348 | 50 min 0 s | 840, 0, 2 (the same listed misses) | 44.8 | 5.1 | nothing heavy | the final code of issue 23 (a72c463 with one table of the stage's joins, xschem's non-zero exit a failure, case schematic-2.garbled_sheet); user time 94.3 min; SIGNOFF OPEN, with `false_lock` open; over the 45-minute goal, within the 60-minute limit |
 | 6f4fac1 | 68 min 1 s | 855, 0, 2 (the same listed misses) | 61.1 | 6.8 | the sign-off run of section 13.3 on cores 2 to 7, then test files on cores 4 to 7 | KLU and the cost studies (issue 32, first part); user time 128.9 min: every core of the machine was busy, so this time does not measure the commit; SIGNOFF OPEN, with `false_lock` open; over the 60-minute limit on that loaded machine. Its spec folder is the reference of section 13.3 |
+| b3fb762 | 25 min 17 s | 875, 0, 2 (the same listed misses) | 22.8 | 2.3 | nothing | the extraction's fingers merged for the lock runs (issue 32, second part); user time 48.3 min; SIGNOFF OPEN, with `false_lock` open; within the 30-minute goal of issue 32 |
 
 The spec stage alone moved from 31.5 min (8e50e87) to 36.3 min (deafec5) between runs of the
 same benches.
@@ -831,7 +832,8 @@ of this table in every CI (from the bias of bench-4.edge_high) and holds the two
 output frequency and 0.1 ps on every edge.
 
 The whole sign-off then ran with the merge: `signoff run signoff/ilfd4_sky130.toml` on the
-working tree of this change (the code of the commit that lands it) on cores 2 to 7, while the
+working tree of this change, before the merge's counts moved from a line of their own into the
+progress lines (the decks as in b3fb762), on cores 2 to 7, while the
 CI run of 6f4fac1 (the netlist as given, otherwise the same benches) ran on cores 0 and 1.
 `tclsh studies/bench_compare.tcl` on the two spec folders:
 
@@ -859,4 +861,57 @@ beside it.
 
 ### 13.4 The budget
 
-(the CI run of the commit that lands the merge; filled in below)
+`.ci/run` on a clean clone of b3fb762, the commit that lands the merge, on 2 cores
+(`taskset -c 0,1`, empty HOME, nothing else on the machine, 2026-12-25): 25 min 17 s, user
+time 48.3 min, `875 passed, 0 failed, 2 skipped`, SIGNOFF OPEN with `false_lock` open. The spec
+check took 22.8 min (1365 s) and the faults 2.3 min (140 s), against 34.3 to 44.8 and 4.2 to
+5.4 min in the CI runs of section 11 from c16f0ec to be39348. Its sign-off made every lock
+decision of the CI run of 6f4fac1 (`studies/bench_compare.tcl` on the two: 94 runs paired, the
+same verdicts, the same 7 figures apart as in 13.3).
+
+The cost table of that run (`tclsh studies/bench_cost.tcl build/signoff/ilfd4_sky130/spec
+kinds`):
+
+| bench | kind | runs | periods | CPU s | CPU s per 100 periods | share |
+|---|---|---|---|---|---|---|
+| lock4 | free-running | 3 | 390 | 31.1 | 7.96 | 1.5 % |
+| lock4 | fin | 3 | 2064 | 144.0 | 6.98 | 6.9 % |
+| lock4 | edge check | 24 | 4068 | 276.4 | 6.79 | 13.3 % |
+| lock4 | chase | 16 | 2080 | 132.0 | 6.35 | 6.3 % |
+| lock4 | settled false | 18 | 11047 | 758.1 | 6.86 | 36.4 % |
+| lock2 | free-running | 3 | 390 | 27.3 | 7.01 | 1.3 % |
+| lock2 | fin | 3 | 1764 | 120.1 | 6.81 | 5.8 % |
+| lock2 | edge check | 24 | 3120 | 232.1 | 7.44 | 11.2 % |
+| freerun | free-running | 3 | 180 | 50.1 | 27.82 | 2.4 % |
+| freerun | start-up gain | 3 | 0 | 1.5 | - | 0.1 % |
+| freerun | sample | 30 | 1200 | 308.5 | 25.70 | 14.8 % |
+
+all runs: 130, 2081.1 CPU s (34.7 CPU-min), against 4187.2 CPU s (69.8 CPU-min) in the table
+of 12.2: 49.7 %. The same 130 runs and periods; the merged lock runs cost 6.4 to 8.0 CPU-s per
+100 periods, against 15.3 to 17.4. By corner, the three benches without the mismatch samples:
+
+| corner | lock4 CPU s | lock2 CPU s | freerun CPU s | together | in 12.2 | share |
+|---|---|---|---|---|---|---|
+| tt | 478.5 | 131.6 | 16.6 | 626.7 | 1395.7 | 44.9 % |
+| ss_hot | 469.8 | 112.2 | 16.0 | 598.0 | 1412.7 | 42.3 % |
+| ff_cold | 393.2 | 135.8 | 19.0 | 548.0 | 1170.7 | 46.8 % |
+
+The 30 mismatch samples at tt read the netlist as given (13.2) and cost 308.5 CPU-s, against
+208.4 in 12.2: the same runs, 48 % dearer in CI, where the tests shared the two cores. So the
+two tables are not measured under the same load: the run of 12.2 had most of the machine to
+itself. With the samples, tt comes to 935.2 CPU-s, 58 % of its 1604.1 in 12.2. Every CPU figure
+of this CI run is likely high by the same kind of margin, but that is not measured here.
+
+The target for all four configurations. The divider's configuration now costs 34.7 CPU-min in
+its benches and 25 min 17 s of CI. A second divider configuration at the same count of runs and
+periods adds its spec check and faults: about 20 min on 2 cores by the CPU above (34.7 CPU-min
+over two cores, and 2.3 min of faults), at most 25 min by this run's wall times (22.8 and 2.3
+min, the spec check sharing the cores with the tests). CI would take 45 to 50 min, more with
+the run-to-run spread of 15 %. That fits the 60-minute limit, and not surely the 45-minute
+goal. The two VCO configurations are not built, and their benches are not
+costed. The budget each divider configuration keeps is a count: at most 130 runs and 26,500
+output periods at the 10 ps step on the merged netlist (this run: 130 and 26,303), with the
+bench's `minutes` of 45 for cores shared. Further levers, not taken here: the mismatch samples
+on a merged netlist that keeps the kit's per-finger mismatch (the kit's `mult`; 15 % of the
+runs' CPU), the free-running corner runs merged (2 %), and the levers of 12.3 that were not
+taken.

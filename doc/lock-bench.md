@@ -510,6 +510,7 @@ marks a figure this record does not give.
 | be39348 | 50 min 0 s | 840, 0, 2 (the same listed misses) | 44.8 | 5.1 | nothing heavy | the final code of issue 23 (a72c463 with one table of the stage's joins, xschem's non-zero exit a failure, case schematic-2.garbled_sheet); user time 94.3 min; SIGNOFF OPEN, with `false_lock` open; over the 45-minute goal, within the 60-minute limit |
 | 6f4fac1 | 68 min 1 s | 855, 0, 2 (the same listed misses) | 61.1 | 6.8 | the sign-off run of section 13.3 on cores 2 to 7, then test files on cores 4 to 7 | KLU and the cost studies (issue 32, first part); user time 128.9 min: every core of the machine was busy, so this time does not measure the commit; SIGNOFF OPEN, with `false_lock` open; over the 60-minute limit on that loaded machine. Its spec folder is the reference of section 13.3 |
 | b3fb762 | 25 min 17 s | 875, 0, 2 (the same listed misses) | 22.8 | 2.3 | nothing | the extraction's fingers merged for the lock runs (issue 32, second part); user time 48.3 min; SIGNOFF OPEN, with `false_lock` open; within the 30-minute goal of issue 32 |
+| c56d5d3 | 23 min 16 s | 875, 0, 2 (the same listed misses) | 20.9 | 2.2 | nothing | records only since b3fb762 (the README's tables, this record's section 13.4); user time 44.4 min; SIGNOFF OPEN, with `false_lock` open; the same specification table as b3fb762 (compared by diff) |
 
 The spec stage alone moved from 31.5 min (8e50e87) to 36.3 min (deafec5) between runs of the
 same benches.

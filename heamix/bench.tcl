@@ -280,7 +280,7 @@ proc heamix::bench::check_corners {words facts} {
 # why says why an extraction on disk was passed over ("" when it was not).
 proc heamix::bench::choose_netlist {d given} {
     if {$given ne ""} {
-        if {![file isfile $given] || ![file readable $given]} { ::heamix::fail "no netlist '$given'" }
+        cell_netlist $given
         if {[file normalize $given] eq [extraction]} { return [list $given extracted ""] }
         set tag [file rootname [file tail $given]]
         return [list $given [file tail [file dirname [file normalize $given]]]_$tag ""]
@@ -402,10 +402,26 @@ proc heamix::bench::context {d corner vdd ratio vinj} {
 # The corner's header, written into dir, and the netlist, both by full path: the
 # netlist's merged copy in dir (merged_netlist).
 proc heamix::bench::attach {ctx kit dir netlist} {
+    set ctx [merged_netlist $ctx $kit $dir $netlist]
     set hdr [file join $dir header_[dict get $ctx corner].spice]
     ::heamix::write_file $hdr [::heamix::spice::header $kit [dict get $ctx corner]]
     dict set ctx header [file normalize $hdr]
-    merged_netlist $ctx $kit $dir $netlist
+    return $ctx
+}
+
+# A netlist's text, when it is a readable file that defines the cell's subcircuit; else
+# one line naming the file. choose_netlist asks it of a given -netlist before any file of
+# the bench is written.
+proc heamix::bench::cell_netlist {path} {
+    variable cell
+    if {![file isfile $path] || ![file readable $path]} { ::heamix::fail "no netlist '$path'" }
+    set f [open $path r]
+    set text [::read $f]
+    close $f
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+        ::heamix::fail "netlist '[file tail $path]' defines no subcircuit $cell"
+    }
+    return $text
 }
 
 # The netlist that the runs of ctx read: with merge_parallel, the cell's netlist with its
@@ -420,14 +436,8 @@ proc heamix::bench::merged_netlist {ctx kit dir netlist} {
     dict set ctx netlist $netlist
     dict set ctx netlist_from $netlist
     if {!$merge_parallel} { return $ctx }
-    if {![file isfile $netlist] || ![file readable $netlist]} { ::heamix::fail "no netlist '$netlist'" }
+    set text [cell_netlist $netlist]
     set facts [::heamix::kit $kit]
-    set f [open $netlist r]
-    set text [::read $f]
-    close $f
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
-        ::heamix::fail "netlist '[file tail $netlist]' defines no subcircuit $cell"
-    }
     set m [::heamix::netlist::merge $text [list [dict get $facts nfet] [dict get $facts pfet]]]
     set out [file normalize [file join $dir ${cell}_merged.spice]]
     ::heamix::write_file $out "* Written by heamix::bench from [file tail $netlist] with its parallel transistors merged\

@@ -129,7 +129,7 @@ proc heamix::netlist::merge {text models} {
         lappend lines $raw
     }
     set scope ""
-    set groups [dict create]   ;# key -> {first-index members}
+    set groups [dict create]   ;# key -> {{line-index device} ...}, first finger first
     set role [dict create]     ;# line index -> first | member | dropped
     set nmos 0; set ndrop 0; set nwritten 0
     for {set i 0} {$i < [llength $lines]} {incr i} {
@@ -152,19 +152,13 @@ proc heamix::netlist::merge {text models} {
         }
         lassign $nets dl gl sl bl
         set key [list $scope [string tolower $model] $gl $bl [lsort [list $dl $sl]] $other]
-        if {![dict exists $groups $key]} {
-            dict set groups $key [list $i {}]
-            dict set role $i first
-        } else {
-            dict set role $i member
-        }
-        dict set groups $key [list [lindex [dict get $groups $key] 0] \
-            [concat [lindex [dict get $groups $key] 1] [list [list $i $dev]]]]
+        dict set role $i [expr {[dict exists $groups $key] ? "member" : "first"}]
+        dict lappend groups $key [list $i $dev]
     }
     # each group's merged line, at its first finger's place
     set merged [dict create]
-    dict for {key grp} $groups {
-        lassign $grp first members
+    dict for {key members} $groups {
+        set first [lindex $members 0 0]
         lassign [lindex $members 0 1] name0 d0 g0 s0 b0 model0 other0
         set dk [string tolower $d0]; set sk [string tolower $s0]
         set area [dict create $dk 0.0 $sk 0.0]

@@ -190,6 +190,8 @@ foreach {tag side to want} {
     near_b    b 04_x3_chase2.900145 {0 1 0 5e-05}
     near_a    a 04_x3_chase2.900145 {0 1 0 5e-05}
     far_b     b 04_x3_chase2.900435 {0 0 2 0}
+    inside_b  b 04_x3_chase2.900287 {0 1 0 9.9e-05}
+    past_b    b 04_x3_chase2.900293 {0 0 2 0}
     far_a     a 04_x3_chase2.900435 {0 0 2 0}
     number_b  b 07_x3_chase2.900000 {0 0 2 0}
 } {
@@ -205,6 +207,24 @@ foreach {tag side to want} {
     } -cleanup {
         file delete -force $a $b
     } -result $want
+}
+
+# Two candidates for one run: B holds the run at 30 ppm (2.900087) and a second folder of
+# the same number and kind at 60 ppm, above it in name (2.900174) and then below it
+# (2.899826). The closer pairs, whichever sorts first, and the other is a run of B only.
+foreach {tag other} {farther_above 04_x3_chase2.900174 farther_below 04_x3_chase2.899826} {
+    test cost-3.pair_closest_$tag "of two candidates the closer drive pairs: $tag" -body {
+        set a [spec_folder [scratch cmp-a]]
+        set b [spec_folder [scratch cmp-b]]
+        set t [file join $b lock4 tt]
+        file copy [file join $t 04_x3_chase2.900000] [file join $t $other]
+        file rename [file join $t 04_x3_chase2.900000] [file join $t 04_x3_chase2.900087]
+        lassign [study bench_compare $a $b] rc out
+        regexp -line {with drives apart by at most (\S+) } $out -> drive
+        list $rc [format %.2g $drive] [string match "*lock4/tt/$other only in B*" $out]
+    } -cleanup {
+        file delete -force $a $b
+    } -result {0 3e-05 1}
 }
 
 test cost-3.missing {a paired run with no CPU record fails naming it} -body {

@@ -818,7 +818,9 @@ mismatch samples and for its corner runs alike.
 
 One run at a time, each ngspice alone on a core (cores 2 and 3, the machine otherwise idle,
 2026-12-25), on the decks of the CI run of 6f4fac1 at tt with only the included netlist
-changed:
+changed. Each deck is the run folder's `deck.sp` of that CI run; the merged copy is what
+`heamix::netlist::merge` writes from the run's `cells.spice` (as `heamix::bench::merged_netlist`
+writes it under the sign-off command); the run folders themselves were not kept:
 
 | run | periods | netlist | CPU s | verdict | fout GHz | fitted output GHz | largest edge difference |
 |---|---|---|---|---|---|---|---|

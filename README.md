@@ -41,8 +41,8 @@ the extracted cell):
 It prints each test file's counts, the skips by constraint and a closing line
 `N passed, N failed, N skipped`, and fails when a test fails. With the views and the extraction
 already built it took about 7.5 min in the CI run of 853d16c (from the run's start to the
-sign-off's first bench, the few seconds of build included); in the CI run of b3fb762 it closed
-with `875 passed, 0 failed, 2 skipped`: the two skips are the listed misses bench-4.edge_acquire and
+sign-off's first bench, the few seconds of build included); in the CI run of 0a833d4 it closed
+with `880 passed, 0 failed, 2 skipped`: the two skips are the listed misses bench-4.edge_acquire and
 bench-4.div2_edge_slip (constraint `knownMiss`). The heaviest cases are the four that run the
 extracted cell: bench-4.edge_settle 144 s, edge_drift 135 s, edge_high 51 s and dead_ring 28 s
 of the 493 s that tcltest's `-verbose msec` read over every case on 2 cores (5f9a5d0, before
@@ -66,8 +66,10 @@ lock runs read the extraction with its parallel fingers merged (b3fb762; "Which 
 runs" below), CI took 25 min 17 s on a clean clone with an empty HOME and nothing else on the
 machine (`taskset -c 0,1`, 2026-12-25), user time 48.3 min: the spec check 22.8 min, the faults
 2.3 min, and the sign-off's benches 34.7 CPU-min over their 130 runs, half of the 69.8 of the
-cost table of 3580eda (the lock bench record, sections 12 and 13). Every run is in the lock
-bench record, section 11.
+cost table of 3580eda (the lock bench record, sections 12 and 13). The final tree, 0a833d4,
+took 26 min 9 s the same way (user time 50.0 min, `880 passed, 0 failed, 2 skipped`, the
+benches 35.7 CPU-min, SIGNOFF OPEN with `false_lock` open). Every run is in the lock bench
+record, section 11.
 
 Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
 `4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since

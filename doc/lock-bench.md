@@ -511,6 +511,7 @@ marks a figure this record does not give.
 | 6f4fac1 | 68 min 1 s | 855, 0, 2 (the same listed misses) | 61.1 | 6.8 | the sign-off run of section 13.3 on cores 2 to 7, then test files on cores 4 to 7 | KLU and the cost studies (issue 32, first part); user time 128.9 min: every core of the machine was busy, so this time does not measure the commit; SIGNOFF OPEN, with `false_lock` open; over the 60-minute limit on that loaded machine. Its spec folder is the reference of section 13.3 |
 | b3fb762 | 25 min 17 s | 875, 0, 2 (the same listed misses) | 22.8 | 2.3 | nothing | the extraction's fingers merged for the lock runs (issue 32, second part); user time 48.3 min; SIGNOFF OPEN, with `false_lock` open; within the 30-minute goal of issue 32 |
 | c56d5d3 | 23 min 16 s | 875, 0, 2 (the same listed misses) | 20.9 | 2.2 | nothing | records only since b3fb762 (the README's tables, this record's section 13.4); user time 44.4 min; SIGNOFF OPEN, with `false_lock` open; the same specification table as b3fb762 (compared by diff) |
+| 0a833d4 | 26 min 9 s | 880, 0, 2 (the same listed misses) | 23.3 | 2.6 | nothing | the review's mends (a `-netlist` without the cell refused before any file, the pairing's cases); user time 50.0 min; the benches 2139.5 CPU-s (35.7 CPU-min) over the same 130 runs; SIGNOFF OPEN, with `false_lock` open; the same specification table as b3fb762 (compared by diff) |
 
 The spec stage alone moved from 31.5 min (8e50e87) to 36.3 min (deafec5) between runs of the
 same benches.

@@ -1011,6 +1011,12 @@ second simulation (issue 30, "Repairs after sizing"):
        bench record, sections 12.2 and 12.5); the clean-clone CI on 2 cores of the commit
        that lands KLU and of b3fb762, which lands the merge (the lock bench record, sections 11
        and 13.4)
+   * - DS1
+     - the README gave VTUNE as the corner's trim alone: a trim held over temperature, VTUNE
+       above its trim, or a fast supply ramp when slow and cold stops the lock
+     - low
+     - its lock bench section states all three
+     - documents only
 
 2. Cases of the second review
 -----------------------------

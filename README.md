@@ -71,17 +71,17 @@ took 26 min 9 s the same way (user time 50.0 min, `880 passed, 0 failed, 2 skipp
 benches 35.7 CPU-min, SIGNOFF OPEN with `false_lock` open). Every run is in the lock bench
 record, section 11.
 
-Numbers in a design dict take an optional SPICE scale word and, where the value has one, its
-unit: `4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused,
-since SPICE reads it as milli; write `m` or `meg`. As in SPICE, a scale word is read before a
-unit, so `10F` is 10 fF. Device sizes are plain numbers in um. Anything else, such as `4abc` or
-`1.2.3`, is a one-line error naming the word. Each value must lie in a stated range, so that a
-forgotten or doubled scale word stops at the reader: `fin` 0.1 to 40 GHz, `ibias` 1 uA to 3 mA,
-each finger's width and length from the kit's least (0.42 and 0.15 um on SKY130) to 100 um
-(where the kit's model bins end), fingers and copies 1 to 64, and VTUNE, trims and input levels
-within 0 V to VDD (the ring runs over only part of VTUNE's range: "Lock bench"). A dict's
-`name`, which names its run folders under `build/`, is one word of letters, digits and `_`
-starting with a letter (`-name` of `heamix::size` takes the same).
+Numbers in a design dict take an optional SPICE scale word and, where the value has one, its unit:
+`4e9`, `4G` and `4GHz` are the same `fin`; `250uA` is an `ibias`. A lone `M` is refused, since
+SPICE reads it as milli; write `m` or `meg`. As in SPICE, a scale word is read before a unit, so
+`10F` is 10 fF. Device sizes are plain numbers in um. Anything else, such as `4abc` or `1.2.3`,
+is a one-line error naming the word. Each value must lie in a stated range, so that a forgotten
+or doubled scale word stops at the reader: `fin` 0.1 to 40 GHz, `ibias` 1 uA to 3 mA, each
+finger's width and length from the kit's least (0.42 and 0.15 um on SKY130) to 100 um (where
+the kit's model bins end), fingers and copies 1 to 64, and VTUNE, trims and input levels within
+0 V to VDD (the ring runs over only part of VTUNE's range: "Lock bench"). A dict's `name`,
+which names its run folders under `build/`, is one word of letters,
+digits and `_` starting with a letter (`-name` of `heamix::size` takes the same).
 
 ## What is built
 
@@ -407,25 +407,27 @@ and an 8 fC kick into OUT0P at the start.
 
 On a chip VTUNE must be set at the die's own temperature and supply, as each stored trim was
 found, by a loop or a trim repeated there. A trim found at 27 C and held fails to lock at 4 GHz
-at 125 C on slow transistors and at -40 C on fast ones. No bench holds one die's trim over
-temperature; the records show why it fails. At 1.8 V on this cell the trim is 0.4185 V at -40 C
-and 0.6306 V at 125 C on slow transistors, 0.5977 V at -40 C and 0.8301 V at 125 C on fast ones
-(the corner-crossing record, section 2.1, with typical passives at -40 C on slow and at 125 C on
-fast transistors, and the dict's trims), while near the trim the ring tunes at about -4 GHz per
-volt (the redesign record, section 4, on the cell before the false-lock attempts), so 25 mV
-moves f0 by 10 %, about the half width of the divide-by-4 band. The three stored trims lie
-within 33 mV of each other because the specification's corners pair slow transistors with heat
-and fast ones with cold: the point at 4 GHz with the tt trim, 0.6023 V, locks at ss_hot and at
-ff_cold (`heamix::bench lock $d -ratio 4 -fin 4e9 -corners {ss_hot ff_cold}` on e14b37c, the
-dict's trims all set to tt's).
+at 125 C on slow transistors and at -40 C on fast ones. No committed deck holds one die's trim
+over temperature, so that failure rests on runs that none reproduces; the records give its
+scale. At 1.8 V on this cell the trim is 0.4185 V at -40 C and 0.6306 V at 125 C on slow
+transistors, 0.5977 V at -40 C and 0.8301 V at 125 C on fast ones (the corner-crossing record,
+section 2.1, `studies/corner_cross.tcl` on a7ff996, with typical passives at -40 C on slow and
+at 125 C on fast transistors; the dict's trims, the redesign record, section 9.6), while near
+the trim the ring tunes at about -4 GHz per volt (the redesign record, section 4:
+`studies/trim_grid.tcl` on 429a3f1, on the cell before the false-lock attempts), so 25 mV moves
+f0 by about 10 % (by hand), about the half width of the divide-by-4 band (19.9 to 24.6 % wide in
+the `lock4` table below). The three stored trims lie within 33 mV of each other because the
+specification's corners pair slow transistors with heat and fast ones with cold: the point at 4
+GHz with the tt trim, 0.6023 V, locks at ss_hot and at ff_cold (`heamix::bench lock $d -ratio 4
+-fin 4e9 -corners {ss_hot ff_cold}` on e14b37c, the dict's trims all set to tt's).
 
 The ring runs over only part of VTUNE's range: it stops when VTUNE rises above its trim by at
 most 0.07 V on slow transistors at -40 C and 1.62 V (it did not run at 0.30 V or above, against
 the trim 0.232 V) and by at most 0.14 V there at 1.8 V (from 0.55 V, trim 0.4122 V), so whatever
 drives VTUNE must hold it near the trim. These figures were read on the second cell before the
-false-lock attempts, on the trim grid's 0.05 V steps (the corner-crossing record, section 3),
-and were not read again on this cell. The dict's range for VTUNE, 0 V to VDD, is what the reader
-accepts, not the range in which the ring runs.
+false-lock attempts, on the trim grid's 0.05 V steps (the corner-crossing record, section 3:
+`studies/corner_cross.tcl` on 429a3f1), and were not read again on this cell. The dict's range
+for VTUNE, 0 V to VDD, is what the reader accepts, not the range in which the ring runs.
 
 The benches start from the DC operating point, and the time to lock after power-up is not
 measured. After a fast supply ramp GT1 and GT3 settle slowly on slow transistors when cold, and
@@ -433,25 +435,26 @@ the divider fails to lock until they have, far longer than at the specification'
 and CT_3 couple GT1 and GT3 to VDD, so a ramp lifts them, and they come down only through RT_1
 and RT_3 (pseudo-resistors 0.42 um wide and 5 um long, from IBIAS), which conduct least on slow
 transistors when cold. No committed deck ramps the supply; this rests on ramped runs that none
-reproduces. The nearest committed figure: under the divide-by-2 drive GT0 and GT2 settle from
-the DC point with a time constant of about 110 ns at ss_hot ("Divide-by-2 lock bench").
+reproduces. The nearest committed figure is a settling from the DC point under drive, not a
+ramp: with the divide-by-2 drive on IN2, GT0 rises 24.7 mV at ss_hot and has 1.3 mV of it left
+at 300 ns (the redesign record, section 4, on b0b6802's cell).
 
-Counts, in output periods, sized by Adler from the edge resolution of 0.25 % of fin and the
-least half band the specification allows (7.5 %): 10 of start-up, 42 of settling (at least 5
-tau) and a window of 78 (at least 1.5 beat periods); largest time step 10 ps. The run at fin
-settles 600 periods more, and the later runs start from its divide-by-4 gate bias, which on the
-second cell rises about 15 mV with a time constant of about 100 ns (under 0.2 mV left; the
-redesign record, section 4). On the first cell the bias settled with about 200 ns, the run took
-1000 periods, and 600 had left 1.6 mV, enough to read the ss_hot low edge one step wide against
-1.2 us runs (the lock bench record, sections 5 and 7). Detector 1 reads the mean period over the
-window (within 1e-3 of the ratio over the drive frequency) and the total excursion of the output
-edges' phase against the drive (under 30 degrees); detector 2 reads ngspice's `fourier` with
-fundamental fo/52 over the last 52 output periods and `nfreqs` 157, locked when the harmonics of
-fo hold at least 0.98 of the output's power up to 3 fo. Both treat less than 0.1 V peak-to-peak
-(0.05 V at fo) as a dead ring. A band point is locked only when both say so; a disagreement is
-taken as unlocked and counted. Points above fin settle 200 periods instead of 42, but for the
-inner points of a stored high edge's check, deep in the band: near the band's upper edge the
-ring acquires the lock slowly (the lock bench record, section 10.1).
+Counts, in output periods, sized by Adler from the
+edge resolution of 0.25 % of fin and the least half band the specification allows (7.5 %): 10
+of start-up, 42 of settling (at least 5 tau) and a window of 78 (at least 1.5 beat periods);
+largest time step 10 ps. The run at fin settles 600 periods more, and the later runs start from
+its divide-by-4 gate bias, which on the second cell rises about 15 mV with a time constant of
+about 100 ns (under 0.2 mV left; the redesign record, section 4). On the first cell the bias
+settled with about 200 ns, the run took 1000 periods, and 600 had left 1.6 mV, enough to read
+the ss_hot low edge one step wide against 1.2 us runs (the lock bench record, sections 5 and 7). Detector 1 reads the mean period over the window (within
+1e-3 of the ratio over the drive frequency) and the total excursion of the output edges' phase
+against the drive (under 30 degrees); detector 2 reads ngspice's `fourier` with fundamental
+fo/52 over the last 52 output periods and `nfreqs` 157, locked when the harmonics of fo hold at
+least 0.98 of the output's power up to 3 fo. Both treat less than 0.1 V peak-to-peak (0.05 V
+at fo) as a dead ring. A band point is locked only when both say so; a disagreement is taken as
+unlocked and counted. Points above fin settle 200 periods instead of 42, but for the inner
+points of a stored high edge's check, deep in the band: near the band's upper edge the ring
+acquires the lock slowly (the lock bench record, section 10.1).
 
 False locks at ratio 3 and 5 (the plan, section 5.3 step 4; the lock bench record, sections 6
 and 10): a drive near 3 f0 or 5 f0 moves the ring itself (at tt 4 % down and 0.4 % up), so for
